@@ -1,0 +1,23 @@
+Forswap near-Nyquist sine at 320 MS/s
+.include $ROOT/spice/forswap_adc.spice
+.include $ROOT/benches/adc_fixture.spi
+.model forswap_ctrl_lib d_cosim simulation="$ROOT/build/ctrl/forswap_ctrl_cosim.so" delay={tlogic}
+.options klu
+.param tclk=3.125n ten=1n
+
+* SINE
+* 19 periods in 40 samples: 152 MHz, coherent
+.param fin={19/(40*tclk)} amp=0.195
+Vinp VINP_S 0 SIN({vcm} {amp} {fin} {2*tclk})
+Vinn VINN_S 0 SIN({vcm} {-amp} {fin} {2*tclk})
+
+.tran 50p {44*tclk}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+rusage time
+wrdata waves.txt v(clk) v(vinp_s) v(vinn_s) v(en) v(valid) v(flash) v(code0) v(code1) v(code2) v(code3) i(vdd) i(vrp)
+.endc
+.end

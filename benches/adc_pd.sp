@@ -1,0 +1,24 @@
+Forswap power-down current, clock running
+.include $ROOT/spice/forswap_adc.spice
+.include $ROOT/benches/adc_fixture.spi
+.model forswap_ctrl_lib d_cosim simulation="$ROOT/build/ctrl/forswap_ctrl_cosim.so" delay={tlogic}
+.options klu
+.param tclk=4n ten=1
+
+* INPUT
+Vinp VINP_S 0 {vcm+0.1}
+Vinn VINN_S 0 {vcm-0.1}
+
+* The current is averaged over the last 8 of 10 cycles.
+.tran 50p {10*tclk}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+rusage time
+linearize
+cut 8n 40n
+wrdata waves.txt i(vdd) i(vrp)
+.endc
+.end

@@ -1,0 +1,193 @@
+import numpy as np
+import pytest
+
+from forswap import measure
+
+VDD = 1.2
+PERIOD = 4e-9
+STEP = 50e-12
+
+
+def waves(vins, codes, flashes=None, latency=3, drop=(), enable_at=None):
+    """A table as the converter would write it: code of sample j shown latency cycles later."""
+    cycles = len(vins) + latency + 1
+    t = np.arange(0, cycles * PERIOD, STEP)
+    shifted = t - PERIOD / 2      # first rising edge half a period in
+    phase = (shifted % PERIOD) / PERIOD
+    clk = np.where((phase < 0.5) & (shifted >= 0), VDD, 0.0)
+    cycle = np.floor(shifted / PERIOD).astype(int)
+    held = np.floor(shifted / PERIOD + 0.5).astype(int)   # each input level spans its sampling edge
+    vin = np.array([vins[min(max(c, 0), len(vins) - 1)] for c in held])
+    valid = np.zeros_like(t)
+    bits = np.zeros((4, len(t)))
+    flash = np.zeros_like(t)
+    for j, code in enumerate(codes):
+        if j in drop:
+            continue
+        shown = (cycle == j + latency) & (phase >= 0.05) & (phase < 0.5)
+        valid[shown] = VDD
+        for b in range(4):
+            bits[b, shown] = VDD * ((code >> b) & 1)
+        if flashes and flashes[j]:
+            flash[shown] = VDD
+    table = {"time": t, "clk": clk, "vinp_s": 0.6 + vin / 2, "vinn_s": 0.6 - vin / 2, "valid": valid,
+             "flash": flash, **{f"code{b}": bits[b] for b in range(4)}}
+    if enable_at is not None:
+        table["en"] = np.where(t >= enable_at, VDD, 0.0)
+    return table
+
+
+def write(tmp_path, table, name="w.txt"):
+    names = list(table)
+    path = tmp_path / name
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        for row in zip(*(table[n] for n in names)):
+            f.write(" ".join(f"{x:.6e}" for x in row) + "\n")
+    return str(path)
+
+
+def test_ideal_code_thresholds():
+    assert measure.ideal_code(0.001) == 8
+    assert measure.ideal_code(-0.001) == 7
+    assert measure.ideal_code(0.349) == 14
+    assert measure.ideal_code(0.351) == 15
+    assert measure.ideal_code(-0.351) == 0
+    assert measure.ideal_code(0.9) == 15
+
+
+def test_ramp_known_answer():
+    vins = [(-0.4 + 0.8 * (j + 0.5) / 32) for j in range(32)]
+    codes = [measure.ideal_code(v) for v in vins]
+    table = waves(vins, codes)
+    edges, period, found = measure.conversions(table, VDD, 3)
+    assert abs(period - PERIOD) < 1e-12
+    assert [c.code for c in found] == codes
+    assert measure.max_error_lsb(found) == 0
+    assert measure.missing_codes(found) == 0
+    assert measure.lost_samples(edges, found, 3, period, table["time"][-1]) == 0
+
+
+def test_code_off_by_two_and_sign():
+    vins = [0.12, -0.12, 0.0]
+    codes = [measure.ideal_code(0.12) + 2, measure.ideal_code(-0.12), 8]
+    _, _, found = measure.conversions(waves(vins, codes), VDD, 3)
+    assert [c.error for c in found] == [2, 0, 0]
+    codes = [measure.ideal_code(0.12), measure.ideal_code(-0.12) - 2, 8]
+    _, _, found = measure.conversions(waves(vins, codes), VDD, 3)
+    assert [c.error for c in found] == [0, -2, 0]
+    assert measure.max_error_lsb(found) == 2
+
+
+def test_wrong_latency_is_seen():
+    vins = [-0.3, 0.3, -0.3, 0.3, -0.3, 0.3]
+    codes = [measure.ideal_code(v) for v in vins]
+    _, _, found = measure.conversions(waves(vins, codes, latency=3), VDD, 2)
+    assert measure.max_error_lsb(found) > 5
+
+
+def test_missing_and_lost():
+    vins = [0.01 * j for j in range(8)]
+    codes = [measure.ideal_code(v) for v in vins]
+    table = waves(vins, codes, drop={3, 5})
+    edges, period, found = measure.conversions(table, VDD, 3)
+    assert measure.lost_samples(edges, found, 3, period, table["time"][-1]) == 2
+    table = waves(vins, codes, drop={7})
+    edges, period, found = measure.conversions(table, VDD, 3)
+    assert measure.lost_samples(edges, found, 3, period, table["time"][-1]) == 1
+    assert measure.missing_codes(found) == 16 - len({codes[j] for j in range(8) if j not in (3, 5)})
+
+
+def test_flash_fraction_both_orders():
+    vins = [0.0] * 4
+    codes = [8] * 4
+    _, _, found = measure.conversions(waves(vins, codes, flashes=[1, 0, 0, 0]), VDD, 3)
+    assert measure.flash_fraction(found) == pytest.approx(0.25)
+    _, _, found = measure.conversions(waves(vins, codes, flashes=[0, 0, 1, 1]), VDD, 3)
+    assert measure.flash_fraction(found) == pytest.approx(0.5)
+
+
+def test_worst_error_in_both_orders():
+    vins = [0.0, 0.0]
+    _, _, found = measure.conversions(waves(vins, [9, 11]), VDD, 3)
+    assert measure.max_error_lsb(found) == 3
+    _, _, found = measure.conversions(waves(vins, [11, 9]), VDD, 3)
+    assert measure.max_error_lsb(found) == 3
+
+
+def test_dnl_known_answer():
+    codes = np.repeat(np.arange(16), 10)
+    assert np.allclose(measure.dnl(codes), 0)
+    wide = np.concatenate([codes, np.full(10, 5)])
+    d = measure.dnl(wide)
+    assert d[5 - 1] > 0.8 and d[6 - 1] < 0
+
+
+def test_enob_known_answer():
+    n = 256
+    cycles = 31
+    x = 0.4 * np.sin(2 * np.pi * cycles * np.arange(n) / n)
+    codes = np.clip(np.floor(x / 0.05) + 8, 0, 15)
+    assert measure.enob(codes) == pytest.approx(4.0, abs=0.15)
+    coarse = np.clip(np.floor(x / 0.1) * 2 + 8, 0, 15)
+    assert measure.enob(coarse) == pytest.approx(3.0, abs=0.2)
+
+
+def test_power_sign_and_scale():
+    t = np.linspace(0, 1e-6, 101)
+    table = {"time": t, "i_vdd": np.full(101, -1e-3), "i_vrp": np.full(101, -50e-6)}
+    each = measure.power(table, 1.2, ["i_vdd", "i_vrp"])
+    assert each["i_vdd"] == pytest.approx(1.2e-3)
+    assert each["i_vrp"] == pytest.approx(60e-6)
+
+
+def test_wake_counts_cycles(tmp_path):
+    vins = [0.1] * 12
+    codes = [0, 0, 0, 0, 0, 0, measure.ideal_code(0.1)] + [measure.ideal_code(0.1)] * 5
+    table = waves(vins, codes, enable_at=0.2e-9)
+    edges, _, found = measure.conversions(table, VDD, 3)
+    assert measure.first_good_cycle(table, edges, found, VDD) == 10
+
+
+def test_cli_prints_figures(tmp_path, capsys):
+    vins = [(-0.4 + 0.8 * (j + 0.5) / 16) for j in range(16)]
+    codes = [measure.ideal_code(v) for v in vins]
+    path = write(tmp_path, waves(vins, codes))
+    assert measure.main(["ramp", path, "--vdd", "1.2"]) == 0
+    out = capsys.readouterr().out
+    assert "missing_codes = 0" in out and "max_error_lsb = 0" in out and "lost_samples = 0" in out
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    table = waves([0.0] * 4, [8] * 4)
+    del table["valid"]
+    assert measure.main(["ramp", write(tmp_path, table), "--vdd", "1.2"]) != 0
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("time v(clk) v(vinp_s) v(vinn_s) v(valid) v(flash) v(code0) v(code1) v(code2) v(code3)\n"
+                    "1 2 3 x 5 6 7 8 9 10\n")
+    assert measure.main(["ramp", str(path), "--vdd", "1.2"]) != 0
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    assert measure.main(["ramp", str(empty), "--vdd", "1.2"]) != 0
+    assert measure.main(["ramp", str(tmp_path / "none.txt"), "--vdd", "1.2"]) != 0
+
+
+def test_ngspice_names_are_read(tmp_path):
+    table = waves([0.0] * 4, [8] * 4)
+    renamed = {("time" if k == "time" else f"v({k})"): v for k, v in table.items()}
+    path = write(tmp_path, renamed)
+    assert measure.main(["meta", path, "--vdd", "1.2"]) == 0
+
+
+def test_scaling_ratio(tmp_path, capsys):
+    t = np.linspace(0, 1e-6, 11)
+    fast = write(tmp_path, {"time": t, "i_vdd": np.full(11, -1e-3), "i_vrp": np.full(11, -50e-6)}, "fast.txt")
+    slow = write(tmp_path, {"time": t, "i_vdd": np.full(11, -0.4e-3), "i_vrp": np.full(11, -50e-6)}, "slow.txt")
+    assert measure.main(["scaling", fast, slow, "--vdd", "1.2"]) == 0
+    assert "power_ratio_pct = 42.86" in capsys.readouterr().out
+    assert measure.main(["scaling", slow, fast, "--vdd", "1.2"]) == 0
+    assert "power_ratio_pct = 233.33" in capsys.readouterr().out
+    assert measure.main(["scaling", fast, "--vdd", "1.2"]) != 0

@@ -1,0 +1,11 @@
+# Whole-converter runs limited by the print step
+
+The ready logic alone took 8.7 minutes of CPU for 40 ns.
+
+**Cause.** `.tran 10p` caps ngspice's internal step at the print step, so a
+40 ns run took 4,000 points at about 90 ms each (PSP devices through OSDI),
+and the sparse solver was used.
+
+**Fix.** The benches use `.tran 50p` and `.options klu`. The same deck then
+took about a third of the time. Timing is read from interpolated crossings,
+and the step is still cut by the truncation-error control at every edge.
