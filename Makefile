@@ -12,7 +12,7 @@ XSCHEM_CELLS := forswap_th forswap_cmp forswap_ladder forswap_ready forswap_bank
 
 .DELETE_ON_ERROR:
 
-.PHONY: all deps netlists ctrl test demo ready-sch meta-levels signoff pending clean
+.PHONY: all deps netlists ctrl test demo datasheet ready-sch meta-levels signoff pending clean
 
 all: netlists ctrl
 
@@ -59,6 +59,12 @@ test: deps ctrl
 # A typical-corner conversion of the ramp, printing each sample's code.
 demo: deps netlists ctrl
 	signoff sim signoff/forswap.toml adc_ramp --corner $(CORNER)
+	@grep '^sample' build/signoff/forswap.sim.adc_ramp/spec/adc_ramp/$(CORNER)/post.log
+
+# DATASHEET
+# Regenerates doc/datasheet.md and its plots from the last sign-off run.
+datasheet:
+	python3 tools/datasheet.py --commit $$(git rev-parse --short HEAD)
 
 # SIGN-OFF
 signoff: netlists ctrl

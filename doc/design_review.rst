@@ -64,8 +64,10 @@ limit is at risk or a figure is wrong) or minor.
      - The signal-dependent charge of a large transmission gate adds up to
        1.6 LSB to the held differential at the end codes.
      - blocker
-     - Bootstrapped NMOS beside the PMOS, half-size dummies, input driven
-       through 25 ohm a side.
+     - Bootstrapped NMOS beside the PMOS, input driven through 25 ohm a
+       side. The half-size dummies of the plan were left out because they
+       raised the pedestal in simulation (see the track-and-hold's failure
+       notes).
      - th_pedestal at tt and ss_cold and the rows th_pedestal_diff and
        th_pedestal_cm.
    * - R6

@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+"""Writes doc/datasheet.md and its plots from the folders of a sign-off run.
+
+Every figure comes from the benches' own printed lines ("name = value") in
+build/signoff/forswap/spec/BENCH/RUN/{run.log,post.log}. The run is named by
+the commit it was made from, which is given on the command line.
+"""
+import argparse
+import math
+import pathlib
+import re
+import statistics
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+SAMPLE = re.compile(r"^sample \d+: edge ([-0-9.]+) ns vin ([-0-9.]+) mV code (\d+) ideal (\d+) error (-?\d+) (\w+)")
+
+
+def figures(folder):
+    out = {}
+    for name in ("run.log", "post.log"):
+        path = folder / name
+        if not path.exists():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                try:
+                    out[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    pass
+    return out
+
+
+def runs(spec, bench):
+    folder = spec / bench
+    if not folder.is_dir():
+        return {}
+    return {run.name: figures(run) for run in sorted(folder.iterdir()) if run.is_dir()}
+
+
+def value(table, bench, run, name, fmt="{:.3g}"):
+    found = table.get(bench, {}).get(run, {}).get(name)
+    return "not run" if found is None else fmt.format(found)
+
+
+def offset_sigma(table, corner, name):
+    samples = [f[name] for run, f in table.get("cmp_offset", {}).items()
+               if run.startswith(f"{corner}_sample") and name in f and abs(f[name]) < 90]
+    if len(samples) < 2:
+        return "not run", 0
+    return f"{statistics.stdev(samples):.2f}", len(samples)
+
+
+def transfer_plot(spec, path):
+    post = spec / "adc_ramp" / "tt" / "post.log"
+    if not post.exists():
+        return False
+    points = [SAMPLE.match(line) for line in post.read_text().splitlines()]
+    points = [m for m in points if m]
+    if not points:
+        return False
+    vin = [float(m.group(2)) for m in points]
+    code = [int(m.group(3)) for m in points]
+    ideal = [int(m.group(4)) for m in points]
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    ax.step(vin, ideal, where="mid", color="0.6", label="ideal")
+    ax.plot(vin, code, "o", ms=3, label="converter")
+    ax.set_xlabel("differential input at the sampling edge (mV)")
+    ax.set_ylabel("code")
+    ax.set_title("Ramp at tt, schematic")
+    ax.legend(loc="upper left", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+    return True
+
+
+def flash_plot(table, path):
+    values = [table.get("adc_ramp", {}).get(c, {}).get("flash_fraction") for c in CORNERS]
+    if all(v is None for v in values):
+        return False
+    fig, ax = plt.subplots(figsize=(5, 2.8), dpi=100)
+    ax.bar(CORNERS, [0 if v is None else v for v in values], color="tab:blue")
+    ax.set_ylim(0, 1)
+    ax.set_ylabel("flash fraction")
+    ax.set_title("Share of flash conversions on the ramp, schematic")
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+    return True
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--spec", default="build/signoff/forswap/spec")
+    parser.add_argument("--commit", required=True)
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args()
+    spec = pathlib.Path(args.spec)
+    out = pathlib.Path(args.out)
+    benches = ["adc_ramp", "adc_meta", "adc_power", "adc_wake", "adc_pd", "adc_scaling", "adc_320",
+               "cmp_offset", "cmp_tdec", "cmp_kick", "th_pedestal"]
+    table = {b: runs(spec, b) for b in benches}
+    run_name = f"`signoff run signoff/forswap.toml` at commit {args.commit}"
+
+    lines = ["# Forswap datasheet", "",
+             f"Every figure below is from the schematic (no block is drawn yet), made by {run_name}, "
+             "unless a row says otherwise. The whole-converter benches run every analog block as "
+             "transistors with the controller co-simulated through d_cosim. \"not run\" marks a bench "
+             "that did not give the figure at that corner.", ""]
+
+    lines += ["## Whole converter", "",
+              "| figure | tt | ss_hot | ss_cold | ff_cold | bench |", "|---|---|---|---|---|---|"]
+    rows = [("missing codes on the ramp", "adc_ramp", "missing_codes", "{:.0f}"),
+            ("largest code error on the ramp (LSB)", "adc_ramp", "max_error_lsb", "{:.0f}"),
+            ("lost samples on the ramp", "adc_ramp", "lost_samples", "{:.0f}"),
+            ("flash fraction on the ramp", "adc_ramp", "flash_fraction", "{:.2f}"),
+            ("bad cycles within 1 mV of the thresholds", "adc_meta", "bad_cycles", "{:.0f}"),
+            ("of those, flash cycles", "adc_meta", "flash_bad_cycles", "{:.0f}"),
+            ("flash fraction near the thresholds", "adc_meta", "flash_fraction", "{:.2f}"),
+            ("cycles from EN to the first good code", "adc_wake", "first_code_cycles", "{:.0f}")]
+    for label, bench, name, fmt in rows:
+        cells = [value(table, bench, c, name, fmt) for c in CORNERS]
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {bench} |")
+    lines.append("")
+
+    lines += ["## Power", "",
+              "Power counts the ladder current at VDD, as if the reference ran from VDD. The "
+              "controller's power is not included; it comes from the OpenROAD flow, which is not "
+              "built yet.", "",
+              "| figure | value | bench, corner |", "|---|---|---|"]
+    for label, bench, run, name in [
+            ("power at 250 MS/s, near-Nyquist sine (mW)", "adc_power", "tt", "power_mw"),
+            ("of which from VDD (mW)", "adc_power", "tt", "power_i_vdd_mw"),
+            ("of which the ladder (mW)", "adc_power", "tt", "power_i_vrp_mw"),
+            ("flash fraction, 250 MS/s sine", "adc_power", "tt", "flash_fraction"),
+            ("largest code error, 250 MS/s sine (LSB)", "adc_power", "tt", "max_error_lsb"),
+            ("power at 250 MS/s in the scaling bench (mW)", "adc_scaling", "tt", "power_fast_mw"),
+            ("power at 100 MS/s (mW)", "adc_scaling", "tt", "power_slow_mw"),
+            ("power at 100 MS/s against 250 MS/s (%)", "adc_scaling", "tt", "power_ratio_pct"),
+            ("power-down supply current (uA)", "adc_pd", "tt", "idd_ua"),
+            ("lost samples at 320 MS/s", "adc_320", "ss_hot", "lost_samples"),
+            ("flash fraction at 320 MS/s", "adc_320", "ss_hot", "flash_fraction"),
+            ("largest code error at 320 MS/s (LSB)", "adc_320", "ss_hot", "max_error_lsb")]:
+        lines.append(f"| {label} | {value(table, bench, run, name)} | {bench}, {run} |")
+    lines += ["", "Power and flash fraction against clock rate at each corner need a sweep that has "
+              "not been run; only the points above exist.", ""]
+
+    lines += ["## Comparator", "",
+              "| figure | tt | ss_hot | ss_cold | ff_cold | bench |", "|---|---|---|---|---|---|"]
+    for label, name in [("offset sigma, comparator 15 (mV)", "offset_mv"),
+                        ("offset sigma, comparator 1 (mV)", "offset1_mv"),
+                        ("offset sigma, comparator 8 (mV)", "offset8_mv")]:
+        cells = []
+        for corner in CORNERS:
+            sigma, count = offset_sigma(table, corner, name)
+            cells.append(sigma if count == 0 else f"{sigma} ({count})")
+        lines.append(f"| {label} | " + " | ".join(cells) + " | cmp_offset, samples in brackets |")
+    lines.append("| decision time at 5 mV (ns) | " + " | ".join(
+        value(table, "cmp_tdec", c, "tdec_ns") for c in CORNERS) + " | cmp_tdec |")
+    lines.append("| flash against search threshold (mV) | " + " | ".join(
+        value(table, "cmp_kick", c, "kick_shift_mv") for c in CORNERS) + " | cmp_kick |")
+    lines.append("")
+
+    lines += ["## Track-and-hold", "",
+              "| figure | tt | ss_hot | ss_cold | ff_cold | bench |", "|---|---|---|---|---|---|"]
+    for label, name in [("signal-dependent differential pedestal (mV)", "ped_diff_mv"),
+                        ("common-mode pedestal (mV)", "ped_cm_mv"),
+                        ("switch resistance (ohm)", "ron_ohm")]:
+        lines.append(f"| {label} | " + " | ".join(
+            value(table, "th_pedestal", c, name) for c in CORNERS) + " | th_pedestal |")
+    lines += ["", "## Area", "", "Not measured: no block is drawn yet.", ""]
+
+    if transfer_plot(spec, out / "ramp_tt.png"):
+        lines += ["## Plots", "", "![ramp at tt](ramp_tt.png)", ""]
+    if flash_plot(table, out / "flash_fraction.png"):
+        lines += ["![flash fraction](flash_fraction.png)", ""]
+    lines += ["This file and its plots are generated by tools/datasheet.py from that run.", ""]
+    (out / "datasheet.md").write_text("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,21 @@
+# Benches and measurements
+
+## Whole-converter runs limited by the print step
+
+The ready logic alone took 8.7 minutes of CPU for 40 ns.
+
+**Cause.** `.tran 10p` caps ngspice's internal step at the print step, so a
+40 ns run took 4,000 points at about 90 ms each (PSP devices through OSDI),
+and the sparse solver was used.
+
+**Fix.** The benches use `.tran 50p` and `.options klu`. The same deck then
+took about a third of the time. Timing is read from interpolated crossings,
+and the step is still cut by the truncation-error control at every edge.
+
+## First good code paired with the wrong VALID pulse
+
+The known-answer test of the wake figure read 7 cycles where the table held
+10. **Cause.** The measurement took the first VALID pulse after the good
+code's sampling edge, which belongs to an earlier conversion while the
+pipeline is full. **Fix.** Each conversion keeps the rising edge of its own
+VALID pulse, and the wake figure counts to that.
