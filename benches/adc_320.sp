@@ -6,12 +6,12 @@ Forswap near-Nyquist sine at 320 MS/s
 .param tclk=3.125n ten=1n
 
 * SINE
-* 19 periods in 40 samples: 152 MHz, coherent
-.param fin={19/(40*tclk)} amp=0.195
+* 11 periods in 24 samples: 146.7 MHz, coherent
+.param fin={11/(24*tclk)} amp=0.195
 Vinp VINP_S 0 SIN({vcm} {amp} {fin} {2*tclk})
 Vinn VINN_S 0 SIN({vcm} {-amp} {fin} {2*tclk})
 
-.tran 50p {44*tclk}
+.tran 50p {30*tclk}
 .control
 set num_threads=1
 set wr_singlescale

@@ -9,7 +9,7 @@ Forswap power-down current, clock running
 Vinp VINP_S 0 {vcm+0.1}
 Vinn VINN_S 0 {vcm-0.1}
 
-* The current is averaged over the last 8 of 10 cycles.
+* The measurement averages the current over the last 8 of 10 cycles.
 .tran 50p {10*tclk}
 .control
 set num_threads=1
@@ -17,8 +17,6 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage time
-linearize
-cut 8n 40n
 wrdata waves.txt i(vdd) i(vrp)
 .endc
 .end

@@ -6,12 +6,12 @@ Forswap near-Nyquist sine at 250 MS/s, power by source
 .param tclk=4n ten=1n
 
 * SINE
-* 15 periods in 32 samples: 117.2 MHz, coherent, 0.8 Vpp differential less 0.2 dB
-.param fin={15/(32*tclk)} amp=0.195
+* 7 periods in 16 samples: 109.4 MHz, coherent, 0.8 Vpp differential less 0.2 dB
+.param fin={7/(16*tclk)} amp=0.195
 Vinp VINP_S 0 SIN({vcm} {amp} {fin} {2*tclk})
 Vinn VINN_S 0 SIN({vcm} {-amp} {fin} {2*tclk})
 
-.tran 50p {36*tclk}
+.tran 50p {22*tclk}
 .control
 set num_threads=1
 set wr_singlescale

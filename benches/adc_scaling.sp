@@ -6,12 +6,12 @@ Forswap power at 100 MS/s against 250 MS/s, near-Nyquist sine
 .param tclk=4n ten=1n
 
 * SINE
-* 15 periods in 32 samples at either rate
-.param fin={15/(32*tclk)} amp=0.195
+* 7 periods in 16 samples at either rate
+.param fin={7/(16*tclk)} amp=0.195
 Vinp VINP_S 0 SIN({vcm} {amp} {fin} {2*tclk})
 Vinn VINN_S 0 SIN({vcm} {-amp} {fin} {2*tclk})
 
-.tran 50p {36*tclk}
+.tran 50p {22*tclk}
 .control
 set num_threads=1
 set wr_singlescale
@@ -22,7 +22,7 @@ wrdata waves.txt v(clk) v(vinp_s) v(vinn_s) v(en) v(valid) v(flash) v(code0) v(c
 mv waves.txt waves_250.txt
 alterparam tclk=10n
 reset
-tran 50p 360n
+tran 50p 220n
 rusage time
 wrdata waves.txt v(clk) v(vinp_s) v(vinn_s) v(en) v(valid) v(flash) v(code0) v(code1) v(code2) v(code3) i(vdd) i(vrp)
 mv waves.txt waves_100.txt

@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and
-who worked concrete cases through it by hand. Nothing was simulated in the
-review. A second reading of the plan and the specification later added
-cases S1 to S6. Each row names the test or run that covers the case, or
-says that the part which will cover it is not built yet.
+The Forswap architecture was reviewed before design by reviewers who had
+no part in it and who worked concrete cases through it by hand. Nothing was
+simulated in the review. A second reading of the architecture and the
+specification later added cases S1 to S6. Each row names the test or run
+that covers the case, or says that the part which will cover it is not
+built yet.
 
 Severity is blocker (a binding row or the main function fails), major (a
 limit is at risk or a figure is wrong) or minor.
@@ -65,7 +66,7 @@ limit is at risk or a figure is wrong) or minor.
        1.6 LSB to the held differential at the end codes.
      - blocker
      - Bootstrapped NMOS beside the PMOS, input driven through 25 ohm a
-       side. The half-size dummies of the plan were left out because they
+       side. The half-size dummies of the architecture were left out because they
        raised the pedestal in simulation (see the track-and-hold's failure
        notes).
      - th_pedestal at tt and ss_cold and the rows th_pedestal_diff and

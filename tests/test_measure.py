@@ -191,3 +191,21 @@ def test_scaling_ratio(tmp_path, capsys):
     assert measure.main(["scaling", slow, fast, "--vdd", "1.2"]) == 0
     assert "power_ratio_pct = 233.33" in capsys.readouterr().out
     assert measure.main(["scaling", fast, "--vdd", "1.2"]) != 0
+
+
+def test_power_window():
+    t = np.linspace(0, 2e-6, 201)
+    current = np.where(t < 1e-6, -10e-3, -1e-3)
+    table = {"time": t, "i_vdd": current}
+    assert measure.power(table, 1.0, ["i_vdd"], 1e-6, 2e-6)["i_vdd"] == pytest.approx(1e-3, rel=0.02)
+    assert measure.power(table, 1.0, ["i_vdd"], 0, 1e-6)["i_vdd"] == pytest.approx(10e-3, rel=0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.power(table, 1.0, ["i_vdd"], 3e-6, 4e-6)
+
+
+def test_powerdown_skips_start_up(tmp_path, capsys):
+    t = np.linspace(0, 40e-9, 401)
+    current = np.where(t < 5e-9, -1e-3, -1e-6)
+    path = write(tmp_path, {"time": t, "i_vdd": current, "i_vrp": np.zeros_like(t)})
+    assert measure.main(["pd", path, "--vdd", "1.2"]) == 0
+    assert "idd_ua = 1.0000" in capsys.readouterr().out

@@ -169,13 +169,15 @@ def enob(samples, codes_in_lsb_full_scale=CODES):
     return (sinad - 1.76) / 6.02
 
 
-def power(table, vdd, sources):
-    """Mean power of each supply current column, counted at vdd."""
+def power(table, vdd, sources, start=None, stop=None):
+    """Mean power of each supply current column between start and stop, counted at vdd."""
     t = table["time"]
-    span = t[-1] - t[0]
-    if span <= 0:
+    keep = (t >= (t[0] if start is None else start)) & (t <= (t[-1] if stop is None else stop))
+    t = t[keep]
+    if len(t) < 2 or t[-1] <= t[0]:
         raise MeasureError("empty time span")
-    return {name: -vdd * np.trapezoid(table[name], t) / span for name in sources}
+    span = t[-1] - t[0]
+    return {name: -vdd * np.trapezoid(table[name][keep], t) / span for name in sources}
 
 
 def first_good_cycle(table, edges, found, vdd):
@@ -206,7 +208,9 @@ def main(argv=None):
     try:
         if args.kind == "pd":
             table = read_table(args.table, ["time"] + supplies)
-            each = power(table, args.vdd, supplies)
+            # the last 80% of the record, after the start-up
+            t = table["time"]
+            each = power(table, args.vdd, supplies, t[0] + 0.2 * (t[-1] - t[0]), t[-1])
             print(f"idd_ua = {sum(each.values()) / args.vdd * 1e6:.4f}")
             return 0
         if args.kind == "scaling":
@@ -236,7 +240,8 @@ def main(argv=None):
             print(f"bad_cycles = {bad}")
             print(f"flash_bad_cycles = {sum(1 for c in found if c.flash and abs(c.error) > 1)}")
         if args.kind == "power":
-            each = power(table, args.vdd, supplies)
+            # whole cycles from the second sampling edge on
+            each = power(table, args.vdd, supplies, edges[1], edges[-1])
             for name, value in each.items():
                 print(f"{p}power_{name}_mw = {value * 1e3:.4f}")
             print(f"{p}power_mw = {sum(each.values()) * 1e3:.4f}")

@@ -43,3 +43,33 @@ NOR4 gates into one AND4, followed by a 0.12 ns delay cell for the
 comparators' reset. The START delay cell was removed: the arming path (a
 flip-flop, the XOR, the AND and the GO latch) already gives BF and SELA
 about 0.35 ns to settle.
+
+## Channel A lost at the slow corners (open)
+
+On the ramp at ss_hot and ss_cold every conversion on channel A gave a
+wrong code (code 8 at ss_hot, code 0 at ss_cold), while channel B was right
+(sign-off run of the first cut, adc_ramp). A node dump of the ss_hot ramp
+showed the sequence:
+
+- A search ran from about 1.5 ns after its edge to its deadline, about 6 ns
+  later, because each step took about 1.2 ns.
+- After GO fell, comparator 8 took 0.5 ns to reset and the array read as
+  idle 0.95 ns after that.
+- By then the next edge had changed SELA, so the pending channel-A
+  conversion latched channel B when GO was set, and bank A was never
+  written.
+- The select lines SA and SB took about 1 ns to swing, and SB reached only
+  0.75 V after 1.2 ns: a `buf_4` and an `inv_4` drive about 0.6 pF of
+  select gates. The bank gates GOA and GOB, one `and2_1` and one `nor2_1`
+  each driving 31 latch gates, swung as slowly, so a bank could close after
+  the comparators had reset.
+
+**Cause.** The comparator's steps and reset and the ready logic's idle path
+are about twice their budgets at ss_hot, and the conversion's channel is
+taken from SELA when GO is set rather than when its START arrives.
+
+**Fix, not yet made.** Buffer SA, SB, GOA and GOB for their loads, latch
+the channel at the arming of each START, and speed up the comparator's
+decision and reset. The rows that fail because of it stand in
+signoff/pending. ff_cold also misses on the ramp and near the thresholds,
+with no flash conversions. That cause has not been traced yet.

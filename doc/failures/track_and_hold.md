@@ -10,8 +10,8 @@ track and hold phases, 2.51 mV with dummies switched after the main
 switches, and 2.25 mV (6.7 mV of common mode) with a PMOS dummy only.
 **Cause.** The bootstrapped NMOS injects almost signal-independent charge,
 while a dummy driven at logic levels adds charge that depends on the
-signal. **Fix.** No dummies. The plan called for them, so this is a
-departure from the plan.
+signal. **Fix.** No dummies. The architecture called for them, so this is a
+departure from the architecture.
 
 ## Switch resistance 97 ohm at ss_cold
 
