@@ -18,13 +18,11 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage time
-wrdata waves.txt v(clk) v(vinp_s) v(vinn_s) v(en) v(valid) v(flash) v(code0) v(code1) v(code2) v(code3) i(vdd) i(vrp)
-mv waves.txt waves_250.txt
+wrdata waves_250.txt v(clk) v(vinp_s) v(vinn_s) v(en) v(valid) v(flash) v(code0) v(code1) v(code2) v(code3) i(vdd) i(vrp)
 alterparam tclk=10n
 reset
 tran 50p 220n
 rusage time
-wrdata waves.txt v(clk) v(vinp_s) v(vinn_s) v(en) v(valid) v(flash) v(code0) v(code1) v(code2) v(code3) i(vdd) i(vrp)
-mv waves.txt waves_100.txt
+wrdata waves_100.txt v(clk) v(vinp_s) v(vinn_s) v(en) v(valid) v(flash) v(code0) v(code1) v(code2) v(code3) i(vdd) i(vrp)
 .endc
 .end

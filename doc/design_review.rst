@@ -94,9 +94,13 @@ limit is at risk or a figure is wrong) or minor.
      - CI time: the whole-converter benches cost far more CPU than CI
        allows at the first cycle counts.
      - major
-     - Cycle counts set per bench; CPU a cycle measured by the first build.
-     - The closing note of the first build records CPU seconds a cycle and
-       the time of the CI run.
+     - Cycle counts set per bench and cut before corners or rows: 2
+       samples a code on the ramp (40 cycles), thresholds at -1 and +1 mV
+       (36 cycles), 16- and 24-sample sine records.
+     - The CI run of the first cut measured 45 s of CPU a whole-converter
+       cycle at tt, 32 s at ss_hot, 34 s at ss_cold and 56 s at ff_cold
+       (eight runs at once on eight cores, schematic). The closing note of
+       that build gives the time of the CI run.
    * - R9
      - Budget errors in the power table and the stretch ratio; the ladder's
        power was not defined.

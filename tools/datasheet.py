@@ -45,8 +45,10 @@ def runs(spec, bench):
 
 
 def value(table, bench, run, name, fmt="{:.3g}"):
-    found = table.get(bench, {}).get(run, {}).get(name)
-    return "not run" if found is None else fmt.format(found)
+    if run not in table.get(bench, {}):
+        return "not run"
+    found = table[bench][run].get(name)
+    return "no value" if found is None else fmt.format(found)
 
 
 def offset_sigma(table, corner, name):
@@ -100,20 +102,23 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", default="build/signoff/forswap/spec")
     parser.add_argument("--commit", required=True)
+    parser.add_argument("--run", default="", help="how the run was made, for the opening sentence")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--note", default="", help="a sentence on what the run did not give")
     args = parser.parse_args()
     spec = pathlib.Path(args.spec)
     out = pathlib.Path(args.out)
     benches = ["adc_ramp", "adc_meta", "adc_power", "adc_wake", "adc_pd", "adc_scaling", "adc_320",
                "cmp_offset", "cmp_tdec", "cmp_kick", "th_pedestal"]
     table = {b: runs(spec, b) for b in benches}
-    run_name = f"`signoff run signoff/forswap.toml` at commit {args.commit}"
+    run_name = f"`signoff run signoff/forswap.toml` at commit {args.commit}" + (f" ({args.run})" if args.run else "")
 
     lines = ["# Forswap datasheet", "",
              f"Every figure below is from the schematic (no block is drawn yet), made by {run_name}, "
              "unless a row says otherwise. The whole-converter benches run every analog block as "
              "transistors with the controller co-simulated through d_cosim. \"not run\" marks a bench "
-             "that did not give the figure at that corner.", ""]
+             "that does not run at that corner, and \"no value\" one that ran and gave no figure "
+             "(its run log says why).", ""]
 
     lines += ["## Whole converter", "",
               "| figure | tt | ss_hot | ss_cold | ff_cold | bench |", "|---|---|---|---|---|---|"]
@@ -148,9 +153,12 @@ def main():
             ("lost samples at 320 MS/s", "adc_320", "ss_hot", "lost_samples"),
             ("flash fraction at 320 MS/s", "adc_320", "ss_hot", "flash_fraction"),
             ("largest code error at 320 MS/s (LSB)", "adc_320", "ss_hot", "max_error_lsb")]:
-        lines.append(f"| {label} | {value(table, bench, run, name)} | {bench}, {run} |")
+        fmt = "{:.3f}" if name.endswith("_mw") else "{:.3g}"
+        lines.append(f"| {label} | {value(table, bench, run, name, fmt)} | {bench}, {run} |")
     lines += ["", "Power and flash fraction against clock rate at each corner need a sweep that has "
               "not been run; only the points above exist.", ""]
+    if args.note:
+        lines += [args.note, ""]
 
     lines += ["## Comparator", "",
               "| figure | tt | ss_hot | ss_cold | ff_cold | bench |", "|---|---|---|---|---|---|"]

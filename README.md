@@ -19,6 +19,41 @@ by the deadline rule, which costs at most 1 LSB.
                           START KILL SELA ODD ◄──────────────┘
 ```
 
+## Results
+
+All figures are from the schematic (nothing is drawn yet), made by the
+CI run of `signoff run signoff/forswap.toml` at commit 9da9b93, with every
+analog block as transistors and the controller co-simulated. The verdict
+of that run is SIGNOFF OPEN. Every row not met is in signoff/pending with
+its cause, and the datasheet (doc/datasheet.md) has the figures at every
+corner.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|
+| missing codes on a slow ramp | 0 | 0 | 4 | 3 | 8 | met at tt only |
+| largest code error on the ramp (LSB) | 1 | 1 | 8 | 15 | 11 | met at tt only |
+| lost samples on the ramp | 0 | 0 | 0 | 0 | 0 | met |
+| bad cycles within 1 mV of the thresholds | 0 | 0 | 14 | 15 | 17 | met at tt only |
+| cycles from EN to the first good code | 20 | 4 | 4 | 4 | none | missed at ff_cold |
+| comparator 15 offset sigma, 30 samples (mV) | 6 | 5.32 | 6.21 | 5.59 | 4.75 | missed at ss_hot |
+| decision time at 5 mV (ns) | 1.2 | | 1.18 | | | met |
+| supply power at 250 MS/s (mW) | 2.2 | 2.945 | | | | missed |
+| power-down current (uA) | 2 | 3.12 | | | | missed |
+| ENOB, model | 3.6 | | | | | model not built |
+| controller bench failures | 0 | 0 | | | | met |
+| controller outputs unknown after reset | 0 | 0 | | | | met |
+
+The flash fraction on the ramp is 0.72 at tt, where most searches overrun
+their cycle and the next conversion runs as a flash, so DAFS is at work
+even at the typical corner.
+
+The datasheet, with the flash fraction and the power against clock rate,
+is doc/datasheet.md. The design review's cases and the runs that cover
+them are in doc/design_review.rst, and each design failure met on the way
+has a note in doc/failures/.
+
+## Blocks
+
 | block | kind | contents |
 |---|---|---|
 | forswap_th | xschem | ping-pong track-and-hold, bootstrapped CMOS switches onto 3 pF cap_cmim hold capacitors |
@@ -42,15 +77,6 @@ by the deadline rule, which costs at most 1 LSB.
 | CODE[3:0] | out | binary code, 0 for the lowest input, 3 cycles after the sampling edge |
 | VALID | out | one half-cycle pulse a code |
 | FLASH | out | the code came from a flash conversion |
-
-## Results
-
-RESULTS_TABLE
-
-The datasheet, with the flash fraction and the power against clock rate,
-is doc/datasheet.md. The design review's cases and the runs that cover
-them are in doc/design_review.rst, and each design failure met on the way
-has a note in doc/failures/.
 
 ## Use
 

@@ -19,3 +19,12 @@ The known-answer test of the wake figure read 7 cycles where the table held
 code's sampling edge, which belongs to an earlier conversion while the
 pipeline is full. **Fix.** Each conversion keeps the rising edge of its own
 VALID pulse, and the wake figure counts to that.
+
+## Control commands that ngspice does not have
+
+adc_pd used `cut` to drop its start-up, and adc_scaling used `mv` to keep
+the table of its first transient. Neither is an ngspice command. The
+power-down run of the first sign-off run gave no value, and the scaling run
+of the CI run at commit 9da9b93 gave none either. **Fix.** The power-down
+measurement skips the first 20% of its record itself, and the scaling deck
+writes each table under its own name with `wrdata`.
