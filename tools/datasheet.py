@@ -51,6 +51,14 @@ def value(table, bench, run, name, fmt="{:.3g}"):
     return "no value" if found is None else fmt.format(found)
 
 
+def corner_row(table, label, bench, name, fmt="{:.3g}", where=None):
+    cells = [value(table, bench, c, name, fmt) for c in CORNERS]
+    return f"| {label} | " + " | ".join(cells) + f" | {where or bench} |"
+
+
+CORNER_HEADER = ["| figure | tt | ss_hot | ss_cold | ff_cold | bench |", "|---|---|---|---|---|---|"]
+
+
 def offset_sigma(table, corner, name):
     samples = [f[name] for run, f in table.get("cmp_offset", {}).items()
                if run.startswith(f"{corner}_sample") and name in f and abs(f[name]) < 90]
@@ -120,8 +128,7 @@ def main():
              "that does not run at that corner, and \"no value\" one that ran and gave no figure "
              "(its run log says why).", ""]
 
-    lines += ["## Whole converter", "",
-              "| figure | tt | ss_hot | ss_cold | ff_cold | bench |", "|---|---|---|---|---|---|"]
+    lines += ["## Whole converter", ""] + CORNER_HEADER
     rows = [("missing codes on the ramp", "adc_ramp", "missing_codes", "{:.0f}"),
             ("largest code error on the ramp (LSB)", "adc_ramp", "max_error_lsb", "{:.0f}"),
             ("lost samples on the ramp", "adc_ramp", "lost_samples", "{:.0f}"),
@@ -130,9 +137,7 @@ def main():
             ("of those, flash cycles", "adc_meta", "flash_bad_cycles", "{:.0f}"),
             ("flash fraction near the thresholds", "adc_meta", "flash_fraction", "{:.2f}"),
             ("cycles from EN to the first good code", "adc_wake", "first_code_cycles", "{:.0f}")]
-    for label, bench, name, fmt in rows:
-        cells = [value(table, bench, c, name, fmt) for c in CORNERS]
-        lines.append(f"| {label} | " + " | ".join(cells) + f" | {bench} |")
+    lines += [corner_row(table, label, bench, name, fmt) for label, bench, name, fmt in rows]
     lines.append("")
 
     lines += ["## Power", "",
@@ -160,8 +165,7 @@ def main():
     if args.note:
         lines += [args.note, ""]
 
-    lines += ["## Comparator", "",
-              "| figure | tt | ss_hot | ss_cold | ff_cold | bench |", "|---|---|---|---|---|---|"]
+    lines += ["## Comparator", ""] + CORNER_HEADER
     for label, name in [("offset sigma, comparator 15 (mV)", "offset_mv"),
                         ("offset sigma, comparator 1 (mV)", "offset1_mv"),
                         ("offset sigma, comparator 8 (mV)", "offset8_mv")]:
@@ -170,19 +174,15 @@ def main():
             sigma, count = offset_sigma(table, corner, name)
             cells.append(sigma if count == 0 else f"{sigma} ({count})")
         lines.append(f"| {label} | " + " | ".join(cells) + " | cmp_offset, samples in brackets |")
-    lines.append("| decision time at 5 mV (ns) | " + " | ".join(
-        value(table, "cmp_tdec", c, "tdec_ns") for c in CORNERS) + " | cmp_tdec |")
-    lines.append("| flash against search threshold (mV) | " + " | ".join(
-        value(table, "cmp_kick", c, "kick_shift_mv") for c in CORNERS) + " | cmp_kick |")
+    lines.append(corner_row(table, "decision time at 5 mV (ns)", "cmp_tdec", "tdec_ns"))
+    lines.append(corner_row(table, "flash against search threshold (mV)", "cmp_kick", "kick_shift_mv"))
     lines.append("")
 
-    lines += ["## Track-and-hold", "",
-              "| figure | tt | ss_hot | ss_cold | ff_cold | bench |", "|---|---|---|---|---|---|"]
+    lines += ["## Track-and-hold", ""] + CORNER_HEADER
     for label, name in [("signal-dependent differential pedestal (mV)", "ped_diff_mv"),
                         ("common-mode pedestal (mV)", "ped_cm_mv"),
                         ("switch resistance (ohm)", "ron_ohm")]:
-        lines.append(f"| {label} | " + " | ".join(
-            value(table, "th_pedestal", c, name) for c in CORNERS) + " | th_pedestal |")
+        lines.append(corner_row(table, label, "th_pedestal", name))
     lines += ["", "## Area", "", "Not measured: no block is drawn yet.", ""]
 
     if transfer_plot(spec, out / "ramp_tt.png"):
