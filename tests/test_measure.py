@@ -182,10 +182,19 @@ def test_ngspice_names_are_read(tmp_path):
     assert measure.main(["meta", path, "--vdd", "1.2"]) == 0
 
 
+def supply_table(period, cycles, start_up_ma, running_ma):
+    """A clock and a supply current that is start_up_ma before the second edge, running_ma after."""
+    t = np.arange(0, cycles * period, period / 40)
+    shifted = t - period / 2
+    clk = np.where(((shifted % period) < period / 2) & (shifted >= 0), VDD, 0.0)
+    i_vdd = np.where(t < 1.5 * period, -start_up_ma * 1e-3, -running_ma * 1e-3)
+    return {"time": t, "clk": clk, "i_vdd": i_vdd, "i_vrp": np.full(len(t), -50e-6)}
+
+
 def test_scaling_ratio(tmp_path, capsys):
-    t = np.linspace(0, 1e-6, 11)
-    fast = write(tmp_path, {"time": t, "i_vdd": np.full(11, -1e-3), "i_vrp": np.full(11, -50e-6)}, "fast.txt")
-    slow = write(tmp_path, {"time": t, "i_vdd": np.full(11, -0.4e-3), "i_vrp": np.full(11, -50e-6)}, "slow.txt")
+    fast = write(tmp_path, supply_table(4e-9, 12, 10.0, 1.0), "fast.txt")
+    slow = write(tmp_path, supply_table(10e-9, 12, 10.0, 0.4), "slow.txt")
+    # the start-up current before the second edge must not count
     assert measure.main(["scaling", fast, slow, "--vdd", "1.2"]) == 0
     assert "power_ratio_pct = 42.86" in capsys.readouterr().out
     assert measure.main(["scaling", slow, fast, "--vdd", "1.2"]) == 0

@@ -180,6 +180,14 @@ def power(table, vdd, sources, start=None, stop=None):
     return {name: -vdd * np.trapezoid(table[name][keep], t) / span for name in sources}
 
 
+def converting_power(table, vdd, sources):
+    """Mean power over whole clock cycles from the second sampling edge on."""
+    edges = crossings(table["time"], table["clk"], vdd / 2)
+    if len(edges) < 3:
+        raise MeasureError("too few clock edges for whole cycles")
+    return power(table, vdd, sources, edges[1], edges[-1])
+
+
 def first_good_cycle(table, edges, found, vdd):
     """Clock edges from EN rising to the VALID pulse of the first code within 1 LSB."""
     t = table["time"]
@@ -216,8 +224,8 @@ def main(argv=None):
         if args.kind == "scaling":
             if not args.slow_table:
                 raise MeasureError("scaling needs the table of the slower run too")
-            fast = power(read_table(args.table, ["time"] + supplies), args.vdd, supplies)
-            slow = power(read_table(args.slow_table, ["time"] + supplies), args.vdd, supplies)
+            fast = converting_power(read_table(args.table, ["time", "clk"] + supplies), args.vdd, supplies)
+            slow = converting_power(read_table(args.slow_table, ["time", "clk"] + supplies), args.vdd, supplies)
             print(f"power_fast_mw = {sum(fast.values()) * 1e3:.4f}")
             print(f"power_slow_mw = {sum(slow.values()) * 1e3:.4f}")
             print(f"power_ratio_pct = {100 * sum(slow.values()) / sum(fast.values()):.2f}")
@@ -240,8 +248,7 @@ def main(argv=None):
             print(f"bad_cycles = {bad}")
             print(f"flash_bad_cycles = {sum(1 for c in found if c.flash and abs(c.error) > 1)}")
         if args.kind == "power":
-            # whole cycles from the second sampling edge on
-            each = power(table, args.vdd, supplies, edges[1], edges[-1])
+            each = converting_power(table, args.vdd, supplies)
             for name, value in each.items():
                 print(f"{p}power_{name}_mw = {value * 1e3:.4f}")
             print(f"{p}power_mw = {sum(each.values()) * 1e3:.4f}")
