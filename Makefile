@@ -8,20 +8,21 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLIST := build/netlist
 CORNER ?= tt
 
-XSCHEM_CELLS := forswap_th forswap_cmp forswap_ladder forswap_ready forswap_bank
+XSCHEM_CELLS := forswap_th forswap_cmp forswap_ladder
+SPICE_CELLS := forswap_ready forswap_bank
 
 .DELETE_ON_ERROR:
 
-.PHONY: all deps netlists ctrl test demo datasheet ready-sch meta-levels signoff pending clean
+.PHONY: all deps netlists ctrl test demo datasheet layout signoff pending clean
 
 all: netlists ctrl
 
-netlists: $(XSCHEM_CELLS:%=$(NETLIST)/%.spice) $(NETLIST)/forswap_array.spice
+netlists: $(XSCHEM_CELLS:%=$(NETLIST)/%.spice) $(SPICE_CELLS:%=$(NETLIST)/%.spice) $(NETLIST)/forswap_array.spice
 
 # XSCHEM NETLISTS
 # xschem writes the top cell's .subckt lines as comments; the awk step
 # turns them back into a subcircuit so the levels above can instance it.
-$(NETLIST)/%.spice: xschem/%.sch
+$(XSCHEM_CELLS:%=$(NETLIST)/%.spice): $(NETLIST)/%.spice: xschem/%.sch
 	@mkdir -p $(NETLIST) $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(NETLIST) $<
 	awk '/^\*\*\.subckt/ {sub(/^\*\*/, ""); head = 1; print; next} \
@@ -29,14 +30,21 @@ $(NETLIST)/%.spice: xschem/%.sch
 	     {head = 0} /^\*\*\.ends/ {sub(/^\*\*/, "")} {print}' $@ > $@.tmp && mv $@.tmp $@
 	@grep -q '^\.subckt $*' $@ && ! grep -q 'IS MISSING' $@ || { echo "bad netlist $@"; exit 1; }
 
+# HAND-WRITTEN CELLS
+$(SPICE_CELLS:%=$(NETLIST)/%.spice): $(NETLIST)/%.spice: spice/%.spice
+	@mkdir -p $(NETLIST)
+	cp $< $@
+
 $(NETLIST)/forswap_array.spice: $(NETLIST)/forswap_cmp.spice $(NETLIST)/forswap_ladder.spice spice/forswap_array.spice
 	cat $^ > $@
 
-ready-sch:
-	python3 tools/ready_sch.py xschem/forswap_ready.sch
+# LAYOUT
+# The ladder is drawn; the array waits for the comparator unit.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+build/layout/forswap_ladder.gds: layout/forswap_ladder.tcl layout/ladder.tcl layout/devices.tcl layout/extblock.py
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/forswap_ladder.tcl < /dev/null
 
-meta-levels:
-	python3 tools/meta_levels.py benches/adc_meta_levels.spi
+layout: build/layout/forswap_ladder.gds
 
 -include ctrl.mk
 
@@ -48,18 +56,31 @@ deps:
 
 # TESTS
 # Known-answer tests of the measurements, the controller's bench and its
-# reset test. The two controller runs print their counts; the sign-off run
-# holds them to zero.
+# reset test. The two controller targets exit 0 whenever their simulation
+# ran, so the counts they print are held to zero here, and a missing count
+# fails too.
 test: deps ctrl
 	PYTHONPATH=python python3 -m pytest -q tests
-	$(MAKE) -s ctrl-bench
-	$(MAKE) -s ctrl-reset
+	$(MAKE) -s ctrl-bench > build/ctrl/ctrl_bench.out; status=$$?; cat build/ctrl/ctrl_bench.out; test $$status -eq 0
+	@grep -qx 'failures = 0' build/ctrl/ctrl_bench.out || { echo "ctrl_bench: failures above 0 or no count"; exit 1; }
+	$(MAKE) -s ctrl-reset > build/ctrl/ctrl_reset.out; status=$$?; cat build/ctrl/ctrl_reset.out; test $$status -eq 0
+	@grep -qx 'unknown_outputs = 0' build/ctrl/ctrl_reset.out || { echo "ctrl_reset: unknown outputs or no count"; exit 1; }
 
 # MAIN JOB
-# A typical-corner conversion of the ramp, printing each sample's code.
+# A typical-corner conversion of a short ramp, one sample at the centre of
+# each code, printing the simulation's progress and then each sample's code.
+DEMO := build/signoff/demo
 demo: deps netlists ctrl
-	signoff sim signoff/forswap.toml adc_ramp --corner $(CORNER)
-	@grep '^sample' build/signoff/forswap.sim.adc_ramp/spec/adc_ramp/$(CORNER)/post.log
+	@rm -rf $(DEMO)
+	@echo "converting a ramp of 18 samples at $(CORNER), about 25 cycles of the whole converter"
+	@signoff sim signoff/forswap.toml adc_ramp --corner $(CORNER) --at nsamp=18 --out $(DEMO) \
+	  > build/demo.log 2>&1 & run=$$!; shown=""; \
+	while kill -0 $$run 2> /dev/null; do \
+	  sleep 5; last=$$(cat $(DEMO)/spec/adc_ramp/*/run.log 2> /dev/null | grep '^simulated cycle' | tail -1); \
+	  if [ -n "$$last" ] && [ "$$last" != "$$shown" ]; then echo "$$last"; shown="$$last"; fi; \
+	done; wait $$run || { tail -20 build/demo.log; exit 1; }
+	@grep -h '^sample' $(DEMO)/spec/adc_ramp/*/post.log
+	@grep -h -E '^(missing_codes|max_error_lsb|lost_samples|flash_fraction) = ' $(DEMO)/spec/adc_ramp/*/post.log
 
 # DATASHEET
 # Regenerates doc/datasheet.md and its plots from the last sign-off run.

@@ -7,14 +7,21 @@ NGSPICE_SCRIPTS ?= $(realpath $(dir $(shell command -v ngspice))../share/ngspice
 .PHONY: ctrl-bench ctrl-reset
 
 # CO-SIMULATION LIBRARY
-# The stock shim sets input bits with an int shift, so in_vec[31] spreads
-# over bits 31 to 63 and in_vec[63:32] land on in_vec[31:0]. vlnggen takes the first shim it finds on
-# ngspice's sourcepath, which starts with ".", so a copy with a 64-bit
-# shift is placed in $(CTRL_BUILD)/src. vlnggen names its library after a
-# .v argument, and with only .sv sources it writes ".so", renamed here.
+# The stock shim sets and reads port bits with an int shift, so bits 31 to 63
+# of a 64-bit port are misplaced. vlnggen takes the first shim it finds on
+# ngspice's sourcepath, which starts with ".", so a copy with a 64-bit shift
+# is placed in $(CTRL_BUILD)/src. vlnggen names its library after a .v
+# argument, and with only .sv sources it writes ".so", renamed here.
+# vlnggen lists the ports in the order of Verilator's header, which groups
+# them by width rather than by declaration. The d_cosim instance in
+# forswap_adc lists the bits in exactly this order, so the build stops if it
+# ever changes.
+CTRL_INPUTS_H := VL_DATA(8,in_ctl,1,0) VL_DATA(64,in_bank,63,0)
+CTRL_OUTPUTS_H := VL_DATA(8,out_vec,6,0)
+
 $(CTRL_BUILD)/forswap_ctrl_cosim.so: $(CTRL_COSIM_RTL) ctrl.mk
 	@test -f $(NGSPICE_SCRIPTS)/vlnggen || { echo "vlnggen not found under $(NGSPICE_SCRIPTS)"; exit 1; }
-	rm -rf $(CTRL_BUILD)/src $(CTRL_BUILD)/_obj_dir $(CTRL_BUILD)/.so
+	rm -rf $@ $(CTRL_BUILD)/src $(CTRL_BUILD)/_obj_dir $(CTRL_BUILD)/.so
 	mkdir -p $(CTRL_BUILD)/src
 	sed 's/(1 << /(1ULL << /g' $(NGSPICE_SCRIPTS)/src/verilator_shim.cpp > $(CTRL_BUILD)/src/verilator_shim.cpp
 	@! grep -q '(1 << ' $(CTRL_BUILD)/src/verilator_shim.cpp || { echo "shim still has an int shift"; exit 1; }
@@ -24,6 +31,11 @@ $(CTRL_BUILD)/forswap_ctrl_cosim.so: $(CTRL_COSIM_RTL) ctrl.mk
 	  $(addprefix $(CURDIR)/,$(CTRL_COSIM_RTL)) > vlnggen.log 2>&1 \
 	  || { tail -20 vlnggen.log; exit 1; }
 	@test -f $(CTRL_BUILD)/.so || { tail -20 $(CTRL_BUILD)/vlnggen.log; exit 1; }
+	@test "$$(grep -v '^/\*' $(CTRL_BUILD)/_obj_dir/inputs.h | tr '\n' ' ')" = '$(CTRL_INPUTS_H) ' \
+	  || { echo "port order changed, inputs.h:"; cat $(CTRL_BUILD)/_obj_dir/inputs.h; exit 1; }
+	@test "$$(grep -v '^/\*' $(CTRL_BUILD)/_obj_dir/outputs.h | tr '\n' ' ')" = '$(CTRL_OUTPUTS_H) ' \
+	  || { echo "port order changed, outputs.h:"; cat $(CTRL_BUILD)/_obj_dir/outputs.h; exit 1; }
+	@test -z "$$(grep -v '^/\*' $(CTRL_BUILD)/_obj_dir/inouts.h)" || { echo "unexpected inout ports"; exit 1; }
 	mv $(CTRL_BUILD)/.so $@
 
 # VERILATOR BENCH

@@ -11,12 +11,35 @@ Forswap slow ramp over full scale plus 1 LSB
 Vinp VINP_S 0 PWL(0 {vcm-0.2125} {tfirst} {vcm-0.2125} {tlast} {vcm+0.2125})
 Vinn VINN_S 0 PWL(0 {vcm+0.2125} {tfirst} {vcm+0.2125} {tlast} {vcm-0.2125})
 
+* PROGRESS
+* The control section reads the period and the stop time from these two
+* probes, so the ramp is run a cycle at a time and its log shows how far it got.
+Vperiod probe_period 0 {tclk}
+Vstop probe_stop 0 {tlast+5*tclk}
+Rperiod probe_period 0 1meg
+Rstop probe_stop 0 1meg
+
 .tran 50p {tlast+5*tclk}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+stop when time > 1p
 run
+let period = v(probe_period)[0]
+let total = floor(v(probe_stop)[0]/period)
+let cycle = 1
+while cycle < total
+  let next = cycle*period
+  delete all
+  stop when time > $&next
+  resume
+  echo "simulated cycle $&cycle of $&total"
+  let cycle = cycle + 1
+end
+delete all
+resume
+echo "simulated cycle $&total of $&total"
 rusage time
 wrdata waves.txt v(clk) v(vinp_s) v(vinn_s) v(en) v(valid) v(flash) v(code0) v(code1) v(code2) v(code3) i(vdd) i(vrp)
 .endc

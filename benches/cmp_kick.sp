@@ -9,14 +9,10 @@ Vrefn refn_src 0 {vrefn}
 Rrefn refn_src VREFN 25
 Ven en_src 0 {vdd}
 Ren en_src EN 100
-Vsa sa_src 0 {vdd}
-Rsa sa_src SA 200
-Vsb sb_src 0 0
-Rsb sb_src SB 200
 
-* HELD INPUT
-* Each cycle drives the hold capacitors through 25 ohm for 1.3 ns after the reset, then opens the
-* switch 0.2 ns before the firing.
+* HELD INPUTS
+* Each cycle drives channel A's hold capacitors through 25 ohm for 1.3 ns after the reset, then
+* opens the switch 0.2 ns before the firing. Channel B holds a full-scale sample of the other sign.
 .model hold sw(vt=0.5 vh=0.1 ron=25 roff=1e12)
 Vtrack track 0 PULSE(1 0 1.0n 20p 20p 1.68n 3n)
 Vhp hp_src 0 {vcm}
@@ -25,20 +21,21 @@ Xchp HAP VSS cap_cmim w=44.72e-6 l=44.72e-6
 Vhn hn_src 0 {vcm}
 Shn hn_src HAN track 0 hold
 Xchn HAN VSS cap_cmim w=44.72e-6 l=44.72e-6
-Vhb hb_src 0 {vcm}
-Rhbp hb_src HBP 25
-Rhbn hb_src HBN 25
+Vhbp hbp_src 0 {vcm - 0.2}
+Rhbp hbp_src HBP 25
 Xchbp HBP VSS cap_cmim w=44.72e-6 l=44.72e-6
+Vhbn hbn_src 0 {vcm + 0.2}
+Rhbn hbn_src HBN 25
 Xchbn HBN VSS cap_cmim w=44.72e-6 l=44.72e-6
 
-* FIRING
-* Two inverters stand in for the sg13g2_or2_1 that fires each comparator, output stage sized as in that cell.
+* FIRING GATES
+* An inverter pair stands in for each firing gate: inner stage and output stage as in sg13g2_and2_2.
 .subckt firing IN CK VDD VSS
-Xp1 mid IN VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u
-Xn1 mid IN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u
-Xp2 CK mid VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u
-Xn2 CK mid VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u
-Cwire CK VSS 10f
+Xp1 mid IN VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1 as=0.2856p ad=0.2856p ps=2.36u pd=2.36u
+Xn1 mid IN VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
+Xp2 CK mid VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1 as=0.7616p ad=0.4256p ps=5.84u pd=3u
+Xn2 CK mid VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1 as=0.5032p ad=0.2812p ps=4.32u pd=2.24u
+Cwire CK VSS 8f
 .ends firing
 
 Vfire fire 0 PULSE(0 1 1.2n 50p 50p 1.35n 3n)
@@ -72,25 +69,26 @@ Bfire12 f12 0 V = v(fire)*v(sel12)*v(VDD)
 Bfire13 f13 0 V = v(fire)*v(sel13)*v(VDD)
 Bfire14 f14 0 V = v(fire)*v(sel14)*v(VDD)
 Bfire15 f15 0 V = v(fire)*v(sel15)*v(VDD)
-Xf1 f1 CK1 VDD VSS firing
-Xf2 f2 CK2 VDD VSS firing
-Xf3 f3 CK3 VDD VSS firing
-Xf4 f4 CK4 VDD VSS firing
-Xf5 f5 CK5 VDD VSS firing
-Xf6 f6 CK6 VDD VSS firing
-Xf7 f7 CK7 VDD VSS firing
-Xf8 f8 CK8 VDD VSS firing
-Xf9 f9 CK9 VDD VSS firing
-Xf10 f10 CK10 VDD VSS firing
-Xf11 f11 CK11 VDD VSS firing
-Xf12 f12 CK12 VDD VSS firing
-Xf13 f13 CK13 VDD VSS firing
-Xf14 f14 CK14 VDD VSS firing
-Xf15 f15 CK15 VDD VSS firing
+Xf1 f1 CKA1 VDD VSS firing
+Xf2 f2 CKA2 VDD VSS firing
+Xf3 f3 CKA3 VDD VSS firing
+Xf4 f4 CKA4 VDD VSS firing
+Xf5 f5 CKA5 VDD VSS firing
+Xf6 f6 CKA6 VDD VSS firing
+Xf7 f7 CKA7 VDD VSS firing
+Xf8 f8 CKA8 VDD VSS firing
+Xf9 f9 CKA9 VDD VSS firing
+Xf10 f10 CKA10 VDD VSS firing
+Xf11 f11 CKA11 VDD VSS firing
+Xf12 f12 CKA12 VDD VSS firing
+Xf13 f13 CKA13 VDD VSS firing
+Xf14 f14 CKA14 VDD VSS firing
+Xf15 f15 CKA15 VDD VSS firing
 
 * ARRAY
-Xarray CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15
-+ SA SB HAP HAN HBP HBN VREFP VREFN EN
+Xarray CKA1 CKA2 CKA3 CKA4 CKA5 CKA6 CKA7 CKA8 CKA9 CKA10 CKA11 CKA12 CKA13 CKA14 CKA15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ HAP HAN HBP HBN VREFP VREFN EN
 + DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15
 + DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15
 + VDD VSS forswap_array

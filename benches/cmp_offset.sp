@@ -1,4 +1,4 @@
-Forswap comparator offset by bisection, comparators 15, 1 and 8
+Forswap comparator offset by bisection, comparators 15, 1 and 8 on both channels
 
 * SUPPLIES AND REFERENCES
 Vdd VDD 0 {vdd}
@@ -9,84 +9,55 @@ Vrefn refn_src 0 {vrefn}
 Rrefn refn_src VREFN 25
 Ven en_src 0 {vdd}
 Ren en_src EN 100
-Vsa sa_src 0 {vdd}
-Rsa sa_src SA 200
-Vsb sb_src 0 0
-Rsb sb_src SB 200
 
-* HELD INPUT
+* HELD INPUTS
 Vhp hp_src 0 {vcm}
 Rhp hp_src HAP 25
 Chp HAP 0 3p
 Vhn hn_src 0 {vcm}
 Rhn hn_src HAN 25
 Chn HAN 0 3p
-Vhb hb_src 0 {vcm}
-Rhbp hb_src HBP 25
-Rhbn hb_src HBN 25
+Vhbp hbp_src 0 {vcm - 0.2}
+Rhbp hbp_src HBP 25
 Chbp HBP 0 3p
+Vhbn hbn_src 0 {vcm + 0.2}
+Rhbn hbn_src HBN 25
 Chbn HBN 0 3p
 
-* FIRING
-* Two inverters stand in for the sg13g2_or2_1 that fires each comparator, output stage sized as in that cell.
+* FIRING GATES
+* An inverter pair stands in for each firing gate: inner stage and output stage as in sg13g2_and2_2.
 .subckt firing IN CK VDD VSS
-Xp1 mid IN VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u
-Xn1 mid IN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u
-Xp2 CK mid VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u
-Xn2 CK mid VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u
-Cwire CK VSS 10f
+Xp1 mid IN VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1 as=0.2856p ad=0.2856p ps=2.36u pd=2.36u
+Xn1 mid IN VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
+Xp2 CK mid VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1 as=0.7616p ad=0.4256p ps=5.84u pd=3u
+Xn2 CK mid VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1 as=0.5032p ad=0.2812p ps=4.32u pd=2.24u
+Cwire CK VSS 8f
 .ends firing
 
-Vfire fire 0 PULSE(0 1 0.1n 50p 50p 1.35n 2n)
-Vsel1 sel1 0 0
-Vsel2 sel2 0 0
-Vsel3 sel3 0 0
-Vsel4 sel4 0 0
-Vsel5 sel5 0 0
-Vsel6 sel6 0 0
-Vsel7 sel7 0 0
-Vsel8 sel8 0 0
-Vsel9 sel9 0 0
-Vsel10 sel10 0 0
-Vsel11 sel11 0 0
-Vsel12 sel12 0 0
-Vsel13 sel13 0 0
-Vsel14 sel14 0 0
-Vsel15 sel15 0 0
-Bfire1 f1 0 V = v(fire)*v(sel1)*v(VDD)
-Bfire2 f2 0 V = v(fire)*v(sel2)*v(VDD)
-Bfire3 f3 0 V = v(fire)*v(sel3)*v(VDD)
-Bfire4 f4 0 V = v(fire)*v(sel4)*v(VDD)
-Bfire5 f5 0 V = v(fire)*v(sel5)*v(VDD)
-Bfire6 f6 0 V = v(fire)*v(sel6)*v(VDD)
-Bfire7 f7 0 V = v(fire)*v(sel7)*v(VDD)
-Bfire8 f8 0 V = v(fire)*v(sel8)*v(VDD)
-Bfire9 f9 0 V = v(fire)*v(sel9)*v(VDD)
-Bfire10 f10 0 V = v(fire)*v(sel10)*v(VDD)
-Bfire11 f11 0 V = v(fire)*v(sel11)*v(VDD)
-Bfire12 f12 0 V = v(fire)*v(sel12)*v(VDD)
-Bfire13 f13 0 V = v(fire)*v(sel13)*v(VDD)
-Bfire14 f14 0 V = v(fire)*v(sel14)*v(VDD)
-Bfire15 f15 0 V = v(fire)*v(sel15)*v(VDD)
-Xf1 f1 CK1 VDD VSS firing
-Xf2 f2 CK2 VDD VSS firing
-Xf3 f3 CK3 VDD VSS firing
-Xf4 f4 CK4 VDD VSS firing
-Xf5 f5 CK5 VDD VSS firing
-Xf6 f6 CK6 VDD VSS firing
-Xf7 f7 CK7 VDD VSS firing
-Xf8 f8 CK8 VDD VSS firing
-Xf9 f9 CK9 VDD VSS firing
-Xf10 f10 CK10 VDD VSS firing
-Xf11 f11 CK11 VDD VSS firing
-Xf12 f12 CK12 VDD VSS firing
-Xf13 f13 CK13 VDD VSS firing
-Xf14 f14 CK14 VDD VSS firing
-Xf15 f15 CK15 VDD VSS firing
+Vfire fire 0 PULSE(0 1 0.1n 50p 50p 1.3n 2n)
+Vsela15 sela15 0 0
+Vsela1 sela1 0 0
+Vsela8 sela8 0 0
+Vselb15 selb15 0 0
+Vselb1 selb1 0 0
+Vselb8 selb8 0 0
+Bfirea15 fa15 0 V = v(fire)*v(sela15)*v(VDD)
+Bfirea1 fa1 0 V = v(fire)*v(sela1)*v(VDD)
+Bfirea8 fa8 0 V = v(fire)*v(sela8)*v(VDD)
+Bfireb15 fb15 0 V = v(fire)*v(selb15)*v(VDD)
+Bfireb1 fb1 0 V = v(fire)*v(selb1)*v(VDD)
+Bfireb8 fb8 0 V = v(fire)*v(selb8)*v(VDD)
+Xfa15 fa15 CKA15 VDD VSS firing
+Xfa1 fa1 CKA1 VDD VSS firing
+Xfa8 fa8 CKA8 VDD VSS firing
+Xfb15 fb15 CKB15 VDD VSS firing
+Xfb1 fb1 CKB1 VDD VSS firing
+Xfb8 fb8 CKB8 VDD VSS firing
 
 * ARRAY
-Xarray CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15
-+ SA SB HAP HAN HBP HBN VREFP VREFN EN
+Xarray CKA1 0 0 0 0 0 0 CKA8 0 0 0 0 0 0 CKA15
++ CKB1 0 0 0 0 0 0 CKB8 0 0 0 0 0 0 CKB15
++ HAP HAN HBP HBN VREFP VREFN EN
 + DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15
 + DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15
 + VDD VSS forswap_array
@@ -104,64 +75,149 @@ Cdn15 DN15 0 16f
 set num_threads=1
 save v(dp15) v(dn15) v(dp1) v(dn1) v(dp8) v(dn8)
 
-* One transient holds every firing. It is paused before each decision is read, and the input is
-* moved while the comparator is still latched, which saves an operating point a step.
 stop when time > 0.05n
-tran 50p 100n
+tran 50p 44n
 let vcm = @vhp[dc]
+let vhalf = @vdd[dc]/2
 let lsb = (@vrefp[dc] - @vrefn[dc])/8
 let period = 2e-9
-let cycle = 0
 let good = 1
-let trip = vector(16)
+let cycle = 0
 
 * BISECTION
-* 9 steps over +-32 mV give 0.125 mV. Each comparator fires once unread first, so every
-* step starts from the state left by a firing.
-foreach k 15 1 8
-  alter vsel$k dc = 1
-  let lo = ($k - 8)*lsb - 0.032
-  let hi = ($k - 8)*lsb + 0.032
+* Entries 0 to 2 are comparators 15, 1 and 8 on channel A, entries 3 to 5 the same on channel B.
+* Each phase searches one comparator on each channel side by side, never the same comparator on
+* both, so each channel's held sample sits at a threshold of its own while the other is
+* searched. Comparators 15 and 1 share taps t1 and t15, so in the first phase each takes the
+* other's kickback, as in a flash. Six steps over +-51.2 mV give 1.6 mV. A decision still open
+* at the read counts as low, which is within the resolution of the step that made it; more than
+* two such reads in a search, or a trip at the edge of the range, fails the run.
+let ideal = vector(6)
+let ideal[0] = 7*lsb
+let ideal[1] = -7*lsb
+let ideal[2] = 0
+let ideal[3] = 7*lsb
+let ideal[4] = -7*lsb
+let ideal[5] = 0
+let lo = ideal - 0.0512
+let hi = ideal + 0.0512
+let undecided = vector(6)*0
+foreach phase 1 2 3
+  if $phase = 1
+    set ja = 0
+    set jb = 4
+    set ka = 15
+    set kb = 1
+  end
+  if $phase = 2
+    set ja = 1
+    set jb = 5
+    set ka = 1
+    set kb = 8
+  end
+  if $phase = 3
+    set ja = 2
+    set jb = 3
+    set ka = 8
+    set kb = 15
+  end
+
+* The held inputs move to the new phase at the last read, as in every step, and the
+* selections change once the fire pulse is low, so a newly selected line never fires a
+* fragment of a cycle. The new pair then fires once unread: the first firing after a long
+* idle trips apart from the firings that follow it (Comparator, Open items).
+  let mida = (lo[$ja] + hi[$ja])/2
+  let midb = (lo[$jb] + hi[$jb])/2
+  alter vhp dc = vcm + mida/2
+  alter vhn dc = vcm - mida/2
+  alter vhbp dc = vcm + midb/2
+  alter vhbn dc = vcm - midb/2
+  if cycle > 0
+    let tswitch = 1.7e-9 + (cycle - 1)*period
+    delete all
+    stop when time > $&tswitch
+    resume
+  end
+  if $phase = 1
+    alter vsela15 dc = 1
+    alter vselb1 dc = 1
+  end
+  if $phase = 2
+    alter vsela15 dc = 0
+    alter vselb1 dc = 0
+    alter vsela1 dc = 1
+    alter vselb8 dc = 1
+  end
+  if $phase = 3
+    alter vsela1 dc = 0
+    alter vselb8 dc = 0
+    alter vsela8 dc = 1
+    alter vselb15 dc = 1
+  end
+  let tread = 1.35e-9 + cycle*period
+  delete all
+  stop when time > $&tread
+  resume
   let cycle = cycle + 1
-  repeat 9
-    let mid = (lo + hi)/2
-    alter vhp dc = vcm + mid/2
-    alter vhn dc = vcm - mid/2
-    let tread = 1.4e-9 + cycle*period
+  repeat 6
+    let mida = (lo[$ja] + hi[$ja])/2
+    let midb = (lo[$jb] + hi[$jb])/2
+    alter vhp dc = vcm + mida/2
+    alter vhn dc = vcm - mida/2
+    alter vhbp dc = vcm + midb/2
+    alter vhbn dc = vcm - midb/2
+    let tread = 1.35e-9 + cycle*period
     delete all
     stop when time > $&tread
     resume
     if time[length(time) - 1] < tread
       let good = 0
     end
-    let last = length(v(dp$k)) - 1
-    let margin = v(dp$k)[last] - v(dn$k)[last]
-    if margin > 0
-      let hi = mid
+    let last = length(v(dp15)) - 1
+    let upa = v(dp$ka)[last] - v(dn$ka)[last]
+    let upb = v(dp$kb)[last] - v(dn$kb)[last]
+    if abs(upa) < vhalf
+      let undecided[$ja] = undecided[$ja] + 1
+    end
+    if abs(upb) < vhalf
+      let undecided[$jb] = undecided[$jb] + 1
+    end
+    if upa > 0
+      let hi[$ja] = mida
     else
-      let lo = mid
+      let lo[$ja] = mida
+    end
+    if upb > 0
+      let hi[$jb] = midb
+    else
+      let lo[$jb] = midb
     end
     let cycle = cycle + 1
   end
-  let trip[$k] = (lo + hi)/2
-  let treset = 1.75e-9 + (cycle - 1)*period
-  delete all
-  stop when time > $&treset
-  resume
-  alter vsel$k dc = 0
 end
 
-let offset15 = 1000*(trip[15] - 7*lsb)
-let offset1 = 1000*(trip[1] + 7*lsb)
-let offset8 = 1000*trip[8]
-* A transient that stopped early leaves nothing to trust.
-if good = 0
-  let offset15 = 999
-  let offset1 = 999
-  let offset8 = 999
+let offset = 1000*((lo + hi)/2 - ideal)
+if vecmax(undecided) > 2
+  let good = 0
 end
-echo "offset_mv = $&offset15"
-echo "offset1_mv = $&offset1"
-echo "offset8_mv = $&offset8"
+if vecmax(abs(offset)) > 50
+  let good = 0
+end
+let offset15 = offset[0]
+let offset1 = offset[1]
+let offset8 = offset[2]
+let offsetb15 = offset[3]
+let offsetb1 = offset[4]
+let offsetb8 = offset[5]
+if good = 1
+  echo "offset_mv = $&offset15"
+  echo "offset1_mv = $&offset1"
+  echo "offset8_mv = $&offset8"
+  echo "offsetb_mv = $&offsetb15"
+  echo "offsetb1_mv = $&offsetb1"
+  echo "offsetb8_mv = $&offsetb8"
+else
+  echo "offset search failed: offsets $&offset mV; a decision was missing or a trip reached the edge of the range"
+end
 .endc
 .end

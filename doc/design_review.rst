@@ -4,9 +4,14 @@ Design review
 The Forswap architecture was reviewed before design by reviewers who had
 no part in it and who worked concrete cases through it by hand. Nothing was
 simulated in the review. A second reading of the architecture and the
-specification later added cases S1 to S6. Each row names the test or run
-that covers the case, or says that the part which will cover it is not
-built yet.
+specification later added cases S1 to S6. Once the first cut had been
+measured, its conversion loop was read from internal nodes and the
+architecture's Timing, comparator, ready, controller and verification
+sections were rewritten (cases Q1 to Q8), and a reviewer who had no part in
+the rewrite worked cases through it by hand (P1 to P5).
+
+Each row names the test or run that covers the case and says whether that
+run passes, or says that the part which will cover it is not built yet.
 
 Severity is blocker (a binding row or the main function fails), major (a
 limit is at risk or a figure is wrong) or minor.
@@ -38,9 +43,10 @@ limit is at risk or a figure is wrong) or minor.
        repeated. BF and SELA changing at the edge reach a conversion in
        flight.
      - blocker
-     - One decision bank a channel in forswap_ready, cleared only by the
-       next GO on its own channel. The mode and the channel are latched
-       when GO is set.
+     - One decision bank a channel, cleared only by the next start on its
+       own channel. The mode is latched when GO is set. Latching the
+       channel at GO, as the first cut did, was the cause of Q3; the channel
+       is now armed at the edge and run from a latch (P1).
      - ctrl_bench case 3 (DONE 0.2 ns after the edge, next sample 10 codes
        away); the per-sample error printed by adc_power and adc_320.
    * - R3
@@ -75,11 +81,11 @@ limit is at risk or a figure is wrong) or minor.
      - START and KILL held as levels: GO is set again after a kill and a
        short search fires twice.
      - major
-     - One GO for each START edge: forswap_ready counts START edges and GO
-       edges in two toggle flip-flops and sets GO only while they differ
-       and the array is idle. KILL acts on its edge.
-     - ctrl_bench case 4 (exactly one GO a start, ff_cold timing); adc_ramp
-       at ff_cold.
+     - One GO a start: the start is armed at the clock edge and pending
+       until its GO, and the kill is a pulse from the falling edge. START and
+       KILL no longer come from the controller.
+     - ready_bench (exactly one GO a start) at every corner; adc_ramp at
+       ff_cold.
    * - R7
      - Co-simulation timing differs from silicon, and Verilator reads an
        input that is mid-swing at an edge as its old value, so only one
@@ -97,10 +103,10 @@ limit is at risk or a figure is wrong) or minor.
      - Cycle counts set per bench and cut before corners or rows: 2
        samples a code on the ramp (40 cycles), thresholds at -1 and +1 mV
        (36 cycles), 16- and 24-sample sine records.
-     - The CI run of the first cut measured 45 s of CPU a whole-converter
-       cycle at tt, 32 s at ss_hot, 34 s at ss_cold and 56 s at ff_cold
-       (eight runs at once on eight cores, schematic). The closing note of
-       that build gives the time of the CI run.
+     - The CI run of the first cut at commit 9da9b93 measured 45 s of CPU a
+       whole-converter cycle at tt, 32 s at ss_hot, 34 s at ss_cold and 56 s
+       at ff_cold (eight runs at once on eight cores, schematic), and took
+       83 minutes in all. Q6 sets the new aim.
    * - R9
      - Budget errors in the power table and the stretch ratio; the ladder's
        power was not defined.
@@ -113,30 +119,32 @@ limit is at risk or a figure is wrong) or minor.
        then latches the old channel and converts the other channel's
        sample.
      - blocker
-     - forswap_ready arms the start only after a delay cell (0.36 ns at
-       tt) on START, and the mode is decided inside forswap_ready. The
-       bound on the skew of SELA against START belongs in the controller's
-       SDC.
-     - The delay is in every whole-converter bench. The SDC bound is not
-       built yet (ctrl_flow).
+     - Superseded by P1: the start comes from the local clock edge and the
+       channel from the armed and run channel registers of forswap_ready,
+       so no controller output races the start. The delay cell that the
+       first fix put on START was removed.
+     - ready_bench at every corner.
    * - S2
      - The overrun flag was an asynchronous sample in the controller used
        with no settling time, so the controller could decode a search as a
        flash.
      - blocker
-     - The mode is decided in forswap_ready (array busy at the START edge,
-       sampled by a flip-flop and given the START delay to settle) and
+     - The mode is decided in forswap_ready (array busy at the clock edge,
+       sampled by a latch that closes on the edge, with comparator 8's
+       decision time to settle before the other fourteen fire) and
        stored with each bank. The controller decodes from the stored bit.
-     - ctrl_bench case 5 (overrun sample forced both ways); adc_power and
+     - ready_bench (both outcomes of the mode sample); ctrl_bench case 5
+       (mode sample forced both ways at the controller); adc_power and
        adc_320 print the mode of every sample.
    * - S3
      - A KILL meant for conversion k-1 arrives after k-1 ended by itself and
        clears the GO of flash k, so all fifteen read high.
      - blocker
-     - forswap_ready lets KILL clear GO only while the latched channel
-       differs from the present SELA, that is while the previous
+     - forswap_ready lets the kill clear GO only while the run channel
+       differs from the armed channel, that is while the previous
        conversion is the one running.
-     - ctrl_bench cases 4 and 7 (overruns at ss_hot); adc_320.
+     - ready_bench (DONE swept across the falling edge); ctrl_bench case 7
+       (overruns at ss_hot); adc_320.
    * - S4
      - Taking the worse of two outer comparators in each sample understates
        each comparator's sigma.
@@ -164,3 +172,117 @@ limit is at risk or a figure is wrong) or minor.
        needs two steps.
      - ctrl_bench case 6 (input on threshold 8 with 12 and 10 resolving
        late and 9 unresolved).
+   * - Q1
+     - The conversion loop of the first cut ran at about twice its budget:
+       CLK pin to the first firing 1.31 ns at tt and 2.03 ns at ss_hot, a
+       search step of 0.85 and 1.30 ns, GO falling to idle 1.0 and 1.6 ns
+       and a flash of 1.76 ns at tt. A search took about 4.5 ns at tt, so
+       72 to 75% of the conversions ran as a flash and power was 2.945 mW.
+     - blocker
+     - Start from the local clock, the channel out of the comparator's
+       stack (one clocked tail a channel on its own fire line), every
+       fan-out line buffered, a budget for each segment.
+     - cmp_tdec (rows cmp_search_step_tt and cmp_search_step_ss_hot);
+       ready_bench; power_250; the segment table of doc/loop_timing.md.
+   * - Q2
+     - ff_cold: the bank gate GOB (a nor2_1 into 31 latches) fell 9 ps after
+       DP8 had fallen, so every high decision was stored low and every
+       positive input read code 4.
+     - blocker
+     - GO falls, then the bank gate closes, then the fire lines fall. The
+       banks are set-only latches, so a falling decision can no longer
+       clear a stored one, and decision and resolved flag come from the
+       same two latches (P and N).
+     - ready_bench at every corner (bank gate closed before the outputs
+       fall); adc_ramp and adc_meta at ff_cold.
+   * - Q3
+     - ss_hot: channel A was never converted, because the pending
+       conversion latched the next SELA when its GO was set.
+     - blocker
+     - Armed and run channel registers in forswap_ready (P1).
+     - ready_bench; adc_ramp at ss_hot and ss_cold.
+   * - Q4
+     - lost_samples counted only missing VALID pulses, and VALID rose in
+       every cycle, so the figure could not fail (0 lost at 320 MS/s beside
+       an 11 LSB error). A conversion that never got its GO returned the
+       stale bank as a code.
+     - major
+     - A RAN flag in each bank, no VALID for a conversion that did not
+       run, and a lost sample is a missing VALID or a code more than 1 LSB
+       from ideal.
+     - tests/test_measure.py (a 3 LSB code counts as lost); ctrl_bench case
+       8 (RAN clear gives no VALID); adc_320.
+   * - Q5
+     - tt: a flash at +6.8 mV gave code 10, 2 LSB off, in adc_power, and no
+       transistor row held the sine's error.
+     - major
+     - adc_power.max_error_lsb is a project row at tt (power_code_error).
+     - adc_power at tt.
+   * - Q6
+     - CI took 92 of its 120 minutes at 37 s of CPU a whole-converter cycle
+       (2687 MOS, 1240 of them in the banks), before layout, model and
+       flow.
+     - major
+     - Banks of set-only latches (318 MOS a bank against 620), fewer
+       devices in the ready logic, a cheaper offset search; no row or
+       corner cut.
+     - The CI time and the CPU a cycle are in doc/loop_timing.md.
+   * - Q7
+     - The first cut's comparator decided in 1.18 ns at 5 mV at ss_hot
+       against a limit of 1.2 ns, which left nothing for the extracted
+       array.
+     - major
+     - A target of 0.8 ns on the schematic.
+     - cmp_tdec at ss_hot (row cmp_decision_time).
+   * - Q8
+     - adc_meta placed its levels at the ideal thresholds (S5), and the
+       deadline never acted at transistor level.
+     - major
+     - Levels at the real trip points, seeded by a block search of the same
+       array in the same command bench; deadline_cycles read from the bank
+       nodes.
+     - adc_meta at every corner.
+   * - P1
+     - A search still running at the next edge was moved onto the other
+       channel: with the channel latched at every edge, the fire lines
+       switched channel mid-decision, bank A closed early and bank B took
+       the old conversion's decisions.
+     - blocker
+     - An armed channel flip-flop loaded from ODD at the edge and a run
+       channel latch loaded while GO is low; the fire lines, bank gates and
+       clears follow the run channel, and the kill compares the two.
+     - ready_bench (a search overrunning the next edge on each channel).
+   * - P2
+     - The first Timing table did not add up (a 0.45 ns start through four
+       gates, a 0.65 ns step beside a 0.9 ns decision, a 0.3 ns idle
+       tree).
+     - major
+     - Budgets restated from cell sums and measurements; comparator 8 fires
+       on GO at once; a pending start counts as busy.
+     - The segment table of doc/loop_timing.md, measured at tt and ss_hot.
+   * - P3
+     - 320 MS/s at ss_hot, 45% duty: a kill cleared the GO of the next flash
+       0.4 ns after it was set, and with one GO a start the flash never
+       ran, so its bank read all unresolved and gave code 15.
+     - major
+     - The run channel is transparent while GO is low, so it names the
+       next conversion before its GO; GO's set is a level with the clear
+       dominant; the kill ends by itself once GO is low.
+     - ready_bench (DONE swept across the falling edge at 45, 50 and 55%
+       duty).
+   * - P4
+     - adc_meta at three levels a trip point, with a bisection of each trip
+       point in the converter, would take about 300 cycles a corner.
+     - major
+     - Trip points seeded by a block search of the array in the same
+       command bench, then one level a threshold and channel.
+     - adc_meta's cycle count and CPU seconds, printed with its figures.
+   * - P5
+     - The start, mode sample, kill, channel registers, RAN and bank order
+       moved into forswap_ready but were tested only in the controller's
+       own bench, which no longer makes them.
+     - major
+     - ready_bench: forswap_ready and both banks alone in ngspice, with
+       their own cells, real loads and edges, at three duty cycles.
+     - ready_bench, a row at every corner, and the planted fault
+       ready_gate_unbuffered.

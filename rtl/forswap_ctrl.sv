@@ -1,71 +1,51 @@
-// Forswap conversion controller: sequencing, bank capture, deadline rule and encoding.
+// Forswap conversion controller: channel parity, bank capture, deadline rule and encoding.
 module forswap_ctrl (
   input  logic        ck,
   input  logic        en,
-  input  logic [15:1] da,
-  input  logic [15:1] ra,
+  input  logic [15:1] pa,
+  input  logic [15:1] na,
   input  logic        ma,
-  input  logic [15:1] db,
-  input  logic [15:1] rb,
+  input  logic        rana,
+  input  logic [15:1] pb,
+  input  logic [15:1] nb,
   input  logic        mb,
-  output logic        start,
-  output logic        kill,
-  output logic        sela,
+  input  logic        ranb,
   output logic        odd,
   output logic [3:0]  code,
   output logic        valid,
   output logic        flash
 );
 
-  // SEQUENCING
-
-  logic odd_fall;   // odd, copied at the falling edge
-  logic odd_rise;   // odd_fall, copied at the rising edge
+  // CHANNEL PARITY
 
   always_ff @(posedge ck or negedge en)
-    if (!en) begin
-      odd      <= 1'b0;
-      sela     <= 1'b0;
-      odd_rise <= 1'b0;
-    end else begin
-      odd      <= ~odd;
-      sela     <= odd;
-      odd_rise <= odd_fall;
-    end
-
-  always_ff @(negedge ck or negedge en)
-    if (!en) odd_fall <= 1'b0;
-    else     odd_fall <= odd;
-
-  // start and kill are XORs of flops clocked on opposite edges. Only one
-  // input of each moves at a time, so neither output can glitch.
-  assign start = odd ^ odd_fall;
-  assign kill  = odd_fall ^ odd_rise;
+    if (!en) odd <= 1'b0;
+    else     odd <= ~odd;
 
   // BANK CAPTURE
 
   // Before the rising edge odd still names the channel of the conversion
   // being captured. After it the parity has flipped, so the falling-edge
   // capture selects the other way round.
-  logic [15:1] s1_dec, s1_res, s1_dec_sync, s1_res_sync;
-  logic [15:1] s2_dec, s2_res, s2_dec_sync, s2_res_sync;
-  logic        s2_mode, s2_mode_sync;
-  logic        live_sample, s1_live, s1_live_sync;
+  logic [15:1] s1_pos, s1_neg, s1_pos_sync, s1_neg_sync;
+  logic [15:1] s2_pos, s2_neg, s2_pos_sync, s2_neg_sync;
+  logic        s2_mode, s2_mode_sync, s2_ran, s2_ran_sync;
+  logic        live_sample, s1_live, s1_live_sync;   // pipeline fill after EN
 
   always_ff @(posedge ck or negedge en)
     if (!en) begin
-      s1_dec       <= '0;
-      s1_res       <= '0;
-      s1_dec_sync  <= '0;
-      s1_res_sync  <= '0;
+      s1_pos       <= '0;
+      s1_neg       <= '0;
+      s1_pos_sync  <= '0;
+      s1_neg_sync  <= '0;
       live_sample  <= 1'b0;
       s1_live      <= 1'b0;
       s1_live_sync <= 1'b0;
     end else begin
-      s1_dec       <= odd ? db : da;
-      s1_res       <= odd ? rb : ra;
-      s1_dec_sync  <= s1_dec;
-      s1_res_sync  <= s1_res;
+      s1_pos       <= odd ? pb : pa;
+      s1_neg       <= odd ? nb : na;
+      s1_pos_sync  <= s1_pos;
+      s1_neg_sync  <= s1_neg;
       live_sample  <= 1'b1;
       s1_live      <= live_sample;
       s1_live_sync <= s1_live;
@@ -73,36 +53,49 @@ module forswap_ctrl (
 
   always_ff @(negedge ck or negedge en)
     if (!en) begin
-      s2_dec       <= '0;
-      s2_res       <= '0;
+      s2_pos       <= '0;
+      s2_neg       <= '0;
       s2_mode      <= 1'b0;
-      s2_dec_sync  <= '0;
-      s2_res_sync  <= '0;
+      s2_ran       <= 1'b0;
+      s2_pos_sync  <= '0;
+      s2_neg_sync  <= '0;
       s2_mode_sync <= 1'b0;
+      s2_ran_sync  <= 1'b0;
     end else begin
-      s2_dec       <= odd ? da : db;
-      s2_res       <= odd ? ra : rb;
+      s2_pos       <= odd ? pa : pb;
+      s2_neg       <= odd ? na : nb;
       s2_mode      <= odd ? ma : mb;
-      s2_dec_sync  <= s2_dec;
-      s2_res_sync  <= s2_res;
+      s2_ran       <= odd ? rana : ranb;
+      s2_pos_sync  <= s2_pos;
+      s2_neg_sync  <= s2_neg;
       s2_mode_sync <= s2_mode;
+      s2_ran_sync  <= s2_ran;
     end
+
+  // A comparator is resolved once either of its bank flags is set, and the
+  // high flag is its decision.
+  logic [15:1] dec_early, res_early, dec_late, res_late;
+
+  assign dec_early = s1_pos_sync;
+  assign res_early = s1_pos_sync | s1_neg_sync;
+  assign dec_late  = s2_pos_sync;
+  assign res_late  = s2_pos_sync | s2_neg_sync;
 
   // SEARCH DECODE
 
   typedef enum logic [1:0] {WALK, LOW, FOLLOW, OPPOSITE} walk_t;
 
   function automatic logic [3:0] search_code(
-    input logic [15:1] dec_early, res_early, dec_late, res_late);
+    input logic [15:1] dec_s1, res_s1, dec_s2, res_s2);
     logic [15:0] dec1, res1, dec2, res2;
     walk_t       state;
     logic        decision, fill;
     logic [3:0]  node, child, step, lo;
 
-    dec1 = {dec_early, 1'b0};
-    res1 = {res_early, 1'b0};
-    dec2 = {dec_late, 1'b0};
-    res2 = {res_late, 1'b0};
+    dec1 = {dec_s1, 1'b0};
+    res1 = {res_s1, 1'b0};
+    dec2 = {dec_s2, 1'b0};
+    res2 = {res_s2, 1'b0};
     state = WALK;
     fill  = 1'b0;
     node  = 4'd8;
@@ -146,7 +139,7 @@ module forswap_ctrl (
 
   // FLASH DECODE
 
-  function automatic logic [3:0] flash_code(input logic [15:1] dec_late, res_late);
+  function automatic logic [3:0] flash_code(input logic [15:1] dec_s2, res_s2);
     logic [16:0] level;
     logic [3:0]  count;
     logic        vote;
@@ -154,7 +147,7 @@ module forswap_ctrl (
     level[0]  = 1'b1;
     level[16] = 1'b0;
     for (int k = 1; k <= 15; k++)
-      level[k] = res_late[k] ? dec_late[k] : 1'b1;
+      level[k] = res_s2[k] ? dec_s2[k] : 1'b1;
 
     count = 4'd0;
     for (int k = 1; k <= 15; k++) begin
@@ -170,10 +163,12 @@ module forswap_ctrl (
   logic       next_valid;
   logic       valid_rise, valid_fall;
 
-  assign next_code  = s2_mode_sync ? flash_code(s2_dec_sync, s2_res_sync)
-                                   : search_code(s1_dec_sync, s1_res_sync,
-                                                 s2_dec_sync, s2_res_sync);
-  assign next_valid = s1_live_sync;
+  assign next_code  = s2_mode_sync ? flash_code(dec_late, res_late)
+                                   : search_code(dec_early, res_early, dec_late, res_late);
+
+  // A conversion that never got its GO leaves RAN clear, so it shows as a
+  // missing VALID rather than as the stale code of its bank.
+  assign next_valid = s1_live_sync & s2_ran_sync;
 
   always_ff @(posedge ck or negedge en)
     if (!en) begin
@@ -190,7 +185,8 @@ module forswap_ctrl (
     if (!en) valid_fall <= 1'b0;
     else     valid_fall <= valid_rise;
 
-  // half-cycle valid pulse, built like start
+  // Half-cycle VALID pulse as the XOR of flops on opposite edges. Only one
+  // input moves at a time, so it cannot glitch.
   assign valid = valid_rise ^ valid_fall;
 
 endmodule

@@ -1,25 +1,25 @@
-// Forswap controller behind one input and one output vector for d_cosim.
+// Forswap controller behind two input vectors and one output vector for d_cosim.
 module forswap_ctrl_cosim (
-  input  logic [63:0] in_vec,
-  output logic [9:0]  out_vec
+  input  logic [1:0]  in_ctl,
+  input  logic [63:0] in_bank,
+  output logic [6:0]  out_vec
 );
 
   forswap_ctrl core (
-    .ck    (in_vec[0]),
-    .en    (in_vec[1]),
-    .ma    (in_vec[2]),
-    .mb    (in_vec[3]),
-    .da    (in_vec[18:4]),
-    .ra    (in_vec[33:19]),
-    .db    (in_vec[48:34]),
-    .rb    (in_vec[63:49]),
-    .start (out_vec[0]),
-    .kill  (out_vec[1]),
-    .sela  (out_vec[2]),
-    .odd   (out_vec[3]),
-    .code  (out_vec[7:4]),
-    .valid (out_vec[8]),
-    .flash (out_vec[9])
+    .ck    (in_ctl[0]),
+    .en    (in_ctl[1]),
+    .pa    (in_bank[14:0]),
+    .na    (in_bank[29:15]),
+    .ma    (in_bank[30]),
+    .rana  (in_bank[31]),
+    .pb    (in_bank[46:32]),
+    .nb    (in_bank[61:47]),
+    .mb    (in_bank[62]),
+    .ranb  (in_bank[63]),
+    .odd   (out_vec[0]),
+    .code  (out_vec[4:1]),
+    .valid (out_vec[5]),
+    .flash (out_vec[6])
   );
 
 endmodule

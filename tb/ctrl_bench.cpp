@@ -23,23 +23,23 @@ static const double FAR_MV = 10.0;     // at least this far from every threshold
 struct Timing {
   const char *name;
   double slow;      // scale of comparator t0 and tau
-  ps_t tlogic;      // controller clock to output
-  ps_t sela_skew;   // extra delay of sela behind start, inside the ready delay
-  ps_t settle;      // ready delay from start to GO
+  ps_t tlogic;      // controller clock to ODD at ready
+  ps_t settle;      // ready delay from the clock edge to GO
   ps_t reset;       // array reset after GO falls
-  ps_t res_lag;     // RES of a comparator follows its D by this much
 };
 
-static const Timing TT = {"tt", 1.0, 300, 150, 300, 300, 20};
-static const Timing SS_HOT = {"ss_hot", 1.6, 450, 200, 300, 300, 30};
-static const Timing FF_COLD = {"ff_cold", 0.6, 200, 100, 300, 300, 15};
+static const Timing TT = {"tt", 1.0, 300, 300, 300};
+static const Timing SS_HOT = {"ss_hot", 1.6, 450, 300, 300};
+static const Timing FF_COLD = {"ff_cold", 0.6, 200, 300, 300};
 
 // STIMULUS
 
 struct Force {
-  ps_t at;          // RES time after the conversion's own sampling edge, or NEVER
+  ps_t at;          // decision time after the conversion's own sampling edge, or NEVER
   int value;        // forced decision, or -1 for the sign of the overdrive
 };
+
+enum StartFault { START_OK, START_DROPPED, START_DROPPED_STALE };
 
 struct Conversion {
   double vin_mv = 0.0;
@@ -47,9 +47,12 @@ struct Conversion {
   std::map<int, Force> force;
   std::set<int> allowed;             // if not empty, the only codes accepted
   int expect_mode = -1;              // 0 search, 1 flash, -1 either
+  int expect_valid = -1;             // 0 or 1 when the case requires it
   int probe = 0;                     // comparator whose capture is checked, 0 for none
   int probe_sample = 0;              // 1 at the rising edge, 2 at the deadline
-  int probe_bits = 0;                // expected RES + 2 D of the probe
+  int probe_bits = 0;                // expected resolved + 2 x decision of the probe
+  ps_t go_hold = 0;                  // GO held until this long after the sampling edge
+  StartFault start = START_OK;
 };
 
 struct Segment {
@@ -61,12 +64,17 @@ struct Segment {
 
 // RESULTS
 
+struct Bank {
+  unsigned pos = 0, neg = 0;
+  int mode = 0, ran = 0;
+};
+
 struct Record {
   Conversion stim;
-  int channel = -1;                  // 0 A, 1 B
+  int channel = -1;                  // 0 A, 1 B, as armed from ODD
   int go_count = 0;
-  int mode = -1;                     // BF latched at GO
-  unsigned s1_d = 0, s1_r = 0, s2_d = 0, s2_r = 0;
+  int mode = -1;                     // mode latched at GO
+  Bank s1, s2;                       // bank as the controller sampled it
 };
 
 struct Tally {
@@ -125,8 +133,7 @@ static std::string bits(unsigned v) {
 
 // EVENT SIMULATION
 
-enum EventType { EV_CK, EV_ARRIVE, EV_SETTLED, EV_DECIDE, EV_RESOLVE, EV_RESET_DONE, EV_CHECK, EV_CHECK_LOW };
-enum Signal { SIG_START, SIG_KILL, SIG_SELA, SIG_ODD };
+enum EventType { EV_CK, EV_ODD, EV_SETTLED, EV_DECIDE, EV_RESET_DONE, EV_CHECK, EV_CHECK_LOW };
 
 struct Event {
   ps_t t;
@@ -137,10 +144,15 @@ struct Event {
 
 struct Pending {
   int conversion;
+  int channel;
   bool busy_at_start;
   bool settled;
 };
 
+// The model stands for forswap_ready and the comparators. It arms each start
+// at the local clock edge on the channel ODD named, sets GO once the array is
+// idle, kills a late conversion at the falling edge and fills the banks.
+// ready_bench tests that logic itself, so only the controller is checked here.
 class Bench {
 public:
   explicit Bench(Vforswap_ctrl *dut) : dut(dut) {}
@@ -154,14 +166,16 @@ public:
     for (size_t j = seg.conversions.size() + 1; j < records.size(); j++) records[j].stim.vin_mv = 25.0;
     reset_model();
 
-    // reset with the clock gated low and arbitrary banks
+    // Reset with the clock gated low. Both banks keep stale decisions with
+    // RAN set through EN rising, so nothing but the pipeline fill keeps the
+    // first deadline sample from showing as a code.
     dut->en = 0;
     dut->ck = 0;
-    push_bank(0x5a5a, 0x3c3c, 1, 0x7fff, 0x1234, 1);
+    bank[0] = Bank{0x5a5a, 0x25a5, 1, 1};
+    bank[1] = Bank{0x1234, 0x6dcb, 0, 1};
     settle_dut();
-    bool quiet = !dut->start && !dut->kill && !dut->sela && !dut->odd && !dut->code && !dut->valid && !dut->flash;
+    bool quiet = !dut->odd && !dut->code && !dut->valid && !dut->flash;
     check("reset", quiet, "outputs low while en is low", now, seg.name);
-    push_bank(0, 0, 0, 0, 0, 0);
     now += 3 * seg.period;
     dut->en = 1;
     settle_dut();
@@ -193,15 +207,13 @@ private:
   unsigned long seq = 0;
   ps_t now = 0;
 
-  // controller outputs as seen by ready, after tlogic
-  int seen[4] = {0, 0, 0, 0};
-  int last_out[4] = {0, 0, 0, 0};
-  int start_arrivals = 0;
+  // ODD as ready sees it, after tlogic
+  int odd_seen = 0, odd_last = 0;
 
   // ready and array
-  unsigned bank_d[2] = {0, 0}, bank_r[2] = {0, 0};
-  int bank_m[2] = {0, 0};
+  Bank bank[2];
   double held[2] = {0.0, 0.0};
+  int armed = 0;
   bool go = false, resetting = false;
   int go_gen = 0, go_sel = 0, go_bf = 0, go_conv = 0;
   std::deque<Pending> pending;
@@ -210,10 +222,9 @@ private:
 
   void reset_model() {
     while (!queue.empty()) queue.pop();
-    for (int i = 0; i < 4; i++) seen[i] = last_out[i] = 0;
-    start_arrivals = 0;
-    bank_d[0] = bank_d[1] = bank_r[0] = bank_r[1] = 0;
-    bank_m[0] = bank_m[1] = 0;
+    odd_seen = odd_last = 0;
+    bank[0] = bank[1] = Bank();
+    armed = 0;
     go = resetting = false;
     go_gen++;
     pending.clear();
@@ -222,27 +233,22 @@ private:
 
   void schedule(ps_t t, int type, int a, int b, int c) { queue.push(Event{t, seq++, type, a, b, c}); }
 
-  void push_bank(unsigned da, unsigned ra, int ma, unsigned db, unsigned rb, int mb) {
-    bank_d[0] = da, bank_r[0] = ra, bank_m[0] = ma;
-    bank_d[1] = db, bank_r[1] = rb, bank_m[1] = mb;
-  }
-
-  // Evaluate the controller and send each changed handshake output to ready after tlogic.
+  // Evaluate the controller and send a change of ODD to ready after tlogic.
   void settle_dut() {
-    dut->da = bank_d[0];
-    dut->ra = bank_r[0];
-    dut->ma = bank_m[0];
-    dut->db = bank_d[1];
-    dut->rb = bank_r[1];
-    dut->mb = bank_m[1];
+    dut->pa = bank[0].pos;
+    dut->na = bank[0].neg;
+    dut->ma = bank[0].mode;
+    dut->rana = bank[0].ran;
+    dut->pb = bank[1].pos;
+    dut->nb = bank[1].neg;
+    dut->mb = bank[1].mode;
+    dut->ranb = bank[1].ran;
     dut->eval();
-    int out[4] = {dut->start, dut->kill, dut->sela, dut->odd};
-    for (int s = 0; s < 4; s++)
-      if (out[s] != last_out[s]) {
-        last_out[s] = out[s];
-        if (dut->en) schedule(now + timing.tlogic + (s == SIG_SELA ? timing.sela_skew : 0), EV_ARRIVE, s, out[s], 0);
-        else seen[s] = out[s];
-      }
+    if (dut->odd != odd_last) {
+      odd_last = dut->odd;
+      if (dut->en) schedule(now + timing.tlogic, EV_ODD, odd_last, 0, 0);
+      else odd_seen = odd_last;
+    }
   }
 
   ps_t tdec(double overdrive_mv) const {
@@ -259,7 +265,7 @@ private:
     auto f = rec.stim.force.find(k);
     if (f != rec.stim.force.end()) {
       if (f->second.value >= 0) value = f->second.value;
-      if (f->second.at != NEVER) when = std::max(now + 1, edge_time[go_conv] + f->second.at - timing.res_lag);
+      if (f->second.at != NEVER) when = std::max(now + 1, edge_time[go_conv] + f->second.at);
     } else {
       ps_t d = tdec(overdrive);
       if (d != NEVER) when = now + d;
@@ -273,15 +279,14 @@ private:
     pending.pop_front();
     go = true;
     go_gen++;
-    go_sel = seen[SIG_SELA] ? 0 : 1;
+    go_sel = p.channel;
     go_bf = p.busy_at_start;
     go_conv = p.conversion;
     Record &rec = records[go_conv];
     rec.go_count++;
     rec.mode = go_bf;
-    bank_d[go_sel] = 0;
-    bank_r[go_sel] = 0;
-    bank_m[go_sel] = go_bf;
+    bank[go_sel].mode = go_bf;
+    bank[go_sel].ran = 1;
     settle_dut();
     if (go_bf)
       for (int k = 1; k <= 15; k++) fire(k);
@@ -298,14 +303,13 @@ private:
   void dispatch(const Event &ev) {
     switch (ev.type) {
       case EV_CK: on_clock(ev.a, ev.b); break;
-      case EV_ARRIVE: on_arrive(ev.a, ev.b); break;
+      case EV_ODD: odd_seen = ev.a; break;
       case EV_SETTLED:
         for (auto &p : pending)
           if (p.conversion == ev.a) p.settled = true;
         try_go();
         break;
       case EV_DECIDE: on_decide(ev.a, ev.b, ev.c); break;
-      case EV_RESOLVE: on_resolve(ev.a, ev.b, ev.c); break;
       case EV_RESET_DONE:
         if (ev.a == go_gen) {
           resetting = false;
@@ -319,68 +323,53 @@ private:
     }
   }
 
-  int channel_of(int j) const { return (j & 1) ? 1 : 0; }
+  static int channel_of(int j) { return (j & 1) ? 1 : 0; }
 
+  // Sample the conversion one edge older first, as the controller does at
+  // this edge, then arm the new start on the channel ODD named before it.
   void on_clock(int level, int n) {
     if (level) {
-      // S1 of the conversion sampled one edge earlier, then the new sample
-      if (conversion >= 1) {
-        Record &prev = records[conversion];
-        prev.s1_d = bank_d[channel_of(conversion)];
-        prev.s1_r = bank_r[channel_of(conversion)];
-      }
-      conversion = n;
-      edge_time[n] = now;
-      records[n].channel = channel_of(n);
-      held[channel_of(n)] = records[n].stim.vin_mv;
+      if (conversion >= 1) records[conversion].s1 = bank[records[conversion].channel];
       dut->ck = 1;
       settle_dut();
+
+      conversion = n;
+      edge_time[n] = now;
+      Record &rec = records[n];
+      armed = odd_seen ? 0 : 1;
+      rec.channel = armed;
+      check(rec.stim.label.empty() ? "channel parity" : rec.stim.label, armed == channel_of(n),
+            "ODD names the channel of the sample", now, segment->name);
+      held[armed] = rec.stim.vin_mv;
+      bool busy = go || resetting || !pending.empty();
+      if (rec.stim.start == START_DROPPED_STALE) {
+        bank[armed].ran = 0;
+      } else {
+        bank[armed] = Bank();
+      }
+      settle_dut();
+      if (rec.stim.start == START_OK) {
+        pending.push_back(Pending{n, armed, busy, false});
+        schedule(now + std::max(timing.settle, rec.stim.go_hold), EV_SETTLED, n, 0, 0);
+      }
       schedule(now + segment->period / 4, EV_CHECK, n, 0, 0);
     } else {
-      if (conversion >= 2) {
-        Record &prev = records[conversion - 1];
-        prev.s2_d = bank_d[channel_of(conversion - 1)];
-        prev.s2_r = bank_r[channel_of(conversion - 1)];
-      }
+      if (conversion >= 2) records[conversion - 1].s2 = bank[records[conversion - 1].channel];
       dut->ck = 0;
       settle_dut();
+      if (go && go_sel != armed) end_go();
       schedule(now + segment->period / 4, EV_CHECK_LOW, n, 0, 0);
     }
   }
 
-  void on_arrive(int signal, int value) {
-    int before = seen[signal];
-    seen[signal] = value;
-    if (signal == SIG_START && value && !before) {
-      start_arrivals++;
-      bool busy = go || resetting;
-      if (!pending.empty())
-        check("one GO per start", false, "start armed while an earlier start waits", now, segment->name);
-      pending.push_back(Pending{conversion, busy, false});
-      schedule(now + timing.settle, EV_SETTLED, conversion, 0, 0);
-    }
-    if (signal == SIG_KILL && value && !before) {
-      int present = seen[SIG_SELA] ? 0 : 1;
-      if (go && go_sel != present) end_go();
-    }
-  }
-
-  // D is written first and RES after res_lag, as a sample between them must read unresolved.
   void on_decide(int k, int gen, int value) {
     if (!go || gen != go_gen) return;
-    if (value) {
-      bank_d[go_sel] |= 1u << (k - 1);
-      settle_dut();
-    }
-    schedule(now + timing.res_lag, EV_RESOLVE, k, gen, value);
-  }
-
-  void on_resolve(int k, int gen, int value) {
-    if (!go || gen != go_gen) return;
-    bank_r[go_sel] |= 1u << (k - 1);
+    Bank &b = bank[go_sel];
+    if (value) b.pos |= 1u << (k - 1);
+    else b.neg |= 1u << (k - 1);
     settle_dut();
     if (go_bf) {
-      if (bank_r[go_sel] == 0x7fff) end_go();
+      if ((b.pos | b.neg) == 0x7fff) end_go();
     } else if (k & 1) {
       end_go();
     } else {
@@ -391,12 +380,8 @@ private:
 
   void on_check(int n) {
     const std::string &seg = segment->name;
-
-    // handshake of this cycle
-    std::string owner = records[n].stim.label.empty() ? "handshake" : records[n].stim.label;
-    check(owner, dut->odd == (n & 1) && dut->sela == !(n & 1), "odd and sela after the edge", now, seg);
-    check(owner, start_arrivals == 1, "one start edge a cycle", now, seg);
-    start_arrivals = 0;
+    std::string owner = records[n].stim.label.empty() ? "channel parity" : records[n].stim.label;
+    check(owner, dut->odd == (n & 1), "odd toggles at the edge", now, seg);
 
     int j = n - LATENCY;
     if (j < 1) {
@@ -410,32 +395,32 @@ private:
     tl.conversions++;
     if (rec.mode == 1) tl.flashes++;
 
-    check(name, rec.go_count == 1, "exactly one GO for the start", now, seg + " go_count " + std::to_string(rec.go_count));
     if (rec.stim.expect_mode >= 0)
       check(name, rec.mode == rec.stim.expect_mode, "scenario reached (search or flash as planned)", now,
             seg + " mode " + std::to_string(rec.mode));
     if (rec.stim.probe) {
-      unsigned d = rec.stim.probe_sample == 1 ? rec.s1_d : rec.s2_d;
-      unsigned r = rec.stim.probe_sample == 1 ? rec.s1_r : rec.s2_r;
+      const Bank &b = rec.stim.probe_sample == 1 ? rec.s1 : rec.s2;
       int k = rec.stim.probe;
-      int got = ((r >> (k - 1)) & 1) + 2 * ((d >> (k - 1)) & 1);
+      int pos = (b.pos >> (k - 1)) & 1, neg = (b.neg >> (k - 1)) & 1;
+      int got = (pos | neg) + 2 * pos;
       check(name, got == rec.stim.probe_bits, "scenario reached (capture of the probed comparator)", now,
             seg + " probe " + std::to_string(k) + " got " + std::to_string(got));
     }
 
-    bool lost = rec.go_count == 0;
-    char detail[256];
+    char detail[320];
     std::snprintf(detail, sizeof detail,
-                  "%s conv %d vin %.2f mV ch %c mode %d code %d valid %d flash %d ideal %d S1 d=%s r=%s S2 d=%s r=%s",
-                  seg.c_str(), j, rec.stim.vin_mv, rec.channel ? 'B' : 'A', rec.mode, dut->code, dut->valid,
-                  dut->flash, ideal_code(rec.stim.vin_mv), bits(rec.s1_d).c_str(), bits(rec.s1_r).c_str(),
-                  bits(rec.s2_d).c_str(), bits(rec.s2_r).c_str());
-    check(name, dut->valid == !lost, lost ? "no valid for a conversion that never started" : "valid for every conversion that ran", now, detail);
-    if (lost) {
-      tl.lost++;
-      return;
-    }
-    if (!dut->valid) return;
+                  "%s conv %d vin %.2f mV ch %c mode %d ran %d code %d valid %d flash %d ideal %d "
+                  "S1 p=%s n=%s S2 p=%s n=%s",
+                  seg.c_str(), j, rec.stim.vin_mv, rec.channel ? 'B' : 'A', rec.mode, rec.s2.ran, dut->code,
+                  dut->valid, dut->flash, ideal_code(rec.stim.vin_mv), bits(rec.s1.pos).c_str(),
+                  bits(rec.s1.neg).c_str(), bits(rec.s2.pos).c_str(), bits(rec.s2.neg).c_str());
+    // every start the array took has its GO before the deadline
+    int want_ran = rec.stim.expect_valid >= 0 ? rec.stim.expect_valid : rec.stim.start == START_OK;
+    check(name, rec.s2.ran == want_ran, "scenario reached (RAN at the deadline sample)", now, detail);
+    check(name, dut->valid == rec.s2.ran,
+          rec.s2.ran ? "valid for a conversion that ran" : "no valid while RAN is clear at the deadline", now, detail);
+    if (!rec.s2.ran) tl.lost++;
+    if (!dut->valid || !rec.s2.ran) return;
     check(name, dut->flash == rec.mode, "flash marks the conversion's mode", now, detail);
 
     int code = dut->code;
@@ -474,6 +459,11 @@ static void align(Segment &s, int channel) {
   if ((int)((s.conversions.size() + 1) & 1) != channel) s.conversions.push_back(pad());
 }
 
+// The cases that drove START, KILL and SELA from the controller (one GO a
+// start, the start delayed by tlogic against the idle array, the kill
+// against the run channel) left with those outputs. The sample between D
+// and RES left too, because each bank flag now carries the decision and its
+// resolution together. ready_bench covers the logic they tested.
 static std::vector<Segment> build_cases() {
   std::vector<Segment> list;
   const ps_t T250 = 4000, T320 = 3125;
@@ -571,7 +561,7 @@ static std::vector<Segment> build_cases() {
         c.expect_mode = 0;
         c.probe = it.k;
         c.probe_sample = it.edge == s1 ? 1 : 2;
-        c.probe_bits = side < 0 ? 1 + 2 * (it.vin > threshold_mv(it.k)) : 2 * (it.vin > threshold_mv(it.k));
+        c.probe_bits = side < 0 ? 1 + 2 * (it.vin > threshold_mv(it.k)) : 0;
         s.conversions.push_back(c);
         pads(s, 3);
       }
@@ -586,35 +576,29 @@ static std::vector<Segment> build_cases() {
         c.expect_mode = 1;
         c.probe = k;
         c.probe_sample = 2;
-        c.probe_bits = side < 0 ? 1 + 2 * (vin > threshold_mv(k)) : 2 * (vin > threshold_mv(k));
+        c.probe_bits = side < 0 ? 1 + 2 * (vin > threshold_mv(k)) : 0;
         s.conversions.push_back(c);
         pads(s, 3);
       }
 
-    // samples taken after D has risen and before RES follows
-    struct Split { int k; double vin; ps_t edge; int flash; } splits[] = {
-      {12, 200.5, s1, 0}, {9, 50.5, s1, 0}, {4, -199.5, s2, 0}, {11, 150.5, s2, 0}, {10, 100.5, s2, 1}};
-    for (auto &it : splits) {
-      if (it.flash) s.conversions.push_back(directed("5 flash setup", threshold_mv(2)));
-      Conversion c = directed("5 sample between D and RES", it.vin);
-      c.force[it.k] = Force{it.edge + TT.res_lag / 2, 1};
-      c.expect_mode = it.flash;
-      c.probe = it.k;
-      c.probe_sample = it.edge == s1 ? 1 : 2;
-      c.probe_bits = 2;
+    // mode as the bank reports it: array idle 1 ps before or after the next edge
+    for (ps_t side : {-1, 1}) {
+      Conversion c = directed("5 array idle at the next edge, search", -250.5);
+      c.force[3] = Force{s1 - TT.reset + side, -1};
+      c.expect_mode = 0;
       s.conversions.push_back(c);
+      Conversion d = directed("5 array idle at the next edge, next", 125.0);
+      d.expect_mode = side < 0 ? 0 : 1;
+      s.conversions.push_back(d);
       pads(s, 3);
     }
 
-    // overrun sample: array idle 1 ps before or after the start reaches ready
+    // RAN rising 1 ps before or after the deadline sample
     for (ps_t side : {-1, 1}) {
-      Conversion c = directed("5 overrun sample (BF), search", -250.5);
-      c.force[3] = Force{s1 + TT.tlogic - TT.reset + side, -1};
-      c.expect_mode = 0;
+      Conversion c = directed("5 S2 sample, RAN", 10.0);
+      c.go_hold = s2 + side;
+      c.expect_valid = side < 0;
       s.conversions.push_back(c);
-      Conversion d = directed("5 overrun sample (BF), next", 125.0);
-      d.expect_mode = side < 0 ? 0 : 1;
-      s.conversions.push_back(d);
       pads(s, 3);
     }
     list.push_back(s);
@@ -642,16 +626,35 @@ static std::vector<Segment> build_cases() {
     list.push_back(s);
   }
 
+  // case 8, a conversion that never got its GO gives no code
+  {
+    Segment s{"RAN clear", TT, T250, {}};
+    pads(s, 4);
+    for (StartFault fault : {START_DROPPED, START_DROPPED_STALE})
+      for (int channel = 0; channel < 2; channel++) {
+        align(s, channel);
+        s.conversions.push_back(directed("8 RAN clear, before", -125.0));
+        Conversion c = directed(fault == START_DROPPED ? "8 RAN clear, bank cleared" : "8 RAN clear, bank stale",
+                                175.0);
+        c.start = fault;
+        c.expect_valid = 0;
+        s.conversions.push_back(c);
+        s.conversions.push_back(directed("8 RAN clear, after", -325.0));
+        pads(s, 3);
+      }
+    list.push_back(s);
+  }
+
   std::mt19937 rng(20261219);
 
-  // case 4, one GO a start at the fast corner with kills and flashes
+  // case 4, random levels at the fast corner with kills and flashes
   {
-    Segment s{"one GO per start", FF_COLD, T250, {}};
+    Segment s{"random ff_cold", FF_COLD, T250, {}};
     pads(s, 4);
     std::uniform_real_distribution<double> level(-395.0, 395.0);
     std::uniform_int_distribution<int> comparator(1, 15);
     for (int i = 0; i < 400; i++) {
-      Conversion c = directed("4 one GO per start (ff_cold)", level(rng));
+      Conversion c = directed("4 random levels (ff_cold)", level(rng));
       if (i % 7 == 3) c.vin_mv = threshold_mv(comparator(rng));
       s.conversions.push_back(c);
     }
@@ -701,7 +704,7 @@ int main(int argc, char **argv) {
   for (const Segment &s : build_cases()) bench.run(s);
 
   // the overrun runs must actually overrun
-  for (const char *name : {"7 slow searches (ss_hot, 320 MS/s)", "7 sine (ss_hot, 320 MS/s)", "4 one GO per start (ff_cold)"})
+  for (const char *name : {"7 slow searches (ss_hot, 320 MS/s)", "7 sine (ss_hot, 320 MS/s)", "4 random levels (ff_cold)"})
     check(name, tallies[name].flashes > 0, "the run produced flash conversions", 0, name);
 
   for (const std::string &name : case_order) {

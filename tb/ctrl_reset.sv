@@ -4,9 +4,9 @@ module ctrl_reset;
 
   localparam int HALF = 2000;
 
-  logic        ck, en, ma, mb;
-  logic [15:1] da, ra, db, rb;
-  logic        start, kill, sela, odd, valid, flash;
+  logic        ck, en, ma, mb, rana, ranb;
+  logic [15:1] pa, na, pb, nb;
+  logic        odd, valid, flash;
   logic [3:0]  code;
 
   int unknown_outputs = 0;
@@ -14,33 +14,34 @@ module ctrl_reset;
   int seed = 11;
 
   forswap_ctrl dut (
-    .ck(ck), .en(en), .da(da), .ra(ra), .ma(ma), .db(db), .rb(rb), .mb(mb),
-    .start(start), .kill(kill), .sela(sela), .odd(odd),
-    .code(code), .valid(valid), .flash(flash)
+    .ck(ck), .en(en), .pa(pa), .na(na), .ma(ma), .rana(rana), .pb(pb), .nb(nb), .mb(mb), .ranb(ranb),
+    .odd(odd), .code(code), .valid(valid), .flash(flash)
   );
 
   // CHECKS
 
   task automatic sample_outputs();
-    logic [9:0] outputs;
-    outputs = {start, kill, sela, odd, code, valid, flash};
+    logic [6:0] outputs;
+    outputs = {odd, code, valid, flash};
     checks++;
-    for (int i = 0; i < 10; i++)
+    for (int i = 0; i < 7; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_outputs++;
   endtask
 
   task automatic drive_unknown();
-    {ma, mb} = 2'bxx;
-    {da, ra, db, rb} = 'x;
+    {ma, mb, rana, ranb} = 4'bxxxx;
+    {pa, na, pb, nb} = 'x;
   endtask
 
   task automatic drive_random();
     ma = $random(seed);
     mb = $random(seed);
-    da = $random(seed);
-    ra = $random(seed);
-    db = $random(seed);
-    rb = $random(seed);
+    rana = $random(seed);
+    ranb = $random(seed);
+    pa = $random(seed);
+    na = $random(seed);
+    pb = $random(seed);
+    nb = $random(seed);
   endtask
 
   // Under reset the clock itself is X or random, since the gate is only assumed.

@@ -98,6 +98,62 @@ def test_missing_and_lost():
     assert measure.missing_codes(found) == 16 - len({codes[j] for j in range(8) if j not in (3, 5)})
 
 
+def lost_in(table):
+    edges, period, found = measure.conversions(table, VDD, 3)
+    return measure.lost_samples(edges, found, 3, period, table["time"][-1])
+
+
+SINE = [0.3 * np.sin(2 * np.pi * 5 * j / 16) + 0.013 for j in range(16)]
+
+
+def test_lost_none_when_every_code_is_right():
+    codes = [measure.ideal_code(v) for v in SINE]
+    assert lost_in(waves(SINE, codes)) == 0
+
+
+def test_lost_counts_a_missing_valid():
+    codes = [measure.ideal_code(v) for v in SINE]
+    assert lost_in(waves(SINE, codes, drop={6})) == 1
+
+
+def test_lost_counts_a_code_3_lsb_off():
+    codes = [measure.ideal_code(v) for v in SINE]
+    codes[9] = codes[9] + 3 if codes[9] <= 12 else codes[9] - 3
+    table = waves(SINE, codes)
+    assert lost_in(table) == 1
+    _, _, found = measure.conversions(table, VDD, 3)
+    assert measure.max_error_lsb(found) == 3
+
+
+def test_lost_accepts_a_code_1_lsb_off():
+    codes = [measure.ideal_code(v) for v in SINE]
+    codes[4] = codes[4] - 1 if codes[4] >= 1 else codes[4] + 1
+    codes[11] = codes[11] + 1 if codes[11] <= 14 else codes[11] - 1
+    assert lost_in(waves(SINE, codes)) == 0
+
+
+def test_lost_counts_each_sample_once(tmp_path, capsys):
+    codes = [measure.ideal_code(v) for v in SINE]
+    codes[2] = codes[2] + 3 if codes[2] <= 12 else codes[2] - 3
+    path = write(tmp_path, waves(SINE, codes, drop={7}))
+    assert measure.main(["sine", path, "--vdd", "1.2"]) == 0
+    out = capsys.readouterr().out
+    assert "lost_samples = 2" in out
+
+
+def test_lost_fails_without_a_record(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.lost_samples(np.array([]), [], 3, PERIOD, 1e-6)
+    table = waves(SINE, [measure.ideal_code(v) for v in SINE])
+    short = {name: column[: int(2.5 * PERIOD / STEP)] for name, column in table.items()}
+    assert measure.main(["sine", write(tmp_path, short), "--vdd", "1.2"]) != 0
+    garbled = tmp_path / "garbled.txt"
+    lines = open(write(tmp_path, table)).read().splitlines()
+    lines[40] = lines[40].replace(" ", " nan? ", 1)
+    garbled.write_text("\n".join(lines) + "\n")
+    assert measure.main(["sine", str(garbled), "--vdd", "1.2"]) != 0
+
+
 def test_flash_fraction_both_orders():
     vins = [0.0] * 4
     codes = [8] * 4
@@ -179,7 +235,7 @@ def test_ngspice_names_are_read(tmp_path):
     table = waves([0.0] * 4, [8] * 4)
     renamed = {("time" if k == "time" else f"v({k})"): v for k, v in table.items()}
     path = write(tmp_path, renamed)
-    assert measure.main(["meta", path, "--vdd", "1.2"]) == 0
+    assert measure.main(["sine", path, "--vdd", "1.2"]) == 0
 
 
 def supply_table(period, cycles, start_up_ma, running_ma):

@@ -6,10 +6,12 @@ build/signoff/forswap/spec/BENCH/RUN/{run.log,post.log}. The run is named by
 the commit it was made from, which is given on the command line.
 """
 import argparse
-import math
+import csv
+import json
 import pathlib
 import re
 import statistics
+import tomllib
 
 import matplotlib
 
@@ -57,6 +59,82 @@ def corner_row(table, label, bench, name, fmt="{:.3g}", where=None):
 
 
 CORNER_HEADER = ["| figure | tt | ss_hot | ss_cold | ff_cold | bench |", "|---|---|---|---|---|---|"]
+
+
+def spec_rows(config):
+    """Every [[spec]] row of a configuration and the files it includes, in order."""
+    data = tomllib.loads(pathlib.Path(config).read_text())
+    rows = []
+    if "include" in data:
+        for name in [data["include"]] if isinstance(data["include"], str) else data["include"]:
+            rows += spec_rows(name)
+    return rows + data.get("spec", [])
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']}{unit}")
+    if "max" in row:
+        parts.append(f"at most {row['max']}{unit}")
+    text = " and ".join(parts)
+    if row.get("statistic"):
+        text = f"{row['statistic']} {text} over {row.get('samples', '')} samples".replace("  ", " ")
+    if row.get("at"):
+        text += " at " + ", ".join(f"{key} {value}" for key, value in row["at"].items())
+    if row.get("stretch"):
+        text += " (stretch)"
+    return text
+
+
+def row_values(values_csv):
+    """row -> corner -> list of (value, netlist) from the run's values.csv."""
+    out = {}
+    if not values_csv.exists():
+        return out
+    with values_csv.open() as f:
+        for record in csv.DictReader(f):
+            corner = record["where"].split("/")[0].split(" ")[0]
+            out.setdefault(record["row"], {}).setdefault(corner, []).append(
+                (float(record["value"]), record.get("netlist", "")))
+    return out
+
+
+def row_status(report):
+    if not report.exists():
+        return {}, []
+    data = json.loads(report.read_text())
+    spec = data.get("checks", {}).get("spec", {})
+    status = {item["name"]: (item["status"], item.get("text", "")) for item in spec.get("items", [])}
+    faults = data.get("checks", {}).get("faults", {}).get("items", [])
+    return status, faults
+
+
+def rows_table(config, folder):
+    values = row_values(folder / "spec" / "values.csv")
+    status, faults = row_status(folder / "report.json")
+    lines = ["| row | limit | tt | ss_hot | ss_cold | ff_cold | status |", "|---|---|---|---|---|---|---|"]
+    for row in spec_rows(config):
+        cells = []
+        for corner in CORNERS:
+            found = values.get(row["name"], {}).get(corner, [])
+            if not found:
+                cells.append("")
+            elif len(found) == 1:
+                cells.append(f"{found[0][0]:.4g}")
+            else:
+                cells.append(f"{len(found)} values, {min(v for v, _ in found):.4g} to {max(v for v, _ in found):.4g}")
+        state, text = status.get(row["name"], ("not run", ""))
+        verdict = {"pass": "met", "fail": "missed", "pending": "missed, pending"}.get(state, state)
+        if text:
+            verdict += f": {text}"
+        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {verdict} |")
+    fault_lines = []
+    if faults:
+        fault_lines = ["| fault | result |", "|---|---|"]
+        fault_lines += [f"| {item['name']} | {item['status']}: {item.get('text', '')} |" for item in faults]
+    return lines, fault_lines
 
 
 def offset_sigma(table, corner, name):
@@ -113,8 +191,10 @@ def main():
     parser.add_argument("--run", default="", help="how the run was made, for the opening sentence")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--note", default="", help="a sentence on what the run did not give")
+    parser.add_argument("--config", default="signoff/forswap.toml")
     args = parser.parse_args()
     spec = pathlib.Path(args.spec)
+    folder = spec.parent
     out = pathlib.Path(args.out)
     benches = ["adc_ramp", "adc_meta", "adc_power", "adc_wake", "adc_pd", "adc_scaling", "adc_320",
                "cmp_offset", "cmp_tdec", "cmp_kick", "th_pedestal"]
@@ -127,6 +207,17 @@ def main():
              "transistors with the controller co-simulated through d_cosim. \"not run\" marks a bench "
              "that does not run at that corner, and \"no value\" one that ran and gave no figure "
              "(its run log says why).", ""]
+
+    row_lines, fault_lines = rows_table(args.config, folder)
+    lines += ["## Rows", "",
+              "Each row of the sign-off with its limit, its figure at each corner and its status in "
+              "that run. A row with mismatch samples gives the range of its samples; its status "
+              "gives the statistic. Missed rows are listed with their causes in signoff/pending.", ""]
+    lines += row_lines + [""]
+    if fault_lines:
+        lines += ["## Planted faults", "",
+                  "Each fault is a patch applied to a copy of the design; it must make its row fail.", ""]
+        lines += fault_lines + [""]
 
     lines += ["## Whole converter", ""] + CORNER_HEADER
     rows = [("missing codes on the ramp", "adc_ramp", "missing_codes", "{:.0f}"),
@@ -166,9 +257,12 @@ def main():
         lines += [args.note, ""]
 
     lines += ["## Comparator", ""] + CORNER_HEADER
-    for label, name in [("offset sigma, comparator 15 (mV)", "offset_mv"),
-                        ("offset sigma, comparator 1 (mV)", "offset1_mv"),
-                        ("offset sigma, comparator 8 (mV)", "offset8_mv")]:
+    for label, name in [("offset sigma, comparator 15, channel A (mV)", "offset_mv"),
+                        ("offset sigma, comparator 1, channel A (mV)", "offset1_mv"),
+                        ("offset sigma, comparator 8, channel A (mV)", "offset8_mv"),
+                        ("offset sigma, comparator 15, channel B (mV)", "offsetb_mv"),
+                        ("offset sigma, comparator 1, channel B (mV)", "offsetb1_mv"),
+                        ("offset sigma, comparator 8, channel B (mV)", "offsetb8_mv")]:
         cells = []
         for corner in CORNERS:
             sigma, count = offset_sigma(table, corner, name)

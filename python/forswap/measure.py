@@ -114,14 +114,19 @@ def conversions(table, vdd, latency):
 
 
 def lost_samples(edges, found, latency, period, end):
-    """Sampling edges, from the first converted one to the last whose code can show by end, with no code."""
+    """Sampling edges with no VALID code, or with a code more than 1 LSB from the ideal code of
+    their sample, from the first edge that gave a code to the last whose code can show by end."""
     shown_by_end = edges[edges + (latency + 0.75) * period < end]
+    if len(shown_by_end) == 0:
+        raise MeasureError("no sampling edge whose code can show in the record")
     if not found:
         return len(shown_by_end)
     first = np.searchsorted(shown_by_end, found[0].edge - 1e-13)
     expected = shown_by_end[first:]
-    got = {round(c.edge * 1e13) for c in found}
-    return sum(1 for e in expected if round(e * 1e13) not in got)
+    # The deadline rule bounds a converted sample to 1 LSB, so a worse code was not converted.
+    coded = {round(c.edge * 1e13) for c in found}
+    wrong = {round(c.edge * 1e13) for c in found if abs(c.error) > 1}
+    return sum(1 for e in expected if round(e * 1e13) not in coded or round(e * 1e13) in wrong)
 
 
 def missing_codes(found):
@@ -203,7 +208,7 @@ def first_good_cycle(table, edges, found, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["ramp", "meta", "sine", "power", "wake", "pd", "scaling"])
+    parser.add_argument("kind", choices=["ramp", "sine", "power", "wake", "pd", "scaling"])
     parser.add_argument("table")
     parser.add_argument("slow_table", nargs="?", help="scaling: the run at the lower clock rate")
     parser.add_argument("--vdd", type=float, required=True)
@@ -243,10 +248,6 @@ def main(argv=None):
         print(f"{p}flash_fraction = {flash_fraction(found):.4f}")
         if args.kind == "ramp":
             print(f"missing_codes = {missing_codes(found)}")
-        if args.kind == "meta":
-            bad = sum(1 for c in found if abs(c.error) > 1) + lost_samples(edges, found, args.latency, period, table['time'][-1])
-            print(f"bad_cycles = {bad}")
-            print(f"flash_bad_cycles = {sum(1 for c in found if c.flash and abs(c.error) > 1)}")
         if args.kind == "power":
             each = converting_power(table, args.vdd, supplies)
             for name, value in each.items():

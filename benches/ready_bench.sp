@@ -1,0 +1,255 @@
+Forswap ready logic and both decision banks alone, DONE swept across the clock edges
+
+* Calibration runs with an 8 ns clock: a search from an idle array that
+* overruns the next edge, then the flash that follows it. It measures how
+* long DONE follows the leaf decision in a search (lags, ns) and in a flash
+* (lagf), and how long after DONE the mode sample BF falls (lagb). The sweep
+* then sets, for each edge n, the time at which conversion n is to raise
+* DONE (TAB, ns). Its leaf comparators decide lags or lagf before that, as
+* BFL shows the mode. DONE lands 20 ps apart from 40 ps before to 40 ps
+* after the next rising edge, and from 20 ps before to 60 ps after the next
+* falling edge, because a flash's lag at ss_hot runs about 35 ps longer than
+* its calibration and the sweep must still reach past the edge. BF falls 40 ps apart
+* from 20 ps after the next rising edge on, where its latch closes (the two
+* outcomes of the mode sample). Every other comparator decides tdfast after
+* it fires. A conversion that starts late still lands on its target.
+.param tclk=4n ten=2n tfirst=4n nedges=28 tdfast=0.1 treset=0.1
+.param lags=0 lagf=0 lagb=1.0 tabzero=0 tabone=0
+.csparam vdd={vdd}
+.csparam tclk={tclk}
+.csparam tfirst={tfirst}
+.csparam nedges={nedges}
+
+* SUPPLY
+Vdd VDD 0 {vdd}
+
+* CLOCK, CHANNEL AND ENABLE
+* CK is the buffered clock: 50% duty up to edge 16, 45% up to edge 21, then
+* 55%. ODD is the controller's channel, changed tlogic after each rising
+* edge and low before the first edge after EN.
+Vck50 ck50 0 PULSE(0 1 {tfirst-25p} 50p 50p {0.50*tclk-50p} {tclk})
+Vck45 ck45 0 PULSE(0 1 {tfirst-25p} 50p 50p {0.45*tclk-50p} {tclk})
+Vck55 ck55 0 PULSE(0 1 {tfirst-25p} 50p 50p {0.55*tclk-50p} {tclk})
+Bck ck_src 0 V = vdd*(time<tfirst+16.8*tclk ? v(ck50) : (time<tfirst+21.8*tclk ? v(ck45) : v(ck55)))
+Rck ck_src CK 50
+Cck CK 0 20f
+Vodd odd_src 0 PULSE(0 {vdd} {tfirst+tlogic-25p} 50p 50p {tclk-50p} {2*tclk})
+Rodd odd_src ODD 200
+Codd ODD 0 10f
+Ven en_src 0 PWL(0 0 {ten} 0 {ten+50p} {vdd})
+Ren en_src EN 200
+Cen EN 0 10f
+
+* SCHEDULE
+* Edge n of CK is at tfirst + n tclk, and channel A converts on odd edges.
+* Each channel's leaf time (TAB, ns, 0 for none) and held input (V) change
+* 0.4 ns before its edges, long after its previous conversion has reset.
+* Edges 2 to 5 place BF across the next rising edge, 6 to 10 DONE across
+* the next rising edge, 11 to 25 DONE across the next falling edge at 50, 45
+* and 55% duty, five steps each. Held inputs sit at code centres, code
+* (5n + 3) mod 16.
+.func st(x, w) = 0.5*(1+tanh(x/w))
+Vtaba TABA 0 PWL(0 {tabone}
++ {tfirst+3*tclk-0.4n} {tabone} {tfirst+3*tclk-0.4n+20p} {(tfirst+4*tclk)*1e9-lagb+0.06}
++ {tfirst+5*tclk-0.4n} {(tfirst+4*tclk)*1e9-lagb+0.06} {tfirst+5*tclk-0.4n+20p} {(tfirst+6*tclk)*1e9-lagb+0.14}
++ {tfirst+7*tclk-0.4n} {(tfirst+6*tclk)*1e9-lagb+0.14} {tfirst+7*tclk-0.4n+20p} {(tfirst+8*tclk)*1e9-0.02}
++ {tfirst+9*tclk-0.4n} {(tfirst+8*tclk)*1e9-0.02} {tfirst+9*tclk-0.4n+20p} {(tfirst+10*tclk)*1e9+0.02}
++ {tfirst+11*tclk-0.4n} {(tfirst+10*tclk)*1e9+0.02} {tfirst+11*tclk-0.4n+20p} {(tfirst+12.5*tclk)*1e9-0.02}
++ {tfirst+13*tclk-0.4n} {(tfirst+12.5*tclk)*1e9-0.02} {tfirst+13*tclk-0.4n+20p} {(tfirst+14.5*tclk)*1e9+0.02}
++ {tfirst+15*tclk-0.4n} {(tfirst+14.5*tclk)*1e9+0.02} {tfirst+15*tclk-0.4n+20p} {(tfirst+16.5*tclk)*1e9+0.06}
++ {tfirst+17*tclk-0.4n} {(tfirst+16.5*tclk)*1e9+0.06} {tfirst+17*tclk-0.4n+20p} {(tfirst+18.45*tclk)*1e9}
++ {tfirst+19*tclk-0.4n} {(tfirst+18.45*tclk)*1e9} {tfirst+19*tclk-0.4n+20p} {(tfirst+20.45*tclk)*1e9+0.04}
++ {tfirst+21*tclk-0.4n} {(tfirst+20.45*tclk)*1e9+0.04} {tfirst+21*tclk-0.4n+20p} {(tfirst+22.55*tclk)*1e9-0.02}
++ {tfirst+23*tclk-0.4n} {(tfirst+22.55*tclk)*1e9-0.02} {tfirst+23*tclk-0.4n+20p} {(tfirst+24.55*tclk)*1e9+0.02}
++ {tfirst+25*tclk-0.4n} {(tfirst+24.55*tclk)*1e9+0.02} {tfirst+25*tclk-0.4n+20p} {(tfirst+26.55*tclk)*1e9+0.06}
++ {tfirst+27*tclk-0.4n} {(tfirst+26.55*tclk)*1e9+0.06} {tfirst+27*tclk-0.4n+20p} 0)
+Vtabb TABB 0 PWL(0 {tabzero}
++ {tfirst+2*tclk-0.4n} {tabzero} {tfirst+2*tclk-0.4n+20p} {(tfirst+3*tclk)*1e9-lagb+0.02}
++ {tfirst+4*tclk-0.4n} {(tfirst+3*tclk)*1e9-lagb+0.02} {tfirst+4*tclk-0.4n+20p} {(tfirst+5*tclk)*1e9-lagb+0.1}
++ {tfirst+6*tclk-0.4n} {(tfirst+5*tclk)*1e9-lagb+0.1} {tfirst+6*tclk-0.4n+20p} {(tfirst+7*tclk)*1e9-0.04}
++ {tfirst+8*tclk-0.4n} {(tfirst+7*tclk)*1e9-0.04} {tfirst+8*tclk-0.4n+20p} {(tfirst+9*tclk)*1e9}
++ {tfirst+10*tclk-0.4n} {(tfirst+9*tclk)*1e9} {tfirst+10*tclk-0.4n+20p} {(tfirst+11*tclk)*1e9+0.04}
++ {tfirst+12*tclk-0.4n} {(tfirst+11*tclk)*1e9+0.04} {tfirst+12*tclk-0.4n+20p} {(tfirst+13.5*tclk)*1e9}
++ {tfirst+14*tclk-0.4n} {(tfirst+13.5*tclk)*1e9} {tfirst+14*tclk-0.4n+20p} {(tfirst+15.5*tclk)*1e9+0.04}
++ {tfirst+16*tclk-0.4n} {(tfirst+15.5*tclk)*1e9+0.04} {tfirst+16*tclk-0.4n+20p} {(tfirst+17.45*tclk)*1e9-0.02}
++ {tfirst+18*tclk-0.4n} {(tfirst+17.45*tclk)*1e9-0.02} {tfirst+18*tclk-0.4n+20p} {(tfirst+19.45*tclk)*1e9+0.02}
++ {tfirst+20*tclk-0.4n} {(tfirst+19.45*tclk)*1e9+0.02} {tfirst+20*tclk-0.4n+20p} {(tfirst+21.45*tclk)*1e9+0.06}
++ {tfirst+22*tclk-0.4n} {(tfirst+21.45*tclk)*1e9+0.06} {tfirst+22*tclk-0.4n+20p} {(tfirst+23.55*tclk)*1e9}
++ {tfirst+24*tclk-0.4n} {(tfirst+23.55*tclk)*1e9} {tfirst+24*tclk-0.4n+20p} {(tfirst+25.55*tclk)*1e9+0.04}
++ {tfirst+26*tclk-0.4n} {(tfirst+25.55*tclk)*1e9+0.04} {tfirst+26*tclk-0.4n+20p} 0)
+Vvha VHA 0 PWL(0 0.025 {tfirst+3*tclk-0.4n} 0.025 {tfirst+3*tclk-0.4n+20p} -0.275
++ {tfirst+5*tclk-0.4n} -0.275 {tfirst+5*tclk-0.4n+20p} 0.225
++ {tfirst+7*tclk-0.4n} 0.225 {tfirst+7*tclk-0.4n+20p} -0.075
++ {tfirst+9*tclk-0.4n} -0.075 {tfirst+9*tclk-0.4n+20p} -0.375
++ {tfirst+11*tclk-0.4n} -0.375 {tfirst+11*tclk-0.4n+20p} 0.125
++ {tfirst+13*tclk-0.4n} 0.125 {tfirst+13*tclk-0.4n+20p} -0.175
++ {tfirst+15*tclk-0.4n} -0.175 {tfirst+15*tclk-0.4n+20p} 0.325
++ {tfirst+17*tclk-0.4n} 0.325 {tfirst+17*tclk-0.4n+20p} 0.025
++ {tfirst+19*tclk-0.4n} 0.025 {tfirst+19*tclk-0.4n+20p} -0.275
++ {tfirst+21*tclk-0.4n} -0.275 {tfirst+21*tclk-0.4n+20p} 0.225
++ {tfirst+23*tclk-0.4n} 0.225 {tfirst+23*tclk-0.4n+20p} -0.075
++ {tfirst+25*tclk-0.4n} -0.075 {tfirst+25*tclk-0.4n+20p} -0.375
++ {tfirst+27*tclk-0.4n} -0.375 {tfirst+27*tclk-0.4n+20p} 0.125)
+Vvhb VHB 0 PWL(0 -0.225 {tfirst+2*tclk-0.4n} -0.225 {tfirst+2*tclk-0.4n+20p} 0.275
++ {tfirst+4*tclk-0.4n} 0.275 {tfirst+4*tclk-0.4n+20p} -0.025
++ {tfirst+6*tclk-0.4n} -0.025 {tfirst+6*tclk-0.4n+20p} -0.325
++ {tfirst+8*tclk-0.4n} -0.325 {tfirst+8*tclk-0.4n+20p} 0.175
++ {tfirst+10*tclk-0.4n} 0.175 {tfirst+10*tclk-0.4n+20p} -0.125
++ {tfirst+12*tclk-0.4n} -0.125 {tfirst+12*tclk-0.4n+20p} 0.375
++ {tfirst+14*tclk-0.4n} 0.375 {tfirst+14*tclk-0.4n+20p} 0.075
++ {tfirst+16*tclk-0.4n} 0.075 {tfirst+16*tclk-0.4n+20p} -0.225
++ {tfirst+18*tclk-0.4n} -0.225 {tfirst+18*tclk-0.4n+20p} 0.275
++ {tfirst+20*tclk-0.4n} 0.275 {tfirst+20*tclk-0.4n+20p} -0.025
++ {tfirst+22*tclk-0.4n} -0.025 {tfirst+22*tclk-0.4n+20p} -0.325
++ {tfirst+24*tclk-0.4n} -0.325 {tfirst+24*tclk-0.4n+20p} 0.175
++ {tfirst+26*tclk-0.4n} 0.175 {tfirst+26*tclk-0.4n+20p} -0.125)
+
+* COMPARATOR STAND-IN
+* Fires on either line and decides tdfast after it, a leaf not before the
+* time TAB of the channel it fired on, less lags or lagf. It resets treset
+* after the fire line falls. CH holds the channel it fired on, E counts ns
+* since the fire line rose and freezes when it falls, S counts ns since it
+* fell, and L holds that a leaf reached its time while firing. L takes the
+* channel from the fire lines themselves, since CH needs a moment to follow.
+.subckt standin FA FB DP DN VHA VHB TABA TABB BFL thr=0 leaf=0
+Bf f 0 V = st(max(v(FA), v(FB))-vdd/2, 0.03)
+Bsel sel 0 V = st(v(FA)-v(FB), 0.05)
+Bch 0 ch I = 1m*v(f)*(v(sel)-v(ch))
+Cch ch 0 1f
+Rch ch 0 1g
+Ba alive 0 V = v(f)+(1-v(f))*st(treset-v(s), 0.005)
+Be 0 e I = 1u*v(f)-1m*(1-v(alive))*v(e)
+Ce e 0 1f
+Re e 0 1g
+Bs 0 s I = 1u*(1-v(f))*st(5-v(s), 0.05)-1m*v(f)*v(s)
+Cs s 0 1f
+Rs s 0 1g
+Bl 0 l I = 1m*(v(f)*st(time*1e9-v(sel)*v(TABA)-(1-v(sel))*v(TABB)+lags+(lagf-lags)*st(v(BFL)-vdd/2, 0.05), 0.005)
++ *(1-v(l))-(1-v(alive))*v(l))
+Cl l 0 1f
+Rl l 0 1g
+Bd dec 0 V = v(alive)*st(v(e)-tdfast, 0.005)*(leaf > 0.5 ? st(v(l)-0.5, 0.05) : 1)
+Bhi hi 0 V = v(ch)*st(v(VHA)-thr, 0.002)+(1-v(ch))*st(v(VHB)-thr, 0.002)
+Bp psrc 0 V = vdd*v(dec)*v(hi)
+Bn nsrc 0 V = vdd*v(dec)*(1-v(hi))
+Rp psrc DP 1k
+Rn nsrc DN 1k
+Cp DP 0 8f
+Cn DN 0 8f
+.ends standin
+
+xc1 CKA1 CKB1 DP1 DN1 VHA VHB TABA TABB BFL standin thr=-0.35 leaf=1
+xc2 CKA2 CKB2 DP2 DN2 VHA VHB TABA TABB BFL standin thr=-0.30
+xc3 CKA3 CKB3 DP3 DN3 VHA VHB TABA TABB BFL standin thr=-0.25 leaf=1
+xc4 CKA4 CKB4 DP4 DN4 VHA VHB TABA TABB BFL standin thr=-0.20
+xc5 CKA5 CKB5 DP5 DN5 VHA VHB TABA TABB BFL standin thr=-0.15 leaf=1
+xc6 CKA6 CKB6 DP6 DN6 VHA VHB TABA TABB BFL standin thr=-0.10
+xc7 CKA7 CKB7 DP7 DN7 VHA VHB TABA TABB BFL standin thr=-0.05 leaf=1
+xc8 CKA8 CKB8 DP8 DN8 VHA VHB TABA TABB BFL standin thr=0
+xc9 CKA9 CKB9 DP9 DN9 VHA VHB TABA TABB BFL standin thr=0.05 leaf=1
+xc10 CKA10 CKB10 DP10 DN10 VHA VHB TABA TABB BFL standin thr=0.10
+xc11 CKA11 CKB11 DP11 DN11 VHA VHB TABA TABB BFL standin thr=0.15 leaf=1
+xc12 CKA12 CKB12 DP12 DN12 VHA VHB TABA TABB BFL standin thr=0.20
+xc13 CKA13 CKB13 DP13 DN13 VHA VHB TABA TABB BFL standin thr=0.25 leaf=1
+xc14 CKA14 CKB14 DP14 DN14 VHA VHB TABA TABB BFL standin thr=0.30
+xc15 CKA15 CKB15 DP15 DN15 VHA VHB TABA TABB BFL standin thr=0.35 leaf=1
+
+* READY LOGIC
+xrdy CK ODD EN DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15
++ DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15
++ CKA1 CKA2 CKA3 CKA4 CKA5 CKA6 CKA7 CKA8 CKA9 CKA10 CKA11 CKA12 CKA13 CKA14 CKA15
++ CKB1 CKB2 CKB3 CKB4 CKB5 CKB6 CKB7 CKB8 CKB9 CKB10 CKB11 CKB12 CKB13 CKB14 CKB15
++ GA GB CLRA CLRB BFL VDD 0 forswap_ready
+
+* DECISION BANKS
+xbanka GA CLRA BFL DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15
++ DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15
++ PA1 PA2 PA3 PA4 PA5 PA6 PA7 PA8 PA9 PA10 PA11 PA12 PA13 PA14 PA15
++ NA1 NA2 NA3 NA4 NA5 NA6 NA7 NA8 NA9 NA10 NA11 NA12 NA13 NA14 NA15 MA RANA VDD 0 forswap_bank
+xbankb GB CLRB BFL DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15
++ DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15
++ PB1 PB2 PB3 PB4 PB5 PB6 PB7 PB8 PB9 PB10 PB11 PB12 PB13 PB14 PB15
++ NB1 NB2 NB3 NB4 NB5 NB6 NB7 NB8 NB9 NB10 NB11 NB12 NB13 NB14 NB15 MB RANB VDD 0 forswap_bank
+
+* LOADS
+* Fire lines: 25 fF of comparator tail gates and 8 fF of wire each. Bank
+* gates and clears run along a bank, about 100 um each.
+Cka1 CKA1 0 33f
+Cka2 CKA2 0 33f
+Cka3 CKA3 0 33f
+Cka4 CKA4 0 33f
+Cka5 CKA5 0 33f
+Cka6 CKA6 0 33f
+Cka7 CKA7 0 33f
+Cka8 CKA8 0 33f
+Cka9 CKA9 0 33f
+Cka10 CKA10 0 33f
+Cka11 CKA11 0 33f
+Cka12 CKA12 0 33f
+Cka13 CKA13 0 33f
+Cka14 CKA14 0 33f
+Cka15 CKA15 0 33f
+Ckb1 CKB1 0 33f
+Ckb2 CKB2 0 33f
+Ckb3 CKB3 0 33f
+Ckb4 CKB4 0 33f
+Ckb5 CKB5 0 33f
+Ckb6 CKB6 0 33f
+Ckb7 CKB7 0 33f
+Ckb8 CKB8 0 33f
+Ckb9 CKB9 0 33f
+Ckb10 CKB10 0 33f
+Ckb11 CKB11 0 33f
+Ckb12 CKB12 0 33f
+Ckb13 CKB13 0 33f
+Ckb14 CKB14 0 33f
+Ckb15 CKB15 0 33f
+Cga GA 0 20f
+Cgb GB 0 20f
+Ccla CLRA 0 20f
+Cclb CLRB 0 20f
+Cbfl BFL 0 20f
+
+.save v(CK) v(ODD) v(EN) v(GA) v(GB) v(CLRA) v(CLRB) v(BFL)
++ v(xrdy.go) v(xrdy.done) v(xrdy.idle) v(xrdy.busy) v(xrdy.bf) v(TABA) v(TABB) v(MA) v(MB) v(RANA) v(RANB) v(VHA) v(VHB)
++ v(CKA1) v(CKA2) v(CKA3) v(CKA4) v(CKA5) v(CKA6) v(CKA7) v(CKA8) v(CKA9) v(CKA10) v(CKA11) v(CKA12) v(CKA13) v(CKA14) v(CKA15)
++ v(CKB1) v(CKB2) v(CKB3) v(CKB4) v(CKB5) v(CKB6) v(CKB7) v(CKB8) v(CKB9) v(CKB10) v(CKB11) v(CKB12) v(CKB13) v(CKB14) v(CKB15)
++ v(DP1) v(DP2) v(DP3) v(DP4) v(DP5) v(DP6) v(DP7) v(DP8) v(DP9) v(DP10) v(DP11) v(DP12) v(DP13) v(DP14) v(DP15)
++ v(DN1) v(DN2) v(DN3) v(DN4) v(DN5) v(DN6) v(DN7) v(DN8) v(DN9) v(DN10) v(DN11) v(DN12) v(DN13) v(DN14) v(DN15)
++ v(PA1) v(PA2) v(PA3) v(PA4) v(PA5) v(PA6) v(PA7) v(PA8) v(PA9) v(PA10) v(PA11) v(PA12) v(PA13) v(PA14) v(PA15)
++ v(NA1) v(NA2) v(NA3) v(NA4) v(NA5) v(NA6) v(NA7) v(NA8) v(NA9) v(NA10) v(NA11) v(NA12) v(NA13) v(NA14) v(NA15)
++ v(PB1) v(PB2) v(PB3) v(PB4) v(PB5) v(PB6) v(PB7) v(PB8) v(PB9) v(PB10) v(PB11) v(PB12) v(PB13) v(PB14) v(PB15)
++ v(NB1) v(NB2) v(NB3) v(NB4) v(NB5) v(NB6) v(NB7) v(NB8) v(NB9) v(NB10) v(NB11) v(NB12) v(NB13) v(NB14) v(NB15)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let half = vdd/2
+let tcal = tfirst+16n
+let tabcal = tfirst*1e9+8.4
+let tabflash = tfirst*1e9+12.5
+alterparam tclk = 8e-9
+alterparam tabzero = $&tabcal
+alterparam tabone = $&tabflash
+reset
+tran 10p $&tcal 0 20p
+meas tran doneone when v(xrdy.done)=$&half rise=1 td=$&tfirst
+meas tran donetwo when v(xrdy.done)=$&half rise=2 td=$&tfirst
+meas tran busytwo when v(xrdy.bf)=$&half fall=1 td=$&donetwo
+let lagsearch = doneone*1e9-tabcal
+let lagflash = donetwo*1e9-tabflash
+let lagbusy = (busytwo-donetwo)*1e9
+echo "calibration: DONE $&lagsearch ns after the leaf in a search, $&lagflash ns in a flash, BF falls $&lagbusy ns after DONE"
+alterparam tclk = 4e-9
+alterparam tabzero = 0
+alterparam tabone = 0
+alterparam lags = $&lagsearch
+alterparam lagf = $&lagflash
+alterparam lagb = $&lagbusy
+reset
+let tstop = tfirst+nedges*4e-9
+tran 10p $&tstop 0 20p
+wrdata waves.txt all
+.endc
+.end

@@ -11,12 +11,14 @@ by the deadline rule, which costs at most 1 LSB.
 
 ```
  VINP/VINN ─► forswap_th ─(HAP HAN HBP HBN)─► forswap_array: 15 x forswap_cmp + forswap_ladder ─(DP DN)─┐
- CLK ─► clock gate ─► CK ─► forswap_th, controller                                                    │
- VREFP/VREFN ─► forswap_ladder           CK1..CK15, SA, SB ◄── forswap_ready ◄───────────────────────┘
- EN ─► clock gate, ladder switch, ready, controller            │ V, GOA, GOB, BF
-                                                               ▼
-                          forswap_bank A, B (D, R, M) ─► forswap_ctrl ─► CODE[3:0] VALID FLASH
-                          START KILL SELA ODD ◄──────────────┘
+ CLK ─► clock gate ─► CK ─► forswap_th, forswap_ready, controller                                       │
+ VREFP/VREFN ─► forswap_ladder        CKA1..15, CKB1..15 ◄── forswap_ready ◄────────────────────────────┤
+ EN ─► clock gate, ladder switch, ready, banks, controller      │ GA GB CLRA CLRB BFL                   │
+                                                                ▼                                       │
+                      forswap_bank A, B (P, N, M, RAN) ◄────────────────────────────────────────────────┘
+                                    │
+                                    ▼
+                      forswap_ctrl ─► CODE[3:0] VALID FLASH, and ODD to forswap_th and forswap_ready
 ```
 
 ## Results
@@ -57,13 +59,16 @@ has a note in doc/failures/.
 | block | kind | contents |
 |---|---|---|
 | forswap_th | xschem | ping-pong track-and-hold, bootstrapped CMOS switches onto 3 pF cap_cmim hold capacitors |
-| forswap_cmp | xschem | StrongARM with cross-paired differential-difference inputs, one input set a channel |
+| forswap_cmp | xschem | dynamic comparator with cross-paired differential-difference inputs and one clocked tail a channel, fired by CKA or CKB |
 | forswap_ladder | xschem | 16 rppd units, NMOS power-down switch at the VREFN end |
 | forswap_array | SPICE | fifteen comparators on the ladder taps, the unit to be drawn |
-| forswap_ready | xschem, sg13g2 cells | arming, mode decision, GO latch, firing gates, valid and done detection |
-| forswap_bank | xschem, sg13g2 cells | one decision bank a channel (decision, resolved flag, mode) |
+| forswap_ready | SPICE, sg13g2 cells | start from the local clock, armed and run channel, mode sample, GO latch, fire lines split by channel, done and idle detection, kill at the falling edge |
+| forswap_bank | SPICE, sg13g2 cells | one decision bank a channel: decision high, decision low, mode and RAN flags |
 | forswap_adc | SPICE | the whole converter: clock gate, blocks, controller co-simulation and its buffers |
-| forswap_ctrl | SystemVerilog | sequencing, bank capture, deadline rule, search and flash encoders |
+| forswap_ctrl | SystemVerilog | channel parity, bank capture, deadline rule, search and flash encoders |
+
+The ladder is drawn (layout/, doc/layout.md); the comparator unit and the
+array are not drawn yet.
 
 ## Ports of forswap_adc
 
@@ -75,25 +80,32 @@ has a note in doc/failures/.
 | CLK | in | sample clock, 50% duty cycle |
 | EN | in | high to convert, low for power-down |
 | CODE[3:0] | out | binary code, 0 for the lowest input, 3 cycles after the sampling edge |
-| VALID | out | one half-cycle pulse a code |
+| VALID | out | one half-cycle pulse a code of a conversion that ran |
 | FLASH | out | the code came from a flash conversion |
 
 ## Use
 
-The project needs these tools on the machine: ngspice 45 with XSPICE and
-d_cosim, xschem, Verilator, Icarus Verilog, GNU make, Python 3 with numpy
-and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
-project's sign-off command. Only a run of `signoff run` whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is on the list of open items, signoff/pending.
+The machine must have ngspice 45 with XSPICE, d_cosim and vlnggen,
+xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog,
+Magic and KLayout for the layout, and `signoff`, the project's sign-off
+command. Only a run of `signoff run` whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the list
+of open items, signoff/pending. `.ci/run` installs, from Debian, make,
+patch, g++, Icarus Verilog, Verilator and pip, and from PyPI numpy and
+pytest; it stops with a message when ngspice, xschem, Verilator, Icarus,
+signoff or the kit is missing. The datasheet generator also needs
+matplotlib.
 
-Build everything from source and convert a ramp at the typical corner,
-printing each sample's code:
+Build everything from source and convert a short ramp at the typical
+corner, printing the simulation's progress and then each sample's code
+(about 25 whole-converter cycles):
 
     make demo
 
 Run the tests (the measurements' known-answer tests, the controller's
-self-checking bench and its reset test):
+self-checking bench and its reset test). `make test` fails when a test
+fails, when the controller's bench counts a failure and when the reset
+test finds an unknown output:
 
     make test
 

@@ -28,3 +28,74 @@ power-down run of the first sign-off run gave no value, and the scaling run
 of the CI run at commit 9da9b93 gave none either. **Fix.** The power-down
 measurement skips the first 20% of its record itself, and the scaling deck
 writes each table under its own name with `wrdata`.
+
+## Near-threshold levels that never came near a trip point
+
+adc_meta converted inputs at the ideal thresholds plus and minus 1 mV, while
+the comparators trip several millivolts away (offset sigma about 5 mV, plus the
+track-and-hold's pedestal). No input came within 1 mV of a real trip point,
+so the row could not fail for the reason it exists.
+
+**Fix.** adc_meta is now a command bench (`python -m forswap.meta`). It finds
+every trip point of the same array, at the same corner and mismatch sample,
+by a block search on both channels to 0.25 mV. A short converter run at the
+trip points of thresholds 2, 8 and 14 fits the held sample against the input
+on each channel, and the bench stops there if a channel is more than 20 mV or
+10% off. The level run then places one input a threshold and channel 0.5 mV
+above or below the trip point, and checks from the held nodes that the
+comparator really saw it within 0.75 mV. A level that was not seen there
+fails the run, because a pass would then mean nothing.
+
+## Block search with both channels in one period
+
+The first block search fired one comparator on channel A and another on
+channel B in the same period, to halve its cost. In its first run (tt,
+schematic, no mismatch) 24 of the 30 trip points were within 0.25 mV of the
+ideal thresholds, while 3A, 5A, 9A, 6B, 11B and 14B moved by 0.75 to 20.25 mV.
+
+**Cause.** The trip point of a comparator depends on the held input of the
+channel that it does not convert. With comparator 8 alone searched on channel
+A in the scratch run meta_xtalk (tt, schematic, no mismatch), its trip point was
+-0.25 mV with channel B held at 0 V, -8.25 mV with B at +50 mV, +8.25 mV with
+B at -50 mV and -25.75 mV with B at +350 mV. Comparator 8 of channel B moved
+to +25.75 mV and -25.75 mV with channel A at -350 mV and +350 mV. We think the
+idle input pair, whose drains are the latch's input nodes, conducts into its
+floating tail once those nodes fall. The tail nodes were not probed.
+
+**Fix.** The search fires one comparator a period. It takes the trip points in
+the order of the converter's levels, and holds the other channel at the level
+that channel will hold in the converter, which is the level of the conversion
+before. In the converter that channel starts to track the next level half a
+period after the edge, so a late decision still sees a moving input. The
+level run reports each comparator's decision (side_misses) to show where the
+converter's trip point differs from the block's. The dependence itself was a
+property of that comparator. With the present comparator the trip points of
+channels A and B agree within 0.3 mV at tt (scratch run of adc_meta,
+schematic, no mismatch).
+
+## First firing after a long rest read as undecided
+
+In a scratch run of the block search at ss_hot (schematic, no mismatch), the
+first firing of comparators 2 to 6 on channel B left the outputs 0.3 to 0.8 V
+apart at the read, 1.25 ns after the fire line rose. The search takes such a
+read as a metastable comparator, and ended on the ideal threshold after one
+firing.
+
+**Fix.** Each search fires its comparator once unread before the first step,
+so every step follows a firing of the same comparator, as in cmp_offset.
+
+## Coarse steps spent on a systematic error
+
+With the present comparator the trip points lie inside the ideal thresholds
+by about 3.6% of the threshold at ss_hot and 4% at tt (comparator 15 at
++337.25 and +335.75 mV, scratch runs of adc_meta, schematic, no mismatch).
+Every outer search then spent four coarse steps, and the block search took
+244 firings and 412 s of CPU at ss_hot.
+
+**Fix.** A search starts from the same comparator's trip point on the other
+channel, moved by the mean difference between the channels so far, or else
+from a straight line through the channel's own trip points where the line
+fits them within 2 mV, or else from their mean offset. The block search at tt
+then took 132 firings and 255 s of CPU, three steps a search after the third
+comparator (scratch run of adc_meta, schematic, no mismatch, on a machine
+shared with three other simulations).

@@ -42,3 +42,95 @@ gates. They dominate the comparator's energy, which is now above its budget.
 The first firing after the operating point decided wrongly, and a 0.5 ns
 reset window was too short. **Fix.** The benches fire each comparator once
 before the first read and use longer reset windows.
+
+## Per-channel tails: reset through two PMOS in series
+
+The StrongARM candidate reset each node through two PMOS in series, one on each
+fire line. At tt a node took 0.6 ns to recover, and the second of two firings at
+the same +10 mV input decided low. **Fix.** One reset device a node, driven from
+an OR of the two fire lines.
+
+## Per-channel tails: the idle pair reached the StrongARM's latch
+
+With both channels' pairs on the same drain nodes, the idle pair's floating tail
+nodes discharged into those nodes once they fell below a threshold, late in the
+evaluation. Comparators 15 and 8 carried 23 to 47 mV of offset of one sign that
+depended on the idle channel's held sample. **Fix.** Drain select devices on
+each channel's own fire line, and precharge of the channel's drains and tails
+while its line is low, so the idle pair sits at VDD and is cut off from the
+latch. The double-tail comparator was used for a while in between.
+
+## First stage still discharged at the next firing
+
+With 1.5 um precharge devices, the first-stage outputs needed about 0.5 ns to
+recover at ss_hot, and a 0.4 ns reset window in the offset testbench repeated the
+previous decision at every input. **Fix.** 2.5 um precharge devices; the offset
+testbench leaves 0.7 ns between firings.
+
+## Dummies driven from the fire line
+
+Sources and drains of the dummies on the fire line put more than 200 fF of
+channel on it while it was low, and the transient did not converge at ss_hot.
+**Fix.** A local two-inverter buffer per channel. It is late (see the open
+kickback item in the comparator note).
+
+## Three-point fit of decision times in the offset search
+
+The condition on ln|x - trip| had two roots between the bounds in some samples,
+so the bisection on its sign failed, and a least-squares fit disagreed with a
+bisection by 0.6 mV or more. **Fix.** Plain bisection, two comparators side by
+side on the two channels.
+
+## Offset of the double tail (open)
+
+Sigma of 16 to 28 mV over 10 samples at tt and ss_hot, and 14.8 mV of systematic
+offset at comparators 1 and 15. The latch PMOS pair has the largest sensitivity
+found (more than 24 mV for a 20% width step at tt). Longer latch and stacked
+devices, a weaker latch tail and a current-limited first-stage tail did not bring
+the random part below 10 mV. Not fixed; the double tail was replaced by the
+per-channel StrongARM.
+
+## Per-channel StrongARM: taps still disturbed at the next firing
+
+With 1u tail precharge devices and a 6u/4u compensation inverter, tap t15 was
+24 mV above its rest value when the next firing began, 0.6 ns into the reset
+at tt. **Cause.** The tails rose slowly, so the input channels returned their
+charge to the taps well before the compensation node fell and the dummies took
+it back. **Fix.** 3u tail precharge devices and a 12u/6u compensation inverter.
+With no mismatch, comparators 1 and 8 on both channels and comparator 15 on
+channel B then tripped within 1 mV of their thresholds at tt.
+
+## Offset testbench: the first read of each phase
+
+In the first version of the three-phase search, the first firing of each newly
+selected line read low at the ideal threshold in every phase, and in 4 of 10
+mismatch samples at tt comparator 1's search ended in the first bracket above the
+threshold. **Cause.** A line's first firing after a long idle trips apart from
+the firings that follow it by more than the first bisection step, and the
+selections were also changed while the fire pulse was high. **Fix.** Each phase
+starts with one unread firing, and the selections change only while the pulse
+is low. The comparator's own dependence on the time since its last firing is
+open (see the comparator note).
+
+## Per-channel StrongARM: decision time (open)
+
+0.86 to 0.90 ns at 5 mV at ss_hot against 0.8 ns. **Cause.** The tails fall
+while the fire line is still rising, but the shared drain nodes are released
+only once the NOR of the two lines and its inverter have switched, 0.1 to
+0.2 ns later at ss_hot. By then the channel's own drain nodes are falling
+through 0.3 V and the input pairs work in triode, so the latch starts from a
+small difference. A stronger NOR and no equalizer on the drain nodes, a lighter
+output stage, a larger latch and a lighter fire line each changed the decision
+time by less than 20 ps or made it slower. Not fixed.
+
+## Per-channel StrongARM: offset of comparators 1 and 15 (open)
+
+With 8u/0.13u tails both tail nodes fall to near 0 V, so the 0.775 V pair
+carries far more current than the 0.425 V pair, and the mismatch of the latch
+and the strong pair is referred to the input through the weak pair's small
+gain. Wider and longer inputs (10u/1.5u) or a latch at 0.25u length left
+comparator 1 above 6 mV at tt in the first version of the search, which read
+low, and slowed the decision by 80 to 130 ps at ss_hot. Tails of 2u/0.2u or
+3u/0.13u lowered comparator 1's largest offset (sample 2 at ss_hot, 10.4 and
+16.8 mV against 24.8 mV), but left more than two reads undecided within 1.3 ns
+at ss_hot in every sample. Not fixed.

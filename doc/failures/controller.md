@@ -28,6 +28,15 @@ SystemVerilog sources it wrote a file called `.so`.
 shift, which vlnggen finds first on its search path, and renames the
 library. The build fails if the copy still holds the 32-bit shift.
 
+The bank no longer fits one vector, so the wrapper has an 8-bit control
+vector and a 64-bit bank vector. Verilator's header lists ports by width, not
+in declaration order, and vlnggen follows it, so ctrl.mk stops the build when
+the port order it finds differs from the one the d_cosim instance lists. A
+short d_cosim deck, not kept in the project, drove fixed bank patterns on
+both halves of the 64-bit vector and read fifteen conversions back. All
+fifteen matched with the patched shim, and ten came out wrong with the stock
+one.
+
 ## Unknown values after reset in the reset test
 
 With EN rising at the same instant as a falling clock edge and every input
@@ -40,3 +49,40 @@ EN changes.
 **Fix.** The reset test holds the clock low for half a period before EN
 rises, as the clock gate does. Recovery of EN against both clock edges
 belongs to the controller's flow and SDC, which are not built yet.
+
+## Stale codes marked valid, and a lost-sample count that could not fail
+
+In the sign-off run at commit 9da9b93 (schematic), adc_320 at ss_hot printed
+0 lost samples beside a largest code error of 11 LSB.
+
+**Cause.** lost_samples counted only missing VALID pulses, and since the fix
+for threshold 8 above VALID marked every conversion after the pipeline fill,
+so the count could only read 0 whatever the codes were. The second round of
+the design review (Q4) also found that a conversion that never got its GO
+would return its bank's old contents as a valid code.
+
+**Fix.** Each bank now holds RAN, set when its conversion gets its GO and
+cleared at the next arming on its channel. The controller samples RAN at the
+deadline through two flip-flops like the rest of the bank, and VALID needs
+both the pipeline fill and RAN. The fill term stays so that a bank left with
+RAN set from before EN fell gives no code. A lost sample is now a sampling edge with no VALID
+code or with a code more than 1 LSB from the ideal code of its sample, and
+adc_meta's bad_cycles is that same count. ctrl_bench checks a dropped start
+with the bank cleared and with its stale decisions left in place, and RAN
+rising 1 ps either side of the deadline sample.
+
+## Cases that left the controller's bench
+
+START, KILL and the channel registers moved into forswap_ready, so the
+controller now drives only ODD, CODE, VALID and FLASH and reads the banks as
+PX (decision high seen), NX (decision low seen), MX and RANX. These cases of
+ctrl_bench went with the logic they tested, which ready_bench covers:
+
+- exactly one GO for each start, and no start armed while an earlier one
+  waits, at ff_cold (the random ff_cold run stays, for its codes)
+- one START pulse a cycle and SELA following ODD
+- the mode sample against the start delayed by tlogic, now taken at the local
+  clock edge in forswap_ready (the bench still runs the array going idle 1 ps
+  either side of the edge, to check that CODE follows the mode in the bank)
+- a bank sampled after D had risen and before RES followed, because P and N
+  each carry a decision together with its resolution

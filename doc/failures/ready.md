@@ -73,3 +73,49 @@ the channel at the arming of each START, and speed up the comparator's
 decision and reset. The rows that fail because of it stand in
 signoff/pending. ff_cold also misses on the ramp and near the thresholds,
 with no flash conversions. That cause has not been traced yet.
+
+## Hand-written cut: start and idle paths over budget
+
+The first hand-written forswap_ready had a GO latch of an a22oi and an
+inverter, GO buffered by an inv_2, the bank gate and fire lines behind GO,
+and a dlygate4sd1 cell as the reset allowance in the idle path. In
+ready_bench at tt (schematic, comparator stand-ins with a 0.1 ns reset) CK
+to CKB8 took 0.64 ns, DONE to GO falling 0.20 ns and DONE to IDLE 1.28 ns.
+
+**Cause.** DONE reached GO through a nor3, the a22oi's two series PMOS and
+an inverter. The idle tree had four gates and the 0.18 ns delay cell after
+the last output fell.
+
+**Fix.** GO is now a nor2 latch cleared by STOP, the nand3 of the
+active-low done terms and of the kill, so DONE clears GO through two gates.
+The delay cell was removed: the three gates of the idle tree after the last
+output falls are the allowance. The fire lines hang on a copy of the bank
+gate (GAF, GBF) rather than the gate itself.
+
+## IDLE held low by the channel preload
+
+At ss_hot nearly every conversion after an idle gap ran as a flash
+(ready_bench, schematic), and IDLE rose 2.2 ns after DONE.
+
+**Cause.** IDLE included SAME, the check that the run latch has settled.
+When a conversion ends near the falling edge, the next channel ripples
+through ODDM, NEXT and RUNA (about 1 ns at ss_hot), so SAME was low and the
+array read as busy long after its outputs had reset.
+
+**Fix.** IDLE has its own quiet tree without SAME. Only GO's set (READY)
+waits for SAME, which matters only when a start is pending.
+
+## Kill pulse barely long enough
+
+A conversion still running at the falling edge lost GO 0.25 ns after the
+edge at tt, while KILLP, a dlygate4sd1 pulse, had already ended 0.2 ns
+after the edge (ready_bench, schematic, probed at the kill of edge 9).
+GO's latch had only just flipped when the pulse ended.
+
+**Cause.** The pulse passes a nor2, an a21oi, STOP's nand3 and GO's nor2
+before the latch holds itself clear, and the dlygate4sd1 cell was about
+as long as that path.
+
+**Fix.** KILLP is made with a dlygate4sd2 cell. A longer pulse costs
+nothing: the kill ends by itself once GO is low and the run latch has
+taken the pending channel.
