@@ -286,3 +286,67 @@ limit is at risk or a figure is wrong) or minor.
        their own cells, real loads and edges, at three duty cycles.
      - ready_bench, a row at every corner, and the planted fault
        ready_gate_unbuffered.
+
+Results of the covering runs
+----------------------------
+
+Each case's covering runs in the CI run of `signoff run signoff/forswap.toml`
+on a clean clone of commit cd30d9e (schematic), in the controller's own
+benches of that commit, and in the measurements' known-answer tests. "passes"
+means every figure of the run that covers the case is within its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 60 30
+
+   * - Case
+     - Covering run
+     - Result
+   * - R1, S6
+     - ctrl_bench cases 1, 2 and 6; adc_meta
+     - ctrl_bench passes; adc_meta stops before its level run (open)
+   * - R2
+     - ctrl_bench case 3; adc_power's per-sample error
+     - passes (adc_power's largest error 1 LSB at tt)
+   * - R3
+     - cmp_offset at 0.58 and 0.62 V of held common mode
+     - stretch rows cm_shift_c15 and cm_shift_c1, see the datasheet
+   * - R4
+     - cmp_kick
+     - fails: -14 mV at tt against 5 mV
+   * - R5
+     - th_pedestal at tt and ss_cold
+     - passes (1.59 and 1.90 mV)
+   * - R6, S1, S3, P1, P3, P5
+     - ready_bench at every corner
+     - passes at every corner
+   * - R7, S2
+     - ctrl_bench case 5; ready_bench (mode sample both ways)
+     - passes
+   * - R8, Q6
+     - CPU a whole-converter cycle and CI time
+     - fails the aim: 33 to 54 s of CPU a cycle on the ramp (ss_hot to ff_cold); the spec check of the CI run alone took 4952 s (83 minutes) of its run, against an aim of 50 minutes for all of CI
+   * - R9, Q5
+     - adc_power at tt
+     - power by source printed; power_code_error passes (1 LSB)
+   * - S4
+     - cmp_offset rows for comparators 15, 1 and 8 on both channels
+     - fails: 4.2 to 10.3 mV, no figure at ss_cold
+   * - S5, Q8, P4
+     - adc_meta
+     - fails: stops at its channel A check (signoff/pending)
+   * - Q1, P2
+     - cmp_tdec step rows; the segment table of doc/loop_timing.md
+     - fails: step 0.663 ns at tt and 1.046 ns at ss_hot
+   * - Q2
+     - ready_bench; adc_ramp at ff_cold
+     - ready_bench passes at every corner; the ramp at ff_cold passes
+   * - Q3
+     - adc_ramp at ss_hot and ss_cold
+     - passes
+   * - Q4
+     - tests/test_measure.py; ctrl_bench case 8; adc_320
+     - tests and ctrl_bench pass; adc_320 counts 20 lost samples at 320 MS/s (a stretch row), which the old count could not have shown
+   * - Q7
+     - cmp_tdec at ss_hot
+     - passes the limit (0.899 ns against 1.2), misses the 0.8 ns target

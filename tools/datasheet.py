@@ -202,7 +202,8 @@ def main():
     run_name = f"`signoff run signoff/forswap.toml` at commit {args.commit}" + (f" ({args.run})" if args.run else "")
 
     lines = ["# Forswap datasheet", "",
-             f"Every figure below is from the schematic (no block is drawn yet), made by {run_name}, "
+             f"Every figure below is from the schematic (only the ladder is drawn, and every bench "
+             f"simulates the array's schematic), made by {run_name}, "
              "unless a row says otherwise. The whole-converter benches run every analog block as "
              "transistors with the controller co-simulated through d_cosim. \"not run\" marks a bench "
              "that does not run at that corner, and \"no value\" one that ran and gave no figure "
@@ -277,7 +278,10 @@ def main():
                         ("common-mode pedestal (mV)", "ped_cm_mv"),
                         ("switch resistance (ohm)", "ron_ohm")]:
         lines.append(corner_row(table, label, "th_pedestal", name))
-    lines += ["", "## Area", "", "Not measured: no block is drawn yet.", ""]
+    lines += ["", "## Area", "",
+              "The ladder alone is drawn: 6867.6 um2 (118 x 58.2 um), from LVS of its layout "
+              "(doc/layout.md). The array and the macro are not drawn, so their areas are not "
+              "measured yet.", ""]
 
     if transfer_plot(spec, out / "ramp_tt.png"):
         lines += ["## Plots", "", "![ramp at tt](ramp_tt.png)", ""]

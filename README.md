@@ -23,36 +23,42 @@ by the deadline rule, which costs at most 1 LSB.
 
 ## Results
 
-All figures are from the schematic (nothing is drawn yet), made by the
-CI run of `signoff run signoff/forswap.toml` at commit 9da9b93, with every
-analog block as transistors and the controller co-simulated. The verdict
-of that run is SIGNOFF OPEN. Every row not met is in signoff/pending with
-its cause, and the datasheet (doc/datasheet.md) has the figures at every
-corner.
+Every figure below is from the schematic (nothing but the ladder is drawn),
+made by the CI run of `signoff run signoff/forswap.toml` on a clean clone of
+commit cd30d9e, with every analog block as transistors and the controller
+co-simulated. The verdict of that run is SIGNOFF OPEN: every row not met is
+in signoff/pending with its cause. The datasheet (doc/datasheet.md) has every
+row at every corner, and doc/loop_timing.md the conversion loop's segments.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| missing codes on a slow ramp | 0 | 0 | 4 | 3 | 8 | met at tt only |
-| largest code error on the ramp (LSB) | 1 | 1 | 8 | 15 | 11 | met at tt only |
+| missing codes on a slow ramp | 0 | 0 | 0 | 0 | 0 | met |
+| largest code error on the ramp (LSB) | 1 | 1 | 1 | 1 | 0 | met |
 | lost samples on the ramp | 0 | 0 | 0 | 0 | 0 | met |
-| bad cycles within 1 mV of the thresholds | 0 | 0 | 14 | 15 | 17 | met at tt only |
-| cycles from EN to the first good code | 20 | 4 | 4 | 4 | none | missed at ff_cold |
-| comparator 15 offset sigma, 30 samples (mV) | 6 | 5.32 | 6.21 | 5.59 | 4.75 | missed at ss_hot |
-| decision time at 5 mV (ns) | 1.2 | | 1.18 | | | met |
-| supply power at 250 MS/s (mW) | 2.2 | 2.945 | | | | missed |
-| power-down current (uA) | 2 | 3.12 | | | | missed |
+| bad cycles within 1 mV of the thresholds | 0 | no figure | no figure | no figure | no figure | missed: adc_meta stops before its level run |
+| cycles from EN to the first good code | 20 | 4 | 4 | 5 | 4 | met |
+| comparator 15 offset sigma, channel A, 30 samples (mV) | 6 | 7.71 | 9.36 | no figure | 6.46 | missed |
+| comparator 1 offset sigma, channel A (mV) | 6 | 8.51 | 10.31 | no figure | 7.41 | missed |
+| comparator 8 offset sigma, channel A (mV) | 6 | 5.08 | 6.26 | no figure | 4.37 | missed |
+| comparator 15 offset sigma, channel B (mV) | 6 | 6.15 | 8.39 | no figure | 4.79 | missed |
+| comparator 1 offset sigma, channel B (mV) | 6 | 7.64 | 9.29 | no figure | 6.51 | missed |
+| comparator 8 offset sigma, channel B (mV) | 6 | 5.09 | 6.00 | no figure | 4.24 | missed at ss_cold |
+| decision time at 5 mV (ns) | 1.2 | | 0.899 | | | met |
+| search step at 14 mV (ns) | 0.5 at tt, 0.75 at ss_hot | 0.663 | 1.046 | | | missed |
+| flash against search threshold, comparator 15 (mV) | 5 | -14 | 3.25 | | | missed at tt |
+| forswap_ready alone, failed checks | 0 | 0 | 0 | 0 | 0 | met |
+| supply power at 250 MS/s (mW) | 2.2 | 3.235 | | | | missed |
+| largest code error, 250 MS/s sine (LSB) | 1 | 1 | | | | met |
+| power-down current (uA) | 2 | 0.130 | | | | met |
+| lost samples at 320 MS/s (stretch) | 0 | | 20 | | | missed, gates nothing |
 | ENOB, model | 3.6 | | | | | model not built |
 | controller bench failures | 0 | 0 | | | | met |
 | controller outputs unknown after reset | 0 | 0 | | | | met |
 
-The flash fraction on the ramp is 0.72 at tt, where most searches overrun
-their cycle and the next conversion runs as a flash, so DAFS is at work
-even at the typical corner.
-
-The datasheet, with the flash fraction and the power against clock rate,
-is doc/datasheet.md. The design review's cases and the runs that cover
-them are in doc/design_review.rst, and each design failure met on the way
-has a note in doc/failures/.
+The flash fraction on the ramp is 0.50 at tt, 0.97 at ss_hot and ss_cold and
+0 at ff_cold. At tt a search ends after the next edge is armed, so searches
+and flashes alternate; at the slow corners nearly every conversion runs as a
+flash and ends before its deadline; at ff_cold every conversion is a search.
 
 ## Blocks
 
@@ -97,8 +103,10 @@ signoff or the kit is missing. The datasheet generator also needs
 matplotlib.
 
 Build everything from source and convert a short ramp at the typical
-corner, printing the simulation's progress and then each sample's code
-(about 25 whole-converter cycles):
+corner, printing the simulation's progress a cycle at a time and then each
+sample's code. It runs 24 whole-converter cycles. With a full sign-off run
+on the same machine it simulated 11 cycles in about 10 minutes; its time on
+an idle machine has not been measured:
 
     make demo
 

@@ -1,29 +1,32 @@
 # Comparator
 
-The comparator is a double-tail design with one first stage per channel and a
-single latch stage. Each channel has its own fire line, so the channel no longer
-sits in the clocked stack. Every figure in this note is from the schematic
+The comparator is a StrongARM latch with one input stage per channel. Each
+channel's fire line is that channel's clocked tail, so the channel is no longer
+a select device in the stack, which is now five high (latch PMOS, latch NMOS,
+drain select, input, tail). Every figure in this note is from the schematic
 (nothing is drawn yet), with the estimated wire loads of forswap_array.
 
 ## Design
 
-Each channel's first stage holds the cross-paired inputs of the first cut. The
-signal pair (HxP against RP) and the reference pair (HxN against RN) each have a
-tail of their own on the channel's fire line, so each pair works at its own
-common mode. While a channel is idle its two first-stage outputs (FxP, FxN) are
-held at VDD by PMOS precharge devices on the same fire line.
+Each channel has the cross-paired inputs of the first cut. The signal pair
+(HxP against RP) and the reference pair (HxN against RN) each have a tail of
+their own on the channel's fire line, so each pair works at its own common
+mode. The pair's drains (XNx, XPx) reach the shared drain nodes (XN, XP) of the
+latch through drain select devices on the same fire line. While a channel is
+idle, PMOS devices on its fire line hold its drains and both tails at VDD, so
+the idle pair is off, cut off from the latch, and starts every firing from the
+same state.
 
-The latch stage is a pair of cross-coupled inverters under a PMOS tail. Each
-latch node is held low by two NMOS devices in series, one gated by each
-channel's first-stage output. The idle channel's device sits at VDD and acts as
-a closed switch, so the idle pair cannot reach the latch. The latch tail and the
-latch clear devices are driven by a NOR of the two fire lines. Two inverters
-follow each latch node. The first trips above the latch's metastable level, so
-an open decision reads as both outputs low.
+The shared drain nodes and the latch nodes are held at VDD, and each pair
+shorted, by one PMOS device a node. Their gate is the OR of the two fire lines,
+made locally as a NOR and an inverter. The latch nodes drive one inverter each,
+sized to trip below the latch's metastable level, so an open decision reads as
+both outputs low.
 
-Charge compensation is kept. Each input has a dummy of the same size on its gate,
-whose source and drain are driven from the channel's fire line through a local
-two-inverter buffer.
+Charge compensation is the first cut's. Each input has a dummy of the same size
+on its gate, whose source and drain (CMx) are driven by an inverter on the
+channel's first tail. CMx rises as the tails fall and returns the channel charge
+that the inputs take from the hold capacitors and the ladder taps.
 
 | port | dir | description |
 |---|---|---|
@@ -33,99 +36,133 @@ two-inverter buffer.
 | DP, DN | out | both low in reset, DP rises when HP - HN is above RP - RN, DN when below |
 | VDD, VSS | supply | |
 
-One comparator has 55 MOS. A fire line presents 34 fF at tt and 32 fF at ss_hot,
-taken as the charge drawn on its rising edge divided by VDD, with DP and DN
-loaded by 16 fF. The wire of a line is not included. The testbenches drive each
-line through an inverter pair sized as the inner and output stages of
-sg13g2_and2_2, plus 8 fF of wire.
+| group | size | reason |
+|---|---|---|
+| inputs and dummies | 8u/1u | 8 um2 a device, long for a low threshold at the 0.425 V pair |
+| tails | 8u/0.13u | decision time at ss_hot |
+| drain selects | 6u/0.13u | |
+| drain and tail precharge | 2.5u and 3u | drains and tails back at VDD early in the reset |
+| latch NMOS, PMOS | 4u and 6u at 0.13u | regeneration at ss_hot |
+| reset and equalizers | 1.5u (drain nodes), 1u (latch) | |
+| compensation inverter | 12u/6u | CM follows the tails |
+| output inverters | 3u NMOS, 1.5u PMOS | trip below the metastable level |
+
+One comparator has 56 MOS. A fire line presents 97 fF at tt and 80 fF at
+ss_hot, taken as the charge drawn on its rising edge divided by VDD, with DP
+and DN loaded by 16 fF, in a scratch testbench of one firing of comparator 15.
+The wire of a line is not included. The line is about three times the double
+tail's (34 fF): the tails, drain selects, precharge devices and NOR input are
+all on it. The testbenches drive each line through an inverter pair sized as
+the inner and output stages of sg13g2_and2_2, plus 8 fF of wire.
+
+## Figures
+
+Each figure comes from `signoff sim CONFIG BENCH --corner C --out
+build/signoff/RUN`, with a scratch configuration that includes the project's
+limits, holds forswap_array and the three comparator testbenches, and adds
+sigma rows for the channel B offsets. The run folder is named in each row.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | target | run |
+|---|---|---|---|---|---|---|
+| tdec_ns | 0.550 | 0.899 | 0.963 | 0.358 | 0.8 at ss_hot | cmp2_tdec_C |
+| tstep14_ns | 0.663 | 1.046 | 1.054 | 0.441 | 0.5 at tt, 0.75 at ss_hot | cmp2_tdec_C |
+| treset_ns | 0.239 | 0.389 | 0.399 | 0.153 | | cmp2_tdec_C |
+| energy_pj | 0.970 | 0.785 | 0.738 | 1.187 | 0.3 | cmp2_tdec_C |
+| kick_shift_mv | -14 | 3.25 | not run | not run | 5 | cmp2_kick_C |
+| kick_cm_mv | 0.014 | 0.88 | not run | not run | | cmp2_kick_C |
+| offset sigma, comparator 15, A | 7.0 | 8.3 | 8.1 | 6.2 | 5 | cmp2_offset_C |
+| offset sigma, comparator 1, A | 9.6 | 11.3 | 11.3 | 8.6 | 5 | cmp2_offset_C |
+| offset sigma, comparator 8, A | 2.4 | 3.1 | 2.6 | 2.3 | 5 | cmp2_offset_C |
+| offset sigma, comparator 15, B | 5.3 | 8.0 | 8.7 | 3.8 | 5 | cmp2_offset_C |
+| offset sigma, comparator 1, B | 5.6 | 7.0 | 6.9 | 5.0 | 5 | cmp2_offset_C |
+| offset sigma, comparator 8, B | 4.6 | 5.6 | 5.3 | 3.6 | 5 | cmp2_offset_C |
+
+The offset rows are over 10 mismatch samples (`--samples 10`), not 30. The tt,
+ss_hot and ff_cold rows were taken with the bench's 2 ns firing and the ss_cold
+row with a 2.4 ns firing in a scratch copy of the bench (Offset testbench,
+below). The mean offsets at ss_hot
+were -8.8 and -6.2 mV at comparator 15 (channels A and B) and +7.7 and +15.8 mV
+at comparator 1, so both outer thresholds move inward when slow and hot. At
+ff_cold they move outward: +21.4 and +9.1 mV at comparator 15, -5.1 and -14.6
+mV at comparator 1. At tt comparator 15 on channel A sat at +8.0 mV on average,
+beside comparator 1 on channel B on the same taps, and the other five within
+1.6 mV. The decision time meets the sign-off limit (1.2 ns) but not the 0.8 ns
+target, the step misses at both corners, and the offset, the flash shift at tt
+and the energy miss.
 
 ## Candidates
 
-We built two candidates behind the same ports. The StrongARM keeps the first
-cut's latch with both channels' input pairs on one pair of drain nodes and a
-tail per pair on each fire line. Its reset devices need both fire lines low, so
-they are driven from an OR of the two lines. The double-tail comparator is the
-design above.
+We tried the sizes below behind the same ports. The rows from "NOR with 3u
+NMOS" to "inputs and dummies" keep the 1u drain precharge of the row above the
+chosen design and change only what their row names. The weaker tails were
+tried on the chosen design. The decision times are from cmp_tdec at
+ss_hot, in the run folder named.
 
-| figure | double tail | StrongARM | run, corner |
+| candidate | tdec_ns | tstep14_ns | run |
 |---|---|---|---|
-| tdec_ns, 5 mV, slower polarity | 0.414 | 0.642 | cmp_tdec, tt |
-| tdec_ns | 0.691 | no value | cmp_tdec, ss_hot |
-| tstep14_ns | 0.478 | 0.674 | cmp_tdec, tt |
-| tstep14_ns | 0.767 | no value | cmp_tdec, ss_hot |
-| treset_ns | 0.226 | 0.496 | cmp_tdec, tt |
-| energy_pj | 0.693 | 0.785 | cmp_tdec, tt |
-| offset_mv, three samples | -34, -24, -40 | +34, +34, +47 | cmp_offset, tt |
-| offset8_mv, three samples | -24, -12, +32 | -23, -34, -34 | cmp_offset, tt |
-| MOS a comparator | 55 | 46 | |
+| double tail, one first stage a channel, one latch | 0.691 | 0.767 | cmp_tdec_ss_hot |
+| 1u drain and tail precharge, 6u/4u compensation inverter | 0.857 | 0.969 | cmp2_a0_cmp_tdec_ss_hot |
+| 1u drain precharge | 0.890 | 1.023 | cmp2_b1_cmp_tdec_ss_hot |
+| chosen | 0.899 | 1.046 | cmp2_tdec_ss_hot |
+| NOR with 3u NMOS, no equalizer on the drain nodes | 0.891 | 1.031 | cmp2_b3_cmp_tdec_ss_hot |
+| output inverters of 1.5u and 1u | 0.888 | 1.028 | cmp2_b4_cmp_tdec_ss_hot |
+| latch of 6u and 8u | 0.913 | 1.049 | cmp2_b5_cmp_tdec_ss_hot |
+| tails 5u, drain selects 4u, tail precharge 1.5u | 0.906 | 1.002 | cmp2_b6_cmp_tdec_ss_hot |
+| latch at 0.25u | 0.974 | 1.089 | cmp2_d1_cmp_tdec_ss_hot |
+| inputs and dummies 10u/1.5u | 1.018 | 1.134 | cmp2_c1_cmp_tdec_ss_hot |
+| tails 2u/0.2u or 3u/0.13u | no value | no value | cmp2_g1_cmp_offset_ss_hot, cmp2_g2_cmp_offset_ss_hot |
 
-The StrongARM gave no value at ss_hot because its outputs had not cleared within
-the bench's 0.9 ns reset window. Its offsets have one sign a comparator and
-depend on what the idle channel holds: comparator 15 (idle channel near balance)
-sat at +34 to +47 mV and comparator 8 on channel B (idle channel at +0.35 V) at
--23 to -34 mV in all three samples. The idle pair's floating tail nodes discharge
-into the shared drain nodes once those fall below a threshold, late in the
-evaluation. We chose the double tail, which
-isolates the idle channel by construction and is 0.2 ns faster at tt.
-
-## Figures of the double tail
-
-Each figure comes from `signoff sim build/cmp/scratch.toml BENCH --corner C`,
-with a scratch configuration holding the project's cells and the three
-comparator benches.
-
-| figure | tt | ss_hot | ss_cold | ff_cold | target |
-|---|---|---|---|---|---|
-| tdec_ns | 0.414 | 0.691 | 0.842 | 0.266 | 0.8 at ss_hot |
-| tstep14_ns | 0.478 | 0.767 | 0.851 | 0.318 | 0.5 at tt, 0.75 at ss_hot |
-| treset_ns | 0.226 | 0.363 | 0.361 | 0.148 | |
-| energy_pj | 0.693 | 0.553 | 0.505 | 0.843 | 0.3 |
-| kick_shift_mv | 24.75 | 20.75 | not run | not run | 5 |
-| kick_cm_mv | 11.4 | 9.1 | not run | not run | |
-| offset sigma, comparator 15 (mV) | 15.8 | 18.5 | not run | not run | 5 |
-| offset sigma, comparator 1 (mV) | 23.3 | 27.9 | not run | not run | 5 |
-| offset sigma, comparator 8 (mV) | 16.9 | 18.7 | not run | not run | 5 |
-
-The offset rows are over 10 mismatch samples (`--samples 10`), not 30. The
-decision and step times meet their targets except the step at ss_hot, which is
-17 ps over. The offset, the kickback and the energy miss by far and are open.
+The double tail decided fastest but had an offset sigma of 16 to 28 mV over 10
+samples at tt and ss_hot, and a flash moved its threshold by 21 to 25 mV. Its
+first stage gives little gain before the latch fires. The per-channel
+StrongARM was chosen on offset, the first figure in order of priority. The
+first sizes left the ladder taps disturbed into the next firing (Comparator and
+ladder, "Per-channel StrongARM: taps still disturbed at the next firing"). The weaker tails brought comparator 1's largest
+offsets down, but cmp_offset read more than two decisions open within 1.3 ns at
+ss_hot in every sample, so no figure was kept.
 
 ## Open items
 
-- Offset. With no mismatch, comparators 15 and 1 trip 14.8 mV inside their
-  ideal thresholds at tt. The strong input devices of the 0.775 V pairs take
-  their channel charge from taps t15 and t1 as the tails switch on, and the
-  dummies, two gates behind the fire line, return it after the first stage has
-  decided. The random part is 16 to 28 mV. A width step of 20% on one device
-  at tt moved the trip by more than 24 mV for a latch PMOS, by 2.7 mV for a
-  latch clear device, 4.9 mV for a first-stage precharge device and 0.6 mV for
-  a latch NMOS. Longer latch and stacked devices (0.3 to 0.5 um), a weaker
-  latch tail and a current-limited first-stage tail each left the random part
-  above 10 mV at tt (5 or 6 samples), and the limited tail slowed tdec to
-  1.08 ns at ss_hot. Output inverters at 0.5 um length left sample 1 where it
-  was. The same samples gave nearly the same offsets in every variant, so the
-  next step is a per-device sensitivity of every group, starting with the
-  first-stage devices.
-- Kickback. The flash moves comparator 15's threshold by 21 to 25 mV for the
-  same reason: each of the fifteen strong devices on HAP takes its charge at
-  the start of the evaluation and the dummies return it late. The threshold
-  moved 43 mV with no dummies, 26 mV with dummies on the held inputs only, and
-  24 mV with a stronger buffer. Driving the dummies from the fire line directly
-  put more than 200 fF on the line and the transient did not converge.
-- Energy. At ss_hot, 0.55 pJ a firing with its firing gate. At tt, with 5 um
-  inputs, the dummy buffer drew 33% of the charge, the first-stage precharge
-  28%, the firing gate 14% and the latch tail 14%.
+- Offset. Comparators 1 and 15 are above target on both channels, comparator 1
+  on channel A the worst (9.6 mV at tt, 11.3 mV at ss_hot). With 8u tails, both
+  tail nodes fall to near 0 V and the 0.775 V pair carries far more current
+  than the 0.425 V pair, so the latch's and the strong pair's mismatch is
+  referred to the input through the weak pair's small gain. Larger or longer
+  inputs and a longer latch did not help enough and cost 80 to 130 ps. The next
+  step is a tail that saturates between the two pairs' currents, so that it
+  clips the 0.775 V pair and leaves the 0.425 V pair alone, with the decision
+  time watched at ss_hot.
+- Decision and step time. The shared nodes are released through the NOR and
+  its inverter 0.1 to 0.2 ns after the tails fall at ss_hot, and the 97 fF line
+  gives the fire line a slow edge through the and2_2-sized driver. A stronger
+  line driver in forswap_ready would shorten both.
+- A line's first firing after a long idle trips apart from the firings that
+  follow it: in the first version of the offset search it read low at the ideal
+  threshold in every phase. In a search a comparator fires once a conversion at
+  most, so the size of this effect against idle time must be measured.
+- Kickback and energy. The flash moves threshold 15 by 14 mV at tt (3.25 mV at
+  ss_hot), and a firing costs 0.79 to 1.19 pJ (Comparator and ladder,
+  "Per-channel StrongARM: kickback and energy").
 
 ## Offset testbench
 
-cmp_offset searches comparator 15 on channel A and comparator 8 on channel B
-side by side, then comparator 1 on channel A, each by ten bisection steps over
-+-51.2 mV (0.1 mV). A warm-up firing of the three lines comes first. A firing
-lasts 2 ns (1.3 ns fired), which leaves room for a 0.1 mV decision at ss_hot.
-A trip at the edge of the range, or more than two decisions still open at
-their read in one search, fails the run and prints no figure. A sample cost
-44 s of CPU at tt and 41 s at ss_hot, against about 60 s for the first cut's
-bench, so the aim of 15 s is not met. A search on decision times, fitted to
-t = a - tau ln|x - trip|, took 4 to 7 firings a comparator and 22 s a sample,
-but its three-point fit had two roots in some samples and disagreed with the
-bisection by 0.6 mV or more, so it was not kept.
+cmp_offset searches six comparator and channel pairs in three phases, one
+comparator on each channel side by side: 15 on A with 1 on B, 1 on A with 8 on
+B, then 8 on A with 15 on B. In each phase one channel's held sample sits at a
+threshold while the other's is searched, so the idle channel holds a full-scale
+sample in four of the six searches and a near-zero one in the other two.
+Comparators 15 and 1 use the same two taps, so in the first phase each takes
+the other's kickback, as in a flash. Each phase starts with one unread firing,
+then six bisection steps over +-51.2 mV (1.6 mV). A firing lasts 2 ns (1.3 ns
+fired). At ss_cold that is too short: every sample had more than two reads
+still open and printed no figure. A 2.4 ns firing (1.7 ns fired) gave figures
+there in a scratch copy, and it goes into the bench with the next sign-off
+run. A trip at the edge
+of the range, or more than two decisions still open at their read in one
+search, fails the run and prints no figure. The channel A rows keep their names
+(offset_mv, offset1_mv, offset8_mv), and channel B prints offsetb_mv,
+offsetb1_mv and offsetb8_mv. With the 2 ns firing a sample cost 59 s of CPU at
+tt, 54 s at ss_hot and 67 s at ff_cold, and with the 2.4 ns firing of the
+scratch copy 67 s at ss_cold (user time of the whole run over its samples, with other runs on the
+machine), above the aim of about 45 s. Six steps are the fewest that keep the
+range and a resolution well below the target sigma.

@@ -134,3 +134,21 @@ low, and slowed the decision by 80 to 130 ps at ss_hot. Tails of 2u/0.2u or
 3u/0.13u lowered comparator 1's largest offset (sample 2 at ss_hot, 10.4 and
 16.8 mV against 24.8 mV), but left more than two reads undecided within 1.3 ns
 at ss_hot in every sample. Not fixed.
+
+## Per-channel StrongARM: kickback and energy (open)
+
+A flash moved comparator 15's threshold by 14 mV at tt against 5 mV. The
+compensation node rises one inverter after the tails fall, and each tap carries
+the inputs of two comparators on both channels, so in a flash the taps dip
+before the dummies return their charge. A firing with its gate costs 0.79 pJ at
+ss_hot against 0.3 pJ: the compensation inverter charges four 8 um2 dummies,
+the tails are precharged to VDD, and the fire line carries 80 to 97 fF. Not
+fixed.
+
+## Offset testbench: decisions still open at ss_cold
+
+With 1.3 ns fired in a 2 ns firing, every sample of cmp_offset at ss_cold had
+more than two reads still open in one search and printed no figure. **Fix,
+not yet in the bench.** A 2.4 ns firing with 1.7 ns fired gave figures at
+ss_cold in a scratch copy of the bench. The tt, ss_hot and ff_cold figures in
+the comparator note were taken with the 2 ns firing.
