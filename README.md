@@ -27,8 +27,10 @@ Every figure below is from the schematic (nothing but the ladder is drawn),
 made by the CI run of `signoff run signoff/forswap.toml` on a clean clone of
 commit cd30d9e, with every analog block as transistors and the controller
 co-simulated. The verdict of that run is SIGNOFF OPEN: every row not met is
-in signoff/pending with its cause. The datasheet (doc/datasheet.md) has every
-row at every corner, and doc/loop_timing.md the conversion loop's segments.
+in signoff/pending with its cause. doc/loop_timing.md has the conversion
+loop's segments. The datasheet (doc/datasheet.md) is still the one generated
+from the first cut's run at commit 9da9b93 and has not been regenerated from
+this run yet.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
