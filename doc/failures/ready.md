@@ -44,7 +44,7 @@ comparators' reset. The START delay cell was removed: the arming path (a
 flip-flop, the XOR, the AND and the GO latch) already gives BF and SELA
 about 0.35 ns to settle.
 
-## Channel A lost at the slow corners (open)
+## Channel A lost at the slow corners
 
 On the ramp at ss_hot and ss_cold every conversion on channel A gave a
 wrong code (code 8 at ss_hot, code 0 at ss_cold), while channel B was right
@@ -73,6 +73,11 @@ the channel at the arming of each START, and speed up the comparator's
 decision and reset. The rows that fail because of it stand in
 signoff/pending. ff_cold also misses on the ramp and near the thresholds,
 with no flash conversions. That cause has not been traced yet.
+
+**Fixed by the hand-written cut.** The channel is now armed at the clock
+edge and held by the run latch, and the bank gates and fire lines are
+buffered. In the CI run of commit cd30d9e (schematic) the ramp gave every
+code with no lost sample at ss_hot, ss_cold and ff_cold.
 
 ## Hand-written cut: start and idle paths over budget
 
