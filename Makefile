@@ -15,7 +15,7 @@ SPICE_CELLS := forswap_ready forswap_bank
 
 .PHONY: all deps netlists ctrl test demo datasheet layout signoff pending clean
 
-all: netlists ctrl
+all: netlists ctrl layout
 
 netlists: $(XSCHEM_CELLS:%=$(NETLIST)/%.spice) $(SPICE_CELLS:%=$(NETLIST)/%.spice) $(NETLIST)/forswap_array.spice
 
@@ -38,13 +38,27 @@ $(SPICE_CELLS:%=$(NETLIST)/%.spice): $(NETLIST)/%.spice: spice/%.spice
 $(NETLIST)/forswap_array.spice: $(NETLIST)/forswap_cmp.spice $(NETLIST)/forswap_ladder.spice spice/forswap_array.spice
 	cat $^ > $@
 
-# LAYOUT
-# The ladder is drawn; the array waits for the comparator unit.
-MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-build/layout/forswap_ladder.gds: layout/forswap_ladder.tcl layout/ladder.tcl layout/devices.tcl layout/extblock.py
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/forswap_ladder.tcl < /dev/null
+# LVS REFERENCE
+# The converter's benches still simulate the array's schematic with its
+# estimated wire loads, so LVS of the drawn array takes a copy without them.
+build/lvs/forswap_array.spice: $(NETLIST)/forswap_array.spice
+	@mkdir -p build/lvs
+	awk '/^\* WIRE LOADS/ {skip = 1; next} /^\.ends/ {skip = 0} !skip' $< > $@
+	@! grep -q '^Cwire' $@ || { echo "wire loads left in $@"; exit 1; }
 
-layout: build/layout/forswap_ladder.gds
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+build/layout/forswap_ladder.gds: layout/forswap_ladder.tcl layout/ladder.tcl layout/devices.tcl layout/extblock.py
+	$(MAGIC) layout/forswap_ladder.tcl < /dev/null
+
+build/layout/forswap_cmp.gds: layout/forswap_cmp.tcl layout/cmp.tcl layout/devices.tcl
+	$(MAGIC) layout/forswap_cmp.tcl < /dev/null
+
+build/layout/forswap_array.gds: layout/forswap_array.tcl layout/ladder.tcl layout/cmp.tcl layout/devices.tcl layout/extblock.py
+	$(MAGIC) layout/forswap_array.tcl < /dev/null
+
+layout: build/layout/forswap_array.gds build/lvs/forswap_array.spice
 
 -include ctrl.mk
 
@@ -88,7 +102,7 @@ datasheet:
 	python3 tools/datasheet.py --commit $$(git rev-parse --short HEAD)
 
 # SIGN-OFF
-signoff: netlists ctrl
+signoff: netlists ctrl layout
 	signoff run signoff/forswap.toml
 
 pending:

@@ -4,7 +4,7 @@ CTRL_COSIM_RTL := $(CTRL_RTL) rtl/forswap_ctrl_cosim.sv
 CTRL_VERILATOR_FLAGS := -Wall
 NGSPICE_SCRIPTS ?= $(realpath $(dir $(shell command -v ngspice))../share/ngspice/scripts)
 
-.PHONY: ctrl-bench ctrl-reset
+.PHONY: ctrl-bench ctrl-reset ctrl-flow
 
 # CO-SIMULATION LIBRARY
 # The stock shim sets and reads port bits with an int shift, so bits 31 to 63
@@ -57,3 +57,9 @@ ctrl-reset: $(CTRL_BUILD)/ctrl_reset.vvp
 	vvp -n $< > $(CTRL_BUILD)/ctrl_reset.log
 	@cat $(CTRL_BUILD)/ctrl_reset.log
 	@grep -q '^unknown_outputs = ' $(CTRL_BUILD)/ctrl_reset.log
+
+# OPENROAD FLOW
+# The stock flow on the controller with one thread, then a timing run of the
+# routed database at each corner. Prints the figures of ctrl_flow.
+ctrl-flow:
+	PYTHONPATH=python python3 -m forswap.flow

@@ -172,38 +172,38 @@ xbankb GB CLRB BFL DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 
 + NB1 NB2 NB3 NB4 NB5 NB6 NB7 NB8 NB9 NB10 NB11 NB12 NB13 NB14 NB15 MB RANB VDD 0 forswap_bank
 
 * LOADS
-* Fire lines: 25 fF of comparator tail gates and 8 fF of wire each. Bank
-* gates and clears run along a bank, about 100 um each.
-Cka1 CKA1 0 33f
-Cka2 CKA2 0 33f
-Cka3 CKA3 0 33f
-Cka4 CKA4 0 33f
-Cka5 CKA5 0 33f
-Cka6 CKA6 0 33f
-Cka7 CKA7 0 33f
-Cka8 CKA8 0 33f
-Cka9 CKA9 0 33f
-Cka10 CKA10 0 33f
-Cka11 CKA11 0 33f
-Cka12 CKA12 0 33f
-Cka13 CKA13 0 33f
-Cka14 CKA14 0 33f
-Cka15 CKA15 0 33f
-Ckb1 CKB1 0 33f
-Ckb2 CKB2 0 33f
-Ckb3 CKB3 0 33f
-Ckb4 CKB4 0 33f
-Ckb5 CKB5 0 33f
-Ckb6 CKB6 0 33f
-Ckb7 CKB7 0 33f
-Ckb8 CKB8 0 33f
-Ckb9 CKB9 0 33f
-Ckb10 CKB10 0 33f
-Ckb11 CKB11 0 33f
-Ckb12 CKB12 0 33f
-Ckb13 CKB13 0 33f
-Ckb14 CKB14 0 33f
-Ckb15 CKB15 0 33f
+* Fire lines: 97 fF of comparator (its charge on a rising line over VDD, at tt)
+* and 8 fF of wire each. Bank gates and clears run along a bank, about 100 um each.
+Cka1 CKA1 0 105f
+Cka2 CKA2 0 105f
+Cka3 CKA3 0 105f
+Cka4 CKA4 0 105f
+Cka5 CKA5 0 105f
+Cka6 CKA6 0 105f
+Cka7 CKA7 0 105f
+Cka8 CKA8 0 105f
+Cka9 CKA9 0 105f
+Cka10 CKA10 0 105f
+Cka11 CKA11 0 105f
+Cka12 CKA12 0 105f
+Cka13 CKA13 0 105f
+Cka14 CKA14 0 105f
+Cka15 CKA15 0 105f
+Ckb1 CKB1 0 105f
+Ckb2 CKB2 0 105f
+Ckb3 CKB3 0 105f
+Ckb4 CKB4 0 105f
+Ckb5 CKB5 0 105f
+Ckb6 CKB6 0 105f
+Ckb7 CKB7 0 105f
+Ckb8 CKB8 0 105f
+Ckb9 CKB9 0 105f
+Ckb10 CKB10 0 105f
+Ckb11 CKB11 0 105f
+Ckb12 CKB12 0 105f
+Ckb13 CKB13 0 105f
+Ckb14 CKB14 0 105f
+Ckb15 CKB15 0 105f
 Cga GA 0 20f
 Cgb GB 0 20f
 Ccla CLRA 0 20f

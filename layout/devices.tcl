@@ -65,18 +65,3 @@ proc dummy_pair {left right y half_width half_height} {
         rect metal1 [expr {$x - $half_width}] [expr {$y - $half_height}] [expr {$x + $half_width}] [expr {$y + $half_height}]
     }
 }
-
-# Comparator unit: each device, given as {name generator x y parameters}, placed in a cell of its own.
-# The caller draws the wiring.
-proc comparator_unit {cell devices} {
-    set parent [cellname list window]
-    cellname create $cell
-    load $cell
-    foreach device $devices {
-        lassign $device name generator x y parameters
-        place [device_cell $generator {*}$parameters] $x $y
-        identify $name
-    }
-    load $parent
-    return $cell
-}

@@ -417,8 +417,8 @@ def test_plan_edges_refuses_a_level_on_the_wrong_channel():
 def test_pwl_changes_each_level_after_the_edge_before():
     edges = [meta.Edge(None, None, -0.375), meta.Edge("b", 1, -0.3499), meta.Edge("a", 1, -0.3507)]
     text = meta.pwl("Vinp", "VINP_S", 1, edges, 0.6, first=60e-9, period=4e-9)
-    assert text.startswith("Vinp VINP_S 0 PWL(0.0000n 0.4125000 60.3000n 0.4125000 60.3500n 0.4250500")
-    assert "64.3000n 0.4250500 64.3500n 0.4246500)" in text.replace("\n+ ", " ")
+    assert text.startswith("Vinp VINP_S 0 PWL(0.0000n 0.4125000 61.2000n 0.4125000 61.2500n 0.4250500")
+    assert "65.2000n 0.4250500 65.2500n 0.4246500)" in text.replace("\n+ ", " ")
 
 
 def test_pedestal_fit_and_input():

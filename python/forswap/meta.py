@@ -337,7 +337,9 @@ EN_AT = 1e-9
 # The ladder starts from power-down and takes about 50 ns to settle within 0.1 mV at tt, so the
 # clock is held until then rather than spending converter cycles on it.
 FIRST_EDGE = 60e-9
-LEVEL_CHANGE = 0.3e-9   # after the edge before the one that samples the level
+# A level changes well after the edge before it: the internal CK lags the pin by 0.3 to 0.5 ns
+# and the hold switch opens after that, so a change 0.3 ns after the pin reached the held sample.
+LEVEL_CHANGE = 1.2e-9   # after the edge before the one that samples the level
 WAKE_EDGES = 2
 LATENCY = 3
 REFINE_ORDER = [("b", 2), ("a", 2), ("b", 8), ("a", 8), ("b", 14), ("a", 14)]

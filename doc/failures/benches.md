@@ -99,3 +99,21 @@ fits them within 2 mV, or else from their mean offset. The block search at tt
 then took 132 firings and 255 s of CPU, three steps a search after the third
 comparator (scratch run of adc_meta, schematic, no mismatch, on a machine
 shared with three other simulations).
+
+## Channel A's levels changed before its sample was held
+
+In the CI run of commit cd30d9e, adc_meta stopped at its refinement at every
+corner: channel A's held sample read 83 mV and -21% off its input at tt,
+while channel B was within 2 mV. The bench changed each level 0.3 ns after the
+pin edge before it. The new clock gate puts the internal CK 0.28 ns behind the
+pin at tt, and the hold switch opens after that, so each of channel A's
+samples caught part of the 50 ps step to the next level. Channel B looked
+right only because the refinement plans B's and A's levels for the same
+comparator back to back, so the level that followed a B sample was nearly its
+own.
+
+**Fix.** Each level changes 1.2 ns after the pin edge before it, after the
+switch has opened at every corner and before the other channel starts to
+track on the falling edge. In a rerun at tt (run lead_meta_tt, schematic, no
+mismatch) channel A held its input within +0.7 mV and -0.97% and channel B
+within -0.4 mV and -0.01%.

@@ -51,3 +51,85 @@ is on PolyRes (128/0), so it stayed uncovered.
 together inside the unit cell, and adds the merged shape in the top cell to
 close the 0.12 um gaps between neighbours. LVS then matched 32 devices and 19
 ports.
+
+## Stack pads under the minimum metal2 and metal3 area (M2.d, M3.d)
+
+The first DRC of forswap_cmp gave 176 violations each of M2.d and M3.d
+(0.144 um2).
+
+**Cause.** The stacks at the ends of the contact columns had pads of
+0.2 x 0.3 um on every metal, 0.06 um2.
+
+**Fix.** The metal2 and metal3 pads run 0.72 um along the contact column. They
+stay 0.2 um wide, so the source and drain stacks of a 0.13 um device keep
+0.31 um between them.
+
+## Ladder redrawn at the unit's track pitch inside the array (M3.b, M4.b, M5.b)
+
+The first DRC of forswap_array gave 14 violations each of M3.b and M4.b and 56
+of M5.b along the ladder's tap tracks, which had passed in forswap_ladder
+alone.
+
+**Cause.** The unit's script set a global track_pitch of 0.5 um after the
+ladder's script had set its own of 0.8 um, and the array drew the ladder after
+reading both, so the ladder's tracks came out 0.1 um apart.
+
+**Fix.** The unit's floorplan constants carry the prefix cmp_.
+
+## Via4 0.21 um apart on the supply trunks (V4.b)
+
+The same run gave 128 violations of V4.b (0.22 um).
+
+**Cause.** Each unit's trunk took five Via4 at 0.4 um pitch under a supply
+strap.
+
+**Fix.** Three Via4 at 0.5 um pitch.
+
+## No decision at positive overdrive in the extracted array
+
+In the first floorplan the trunks of all inner nets stood at the unit's right
+edge, and every port's at the left. On the extracted array, benches/cmp_tdec.sp
+gave no tdec_ns at tt or ss_hot, because DP15 never rose at +5 or +14 mV from
+the trip point. The same bench on the schematic gave 0.550 ns at tt.
+
+**Cause.** Partner nodes carried different wiring: TA1 53 fF and TA2 32 fF,
+XNA 46 and XPA 39, LN 47 and LP 43. A second floorplan, mirror-symmetric but
+with CK, NCK, CMA and CMB on trunks of one side only, still decided DN at
++50 mV above the threshold and DP only at +105 mV. A probe run at tt showed LN
+kicked 58 mV above LP when the unit fired.
+
+**Fix.** The unit is mirror-symmetric, and every switching net that belongs to
+neither side has its trunks on both sides or on the centre line. The probe
+then decided DP at +50 mV and DN at -50 mV.
+
+## Regenerating nodes loaded by supply tracks
+
+The symmetric floorplan with trunks at the edges gave tdec_ns 0.834 at tt and
+1.418 at ss_hot on the extracted array, against 0.550 and 0.896 on the
+schematic and the limit of 1.2 ns at ss_hot. Its systematic offset at tt was
+20 to 36 mV on all six comparators of benches/cmp_offset.sp, against -0.8 to
+10.4 mV on the schematic.
+
+**Cause.** Every supply source took a via stack and a track, so VDD, VSS and
+NCK ran the whole width of the latch channels, next to LN, LP, XN and XP. LN
+had 24 fF of wiring, 6 fF of it to NCK and 6 fF to VDD.
+
+**Fix.** Supply sources reach their row's tap strip on metal1, the strip lies
+in the channel beside the row, and inner trunks stand over the rows near
+their terminals. CKA and CKB, which had run side by side the full height of
+the unit with 33 fF between them, have a supply trunk between them, and the
+second trunk of each spans its channels only. LN fell to 15 fF and XN to
+20 fF, and tdec_ns to 0.730 at tt and 1.199 at ss_hot.
+
+## Reset outlasts the testbench's window at ss_hot (open)
+
+On the extracted array at ss_hot, no output of benches/cmp_tdec.sp falls
+within the 0.43 ns between the fire line's fall and the next read, so tclear
+finds nothing and signoff voids the run. At tt the reset takes 0.410 ns,
+against 0.239 on the schematic.
+
+**Cause.** NCK and CK carry 21 and 24 fF of wiring, and LN and LP 15 fF each,
+which the 1 um reset PMOS MR3 and MR4 must charge.
+
+**Fix.** Not made. A denser latch and clock generator would cut the wiring,
+and larger reset devices would change forswap_cmp.

@@ -124,3 +124,28 @@ as long as that path.
 **Fix.** KILLP is made with a dlygate4sd2 cell. A longer pulse costs
 nothing: the kill ends by itself once GO is low and the run latch has
 taken the pending channel.
+
+## Mode race not reached with the comparator's real fire-line load
+
+ready_bench loaded each fire line with 33 fF, while the chosen comparator
+draws 97 fF at tt from a rising line. With 105 fF a line (97 fF and 8 fF of
+wire), ready_bench failed once at ss_hot and once at ss_cold: "both outcomes
+of the mode sample not seen with BUSY falling at the edge" (runs
+lead_ready_ss_hot and lead_ready_ss_cold, schematic). It passed at tt and
+ff_cold. No conversion went wrong; the bench no longer exercised the case.
+
+**Cause.** The sweep places DONE so that BUSY falls on the next rising edge.
+With an inv_4 on 105 fF the slowest fire-line edge is 0.29 ns at ss_hot, so
+three search steps from comparator 8 to a leaf take about 1.6 ns even with
+the stand-in comparators' 0.1 ns decisions. A channel B search then raised
+DONE 0.7 ns after its planned time, and BUSY fell 0.4 ns after the edge
+instead of on it. The loop is too slow at the slow corners for a search to
+end and its array to reset within one cycle, which is also why every
+conversion there runs as a flash.
+
+**Status.** The load is now the real one and ready_failures is on the
+pending list. An inv_8 on each line gave 0 failures at ss_hot, a 0.22 ns
+slowest edge and 28 ps less from CK to the first firing, but 29 ps more from
+GO to a fire line, because the o21ai_1 in front of it sees twice the load
+(run lead_rdy8_ss_hot, schematic, in a scratch copy of forswap_ready). The
+line drivers are to be redone together with the comparator's line load.
