@@ -13,7 +13,7 @@ SPICE_CELLS := forswap_ready forswap_bank
 
 .DELETE_ON_ERROR:
 
-.PHONY: all deps netlists ctrl test demo datasheet layout signoff pending clean
+.PHONY: all deps netlists ctrl test demo sweep datasheet layout signoff pending clean
 
 all: netlists ctrl layout
 
@@ -95,6 +95,17 @@ demo: deps netlists ctrl
 	done; wait $$run || { tail -20 build/demo.log; exit 1; }
 	@grep -h '^sample' $(DEMO)/spec/adc_ramp/*/post.log
 	@grep -h -E '^(missing_codes|max_error_lsb|lost_samples|flash_fraction) = ' $(DEMO)/spec/adc_ramp/*/post.log
+
+# CLOCK-RATE SWEEP
+# adc_power's sine at 100 to 320 MS/s, one run folder a corner, then the
+# table doc/sweep.csv. A run that gives no figure is kept as a row with a note.
+SWEEP_CORNERS ?= tt ss_hot ss_cold ff_cold
+SWEEP_TCLK := 1e-8,6.667e-9,5e-9,4e-9,3.125e-9
+sweep: deps netlists ctrl
+	status=0; for corner in $(SWEEP_CORNERS); do \
+	  signoff sim signoff/forswap.toml adc_power --corner $$corner --at tclk=$(SWEEP_TCLK) \
+	    --out build/signoff/sweep_$$corner > build/sweep_$$corner.log 2>&1 || status=1; \
+	done; python3 tools/sweep.py --png doc/sweep.png || status=1; exit $$status
 
 # DATASHEET
 # Regenerates doc/datasheet.md and its plots from the last sign-off run.

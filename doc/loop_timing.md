@@ -45,3 +45,25 @@ The comparator's own figures (cmp_tdec: decision at 5 mV, the 14 mV step,
 reset time and energy) are in the comparator note. The ready logic's
 segments with comparator stand-ins are printed by ready_bench at every
 corner.
+
+## Ready logic with the comparator's real line load
+
+ready_bench now loads each fire line with 105 fF (the comparator's 97 fF and
+8 fF of wire) instead of 33 fF. Its own segments, with stand-in comparators
+that decide 0.1 ns after they fire, are below (runs lead_ready_tt,
+lead_ready_ss_hot, lead_ready_ss_cold and lead_ready_ff_cold, schematic, no
+change to the design). The ck_to_fire figure starts at the local CK, so the
+0.28 ns (tt) of the clock gate comes on top of it.
+
+| figure (ns) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| local CK to the first firing | 0.641 | 0.999 | 0.996 | 0.436 |
+| GO to a fire line | 0.212 | 0.327 | 0.318 | 0.143 |
+| DONE to GO falling | 0.179 | 0.278 | 0.277 | 0.123 |
+| DONE to IDLE | 1.061 | 1.595 | 1.618 | 0.761 |
+| slowest fan-out edge | 0.189 | 0.287 | 0.265 | 0.127 |
+| failed checks | 0 | 1 | 1 | 0 |
+
+The edges miss the plan's 0.1 ns at every corner, and at the slow corners the
+bench's sweep no longer reaches the mode race (Ready logic failures, "Mode race
+not reached with the comparator's real fire-line load").
