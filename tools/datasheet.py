@@ -2,8 +2,8 @@
 """Writes doc/datasheet.md and its plots from the folders of a sign-off run.
 
 Every figure comes from the benches' own printed lines ("name = value") in
-build/signoff/forswap/spec/BENCH/RUN/{run.log,post.log}. The run is named by
-the commit it was made from, which is given on the command line.
+build/signoff/forswap/spec/BENCH/RUN/{run.log,post.log,command.log}. The run is
+named by the commit it was made from, which is given on the command line.
 """
 import argparse
 import csv
@@ -25,7 +25,7 @@ SAMPLE = re.compile(r"^sample \d+: edge ([-0-9.]+) ns vin ([-0-9.]+) mV code (\d
 
 def figures(folder):
     out = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = folder / name
         if not path.exists():
             continue
@@ -88,6 +88,18 @@ def limit_text(row):
     return text
 
 
+def margin_text(row, every):
+    """Distance of the worst figure from the limit, positive when met; blank for a statistic."""
+    if not every or row.get("statistic"):
+        return ""
+    margins = []
+    if "max" in row:
+        margins.append(row["max"] - max(every))
+    if "min" in row:
+        margins.append(min(every) - row["min"])
+    return f"{min(margins):+.4g}" if margins else ""
+
+
 def row_values(values_csv):
     """row -> corner -> list of (value, netlist) from the run's values.csv."""
     out = {}
@@ -114,7 +126,8 @@ def row_status(report):
 def rows_table(config, folder):
     values = row_values(folder / "spec" / "values.csv")
     status, faults = row_status(folder / "report.json")
-    lines = ["| row | limit | tt | ss_hot | ss_cold | ff_cold | status |", "|---|---|---|---|---|---|---|"]
+    lines = ["| row | limit | tt | ss_hot | ss_cold | ff_cold | margin | status |",
+             "|---|---|---|---|---|---|---|---|"]
     for row in spec_rows(config):
         cells = []
         for corner in CORNERS:
@@ -125,16 +138,95 @@ def rows_table(config, folder):
                 cells.append(f"{found[0][0]:.4g}")
             else:
                 cells.append(f"{len(found)} values, {min(v for v, _ in found):.4g} to {max(v for v, _ in found):.4g}")
-        state, text = status.get(row["name"], ("not run", ""))
+        state, text = status.get(row["name"], ("stretch, gates nothing" if row.get("stretch") else "not run", ""))
         verdict = {"pass": "met", "fail": "missed", "pending": "missed, pending"}.get(state, state)
         if text:
-            verdict += f": {text}"
-        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {verdict} |")
+            verdict += ": " + " ".join(text.split()).replace("|", "/")
+        every = [v for found in values.get(row["name"], {}).values() for v, _ in found]
+        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
+                     + f" | {margin_text(row, every)} | {verdict} |")
     fault_lines = []
     if faults:
         fault_lines = ["| fault | result |", "|---|---|"]
         fault_lines += [f"| {item['name']} | {item['status']}: {item.get('text', '')} |" for item in faults]
     return lines, fault_lines
+
+
+def sweep_lines(path):
+    if not path.exists():
+        return ["Power and flash fraction against clock rate: doc/sweep.csv is missing, so `make sweep` "
+                "has not been run."]
+    with path.open() as f:
+        comment = f.readline().lstrip("# ").strip()
+        records = list(csv.DictReader(f))
+    corners = sorted({r["corner"] for r in records})
+    lines = ["### Against clock rate", "",
+             f"adc_power's sine at each clock rate ({comment}; corners run: {', '.join(corners)}). "
+             "A lost sample or a code more than 1 LSB off is a failure and is shown as measured.", "",
+             "| corner | rate (MS/s) | power (mW) | flash fraction | lost samples | largest error (LSB) |",
+             "|---|---|---|---|---|---|"]
+    for r in records:
+        lines.append(f"| {r['corner']} | {float(r['rate_msps']):.0f} | {r['power_mw']} | {r['flash_fraction']} "
+                     f"| {r['lost_samples']} | {r['max_error_lsb']} |")
+    missing = [c for c in CORNERS if c not in corners]
+    if missing:
+        lines += ["", f"Not run at {', '.join(missing)}."]
+    if (path.parent / "sweep.png").exists():
+        lines += ["", "![power and flash fraction against clock rate](sweep.png)"]
+    return lines
+
+
+def model_lines(spec):
+    runs_model = runs(spec, "model")
+    runs_agree = runs(spec, "model_agree")
+    lines = ["## Real-number model", "",
+             "ENOB and DNL come from the model (doc/model.md) with its parameters from block benches of "
+             "the same corner and mismatch sample, a 1024-sample near-Nyquist sine at 250 MS/s. The "
+             "agreement compares the model's mean search time with the transistor converter's.", "",
+             "| run | ENOB (bit) | DNL, largest (LSB) | flash fraction |", "|---|---|---|---|"]
+    if not runs_model:
+        lines.append("| not run | | | |")
+    for run, found in runs_model.items():
+        cells = [value({"m": runs_model}, "m", run, name, "{:.3f}") for name in ("enob", "dnl_max_lsb", "flash_fraction")]
+        lines.append(f"| {run} | " + " | ".join(cells) + " |")
+    lines += ["", CORNER_HEADER[0], CORNER_HEADER[1],
+              corner_row({"model_agree": runs_agree}, "search time, model against transistors (%)",
+                         "model_agree", "bs_time_error_pct", "{:.2f}"), ""]
+    return lines
+
+
+def controller_lines(spec):
+    found = runs(spec, "ctrl_flow")
+    figures_flow = next(iter(found.values()), {})
+    lines = ["## Controller", "",
+             "forswap_ctrl through the kit's stock OpenROAD flow (doc/flow.md), timed at the kit's slow "
+             "and fast Liberty.", "", "| figure | value |", "|---|---|"]
+    for label, name in [("detailed-route violations", "route_violations"),
+                        ("setup slack, slow (ns)", "setup_slack_slow_ns"),
+                        ("hold slack, slow (ns)", "hold_slack_slow_ns"),
+                        ("setup slack, fast (ns)", "setup_slack_fast_ns"),
+                        ("hold slack, fast (ns)", "hold_slack_fast_ns"),
+                        ("power, OpenROAD default activity (mW)", "power_mw"),
+                        ("cell area (um2)", "area_um2")]:
+        number = figures_flow.get(name)
+        lines.append(f"| {label} | {'no value' if number is None else f'{number:.5g}'} |")
+    return lines + [""]
+
+
+def area_lines(array_area, spec):
+    flow = next(iter(runs(spec, "ctrl_flow").values()), {})
+    controller = flow.get("area_um2")
+    lines = ["## Area", "",
+             f"The drawn array (ladder, fifteen comparators and two dummy units) measures {array_area:.0f} um2, "
+             "from the forswap_array configuration's run. The rest of the macro is not drawn."]
+    if controller is not None:
+        hold = 4 * 45 * 45
+        estimate = array_area + hold + controller
+        lines += ["", f"A lower bound for the macro: the array, the four 45 x 45 um hold capacitors "
+                  f"({hold} um2) and the controller's cells ({controller:.0f} um2) come to "
+                  f"{estimate / 1e6:.3f} mm2, before the track-and-hold's switches, the ready logic, the "
+                  "banks, the controller's placement density and the top-level wiring."]
+    return lines + [""]
 
 
 def offset_sigma(table, corner, name):
@@ -192,6 +284,9 @@ def main():
     parser.add_argument("--out", default="doc")
     parser.add_argument("--note", default="", help="a sentence on what the run did not give")
     parser.add_argument("--config", default="signoff/forswap.toml")
+    parser.add_argument("--sweep", default="doc/sweep.csv")
+    parser.add_argument("--array-report", default="build/signoff/forswap_array/report.json",
+                        help="the drawn array's sign-off report, for its area")
     args = parser.parse_args()
     spec = pathlib.Path(args.spec)
     folder = spec.parent
@@ -202,8 +297,9 @@ def main():
     run_name = f"`signoff run signoff/forswap.toml` at commit {args.commit}" + (f" ({args.run})" if args.run else "")
 
     lines = ["# Forswap datasheet", "",
-             f"Every figure below is from the schematic (only the ladder is drawn, and every bench "
-             f"simulates the array's schematic), made by {run_name}, "
+             f"Every figure below is from the schematic (the array is drawn, but only its own "
+             f"configuration takes its extracted netlist, and every bench here simulates its "
+             f"schematic), made by {run_name}, "
              "unless a row says otherwise. The whole-converter benches run every analog block as "
              "transistors with the controller co-simulated through d_cosim. \"not run\" marks a bench "
              "that does not run at that corner, and \"no value\" one that ran and gave no figure "
@@ -234,8 +330,8 @@ def main():
 
     lines += ["## Power", "",
               "Power counts the ladder current at VDD, as if the reference ran from VDD. The "
-              "controller's power is not included; it comes from the OpenROAD flow, which is not "
-              "built yet.", "",
+              "controller's power is not included; the OpenROAD flow's figure is in the Controller "
+              "section.", "",
               "| figure | value | bench, corner |", "|---|---|---|"]
     for label, bench, run, name in [
             ("power at 250 MS/s, near-Nyquist sine (mW)", "adc_power", "tt", "power_mw"),
@@ -252,8 +348,7 @@ def main():
             ("largest code error at 320 MS/s (LSB)", "adc_320", "ss_hot", "max_error_lsb")]:
         fmt = "{:.3f}" if name.endswith("_mw") else "{:.3g}"
         lines.append(f"| {label} | {value(table, bench, run, name, fmt)} | {bench}, {run} |")
-    lines += ["", "Power and flash fraction against clock rate at each corner need a sweep that has "
-              "not been run; only the points above exist.", ""]
+    lines += [""] + sweep_lines(pathlib.Path(args.sweep)) + [""]
     if args.note:
         lines += [args.note, ""]
 
@@ -278,10 +373,9 @@ def main():
                         ("common-mode pedestal (mV)", "ped_cm_mv"),
                         ("switch resistance (ohm)", "ron_ohm")]:
         lines.append(corner_row(table, label, "th_pedestal", name))
-    lines += ["", "## Area", "",
-              "The ladder alone is drawn: 6867.6 um2 (118 x 58.2 um), from LVS of its layout "
-              "(doc/layout.md). The array and the macro are not drawn, so their areas are not "
-              "measured yet.", ""]
+    array = json.loads(pathlib.Path(args.array_report).read_text())
+    area = array["figures"]["forswap_array.area_um2"]
+    lines += [""] + model_lines(spec) + controller_lines(spec) + area_lines(area, spec)
 
     if transfer_plot(spec, out / "ramp_tt.png"):
         lines += ["## Plots", "", "![ramp at tt](ramp_tt.png)", ""]

@@ -69,7 +69,7 @@ def main():
                                            text=True, check=True).stdout.strip()
     rows = collect(args.runs)
     with open(args.csv, "w", newline="") as f:
-        f.write(f"# written by tools/sweep.py from the runs of make sweep at commit {commit} (schematic)\n")
+        f.write(f"# written by tools/sweep.py from the adc_power runs in build/signoff/sweep_CORNER (make sweep) at commit {commit} (schematic)\n")
         writer = csv.DictWriter(f, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)

@@ -23,44 +23,57 @@ by the deadline rule, which costs at most 1 LSB.
 
 ## Results
 
-Every figure below is from the schematic (nothing but the ladder is drawn),
-made by the CI run of `signoff run signoff/forswap.toml` on a clean clone of
-commit cd30d9e, with every analog block as transistors and the controller
-co-simulated. The verdict of that run is SIGNOFF OPEN: every row not met is
-in signoff/pending with its cause. doc/loop_timing.md has the conversion
-loop's segments. The datasheet (doc/datasheet.md) is still the one generated
-from the first cut's run at commit 9da9b93 and has not been regenerated from
-this run yet.
+Every figure below is from the schematic, made by the CI run of `.ci/run`
+on a clean clone of commit 1b79ef6, with every analog block as transistors
+and the controller co-simulated, unless its row says otherwise. The array is
+drawn, but only its own configuration takes the extracted netlist; the
+converter's benches simulate its schematic with estimated wire loads. The
+verdict of the converter's run is SIGNOFF OPEN: every row not met is in
+signoff/pending with its cause. doc/loop_timing.md has the conversion
+loop's segments and doc/datasheet.md every row with its margin.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
 | missing codes on a slow ramp | 0 | 0 | 0 | 0 | 0 | met |
 | largest code error on the ramp (LSB) | 1 | 1 | 1 | 1 | 0 | met |
 | lost samples on the ramp | 0 | 0 | 0 | 0 | 0 | met |
-| bad cycles within 1 mV of the thresholds | 0 | no figure | no figure | no figure | no figure | missed: adc_meta stops before its level run |
+| bad cycles within 1 mV of the thresholds | 0 | no figure | no figure | no figure | no figure | missed: 11 to 21 levels held more than 0.75 mV from their trip, and a stop-time check at ff_cold |
 | cycles from EN to the first good code | 20 | 4 | 4 | 5 | 4 | met |
-| comparator 15 offset sigma, channel A, 30 samples (mV) | 6 | 7.71 | 9.36 | no figure | 6.46 | missed |
-| comparator 1 offset sigma, channel A (mV) | 6 | 8.51 | 10.31 | no figure | 7.41 | missed |
-| comparator 8 offset sigma, channel A (mV) | 6 | 5.08 | 6.26 | no figure | 4.37 | missed |
-| comparator 15 offset sigma, channel B (mV) | 6 | 6.15 | 8.39 | no figure | 4.79 | missed |
-| comparator 1 offset sigma, channel B (mV) | 6 | 7.64 | 9.29 | no figure | 6.51 | missed |
-| comparator 8 offset sigma, channel B (mV) | 6 | 5.09 | 6.00 | no figure | 4.24 | missed at ss_cold |
-| decision time at 5 mV (ns) | 1.2 | | 0.899 | | | met |
+| comparator 15 offset sigma, channel A, 30 samples (mV) | 6 | 7.71 | 9.43 | 9.85 | 6.42 (29) | missed |
+| comparator 1 offset sigma, channel A (mV) | 6 | 8.46 | 10.26 | 10.92 | 7.49 (29) | missed |
+| comparator 8 offset sigma, channel A (mV) | 6 | 5.08 | 6.29 | 5.31 | 4.44 (29) | met, judged at tt |
+| comparator 15 offset sigma, channel B (mV) | 6 | 6.21 | 8.51 | 9.36 | 4.94 (29) | missed |
+| comparator 1 offset sigma, channel B (mV) | 6 | 7.60 | 9.21 | 9.56 | 6.48 (29) | missed |
+| comparator 8 offset sigma, channel B (mV) | 6 | 5.09 | 5.96 | 5.30 | 4.28 (29) | met, judged at tt |
+| decision time at 5 mV (ns) | 1.2 | | 0.899 | | | met; 1.199 on the extracted array, whose reset outlasts the bench |
 | search step at 14 mV (ns) | 0.5 at tt, 0.75 at ss_hot | 0.663 | 1.046 | | | missed |
 | flash against search threshold, comparator 15 (mV) | 5 | -14 | 3.25 | | | missed at tt |
-| forswap_ready alone, failed checks | 0 | 0 | 0 | 0 | 0 | met |
+| forswap_ready alone, failed checks | 0 | 0 | 1 | 1 | 0 | missed at the slow corners with the real fire-line load |
 | supply power at 250 MS/s (mW) | 2.2 | 3.235 | | | | missed |
 | largest code error, 250 MS/s sine (LSB) | 1 | 1 | | | | met |
 | power-down current (uA) | 2 | 0.130 | | | | met |
 | lost samples at 320 MS/s (stretch) | 0 | | 20 | | | missed, gates nothing |
-| ENOB, model | 3.6 | | | | | model not built |
+| ENOB, model, 10 samples (bit) | 3.6 | | 1.70 to 3.75 | | | missed; 3 samples gave no figure (a clipped record) |
+| model against transistors, mean search time (%) | 15 | 2.96 | 4.28 | 3.15 | 3.73 | met, on the schematic |
 | controller bench failures | 0 | 0 | | | | met |
 | controller outputs unknown after reset | 0 | 0 | | | | met |
+| controller route violations | 0 | 0 | | | | met |
+| controller setup slack, slow and fast (ns) | 0 | -1.62 and -0.35 | | | | missed |
+| controller hold slack, slow and fast (ns) | 0 | 0.249 and 0.097 | | | | met |
 
-The flash fraction on the ramp is 0.50 at tt, 0.97 at ss_hot and ss_cold and
-0 at ff_cold. At tt a search ends after the next edge is armed, so searches
-and flashes alternate; at the slow corners nearly every conversion runs as a
-flash and ends before its deadline; at ff_cold every conversion is a search.
+The offset rows of comparators 1 and 8 and of channel B are the project's
+own and are judged at tt; the figures at the other corners are printed for
+reference. At ff_cold one of the 30 offset samples stopped with "timestep
+too small" and gave no figure. The flash fraction on the ramp is 0.50 at tt,
+0.97 at ss_hot and ss_cold and 0 at ff_cold. At 200 MS/s no conversion at tt
+runs as a flash and the sine costs 1.42 mW (doc/sweep.csv), so the flashes
+after each overrun are what lifts the 250 MS/s figure. At ss_hot the same
+sine loses 7 of its 18 samples at 250 MS/s and 2 at 200 MS/s, although the
+ramp loses none there: the flashes drift later from cycle to cycle, as the
+model shows over longer records. No row of the converter's configuration
+runs this sine at ss_hot. The controller's own
+power is not in the supply power row; OpenROAD gives 3.24 mW at its slow and
+5.0 mW at its fast corner with default activity (doc/flow.md).
 
 ## Blocks
 
@@ -69,14 +82,19 @@ flash and ends before its deadline; at ff_cold every conversion is a search.
 | forswap_th | xschem | ping-pong track-and-hold, bootstrapped CMOS switches onto 3 pF cap_cmim hold capacitors |
 | forswap_cmp | xschem | dynamic comparator with cross-paired differential-difference inputs and one clocked tail a channel, fired by CKA or CKB |
 | forswap_ladder | xschem | 16 rppd units, NMOS power-down switch at the VREFN end |
-| forswap_array | SPICE | fifteen comparators on the ladder taps, the unit to be drawn |
+| forswap_array | SPICE, Magic Tcl | fifteen comparators on the ladder taps, drawn between dummy units beside the ladder |
 | forswap_ready | SPICE, sg13g2 cells | start from the local clock, armed and run channel, mode sample, GO latch, fire lines split by channel, done and idle detection, kill at the falling edge |
 | forswap_bank | SPICE, sg13g2 cells | one decision bank a channel: decision high, decision low, mode and RAN flags |
 | forswap_adc | SPICE | the whole converter: clock gate, blocks, controller co-simulation and its buffers |
 | forswap_ctrl | SystemVerilog | channel parity, bank capture, deadline rule, search and flash encoders |
+| forswap_model | SystemVerilog | real-number model of the converter around forswap_ctrl, with its parameters from block benches |
 
-The ladder is drawn (layout/, doc/layout.md); the comparator unit and the
-array are not drawn yet.
+The array is drawn by Magic Tcl scripts (layout/, doc/layout.md): DRC clean,
+LVS matched, 52952 um2. Its extracted netlist is judged in its own
+configuration (signoff/forswap_array.toml); the converter's benches still
+simulate the array's schematic with estimated wire loads. The controller
+goes through the kit's stock OpenROAD flow (flow/, doc/flow.md), and the
+model is described in doc/model.md.
 
 ## Ports of forswap_adc
 
@@ -95,14 +113,15 @@ array are not drawn yet.
 
 The machine must have ngspice 45 with XSPICE, d_cosim and vlnggen,
 xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog,
-Magic and KLayout for the layout, and `signoff`, the project's sign-off
+Magic, Netgen and KLayout for the layout, the OpenROAD flow scripts under
+`$FLOW_HOME` for the controller, and `signoff`, the project's sign-off
 command. Only a run of `signoff run` whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the list
 of open items, signoff/pending. `.ci/run` installs, from Debian, make,
 patch, g++, Icarus Verilog, Verilator and pip, and from PyPI numpy and
 pytest; it stops with a message when ngspice, xschem, Verilator, Icarus,
-signoff or the kit is missing. The datasheet generator also needs
-matplotlib.
+Magic, Netgen, KLayout, signoff or the kit is missing. The datasheet
+generator and `make sweep`'s plot also need matplotlib.
 
 Build everything from source and convert a short ramp at the typical
 corner, printing the simulation's progress a cycle at a time and then each
@@ -119,5 +138,17 @@ test finds an unknown output:
 
     make test
 
+Draw the array (build/layout/forswap_array.gds, a few seconds), run the
+controller through the OpenROAD flow (about 5 minutes on one core), and
+sweep adc_power's sine from 100 to 320 MS/s at the corners named in
+SWEEP_CORNERS (five converter runs a corner, about 15 minutes a corner on
+five cores), which writes doc/sweep.csv and doc/sweep.png and fails when a
+run misses a row:
+
+    make layout
+    make ctrl-flow
+    make sweep SWEEP_CORNERS=tt
+
 The whole sign-off run, every configuration at every corner, is
-`bash .ci/run`, which also installs what the project uses.
+`bash .ci/run`, which also installs what the project uses. On a clean clone
+of commit 1b79ef6 it took 117 minutes on 8 cores.

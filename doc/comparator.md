@@ -4,7 +4,8 @@ The comparator is a StrongARM latch with one input stage per channel. Each
 channel's fire line is that channel's clocked tail, so the channel is no longer
 a select device in the stack, which is now five high (latch PMOS, latch NMOS,
 drain select, input, tail). Every figure in this note is from the schematic
-(nothing is drawn yet), with the estimated wire loads of forswap_array.
+with the estimated wire loads of forswap_array, except those of the drawn
+unit under Open items.
 
 ## Design
 
@@ -132,6 +133,25 @@ ss_hot in every sample, so no figure was kept.
   step is a tail that saturates between the two pairs' currents, so that it
   clips the 0.775 V pair and leaves the 0.425 V pair alone, with the decision
   time watched at ss_hot.
+
+  The common-mode rows measure the imbalance. A held common mode 20 mV off
+  moves a threshold by 2 x 20 mV x (gm1 - gm2)/(gm1 + gm2), where gm1 is the
+  pair at the higher tap. At ss_cold comparator 15 moved by 12.0 to 21.6 mV
+  and comparator 1 by 13.6 to 34.4 mV on the two channels (run
+  lead_off_base, cmp_offset at vcm 0.58 and 0.62 V, no mismatch), so
+  the strong pair has 1.9 to 13 times the weak pair's gm. The imbalance alone would raise the offset from 1.4 to at most 2
+  times a pair's own, which comparator 8's 2.4 mV puts near 3.4 mV, so most
+  of the 7 to 10 mV comes from the short integration that the strong pair's
+  current sets. An input stage whose gm does not follow the tap voltage
+  (complementary pairs, or a current-limited tail) is needed. With the
+  present pairs the offset rows stay open after three attempts: the first
+  cut's StrongARM, the double tail and this one.
+- Layout. On the extracted array (Layout, Results) comparator 15's
+  decision at 5 mV takes 0.730 ns at tt and 1.199 ns at ss_hot, and the
+  14 mV step 0.885 and 1.390 ns: the drawn unit adds 15 to 24 fF to each
+  latch and drain node. Without mismatch, the thresholds move by 1.6 to
+  6.4 mV against the schematic, and comparator 1 on channel B by 14.4 mV,
+  which is not traced.
 - Decision and step time. The shared nodes are released through the NOR and
   its inverter 0.1 to 0.2 ns after the tails fall at ss_hot, and the 97 fF line
   gives the fire line a slow edge through the and2_2-sized driver. A stronger

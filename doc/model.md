@@ -8,8 +8,9 @@ ready logic would leave them, and takes CODE, VALID and FLASH from the
 controller. Every parameter is read from a file at the start, and a run
 stops if one is missing. The file is written by the model bench from block
 benches of the same corner and mismatch sample, run in the same command.
-Nothing is drawn yet, so every block bench simulates the schematic with its
-estimated wire loads.
+The array is drawn, but these block benches, like every bench of the
+converter's configuration, simulate its schematic with its estimated wire
+loads.
 
 The model runs in Icarus (`iverilog -g2012`). A 1024-sample record takes
 well under a second. The model bench (`python -m forswap.model`) and the
@@ -108,7 +109,7 @@ signed figure is printed beside it.
 
 ## Figures
 
-Every figure below is from the schematic (nothing is drawn yet), made by
+Every figure below is from the schematic (these benches do not take the drawn array), made by
 `signoff sim build/model/scratch.toml BENCH --corner C` with a scratch
 configuration that includes the project's limits and lists the model and
 model_agree benches as in forswap.toml. Mismatch samples were taken with
