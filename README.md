@@ -70,8 +70,9 @@ runs as a flash and the sine costs 1.42 mW (doc/sweep.csv), so the flashes
 after each overrun are what lifts the 250 MS/s figure. At ss_hot the same
 sine loses 7 of its 18 samples at 250 MS/s and 2 at 200 MS/s, although the
 ramp loses none there: the flashes drift later from cycle to cycle, as the
-model shows over longer records. No row of the converter's configuration
-runs this sine at ss_hot. The controller's own
+model shows over longer records. ss_cold behaves the same (7 lost
+at 250 MS/s), and ff_cold loses none up to 320 MS/s. No row of the
+converter's configuration runs this sine at the slow corners. The controller's own
 power is not in the supply power row; OpenROAD gives 3.24 mW at its slow and
 5.0 mW at its fast corner with default activity (doc/flow.md).
 

@@ -90,10 +90,20 @@ Power counts the ladder current at VDD, as if the reference ran from VDD. The co
 
 ### Against clock rate
 
-adc_power's sine at each clock rate (written by tools/sweep.py from the adc_power runs in build/signoff/sweep_CORNER (make sweep) at commit 1b79ef6 (schematic); corners run: ss_hot, tt). A lost sample or a code more than 1 LSB off is a failure and is shown as measured.
+adc_power's sine at each clock rate (written by tools/sweep.py from the adc_power runs in build/signoff/sweep_CORNER (make sweep) at commit 1b79ef6 (schematic); corners run: ff_cold, ss_cold, ss_hot, tt). A lost sample or a code more than 1 LSB off is a failure and is shown as measured.
 
 | corner | rate (MS/s) | power (mW) | flash fraction | lost samples | largest error (LSB) |
 |---|---|---|---|---|---|
+| ff_cold | 100 | 0.8846 | 0.0 | 0.0 | 1.0 |
+| ff_cold | 150 | 1.2897 | 0.0 | 0.0 | 1.0 |
+| ff_cold | 200 | 1.7626 | 0.0 | 0.0 | 1.0 |
+| ff_cold | 250 | 2.177 | 0.0 | 0.0 | 1.0 |
+| ff_cold | 320 | 2.7664 | 0.0 | 0.0 | 1.0 |
+| ss_cold | 100 | 0.5721 | 0.0 | 0.0 | 1.0 |
+| ss_cold | 150 | 1.3726 | 0.3889 | 0.0 | 1.0 |
+| ss_cold | 200 | 2.2326 | 0.6667 | 2.0 | 2.0 |
+| ss_cold | 250 | 3.3573 | 0.9444 | 7.0 | 2.0 |
+| ss_cold | 320 | 1.8065 | 0.5 | 14.0 | 15.0 |
 | ss_hot | 100 | 0.593 | 0.0 | 0.0 | 1.0 |
 | ss_hot | 150 | 1.5805 | 0.5 | 0.0 | 1.0 |
 | ss_hot | 200 | 2.3286 | 0.6667 | 2.0 | 2.0 |
@@ -104,8 +114,6 @@ adc_power's sine at each clock rate (written by tools/sweep.py from the adc_powe
 | tt | 200 | 1.4183 | 0.0 | 0.0 | 1.0 |
 | tt | 250 | 3.2352 | 0.5 | 0.0 | 1.0 |
 | tt | 320 | 5.096 | 0.7222 | 2.0 | 2.0 |
-
-Not run at ss_cold, ff_cold.
 
 ![power and flash fraction against clock rate](sweep.png)
 
