@@ -90,7 +90,7 @@ Power counts the ladder current at VDD, as if the reference ran from VDD. The co
 
 ### Against clock rate
 
-adc_power's sine at each clock rate (written by tools/sweep.py from the adc_power runs in build/signoff/sweep_CORNER (make sweep) at commit 1b79ef6 (schematic); corners run: ff_cold, ss_cold, ss_hot, tt). A lost sample or a code more than 1 LSB off is a failure and is shown as measured.
+adc_power's sine at each clock rate (written by tools/sweep.py from the adc_power runs in build/signoff/sweep_CORNER (make sweep) at commit 1b79ef6 (tt, ss_hot) and 32bedc2 (ss_cold, ff_cold), whose design and benches are the same (schematic); corners run: ff_cold, ss_cold, ss_hot, tt). A lost sample or a code more than 1 LSB off is a failure and is shown as measured.
 
 | corner | rate (MS/s) | power (mW) | flash fraction | lost samples | largest error (LSB) |
 |---|---|---|---|---|---|
