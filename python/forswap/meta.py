@@ -397,23 +397,30 @@ def kit_cells(netlist, library):
     return "\n".join(block for block in blocks if block.split()[1].lower() not in defined) + "\n"
 
 
-def converter_deck(header, netlist, kit, root, vdd, vcm, edges, stop):
-    pulse = f"[ 0 {vdd} {FIRST_EDGE * 1e9:.4f}n 50p 50p {TCLK / 2 * 1e9 - 0.05:.4f}n {TCLK * 1e9:.4f}n ]"
-    lines = ["Forswap conversions near the trip points",
+def whole_converter_deck(title, header, netlist, kit, root, vdd, inputs, first, stop, saved, table):
+    """A deck of forswap_adc in the benches' fixture, its clock held until first."""
+    pulse = f"[ 0 {vdd} {first * 1e9:.4f}n 50p 50p {TCLK / 2 * 1e9 - 0.05:.4f}n {TCLK * 1e9:.4f}n ]"
+    lines = [title,
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{kit}"',
              f'.include "{root}/spice/forswap_adc.spice"', f'.include "{root}/benches/adc_fixture.spi"',
              f'.model forswap_ctrl_lib d_cosim simulation="{root}/build/ctrl/forswap_ctrl_cosim.so" delay={{tlogic}}',
              ".options klu", f".param tclk={TCLK * 1e9:.4f}n ten={EN_AT * 1e9:.4f}n", "",
-             "* INPUT", pwl("Vinp", "VINP_S", 1, edges, vcm), pwl("Vinn", "VINN_S", -1, edges, vcm), "",
+             "* INPUT", *inputs, "",
              f".tran 50p {stop * 1e9:.4f}n",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "* The clock starts once the ladder has settled.",
              f"alter @vclk[pulse] = {pulse}",
-             "save " + " ".join(f"v({node})" for node in SAVED),
+             "save " + " ".join(f"v({node})" for node in saved),
              "run", "rusage time",
-             "wrdata waves.txt " + " ".join(f"v({node})" for node in SAVED),
+             f"wrdata {table} " + " ".join(f"v({node})" for node in saved),
              ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def converter_deck(header, netlist, kit, root, vdd, vcm, edges, stop):
+    inputs = [pwl("Vinp", "VINP_S", 1, edges, vcm), pwl("Vinn", "VINN_S", -1, edges, vcm)]
+    return whole_converter_deck("Forswap conversions near the trip points", header, netlist, kit, root, vdd,
+                                inputs, FIRST_EDGE, stop, SAVED, "waves.txt")
 
 
 def run_batch(deck, folder, log):

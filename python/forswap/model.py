@@ -718,24 +718,11 @@ AGREE_SAVED = ["clk", "vinp_s", "vinn_s", "xadc.ck", "xadc.xrdy.go", "xadc.xrdy.
 
 def converter_deck(header, netlist, kit, root, vdd):
     stop = AGREE_FIRST + (AGREE_EDGES + 1) * TCLK
-    pulse = f"[ 0 {vdd} {AGREE_FIRST * 1e9:.4f}n 50p 50p {TCLK / 2 * 1e9 - 0.05:.4f}n {TCLK * 1e9:.4f}n ]"
     sine = f"{AGREE_AMPLITUDE} {AGREE_FREQUENCY:.6e} {AGREE_SINE_START * 1e9:.4f}n"
-    return "\n".join([
+    inputs = [f"Vinp VINP_S 0 SIN({{vcm}} {sine})", f"Vinn VINN_S 0 SIN({{vcm}} -{sine})"]
+    return meta.whole_converter_deck(
         "Forswap near-Nyquist sine for the model agreement, internal nodes of the conversion loop",
-        f'.include "{header}"', f'.include "{netlist}"', f'.include "{kit}"',
-        f'.include "{root}/spice/forswap_adc.spice"', f'.include "{root}/benches/adc_fixture.spi"',
-        f'.model forswap_ctrl_lib d_cosim simulation="{root}/build/ctrl/forswap_ctrl_cosim.so" delay={{tlogic}}',
-        ".options klu", f".param tclk={TCLK * 1e9:.4f}n ten=1n", "",
-        "* INPUT",
-        f"Vinp VINP_S 0 SIN({{vcm}} {sine})", f"Vinn VINN_S 0 SIN({{vcm}} -{sine})", "",
-        f".tran 50p {stop * 1e9:.4f}n",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        "* The clock starts once the ladder has settled.",
-        f"alter @vclk[pulse] = {pulse}",
-        "save " + " ".join(f"v({n})" for n in AGREE_SAVED),
-        "run", "rusage time",
-        "wrdata agree.txt " + " ".join(f"v({n})" for n in AGREE_SAVED),
-        ".endc", ".end", ""])
+        header, netlist, kit, root, vdd, inputs, AGREE_FIRST, stop, AGREE_SAVED, "agree.txt")
 
 
 def converter_searches(table, vdd):
