@@ -434,11 +434,17 @@ def run_batch(deck, folder, log):
     return cpu_of_children() - before
 
 
-def convert(folder, name, header, netlist, root, vdd, vcm, edges, stop):
-    deck, kit = os.path.join(folder, f"{name}.sp"), os.path.join(folder, "kit_cells.spice")
+def kit_file(folder, netlist):
+    """kit_cells.spice in the folder: the kit's cells that the netlist does not define."""
+    kit = os.path.join(folder, "kit_cells.spice")
     library = os.path.join(environment("PDK_ROOT"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     with open(kit, "w") as f:
         f.write(kit_cells(netlist, library))
+    return kit
+
+
+def convert(folder, name, header, netlist, root, vdd, vcm, edges, stop):
+    deck, kit = os.path.join(folder, f"{name}.sp"), kit_file(folder, netlist)
     with open(deck, "w") as f:
         f.write(converter_deck(header, netlist, kit, root, vdd, vcm, edges, stop))
     sub = os.path.join(folder, name)

@@ -298,15 +298,6 @@ TH_WARM = 2             # edges before the first level, not read
 TH_READ = 1.5e-9        # after the edge, as th_pedestal reads the held sample
 
 
-def kit_file(folder, netlist):
-    """The kit's cells that the netlist does not define, for the cells the benches add."""
-    kit = os.path.join(folder, "kit_cells.spice")
-    library = os.path.join(environment("PDK_ROOT"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    with open(kit, "w") as f:
-        f.write(meta.kit_cells(netlist, library))
-    return kit
-
-
 def th_deck(header, netlist, kit, vcm):
     """forswap_th alone at DC levels, each level sampled once on each channel, loaded by the
     comparators' signal gates as in th_pedestal."""
@@ -356,7 +347,7 @@ def th_parameters(folder, header, netlist, vdd, vcm):
     """Gain and pedestal of each channel: a straight line through held against input."""
     deck = os.path.join(folder, "th.sp")
     with open(deck, "w") as f:
-        f.write(th_deck(header, netlist, kit_file(folder, netlist), vcm))
+        f.write(th_deck(header, netlist, meta.kit_file(folder, netlist), vcm))
     cpu = run_batch(deck, folder, os.path.join(folder, "th.log"))
     table = read_table(os.path.join(folder, "th.txt"), ["time", "ck", "hap", "han", "hbp", "hbn", "source_p", "source_n"])
     rises = measure.crossings(table["time"], table["ck"], vdd / 2)
@@ -550,7 +541,7 @@ def loop_segments(table, vdd):
 def loop_parameters(folder, header, netlist, vdd, vcm):
     deck = os.path.join(folder, "loop.sp")
     with open(deck, "w") as f:
-        f.write(loop_deck(header, netlist, kit_file(folder, netlist), vdd, vcm))
+        f.write(loop_deck(header, netlist, meta.kit_file(folder, netlist), vdd, vcm))
     cpu = run_batch(deck, folder, os.path.join(folder, "loop.log"))
     table = read_table(os.path.join(folder, "loop.txt"), ["time"] + loop_saved())
     return loop_segments(table, vdd), cpu
@@ -790,7 +781,7 @@ def agree(folder, header, netlist, vdd, blocks, before):
     root = os.getcwd()
     deck = os.path.join(folder, "agree.sp")
     with open(deck, "w") as f:
-        f.write(converter_deck(header, netlist, kit_file(folder, netlist), root, vdd))
+        f.write(converter_deck(header, netlist, meta.kit_file(folder, netlist), root, vdd))
     cpu = run_batch(deck, folder, os.path.join(folder, "agree.log"))
     table = read_table(os.path.join(folder, "agree.txt"), ["time"] + AGREE_SAVED)
     transistors = converter_searches(table, vdd)
