@@ -38,14 +38,6 @@ $(SPICE_CELLS:%=$(NETLIST)/%.spice): $(NETLIST)/%.spice: spice/%.spice
 $(NETLIST)/forswap_array.spice: $(NETLIST)/forswap_cmp.spice $(NETLIST)/forswap_ladder.spice spice/forswap_array.spice
 	cat $^ > $@
 
-# LVS REFERENCE
-# The converter's benches still simulate the array's schematic with its
-# estimated wire loads, so LVS of the drawn array takes a copy without them.
-build/lvs/forswap_array.spice: $(NETLIST)/forswap_array.spice
-	@mkdir -p build/lvs
-	awk '/^\* WIRE LOADS/ {skip = 1; next} /^\.ends/ {skip = 0} !skip' $< > $@
-	@! grep -q '^Cwire' $@ || { echo "wire loads left in $@"; exit 1; }
-
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -58,7 +50,7 @@ build/layout/forswap_cmp.gds: layout/forswap_cmp.tcl layout/cmp.tcl layout/devic
 build/layout/forswap_array.gds: layout/forswap_array.tcl layout/ladder.tcl layout/cmp.tcl layout/devices.tcl layout/extblock.py
 	$(MAGIC) layout/forswap_array.tcl < /dev/null
 
-layout: build/layout/forswap_array.gds build/lvs/forswap_array.spice
+layout: build/layout/forswap_array.gds
 
 -include ctrl.mk
 

@@ -36,7 +36,9 @@ Xn2 CK mid VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1 as=0.5032p ad=0.2812p p
 Cwire CK VSS 8f
 .ends firing
 
-Vfire fire 0 PULSE(0 1 0.1n 50p 50p 1.7n 2.4n)
+* Firing for 2.1 ns leaves the drawn comparator time to decide at the last
+* steps of the bisection at ss_cold, and the 0.85 ns after it time to reset.
+Vfire fire 0 PULSE(0 1 0.1n 50p 50p 2.1n 3n)
 Vsela15 sela15 0 0
 Vsela1 sela1 0 0
 Vsela8 sela8 0 0
@@ -78,11 +80,11 @@ set num_threads=1
 save v(dp15) v(dn15) v(dp1) v(dn1) v(dp8) v(dn8)
 
 stop when time > 0.05n
-tran 50p 52n
+tran 50p 65n
 let vcm = @vhp[dc]
 let vhalf = @vdd[dc]/2
 let lsb = (@vrefp[dc] - @vrefn[dc])/8
-let period = 2.4e-9
+let period = 3e-9
 let good = 1
 let cycle = 0
 
@@ -135,7 +137,7 @@ foreach phase 1 2 3
   alter vhbp dc = vcm + midb/2
   alter vhbn dc = vcm - midb/2
   if cycle > 0
-    let tswitch = 2.1e-9 + (cycle - 1)*period
+    let tswitch = 2.5e-9 + (cycle - 1)*period
     delete all
     stop when time > $&tswitch
     resume
@@ -156,7 +158,7 @@ foreach phase 1 2 3
     alter vsela8 dc = 1
     alter vselb15 dc = 1
   end
-  let tread = 1.75e-9 + cycle*period
+  let tread = 2.15e-9 + cycle*period
   delete all
   stop when time > $&tread
   resume
@@ -168,7 +170,7 @@ foreach phase 1 2 3
     alter vhn dc = vcm - mida/2
     alter vhbp dc = vcm + midb/2
     alter vhbn dc = vcm - midb/2
-    let tread = 1.75e-9 + cycle*period
+    let tread = 2.15e-9 + cycle*period
     delete all
     stop when time > $&tread
     resume

@@ -35,7 +35,9 @@ Xn2 CK mid VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1 as=0.5032p ad=0.2812p p
 Cwire CK VSS 8f
 .ends firing
 
-Vfire fire 0 PULSE(0 {vdd} 0.1n 50p 50p 1.6n 2.5n)
+* The low phase leaves the drawn comparator room to reset: its outputs take
+* about 0.5 ns to clear at ss_hot.
+Vfire fire 0 PULSE(0 {vdd} 0.1n 50p 50p 1.6n 3n)
 Xf15 fire CKA15 VDD VSS firing
 
 * ARRAY
@@ -56,11 +58,11 @@ set num_threads=1
 save v(fire) v(CKA15) v(dp15) v(dn15) vdd#branch
 
 stop when time > 0.05n
-tran 10p 40n
+tran 10p 48n
 let vcm = @vhp[dc]
 let vdd = @vdd[dc]
 let vhalf = vdd/2
-let period = 2.5e-9
+let period = 3e-9
 let cycle = 2
 let good = 1
 

@@ -9,9 +9,11 @@ Forswap ready logic and both decision banks alone, DONE swept across the clock e
 * BFL shows the mode. DONE lands 20 ps apart from 40 ps before to 40 ps
 * after the next rising edge, and from 20 ps before to 60 ps after the next
 * falling edge, because a flash's lag at ss_hot runs about 35 ps longer than
-* its calibration and the sweep must still reach past the edge. BF falls 40 ps apart
-* from 20 ps after the next rising edge on, where its latch closes (the two
-* outcomes of the mode sample). Every other comparator decides tdfast after
+* its calibration and the sweep must still reach past the edge. BF falls 100 ps
+* apart from 20 ps after the next rising edge on, where its latch closes (the
+* two outcomes of the mode sample). The latch closes about 0.1 ns after the
+* edge at tt and later at the slow corners, so steps of 40 ps found only one
+* outcome at ss_cold. Every other comparator decides tdfast after
 * it fires. A conversion that starts late still lands on its target.
 .param tclk=4n ten=2n tfirst=4n nedges=28 tdfast=0.1 treset=0.1
 .param lags=0 lagf=0 lagb=1.0 tabzero=0 tabone=0
@@ -50,9 +52,9 @@ Cen EN 0 10f
 * (5n + 3) mod 16.
 .func st(x, w) = 0.5*(1+tanh(x/w))
 Vtaba TABA 0 PWL(0 {tabone}
-+ {tfirst+3*tclk-0.4n} {tabone} {tfirst+3*tclk-0.4n+20p} {(tfirst+4*tclk)*1e9-lagb+0.06}
-+ {tfirst+5*tclk-0.4n} {(tfirst+4*tclk)*1e9-lagb+0.06} {tfirst+5*tclk-0.4n+20p} {(tfirst+6*tclk)*1e9-lagb+0.14}
-+ {tfirst+7*tclk-0.4n} {(tfirst+6*tclk)*1e9-lagb+0.14} {tfirst+7*tclk-0.4n+20p} {(tfirst+8*tclk)*1e9-0.02}
++ {tfirst+3*tclk-0.4n} {tabone} {tfirst+3*tclk-0.4n+20p} {(tfirst+4*tclk)*1e9-lagb+0.12}
++ {tfirst+5*tclk-0.4n} {(tfirst+4*tclk)*1e9-lagb+0.12} {tfirst+5*tclk-0.4n+20p} {(tfirst+6*tclk)*1e9-lagb+0.32}
++ {tfirst+7*tclk-0.4n} {(tfirst+6*tclk)*1e9-lagb+0.32} {tfirst+7*tclk-0.4n+20p} {(tfirst+8*tclk)*1e9-0.02}
 + {tfirst+9*tclk-0.4n} {(tfirst+8*tclk)*1e9-0.02} {tfirst+9*tclk-0.4n+20p} {(tfirst+10*tclk)*1e9+0.02}
 + {tfirst+11*tclk-0.4n} {(tfirst+10*tclk)*1e9+0.02} {tfirst+11*tclk-0.4n+20p} {(tfirst+12.5*tclk)*1e9-0.02}
 + {tfirst+13*tclk-0.4n} {(tfirst+12.5*tclk)*1e9-0.02} {tfirst+13*tclk-0.4n+20p} {(tfirst+14.5*tclk)*1e9+0.02}
@@ -65,8 +67,8 @@ Vtaba TABA 0 PWL(0 {tabone}
 + {tfirst+27*tclk-0.4n} {(tfirst+26.55*tclk)*1e9+0.06} {tfirst+27*tclk-0.4n+20p} 0)
 Vtabb TABB 0 PWL(0 {tabzero}
 + {tfirst+2*tclk-0.4n} {tabzero} {tfirst+2*tclk-0.4n+20p} {(tfirst+3*tclk)*1e9-lagb+0.02}
-+ {tfirst+4*tclk-0.4n} {(tfirst+3*tclk)*1e9-lagb+0.02} {tfirst+4*tclk-0.4n+20p} {(tfirst+5*tclk)*1e9-lagb+0.1}
-+ {tfirst+6*tclk-0.4n} {(tfirst+5*tclk)*1e9-lagb+0.1} {tfirst+6*tclk-0.4n+20p} {(tfirst+7*tclk)*1e9-0.04}
++ {tfirst+4*tclk-0.4n} {(tfirst+3*tclk)*1e9-lagb+0.02} {tfirst+4*tclk-0.4n+20p} {(tfirst+5*tclk)*1e9-lagb+0.22}
++ {tfirst+6*tclk-0.4n} {(tfirst+5*tclk)*1e9-lagb+0.22} {tfirst+6*tclk-0.4n+20p} {(tfirst+7*tclk)*1e9-0.04}
 + {tfirst+8*tclk-0.4n} {(tfirst+7*tclk)*1e9-0.04} {tfirst+8*tclk-0.4n+20p} {(tfirst+9*tclk)*1e9}
 + {tfirst+10*tclk-0.4n} {(tfirst+9*tclk)*1e9} {tfirst+10*tclk-0.4n+20p} {(tfirst+11*tclk)*1e9+0.04}
 + {tfirst+12*tclk-0.4n} {(tfirst+11*tclk)*1e9+0.04} {tfirst+12*tclk-0.4n+20p} {(tfirst+13.5*tclk)*1e9}

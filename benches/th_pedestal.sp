@@ -49,6 +49,11 @@ Xload_ap 0 hap 0 0 sg13_lv_nmos w=26u l=1.3u ng=1 m=1 as=8.84p ad=8.84p ps=52.68
 Xload_an 0 han 0 0 sg13_lv_nmos w=26u l=1.3u ng=1 m=1 as=8.84p ad=8.84p ps=52.68u pd=52.68u
 Xload_bp 0 hbp 0 0 sg13_lv_nmos w=26u l=1.3u ng=1 m=1 as=8.84p ad=8.84p ps=52.68u pd=52.68u
 Xload_bn 0 hbn 0 0 sg13_lv_nmos w=26u l=1.3u ng=1 m=1 as=8.84p ad=8.84p ps=52.68u pd=52.68u
+* Wiring of the drawn array on each hold node, from its extraction (570 to 626 fF).
+Cwire_ap hap 0 600f
+Cwire_an han 0 600f
+Cwire_bp hbp 0 600f
+Cwire_bn hbn 0 600f
 
 * SWITCH RESISTANCE COPY
 * A 2 kohm load on each hold node of a second copy draws a DC current through the switch in

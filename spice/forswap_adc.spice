@@ -67,11 +67,6 @@ xob_valid VALID valid_d VDD VSS sg13g2_buf_2
 xob_flash FLASH flash_d VDD VSS sg13g2_buf_2
 
 * WIRE LOADS (estimated, dropped once drawn)
-* Hold nodes run past fifteen comparators, about 150 um of metal 2 each.
-cw_hap HAP VSS 30f
-cw_han HAN VSS 30f
-cw_hbp HBP VSS 30f
-cw_hbn HBN VSS 30f
 * Fire lines and decisions between the array and the ready logic, about 60 um each
 cw_cka1 CKA1 VSS 8f
 cw_ckb1 CKB1 VSS 8f

@@ -24,21 +24,4 @@ Xcmp12 CKA12 CKB12 HAP HAN HBP HBN T12 T4 DP12 DN12 VDD VSS forswap_cmp
 Xcmp13 CKA13 CKB13 HAP HAN HBP HBN T13 T3 DP13 DN13 VDD VSS forswap_cmp
 Xcmp14 CKA14 CKB14 HAP HAN HBP HBN T14 T2 DP14 DN14 VDD VSS forswap_cmp
 Xcmp15 CKA15 CKB15 HAP HAN HBP HBN T15 T1 DP15 DN15 VDD VSS forswap_cmp
-
-* WIRE LOADS (estimated, dropped once drawn)
-Cwire1 T1 VSS 30f
-Cwire2 T2 VSS 30f
-Cwire3 T3 VSS 30f
-Cwire4 T4 VSS 30f
-Cwire5 T5 VSS 30f
-Cwire6 T6 VSS 30f
-Cwire7 T7 VSS 30f
-Cwire8 T8 VSS 30f
-Cwire9 T9 VSS 30f
-Cwire10 T10 VSS 30f
-Cwire11 T11 VSS 30f
-Cwire12 T12 VSS 30f
-Cwire13 T13 VSS 30f
-Cwire14 T14 VSS 30f
-Cwire15 T15 VSS 30f
 .ends forswap_array

@@ -253,7 +253,7 @@ def transfer_plot(spec, path):
     ax.plot(vin, code, "o", ms=3, label="converter")
     ax.set_xlabel("differential input at the sampling edge (mV)")
     ax.set_ylabel("code")
-    ax.set_title("Ramp at tt, schematic")
+    ax.set_title("Ramp at tt, extracted array")
     ax.legend(loc="upper left", fontsize=8)
     fig.tight_layout()
     fig.savefig(path)
@@ -269,7 +269,7 @@ def flash_plot(table, path):
     ax.bar(CORNERS, [0 if v is None else v for v in values], color="tab:blue")
     ax.set_ylim(0, 1)
     ax.set_ylabel("flash fraction")
-    ax.set_title("Share of flash conversions on the ramp, schematic")
+    ax.set_title("Share of flash conversions on the ramp, extracted array")
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
@@ -297,9 +297,9 @@ def main():
     run_name = f"`signoff run signoff/forswap.toml` at commit {args.commit}" + (f" ({args.run})" if args.run else "")
 
     lines = ["# Forswap datasheet", "",
-             f"Every figure below is from the schematic (the array is drawn, but only its own "
-             f"configuration takes its extracted netlist, and every bench here simulates its "
-             f"schematic), made by {run_name}, "
+             f"Every figure below is from the drawn array's extracted netlist (capacitance only) "
+             f"with the schematics of the other blocks, whose wires carry estimated loads, made by "
+             f"{run_name}, "
              "unless a row says otherwise. The whole-converter benches run every analog block as "
              "transistors with the controller co-simulated through d_cosim. \"not run\" marks a bench "
              "that does not run at that corner, and \"no value\" one that ran and gave no figure "

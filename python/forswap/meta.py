@@ -21,9 +21,9 @@ REACH = 0.1         # farthest trip looked for from the ideal threshold, two LSB
 LEVEL_OFFSET = 0.0005
 WAKE_LEVEL = -0.375     # code 0 centre, next to the first level
 LAST_LEVEL = 0.375      # code 15 centre, while the last codes come out
-PERIOD = 2e-9
+PERIOD = 3e-9           # long enough for the drawn comparator to decide at 1 mV at ss_hot
 FIRE_AT = 0.1e-9
-FIRE_WIDTH = 1.3e-9
+FIRE_WIDTH = 2.1e-9
 READ_AT = FIRE_AT + FIRE_WIDTH - 0.05e-9
 SWITCH_AT = FIRE_AT + FIRE_WIDTH + 0.25e-9
 
@@ -231,9 +231,11 @@ class Session:
         raise MetaError(f"ngspice did not echo {tag} with {len(expressions)} numbers")
 
     def advance(self, until):
-        self.command("delete all", f"stop when time > {until:.6e}", "resume")
+        self.command("delete all", f"stop when time > {until:.12e}", "resume")
         reached = self.values("@time", "time[length(time)-1]")[0]
-        if reached < until:
+
+        # The stop time goes over as text, so the check allows for its rounding.
+        if reached < until * (1 - 1e-9):
             raise MetaError(f"transient ended at {reached:.4e} s, before {until:.4e} s")
 
     def close(self):
@@ -586,10 +588,31 @@ def cpu_of_children():
     return usage.ru_utime + usage.ru_stime
 
 
+def gear_deck(text):
+    return text.replace(".options klu", ".options klu method=gear reltol=1e-4")
+
+
+def with_gear_retry(run):
+    # Gear integration with a tighter reltol costs about three times the CPU, so it is used only
+    # to repeat a run that stopped on "timestep too small" (the extracted array's VREFP did).
+    try:
+        return run(False)
+    except MetaError as err:
+        if "Timestep too small" not in str(err):
+            raise
+        print("block bench repeated with gear integration: the trapezoidal run stopped on its step size")
+        return run(True)
+
+
 def seed_trips(folder, header, netlist, vdd, vcm, limit=600):
+    return with_gear_retry(lambda gear: seed_trips_run(folder, header, netlist, vdd, vcm, limit, gear))
+
+
+def seed_trips_run(folder, header, netlist, vdd, vcm, limit, gear):
     deck = os.path.join(folder, "trips.sp")
+    text = block_deck(header, netlist)
     with open(deck, "w") as f:
-        f.write(block_deck(header, netlist))
+        f.write(gear_deck(text) if gear else text)
     before = cpu_of_children()
     session = Session(deck, folder, os.path.join(folder, "trips.log"))
     try:

@@ -68,7 +68,7 @@ class ArrayBench:
         deck = os.path.join(folder, "array.sp")
         text = meta.block_deck(header, netlist)
         with open(deck, "w") as f:
-            f.write(text.replace(".options klu", ".options klu method=gear reltol=1e-4") if gear else text)
+            f.write(meta.gear_deck(text) if gear else text)
         self.session = meta.Session(deck, folder, os.path.join(folder, "array.log"))
         self.vdd, self.vcm = vdd, vcm
         self.period = 0
@@ -263,15 +263,7 @@ def fit_decision(points):
 
 
 def array_parameters(folder, header, netlist, vdd, vcm):
-    # Gear integration with a tighter reltol costs about three times the CPU, so it is used only
-    # to repeat a run that stopped on "timestep too small" (one tt sample did, at VREFP).
-    try:
-        return array_run(folder, header, netlist, vdd, vcm, gear=False)
-    except meta.MetaError as err:
-        if "Timestep too small" not in str(err):
-            raise
-        print("array bench repeated with gear integration: the trapezoidal run stopped on its step size")
-        return array_run(folder, header, netlist, vdd, vcm, gear=True)
+    return meta.with_gear_retry(lambda gear: array_run(folder, header, netlist, vdd, vcm, gear))
 
 
 def array_run(folder, header, netlist, vdd, vcm, gear):
@@ -374,7 +366,7 @@ def th_parameters(folder, header, netlist, vdd, vcm):
 LOOP_FIRST = 3e-9       # first rising edge at the pin: a search from an idle array
 LOOP_SECOND = 2.5e-9    # second rising edge after it: the array is busy, so a flash waits
 LOOP_HIGH = (1.25e-9, 5e-9)
-LOOP_END = 13e-9        # after the first edge
+LOOP_END = 17e-9        # after the first edge, room for the idle tree after the flash at ss_hot
 LOOP_LEVELS = {"a": 0.118, "b": -0.161}
 CLOCK_CELLS = """\
 * CLOCK GATE AND BUFFER, as in forswap_adc
@@ -437,7 +429,6 @@ def loop_deck(header, netlist, kit, vdd, vcm):
               f"xbanka GA CLRA BFL {dp} {dn} {numbered('PA')} {numbered('NA')} MA RANA VDD VSS forswap_bank",
               f"xbankb GB CLRB BFL {dp} {dn} {numbered('PB')} {numbered('NB')} MB RANB VDD VSS forswap_bank",
               "", "* WIRE LOADS, as in forswap_adc"]
-    lines += [f"cw_{node.lower()} {node} VSS 30f" for node in ("HAP", "HAN", "HBP", "HBN")]
     lines += [f"cw_{node.lower()} {node} VSS 8f" for node in (fire + " " + dp + " " + dn).split()]
     lines += ["cw_ck CK VSS 20f", "cw_odd ODD VSS 20f", "",
               f".tran 50p {(LOOP_FIRST + LOOP_END) * 1e9:.4f}n",
@@ -665,7 +656,7 @@ def block_parameters(folder, header, netlist, vdd, vcm, report):
 TCLK = 4e-9
 RECORD = 1024
 CYCLES = 449            # coprime with the record, 109.6 MHz at 250 MS/s
-AMPLITUDE = 0.39        # differential peak, 0.2 dB below full scale
+AMPLITUDE = 0.3776      # differential peak, 0.5 dB below full scale, room for gain error
 FIRST_EDGE = 8e-9
 
 

@@ -91,9 +91,10 @@ power is not in the supply power row; OpenROAD gives 3.24 mW at its slow and
 | forswap_model | SystemVerilog | real-number model of the converter around forswap_ctrl, with its parameters from block benches |
 
 The array is drawn by Magic Tcl scripts (layout/, doc/layout.md): DRC clean,
-LVS matched, 52952 um2. Its extracted netlist is judged in its own
-configuration (signoff/forswap_array.toml); the converter's benches still
-simulate the array's schematic with estimated wire loads. The controller
+LVS matched, 52952 um2. Every bench simulates its extracted netlist
+(capacitance only), in the converter's configuration and in the array's own
+(signoff/forswap_array.toml). The other blocks and the top level are not
+drawn, so the wires between them carry estimated loads. The controller
 goes through the kit's stock OpenROAD flow (flow/, doc/flow.md), and the
 model is described in doc/model.md.
 

@@ -4,8 +4,9 @@ The comparator is a StrongARM latch with one input stage per channel. Each
 channel's fire line is that channel's clocked tail, so the channel is no longer
 a select device in the stack, which is now five high (latch PMOS, latch NMOS,
 drain select, input, tail). Every figure in this note is from the schematic
-with the estimated wire loads of forswap_array, except those of the drawn
-unit under Open items.
+with the estimated wire loads that forswap_array carried before it was drawn,
+except those of the drawn unit under Open items. Since the array was drawn,
+the sign-off benches simulate its extracted netlist.
 
 ## Design
 
@@ -173,11 +174,13 @@ threshold while the other's is searched, so the idle channel holds a full-scale
 sample in four of the six searches and a near-zero one in the other two.
 Comparators 15 and 1 use the same two taps, so in the first phase each takes
 the other's kickback, as in a flash. Each phase starts with one unread firing,
-then six bisection steps over +-51.2 mV (1.6 mV). A firing lasts 2 ns (1.3 ns
-fired). At ss_cold that is too short: every sample had more than two reads
-still open and printed no figure. A 2.4 ns firing (1.7 ns fired) gave figures
-there in a scratch copy, and it goes into the bench with the next sign-off
-run. A trip at the edge
+then six bisection steps over +-51.2 mV (1.6 mV). A firing lasts 3 ns, of
+which 2.1 ns are fired and the read comes 0.1 ns before the fire line falls.
+The first bench fired for 1.3 ns in 2 ns, and at ss_cold every sample had
+more than two reads still open and printed no figure. A 2.4 ns cycle (1.7 ns
+fired) was enough for the schematic, but on the extracted array 8 of the 30
+samples at ss_cold failed the same way again, because the drawn comparator
+decides about a third slower. A trip at the edge
 of the range, or more than two decisions still open at their read in one
 search, fails the run and prints no figure. The channel A rows keep their names
 (offset_mv, offset1_mv, offset8_mv), and channel B prints offsetb_mv,

@@ -161,8 +161,7 @@ from T1 to T15 to VSS.
 The layout figures come from the GDS written by `make layout` and from
 configurations of kind "analog" kept under build/layout/, which list
 forswap_cmp or forswap_array with the array's four corners and the schematic
-netlist from `make build/netlist/forswap_array.spice` without its estimated
-wire loads. The simulations use build/layout/array_sim.toml, which includes the
+netlist from `make build/netlist/forswap_array.spice`. The simulations use build/layout/array_sim.toml, which includes the
 array's limits and takes the layout through its layout key; `--schematic`
 gives the schematic's figure from the same file.
 

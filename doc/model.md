@@ -78,7 +78,10 @@ cmp_offset testbench takes six steps over +-51.2 mV). When every read of a
 range falls on one side, the range moves that way by its own width from the
 nearest level read on the other side, at most twice. Each pair of
 comparators fires once unread first, and a search with more than two
-decisions still open at the read fails the run. Channel A's comparator k is
+decisions still open at the read fails the run. The block deck fires for
+2.1 ns in a 3 ns cycle. It fired for 1.3 ns in 2 ns until the extracted array
+replaced the schematic, when sample 1 at ss_hot read six decisions of
+comparator 1 still open. Channel A's comparator k is
 searched beside a comparator of channel B about seven thresholds away, which
 never shares a tap with it. For the decision times the trips of comparators
 8 and 15 are refined to 0.4 mV first. Every block bench draws its own
@@ -86,8 +89,10 @@ mismatch from the sample's seed, so a sample of the model combines the
 blocks' draws.
 
 The input of the ENOB record is a coherent sine of 449 cycles in 1024
-samples at 250 MS/s (109.6 MHz), 0.39 V differential peak, 0.2 dB below full
-scale. ENOB is taken from a three-term sine fit at the known frequency after
+samples at 250 MS/s (109.6 MHz), 0.378 V differential peak, 0.5 dB below
+full scale. A sine 0.2 dB below full scale was tried first, and with the
+mismatch of three samples its fitted amplitude reached the end codes, so
+those samples gave no figure. ENOB is taken from a three-term sine fit at the known frequency after
 a check that the record is coherent and not clipped. DNL comes from the sine
 histogram of the same record, each inner code width divided by the mean
 inner width, and dnl_max_lsb is its largest magnitude. Both are in

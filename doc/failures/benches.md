@@ -117,3 +117,78 @@ switch has opened at every corner and before the other channel starts to
 track on the falling edge. In a rerun at tt (run lead_meta_tt, schematic, no
 mismatch) channel A held its input within +0.7 mV and -0.97% and channel B
 within -0.4 mV and -0.01%.
+
+## cmp_tdec gave no figure on the drawn array
+
+In the CI run of commit 1b79ef6 the array's own configuration printed no
+decision time at ss_hot: the measure of the reset found no falling output.
+The bench fired for 1.6 ns in a 2.5 ns cycle, which left 0.43 ns from the
+fire line falling to the next read, and the drawn comparator's outputs take
+0.66 ns to clear at ss_hot (0.39 ns on the schematic), because the drawn unit
+adds 15 to 24 fF to each latch and drain node.
+
+**Fix.** The cycle is 3 ns, with the same 1.6 ns of firing. On the extracted
+array the bench now reads a decision time of 1.1998 ns, a reset of 0.677 ns
+and a 14 mV step of 1.411 ns at ss_hot (scratch runs s2 arr_tdec_ss_hot and
+ext_tdec_ss_hot). The schematic's figures did not move: 0.898 ns and
+1.046 ns at ss_hot, 0.551 ns and 0.663 ns at tt.
+
+## adc_meta stopped at ff_cold on its own stop time
+
+The block search of adc_meta stopped at ff_cold with "transient ended ...
+before ..." in the CI run of commit 1b79ef6. It sent each stop time to
+ngspice with seven significant digits and then compared the time reached
+with the unrounded value, so a stop time rounded down looked like a
+transient that ended early.
+
+**Fix.** The stop time goes over with thirteen digits, and the check allows
+one part in 10^9 for the rounding.
+
+## The model's sine reached the end codes
+
+The model's ENOB record used a sine 0.2 dB below full scale. With the
+mismatch of three of the ten samples the fitted amplitude and offset reached
+the end codes (8.01 codes about 7.49 in sample 6), and the ENOB code refuses
+a clipped record, so those samples gave no figure in the CI run of commit
+1b79ef6.
+
+**Fix.** The sine is 0.5 dB below full scale, which leaves about 6% for gain
+and offset.
+
+## cmp_offset left reads open on the extracted array at ss_cold
+
+With the drawn array in the converter's configuration, 8 of the 30 samples
+of cmp_offset at ss_cold printed "offset search failed" with every offset
+inside the range, so each had more than two reads still open (run of
+`signoff run signoff/forswap.toml --only spec` before this stop's commit).
+The bench fired for 1.7 ns in a 2.4 ns cycle and read 0.1 ns before the end
+of the firing. The drawn comparator decides about a third slower than its
+schematic, and at the last steps of the bisection the overdrive is only a
+few mV, so its decision no longer fit.
+
+**Fix.** The bench fires for 2.1 ns in a 3 ns cycle and reads 0.1 ns before
+the end of the firing, which leaves 0.85 ns for the reset. A run costs about
+a quarter more CPU.
+
+## adc_meta stopped on its step size at VREFP
+
+With the extracted array, the block search of adc_meta stopped at tt and at
+ff_cold with "Timestep too small ... trouble with node vrefp" (same run). The
+model's array bench had met the same stop once on the schematic and repeats
+such a run with gear integration.
+
+**Fix.** adc_meta's block search does the same, through one helper that both
+benches use.
+
+## The model's block benches were too short for the drawn array
+
+With the extracted array the model gave no figure at ss_hot (run of
+`signoff run signoff/forswap.toml --only spec` before this stop's commit).
+Samples 1 and 2 read six and seven decisions of comparator 1 still open in
+the array bench, which fired for 1.3 ns in a 2 ns cycle, and samples 3 to 6
+stopped in the loop bench because IDLE had not risen after the flash when
+the run ended 13 ns after the first edge. model_agree stopped the same way
+at ss_hot and ss_cold.
+
+**Fix.** The block decks of adc_meta and the model fire for 2.1 ns in a
+3 ns cycle, and the loop bench runs 17 ns after its first edge.

@@ -143,9 +143,34 @@ instead of on it. The loop is too slow at the slow corners for a search to
 end and its array to reset within one cycle, which is also why every
 conversion there runs as a flash.
 
-**Status.** The load is now the real one and ready_failures is on the
-pending list. An inv_8 on each line gave 0 failures at ss_hot, a 0.22 ns
+**Status.** The load is now the real one. The sweep, not the loop, turned
+out to be what missed the race (next note). An inv_8 on each line gave 0 failures at ss_hot, a 0.22 ns
 slowest edge and 28 ps less from CK to the first firing, but 29 ps more from
 GO to a fire line, because the o21ai_1 in front of it sees twice the load
 (run lead_rdy8_ss_hot, schematic, in a scratch copy of forswap_ready). The
 line drivers are to be redone together with the comparator's line load.
+
+## Mode race swept on one side of the latch at the slow corners
+
+With the inv_8 drivers of the note above, ready_bench still failed once at
+ss_cold with the same message (run s2_v1_ready_ss_cold, scratch copy of
+forswap_ready). Reading BUSY and BF at the four conversions meant for the
+race showed that the cause given above was not the whole story. DONE landed
+on its planned time, and BUSY fell 0.15 to 0.26 ns before the next rising
+edge, inside the window that counts as a race. BF, which the mode latch
+passes while CK is low, fell 17 to 114 ps after the edge every time, so each
+of the four conversions was sampled idle and none busy.
+
+**Cause.** The sweep moved BF's fall in 40 ps steps from 20 ps to 140 ps
+after the edge. The latch closes about 0.1 ns after the edge at tt, so there
+the steps fall on both sides of it, but at the slow corners it closes later
+and every step fell on the same side.
+
+**Fix.** BF's fall now steps 100 ps at a time, from 20 ps to 320 ps after the
+edge. With the first cut's cells the bench gives 0 failures at tt, ss_hot,
+ss_cold and ff_cold (runs s2_base_ready_tt, s2_base_ready_ss_hot,
+s2_base_ready_ss_cold and s2_base_ready_ff_cold, schematic). The planted
+fault ready_gate_unbuffered gives 26 failures at tt and at ss_hot (runs
+s2_rgu_ready_tt and s2_rgu_ready_ss_hot), so the row can catch it again.
+The inv_8 drivers were not kept (Conversion loop timing, Cell sizes tried in
+the ready logic).
