@@ -23,38 +23,39 @@ by the deadline rule, which costs at most 1 LSB.
 
 ## Results
 
-Every figure below is from the schematic, made by the CI run of `.ci/run`
-on a clean clone of commit 1b79ef6, with every analog block as transistors
-and the controller co-simulated, unless its row says otherwise. The array is
-drawn, but only its own configuration takes the extracted netlist; the
-converter's benches simulate its schematic with estimated wire loads. The
-verdict of the converter's run is SIGNOFF OPEN: every row not met is in
-signoff/pending with its cause. doc/loop_timing.md has the conversion
-loop's segments and doc/datasheet.md every row with its margin.
+Every figure below is from the drawn array's extracted netlist (capacitance
+only) with the schematics of the other blocks, made by the CI run of
+`.ci/run` on a clean clone of commit 163d6ce, with every analog block as
+transistors and the controller co-simulated, unless its row says otherwise.
+The verdict of the converter's run is SIGNOFF OPEN: every row not met is in
+signoff/pending with its cause. The array's own configuration signs off
+(SIGNOFF PASS, also with `--release`). doc/loop_timing.md has the conversion
+loop's segments. doc/datasheet.md still gives every row with its margin from
+the CI run of commit 1b79ef6, on the array's schematic.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| missing codes on a slow ramp | 0 | 0 | 0 | 0 | 0 | met |
-| largest code error on the ramp (LSB) | 1 | 1 | 1 | 1 | 0 | met |
-| lost samples on the ramp | 0 | 0 | 0 | 0 | 0 | met |
-| bad cycles within 1 mV of the thresholds | 0 | no figure | no figure | no figure | no figure | missed: 11 to 21 levels held more than 0.75 mV from their trip, and a stop-time check at ff_cold |
-| cycles from EN to the first good code | 20 | 4 | 4 | 5 | 4 | met |
-| comparator 15 offset sigma, channel A, 30 samples (mV) | 6 | 7.71 | 9.43 | 9.85 | 6.42 (29) | missed |
-| comparator 1 offset sigma, channel A (mV) | 6 | 8.46 | 10.26 | 10.92 | 7.49 (29) | missed |
-| comparator 8 offset sigma, channel A (mV) | 6 | 5.08 | 6.29 | 5.31 | 4.44 (29) | met, judged at tt |
-| comparator 15 offset sigma, channel B (mV) | 6 | 6.21 | 8.51 | 9.36 | 4.94 (29) | missed |
-| comparator 1 offset sigma, channel B (mV) | 6 | 7.60 | 9.21 | 9.56 | 6.48 (29) | missed |
-| comparator 8 offset sigma, channel B (mV) | 6 | 5.09 | 5.96 | 5.30 | 4.28 (29) | met, judged at tt |
-| decision time at 5 mV (ns) | 1.2 | | 0.899 | | | met; 1.199 on the extracted array, whose reset outlasts the bench |
-| search step at 14 mV (ns) | 0.5 at tt, 0.75 at ss_hot | 0.663 | 1.046 | | | missed |
-| flash against search threshold, comparator 15 (mV) | 5 | -14 | 3.25 | | | missed at tt |
-| forswap_ready alone, failed checks | 0 | 0 | 1 | 1 | 0 | missed at the slow corners with the real fire-line load |
-| supply power at 250 MS/s (mW) | 2.2 | 3.235 | | | | missed |
+| missing codes on a slow ramp | 0 | 0 | 1 | 2 | 0 | missed at the slow corners |
+| largest code error on the ramp (LSB) | 1 | 1 | 15 | 15 | 1 | missed at the slow corners |
+| lost samples on the ramp | 0 | 0 | 8 | 7 | 0 | missed at the slow corners |
+| bad cycles within 1 mV of the thresholds | 0 | no figure | no figure | no figure | no figure | missed: 25, 24, 29 and 11 levels held more than 0.75 mV from their trip |
+| cycles from EN to the first good code | 20 | 4 | 7 | 5 | 4 | met |
+| comparator 15 offset sigma, channel A, 30 samples (mV) | 6 | 6.59 | 8.20 | 8.33 | 5.64 | missed |
+| comparator 1 offset sigma, channel A (mV) | 6 | 6.88 | 9.10 | 9.99 | 5.60 | missed |
+| comparator 8 offset sigma, channel A (mV) | 6 | 3.54 | 4.52 | 3.56 | 3.30 | met, judged at tt |
+| comparator 15 offset sigma, channel B (mV) | 6 | 6.74 | 8.95 | 9.75 | 5.54 | missed |
+| comparator 1 offset sigma, channel B (mV) | 6 | 6.31 | 8.34 | 9.18 | 5.09 | missed |
+| comparator 8 offset sigma, channel B (mV) | 6 | 4.14 | 4.96 | 4.16 | 3.89 | met, judged at tt |
+| decision time at 5 mV (ns) | 1.2 | | 1.1998 | | | met, with 0.2 ps to spare |
+| search step at 14 mV (ns) | 0.5 at tt, 0.75 at ss_hot | 0.885 | 1.411 | | | missed |
+| flash against search threshold, comparator 15 (mV) | 5 | -21.4 | -8.25 | | | missed |
+| forswap_ready alone, failed checks | 0 | 0 | 0 | 0 | 0 | met |
+| supply power at 250 MS/s (mW) | 2.2 | 4.395 | | | | missed |
 | largest code error, 250 MS/s sine (LSB) | 1 | 1 | | | | met |
-| power-down current (uA) | 2 | 0.130 | | | | met |
-| lost samples at 320 MS/s (stretch) | 0 | | 20 | | | missed, gates nothing |
-| ENOB, model, 10 samples (bit) | 3.6 | | 1.70 to 3.75 | | | missed; 3 samples gave no figure (a clipped record) |
-| model against transistors, mean search time (%) | 15 | 2.96 | 4.28 | 3.15 | 3.73 | met, on the schematic |
+| power-down current (uA) | 2 | 0.122 | | | | met |
+| lost samples at 320 MS/s (stretch) | 0 | | 23 | | | missed, gates nothing |
+| ENOB, model, 10 samples (bit) | 3.6 | | 0.55 to 0.75 | | | missed; 2 samples gave no figure (too many lost samples for a coherent record) |
+| model against transistors, mean search time (%) | 15 | 3.75 | no figure | no figure | 4.77 | missed: the transistor loop loses a conversion at the slow corners |
 | controller bench failures | 0 | 0 | | | | met |
 | controller outputs unknown after reset | 0 | 0 | | | | met |
 | controller route violations | 0 | 0 | | | | met |
@@ -63,16 +64,15 @@ loop's segments and doc/datasheet.md every row with its margin.
 
 The offset rows of comparators 1 and 8 and of channel B are the project's
 own and are judged at tt; the figures at the other corners are printed for
-reference. At ff_cold one of the 30 offset samples stopped with "timestep
-too small" and gave no figure. The flash fraction on the ramp is 0.50 at tt,
-0.97 at ss_hot and ss_cold and 0 at ff_cold. At 200 MS/s no conversion at tt
-runs as a flash and the sine costs 1.42 mW (doc/sweep.csv), so the flashes
-after each overrun are what lifts the 250 MS/s figure. At ss_hot the same
-sine loses 7 of its 18 samples at 250 MS/s and 2 at 200 MS/s, although the
-ramp loses none there: the flashes drift later from cycle to cycle, as the
-model shows over longer records. ss_cold behaves the same (7 lost
-at 250 MS/s), and ff_cold loses none up to 320 MS/s. No row of the
-converter's configuration runs this sine at the slow corners. The controller's own
+reference. Their means show large systematic errors of the drawn array that
+no row holds, such as -20.6 mV on comparator 1 of channel B at tt and -32.1
+mV at ff_cold. At the slow corners the drawn comparator decides and resets
+about a third slower than its schematic, so a search ends about 6.8 ns after
+its edge at ss_hot, the flash after it is forced at its deadline before its
+comparators have decided and reads 15, and the conversions after it never
+start. At tt searches and flashes alternate (flash fraction 0.67 on the
+ramp), which is why the power is 4.4 mW. The sweep of power against clock
+rate (doc/sweep.csv) is still from the schematic array. The controller's own
 power is not in the supply power row; OpenROAD gives 3.24 mW at its slow and
 5.0 mW at its fast corner with default activity (doc/flow.md).
 
