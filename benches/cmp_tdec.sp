@@ -36,7 +36,7 @@ Cwire CK VSS 8f
 .ends firing
 
 * The low phase leaves the drawn comparator room to reset: its outputs take
-* about 0.5 ns to clear at ss_hot.
+* about 0.7 ns to clear at ss_hot.
 Vfire fire 0 PULSE(0 {vdd} 0.1n 50p 50p 1.6n 3n)
 Xf15 fire CKA15 VDD VSS firing
 
