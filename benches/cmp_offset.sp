@@ -213,6 +213,9 @@ let offset8 = offset[2]
 let offsetb15 = offset[3]
 let offsetb1 = offset[4]
 let offsetb8 = offset[5]
+* Threshold errors of the outer comparators whichever their sign, for the common-mode rows
+let shift15 = abs(offset15)
+let shift1 = abs(offset1)
 if good = 1
   echo "offset_mv = $&offset15"
   echo "offset1_mv = $&offset1"
@@ -220,6 +223,8 @@ if good = 1
   echo "offsetb_mv = $&offsetb15"
   echo "offsetb1_mv = $&offsetb1"
   echo "offsetb8_mv = $&offsetb8"
+  echo "shift15_mv = $&shift15"
+  echo "shift1_mv = $&shift1"
 else
   echo "offset search failed: offsets $&offset mV; a decision was missing or a trip reached the edge of the range"
 end

@@ -15,8 +15,11 @@ Forswap ready logic and both decision banks alone, DONE swept across the clock e
 * edge at tt and later at the slow corners, so steps of 40 ps found only one
 * outcome at ss_cold. Every other comparator decides tdfast after
 * it fires. A conversion that starts late still lands on its target.
-.param tclk=4n ten=2n tfirst=4n nedges=28 tdfast=0.1 treset=0.1
-.param lags=0 lagf=0 lagb=1.0 tabzero=0 tabone=0
+* The parameters below are the calibration's, so its run needs no reset. The
+* sweep sets its own and then resets.
+.param tclk=8n ten=2n tfirst=4n nedges=28 tdfast=0.1 treset=0.1
+.param lags=0 lagf=0 lagb=1.0
+.param tabzero={tfirst*1e9+8.4} tabone={tfirst*1e9+12.5}
 .csparam vdd={vdd}
 .csparam tclk={tclk}
 .csparam tfirst={tfirst}
@@ -213,7 +216,7 @@ Cclb CLRB 0 20f
 Cbfl BFL 0 20f
 
 .save v(CK) v(ODD) v(EN) v(GA) v(GB) v(CLRA) v(CLRB) v(BFL)
-+ v(xrdy.go) v(xrdy.done) v(xrdy.idle) v(xrdy.busy) v(xrdy.bf) v(TABA) v(TABB) v(MA) v(MB) v(RANA) v(RANB) v(VHA) v(VHB)
++ v(xrdy.go) v(xrdy.done) v(xrdy.idle) v(xrdy.busy) v(xrdy.bf) v(MA) v(MB) v(RANA) v(RANB) v(VHA) v(VHB)
 + v(CKA1) v(CKA2) v(CKA3) v(CKA4) v(CKA5) v(CKA6) v(CKA7) v(CKA8) v(CKA9) v(CKA10) v(CKA11) v(CKA12) v(CKA13) v(CKA14) v(CKA15)
 + v(CKB1) v(CKB2) v(CKB3) v(CKB4) v(CKB5) v(CKB6) v(CKB7) v(CKB8) v(CKB9) v(CKB10) v(CKB11) v(CKB12) v(CKB13) v(CKB14) v(CKB15)
 + v(DP1) v(DP2) v(DP3) v(DP4) v(DP5) v(DP6) v(DP7) v(DP8) v(DP9) v(DP10) v(DP11) v(DP12) v(DP13) v(DP14) v(DP15)
@@ -231,10 +234,6 @@ let half = vdd/2
 let tcal = tfirst+16n
 let tabcal = tfirst*1e9+8.4
 let tabflash = tfirst*1e9+12.5
-alterparam tclk = 8e-9
-alterparam tabzero = $&tabcal
-alterparam tabone = $&tabflash
-reset
 tran 10p $&tcal 0 20p
 meas tran doneone when v(xrdy.done)=$&half rise=1 td=$&tfirst
 meas tran donetwo when v(xrdy.done)=$&half rise=2 td=$&tfirst
@@ -250,7 +249,9 @@ alterparam lags = $&lagsearch
 alterparam lagf = $&lagflash
 alterparam lagb = $&lagbusy
 reset
-let tstop = tfirst+nedges*4e-9
+* The run ends half a period after edge 27, the last that the checks read.
+* Conversion 25, the last one checked, has settled by then.
+let tstop = tfirst+(nedges-0.5)*4e-9
 tran 10p $&tstop 0 20p
 wrdata waves.txt all
 .endc

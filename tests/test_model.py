@@ -19,8 +19,7 @@ FIT = {"t0": 0.25e-9, "tau": 0.06e-9, "v1": 0.1}
 def ideal_blocks(offset=lambda channel, k: 0.0, fit=FIT, segments=SEGMENTS, kick=0.0):
     taps = {k: 0.4 + 0.025 * k for k in model.COMPARATORS}
     trips = {(c, k): model.ideal_threshold(k) + offset(c, k) for c in model.CHANNELS for k in model.COMPARATORS}
-    flash = {k: trips[("a", k)] + kick for k in model.KICK_COMPARATORS}
-    return {"taps": taps, "trips": trips, "flash": flash, "fits": {(c, k): dict(fit) for c in model.CHANNELS for k in (8, 15)},
+    return {"taps": taps, "trips": trips, "kick": {k: kick for k in model.KICK_COMPARATORS}, "fits": {(c, k): dict(fit) for c in model.CHANNELS for k in (8, 15)},
             "th": {"a": (1.0, 0.0, 0.0), "b": (1.0, 0.0, 0.0)}, "segments": dict(segments)}
 
 
@@ -91,6 +90,64 @@ def test_partner_never_shares_a_tap():
     assert sorted(partners) == list(model.COMPARATORS)
     for k, m in zip(model.COMPARATORS, partners):
         assert m not in (k, 16 - k)
+
+
+# ARRAY SESSIONS
+class FakeArray:
+    """Comparators with fixed trips, each moved by kick[k] while all fifteen of channel A fire,
+    and a decision time that grows as the overdrive falls."""
+
+    def __init__(self, trips, kick=None):
+        self.trips, self.kick = trips, kick or {}
+        self.period = 0
+        self.fired = []
+        self.levels = {}
+
+    def fire(self, lines, levels, reads):
+        self.period += 1
+        self.fired.append(tuple(lines))
+        self.levels = dict(levels)
+        flash = len(lines) == 15
+        out = []
+        for channel, k in reads:
+            trip = self.trips[(channel, k)] + (self.kick.get(k, 0.0) if flash else 0.0)
+            out.append(1 if levels[channel] > trip else -1)
+        return out
+
+    def decision_time(self, channel, k, rising):
+        overdrive = abs(self.levels[channel] - self.trips[(channel, k)])
+        return 0.3e-9 + 0.05e-9 * max(0.0, np.log(0.06 / overdrive))
+
+
+def test_kick_is_flash_less_search_in_one_array():
+    trips = {("a", k): model.ideal_threshold(k) + 0.011 for k in model.COMPARATORS}
+    bench = FakeArray(trips, kick={1: 0.0176, 8: 0.0016, 15: -0.0144})
+    search, flash = model.kick_trips(bench)
+    for k, shift in {1: 0.0176, 8: 0.0016, 15: -0.0144}.items():
+        assert abs(search[k] - trips[("a", k)]) <= 0.0016 + 1e-12
+        assert abs(flash[k] - search[k] - shift) <= 0.0032 + 1e-12
+    assert any(len(lines) == 1 for lines in bench.fired)
+    assert any(len(lines) == 15 for lines in bench.fired)
+
+
+def test_search_pair_fires_both_channels_side_by_side():
+    trips = {("a", 3): model.ideal_threshold(3) - 0.018, ("b", 10): model.ideal_threshold(10) + 0.007}
+    bench = FakeArray(trips)
+    found = model.search_pair(bench, 3, 10)
+    assert abs(found[0] - trips[("a", 3)]) <= 0.0016 + 1e-12
+    assert abs(found[1] - trips[("b", 10)]) <= 0.0016 + 1e-12
+    assert set(bench.fired) == {(("a", 3), ("b", 10))}
+
+
+def test_decision_times_centre_on_their_own_trips():
+    # Trips 12 mV off ideal: overdrives taken from the ideal thresholds would be 7 mV out.
+    trips = {(c, k): model.ideal_threshold(k) + 0.012 for c in model.CHANNELS for k in (8, 15)}
+    points = model.decision_times(FakeArray(trips))
+    assert set(points) == {("a", 8), ("b", 15), ("a", 15), ("b", 8)}
+    for found in points.values():
+        fit = model.fit_decision(found)
+        assert fit["t0"] == pytest.approx(0.3e-9, rel=0.05)
+        assert fit["tau"] == pytest.approx(0.05e-9, rel=0.15)
 
 
 # PARAMETERS

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from forswap import measure, meta, spectrum
+from forswap import measure, meta, spectrum, units
 
 LSB = measure.LSB
 COMPARATORS = range(1, 16)
@@ -34,8 +34,8 @@ def ideal_threshold(k):
 
 
 # ARRAY BENCH
-# Fire timing of the block deck in forswap.meta: a 2 ns period, the firing gate's input high from
-# 0.1 ns for 1.3 ns, the read 1.35 ns into the period and the selection changed at 1.65 ns.
+# Fire timing of the block deck in forswap.meta: a 3 ns period, the firing gate's input high from
+# 0.1 ns for 2.1 ns, the read 2.15 ns into the period and the selection changed at 2.45 ns.
 PERIOD = meta.PERIOD
 READ_AT = meta.READ_AT
 SWITCH_AT = meta.SWITCH_AT
@@ -64,12 +64,12 @@ class ArrayBench:
     moved at the read of the period before, while the last firing is still latched, and the
     selection while every fire line is low."""
 
-    def __init__(self, folder, header, netlist, vdd, vcm, periods, gear=False):
-        deck = os.path.join(folder, "array.sp")
+    def __init__(self, folder, name, header, netlist, vdd, vcm, periods, gear=False):
+        deck = os.path.join(folder, f"{name}.sp")
         text = meta.block_deck(header, netlist)
         with open(deck, "w") as f:
             f.write(meta.gear_deck(text) if gear else text)
-        self.session = meta.Session(deck, folder, os.path.join(folder, "array.log"))
+        self.session = meta.Session(deck, folder, os.path.join(folder, f"{name}.log"))
         self.vdd, self.vcm = vdd, vcm
         self.period = 0
         self.selected = set()
@@ -175,53 +175,55 @@ class Bisection:
         return self.level
 
 
-def search_trips(bench, journal):
-    """Search trips of every comparator on both channels, channel A's comparator k beside
-    channel B's partner(k). Each pair fires once unread first, because a line's first firing after
-    a long rest trips apart from the ones that follow it."""
-    trips = {}
-    for k in COMPARATORS:
-        m = partner(k)
-        searches = {"a": Bisection(f"comparator {k}A", ideal_threshold(k), SPAN, STEPS),
-                    "b": Bisection(f"comparator {m}B", ideal_threshold(m), SPAN, STEPS)}
-        lines = [("a", k), ("b", m)]
-        bench.fire(lines, {c: s.level for c, s in searches.items()}, [])
-        while True:
-            waiting = [c for c in CHANNELS if not searches[c].done]
-            if not waiting:
-                break
-            # A channel whose search has ended holds its level and is fired unread.
-            decisions = bench.fire(lines, {c: s.level for c, s in searches.items()}, lines)
-            for (channel, _), result in zip(lines, decisions):
-                if channel in waiting:
-                    searches[channel].record(result)
-        trips[("a", k)] = searches["a"].trip
-        trips[("b", m)] = searches["b"].trip
-        journal.write(f"search {k}A {trips[('a', k)] * 1e3:+.2f} mV, {m}B {trips[('b', m)] * 1e3:+.2f} mV\n")
-    return trips
+def search_pair(bench, k, m):
+    """Trips of channel A's comparator k and channel B's comparator m, fired side by side. The pair
+    fires once unread first, because a line's first firing after a long rest trips apart from the
+    ones that follow it."""
+    searches = {"a": Bisection(f"comparator {k}A", ideal_threshold(k), SPAN, STEPS),
+                "b": Bisection(f"comparator {m}B", ideal_threshold(m), SPAN, STEPS)}
+    lines = [("a", k), ("b", m)]
+    bench.fire(lines, {c: s.level for c, s in searches.items()}, [])
+    while True:
+        waiting = [c for c in CHANNELS if not searches[c].done]
+        if not waiting:
+            break
+        # A channel whose search has ended holds its level and is fired unread.
+        decisions = bench.fire(lines, {c: s.level for c, s in searches.items()}, lines)
+        for (channel, _), result in zip(lines, decisions):
+            if channel in waiting:
+                searches[channel].record(result)
+    return searches["a"].trip, searches["b"].trip
 
 
-def flash_trips(bench, trips, journal):
-    """Trips of a few comparators of channel A while all fifteen fire, as in a flash."""
-    lines = [("a", k) for k in COMPARATORS]
-    found = {}
-    # Only the first flash is fired unread: every line of channel A fires in each period after it.
-    bench.fire(lines, {"a": trips[("a", KICK_COMPARATORS[0])]}, [])
+def kick_trips(bench):
+    """A few comparators of channel A searched alone, then again while all fifteen fire as in a
+    flash, both in the one array so that the difference is the flash's own."""
+    search, flash = {}, {}
     for k in KICK_COMPARATORS:
-        search = Bisection(f"comparator {k}A in a flash", trips[("a", k)], FLASH_SPAN, FLASH_STEPS)
-        while not search.done:
-            search.record(bench.fire(lines, {"a": search.level}, [("a", k)])[0])
-        found[k] = search.trip
-        journal.write(f"flash {k}A {found[k] * 1e3:+.2f} mV\n")
-    return found
+        bisection = Bisection(f"comparator {k}A", ideal_threshold(k), SPAN, STEPS)
+        bench.fire([("a", k)], {"a": bisection.level}, [])
+        while not bisection.done:
+            bisection.record(bench.fire([("a", k)], {"a": bisection.level}, [("a", k)])[0])
+        search[k] = bisection.trip
+    lines = [("a", k) for k in COMPARATORS]
+    # Only the first flash is fired unread: every line of channel A fires in each period after it.
+    bench.fire(lines, {"a": search[KICK_COMPARATORS[0]]}, [])
+    for k in KICK_COMPARATORS:
+        bisection = Bisection(f"comparator {k}A in a flash", search[k], FLASH_SPAN, FLASH_STEPS)
+        while not bisection.done:
+            bisection.record(bench.fire(lines, {"a": bisection.level}, [("a", k)])[0])
+        flash[k] = bisection.trip
+    return search, flash
 
 
-def decision_times(bench, trips, journal):
-    """Comparators 8 and 15 on both channels, two side by side at a time: each trip refined to
-    0.4 mV, then one firing a signed overdrive from it."""
+def decision_times(bench):
+    """Comparators 8 and 15 on both channels, two side by side at a time: each trip searched,
+    refined to 0.4 mV, then one firing a signed overdrive from it."""
     points = {}
     for pair in TDEC_PAIRS:
         lines = list(pair)
+        (_, k), (_, m) = pair
+        trips = dict(zip(((pair[0][0], k), (pair[1][0], m)), search_pair(bench, k, m)))
         refine = {c: Bisection(f"comparator {k}{c.upper()}", trips[(c, k)], REFINE_SPAN, REFINE_STEPS, extensions=0)
                   for c, k in lines}
         bench.fire(lines, {c: s.level for c, s in refine.items()}, [])
@@ -237,8 +239,6 @@ def decision_times(bench, trips, journal):
                 for channel, comparator in lines:
                     delay = bench.decision_time(channel, comparator, sign > 0)
                     points.setdefault((channel, comparator), []).append((sign * overdrive, delay))
-                    journal.write(f"tdec {comparator}{channel.upper()} {sign * overdrive * 1e3:+.1f} mV "
-                                  f"{delay * 1e12:.1f} ps\n")
     return points
 
 
@@ -262,24 +262,48 @@ def fit_decision(points):
     return {"t0": float(t0), "tau": float(tau), "v1": float(v1), "rms": float(np.sqrt(error / len(t)))}
 
 
+SEARCH_PERIODS = 3 * STEPS + 1                    # a bisection with both extensions, and the unread firing
+KICK_PERIODS = len(KICK_COMPARATORS) * (SEARCH_PERIODS + 3 * FLASH_STEPS) + 1
+TDEC_PERIODS = len(TDEC_PAIRS) * (SEARCH_PERIODS + REFINE_STEPS + 1 + 2 * len(OVERDRIVES))
+
+
+def array_session(folder, name, header, netlist, vdd, vcm, periods, work):
+    """One block deck in its own ngspice, repeated with gear integration if its step size failed."""
+    def run(gear):
+        bench = ArrayBench(folder, name, header, netlist, vdd, vcm, periods, gear)
+        try:
+            return work(bench), bench.period
+        finally:
+            bench.close()
+    return meta.with_gear_retry(run)
+
+
 def array_parameters(folder, header, netlist, vdd, vcm):
-    return meta.with_gear_retry(lambda gear: array_run(folder, header, netlist, vdd, vcm, gear))
-
-
-def array_run(folder, header, netlist, vdd, vcm, gear):
-    periods = 15 * (3 * STEPS + 1) + len(KICK_COMPARATORS) * 3 * FLASH_STEPS + 1 \
-        + len(TDEC_PAIRS) * (REFINE_STEPS + 1 + 2 * len(OVERDRIVES))
+    """Ladder taps and the flash's kick on the whole extracted array. Trips and decision times on
+    the same array cut down to the units fired, which costs a sixth as much: the units left out sit
+    in reset, and their coupling to the units kept becomes capacitance to ground (forswap.units).
+    Every run draws its own mismatch, so each offset is taken against the taps of its own run and
+    given back as a trip on the whole array's taps."""
     before = cpu_of_children()
-    bench = ArrayBench(folder, header, netlist, vdd, vcm, periods, gear)
-    try:
-        with open(os.path.join(folder, "array.txt"), "w") as journal:
-            taps = bench.taps()
-            trips = search_trips(bench, journal)
-            flash = flash_trips(bench, trips, journal)
-            points = decision_times(bench, trips, journal)
-    finally:
-        bench.close()
-    return taps, trips, flash, points, bench.period, cpu_of_children() - before
+    (taps, (kick_search, flash)), periods = array_session(
+        folder, "array", header, netlist, vdd, vcm, KICK_PERIODS,
+        lambda bench: (bench.taps(), kick_trips(bench)))
+    offsets = {}
+    for k in COMPARATORS:
+        m = partner(k)
+        cut = units.write_carved(netlist, folder, {k, m}, f"units_{k}.spice")
+        (own, (trip_a, trip_b)), used = array_session(
+            folder, f"search_{k}", header, cut, vdd, vcm, SEARCH_PERIODS,
+            lambda bench: (bench.taps(), search_pair(bench, k, m)))
+        offsets[("a", k)] = trip_a - (own[k] - own[16 - k])
+        offsets[("b", m)] = trip_b - (own[m] - own[16 - m])
+        periods += used
+    cut = units.write_carved(netlist, folder, {8, 15}, "units_tdec.spice")
+    points, used = array_session(folder, "tdec", header, cut, vdd, vcm, TDEC_PERIODS, decision_times)
+    periods += used
+    trips = {key: offset + taps[key[1]] - taps[16 - key[1]] for key, offset in offsets.items()}
+    kick = {k: flash[k] - kick_search[k] for k in KICK_COMPARATORS}
+    return taps, trips, kick, points, periods, cpu_of_children() - before
 
 
 # TRACK-AND-HOLD BENCH
@@ -552,7 +576,7 @@ def interpolate(known, k):
 
 def model_parameters(blocks):
     """The model's parameter set, one entry a line: NAME INDEX VALUE, times in ns."""
-    taps, trips, flash, fits, th, segments = (blocks[key] for key in ("taps", "trips", "flash", "fits", "th", "segments"))
+    taps, trips, kick, fits, th, segments = (blocks[key] for key in ("taps", "trips", "kick", "fits", "th", "segments"))
     entries = []
     for index, channel in enumerate(CHANNELS):
         entries += [("gain", index, th[channel][0]), ("pedestal", index, th[channel][1])]
@@ -560,7 +584,7 @@ def model_parameters(blocks):
         entries.append(("tap", k, taps[k]))
         for channel in CHANNELS:
             entries.append((f"offset_{channel}", k, trips[(channel, k)] - (taps[k] - taps[16 - k])))
-        entries.append(("kick", k, interpolate({j: flash[j] - trips[("a", j)] for j in flash}, k)))
+        entries.append(("kick", k, interpolate(kick, k)))
         # Comparators 8 and 15 are measured; the others lie between by their distance from the middle.
         for channel in CHANNELS:
             for name in ("t0", "tau", "v1"):
@@ -630,12 +654,12 @@ def mean_search(rows):
 
 def block_parameters(folder, header, netlist, vdd, vcm, report):
     """Every block bench of the model at this corner and sample, one after the other."""
-    taps, trips, flash, points, periods, cpu_array = array_parameters(folder, header, netlist, vdd, vcm)
+    taps, trips, kick, points, periods, cpu_array = array_parameters(folder, header, netlist, vdd, vcm)
     fits = {k: fit_decision(found) for k, found in points.items()}
     for k in COMPARATORS:
         report(f"tap {k}: {taps[k]:.5f} V; trip {k}A {trips[('a', k)] * 1e3:+.2f} mV, {k}B {trips[('b', k)] * 1e3:+.2f} mV")
-    for k, trip in flash.items():
-        report(f"flash trip {k}A {trip * 1e3:+.2f} mV, {1e3 * (trip - trips[('a', k)]):+.2f} mV from its search trip")
+    for k, shift in kick.items():
+        report(f"flash trip {k}A {shift * 1e3:+.2f} mV from its search trip in the whole array")
     for (channel, k), fit in sorted(fits.items()):
         report(f"comparator {k}{channel.upper()}: t0 {fit['t0'] * 1e12:.1f} ps, tau {fit['tau'] * 1e12:.1f} ps, "
                f"v1 {fit['v1'] * 1e3:.1f} mV, fit rms {fit['rms'] * 1e12:.1f} ps")
@@ -649,7 +673,7 @@ def block_parameters(folder, header, netlist, vdd, vcm, report):
     for name, value in segments.items():
         report(f"segment {name}: {value * 1e9:.4f} ns")
     report(f"loop bench: {cpu_loop:.1f} s of CPU")
-    return {"taps": taps, "trips": trips, "flash": flash, "fits": fits, "th": th, "segments": segments}
+    return {"taps": taps, "trips": trips, "kick": kick, "fits": fits, "th": th, "segments": segments}
 
 
 # SINE RECORDS

@@ -189,3 +189,26 @@ tt, 54 s at ss_hot and 67 s at ff_cold, and with the 2.4 ns firing of the
 scratch copy 67 s at ss_cold (user time of the whole run over its samples, with other runs on the
 machine), above the aim of about 45 s. Six steps are the fewest that keep the
 range and a resolution well below the target sigma.
+
+The bench runs as a command (`python3 -m forswap.units offset`) on comparators
+1, 8 and 15 cut out of the extracted array. forswap.units keeps every device
+and capacitor of those three units, the ladder, the held inputs and the
+floating metal, and leaves out the twelve units that never fire. A coupling
+capacitor from a kept net to a left-out unit's net becomes a capacitor to
+ground, because a unit that never fires sits in reset with its nodes held to
+a rail. The left-out units' ports get 1 Gohm to ground, and the 182 dummies
+whose terminals all sit on one net are dropped, since they carry nothing. The
+deck is benches/cmp_offset.sp unchanged, on 281 transistors instead of 1555.
+What is lost is the gate load of the left-out units' input pairs and
+compensation devices on the held inputs and the taps (twelve units, about 30
+devices of 4 um by 1 um each), against the bench's 3 pF hold capacitors.
+Without mismatch at tt the cut array gave the whole array's offsets on five
+of the six comparators and 8B 1.6 mV apart, one bisection step (-4.0 against
+-5.6 mV; runs s3 off_carved_tt and off_full_tt). A sample took 12 to 18 s of
+wall time against 76 to 110 s for the whole array, alone on the machine. The
+mismatch draws follow the netlist, so the cut array's sample n is not the
+whole array's sample n: the sigma over 30 samples is a fresh draw of the same
+statistics.
+
+The bench also prints shift15_mv and shift1_mv, the magnitudes of the
+threshold errors of comparators 15 and 1, for the common-mode rows.

@@ -66,9 +66,9 @@ deadline, and applies the deadline rule and the encoders as built.
 | parameter | block bench in the model command | how |
 |---|---|---|
 | tap(k) | forswap_array with its ladder | taps t1 to t15 at the operating point, before any firing |
-| offset(c, k) | forswap_array, all 30 comparators | trip point in a search less tap(k) - tap(16 - k) |
-| kick(k) | forswap_array, comparators 1, 8 and 15 of channel A with all fifteen firing | flash trip less search trip, linear in k between them and used on both channels |
-| t0, tau, v1 | forswap_array, comparators 8 and 15 on both channels | least-squares fit of fire line to output at 5, 15, 60 and 300 mV of either sign, linear in the distance from comparator 8 between them |
+| offset(c, k) | forswap_array cut down to the two units searched, one run a pair | trip point in a search less tap(k) - tap(16 - k) of the same run |
+| kick(k) | forswap_array whole, comparators 1, 8 and 15 of channel A searched alone, then with all fifteen firing | flash trip less search trip of the same run, linear in k between them and used on both channels |
+| t0, tau, v1 | forswap_array cut down to units 8 and 15, both channels | least-squares fit of fire line to output at 5, 15, 60 and 300 mV of either sign, linear in the distance from comparator 8 between them |
 | gain(c), pedestal(c) | forswap_th with the comparators' gate load | straight line through the held sample at -350, 0 and +350 mV on each channel |
 | segment delays | clock gate, forswap_ready, both forswap_bank and forswap_array, held inputs from sources | one search from an idle array and the flash that waits for it |
 
@@ -84,9 +84,21 @@ replaced the schematic, when sample 1 at ss_hot read six decisions of
 comparator 1 still open. Channel A's comparator k is
 searched beside a comparator of channel B about seven thresholds away, which
 never shares a tap with it. For the decision times the trips of comparators
-8 and 15 are refined to 0.4 mV first. Every block bench draws its own
-mismatch from the sample's seed, so a sample of the model combines the
-blocks' draws.
+8 and 15 are searched and refined to 0.4 mV first, in the same run.
+
+Only the flash needs the whole array, so the searches and the decision
+times run on the array cut down to the units that fire (forswap.units, and
+the Offset testbench of the comparator's notes), one ngspice run for each
+pair of units. Every run draws its own mismatch from the sample's seed, so
+each offset is taken against the taps of its own run, and the kick is the
+difference of two trips found in the whole array's run. A sample of the
+model combines these draws. At ss_hot a sample took 222 s of CPU against
+453 s when every search ran on the whole array: 75 s for the whole array's
+run, 52 s for the fifteen cut runs, 16 s for the decision times and 67 s for
+the loop bench (run s3 model_ss_hot2, sample 1, against the CI run of
+163d6ce). The kick of that sample was +17.6, +1.6 and -14.4 mV at
+comparators 1, 8 and 15, as in the CI run, since the whole array's run draws
+the same mismatch as before.
 
 The input of the ENOB record is a coherent sine of 449 cycles in 1024
 samples at 250 MS/s (109.6 MHz), 0.378 V differential peak, 0.5 dB below

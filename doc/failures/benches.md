@@ -192,3 +192,31 @@ at ss_hot and ss_cold.
 
 **Fix.** The block decks of adc_meta and the model fire for 2.1 ns in a
 3 ns cycle, and the loop bench runs 17 ns after its first edge.
+
+## CI past its two hours
+
+The CI run of commit 163d6ce did not finish within CI's 120 minutes. Its
+spec phase took 5505 s on 8 cores, and its fault phase was still running when
+it was stopped.
+
+**Cause.** Once the extracted array replaced the schematic, every bench that
+holds the array paid for all 1555 of its transistors at every time point,
+even where two comparators fire. The spec phase needed about 48,000 s of CPU
+(cmp_offset 13,000, adc_meta 9,200, adc_ramp 5,800, the model 4,800,
+model_agree 4,100, adc_wake 3,700), so it was bound by throughput. A fault
+reruns its row with one core, and cmp_tail_weak reruns the model's ten
+samples one after another at about 8 minutes each.
+
+**Fix.** The benches that fire a few comparators at a time run on the array
+cut down to those units (forswap.units): cmp_offset, and the model's
+searches and decision times, where only the flash still needs the whole
+array. A cmp_offset sample costs 12 to 18 s instead of 76 to 110 s, and a
+model sample at ss_hot 222 s instead of 453 s. adc_wake stops two periods
+after its first good code instead of running 28 periods (273 s of CPU
+instead of 791 s at tt, with the same figure). In .ci/run the array's own
+configuration and the tests run beside the converter's sign-off, whose fault
+phase leaves most cores idle. adc_meta's block search stays on the whole
+array: cut down to one unit at a time, its trips at tt moved by up to 3.8 mV
+(run s3 meta_trips_tt against the CI run of 163d6ce), because the left-out
+units' input pairs no longer load the held inputs, and the bench places its
+levels within 0.75 mV of each trip.
