@@ -25,13 +25,17 @@ by the deadline rule, which costs at most 1 LSB.
 
 Every figure below is from the drawn array's extracted netlist (capacitance
 only) with the schematics of the other blocks, made by the CI run of
-`.ci/run` on a clean clone of commit 163d6ce, with every analog block as
+`.ci/run` on a clean clone of commit c14dccb, with every analog block as
 transistors and the controller co-simulated, unless its row says otherwise.
+The offset rows and the model's searches simulate only the comparator units
+that fire, cut out of the extracted array with the ladder and every shared
+net (doc/comparator.md, Offset testbench).
 The verdict of the converter's run is SIGNOFF OPEN: every row not met is in
 signoff/pending with its cause. The array's own configuration signs off
-(SIGNOFF PASS, also with `--release`). doc/loop_timing.md has the conversion
-loop's segments. doc/datasheet.md still gives every row with its margin from
-the CI run of commit 1b79ef6, on the array's schematic.
+(SIGNOFF PASS in this run, and with `--release` in a run of commit 163d6ce,
+whose array and configuration are the same). doc/loop_timing.md has the conversion
+loop's segments. doc/datasheet.md gives every row with its margin from the
+same run.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -40,12 +44,12 @@ the CI run of commit 1b79ef6, on the array's schematic.
 | lost samples on the ramp | 0 | 0 | 8 | 7 | 0 | missed at the slow corners |
 | bad cycles within 1 mV of the thresholds | 0 | no figure | no figure | no figure | no figure | missed: 25, 24, 29 and 11 levels held more than 0.75 mV from their trip |
 | cycles from EN to the first good code | 20 | 4 | 7 | 5 | 4 | met |
-| comparator 15 offset sigma, channel A, 30 samples (mV) | 6 | 6.59 | 8.20 | 8.33 | 5.64 | missed |
-| comparator 1 offset sigma, channel A (mV) | 6 | 6.88 | 9.10 | 9.99 | 5.60 | missed |
-| comparator 8 offset sigma, channel A (mV) | 6 | 3.54 | 4.52 | 3.56 | 3.30 | met, judged at tt |
-| comparator 15 offset sigma, channel B (mV) | 6 | 6.74 | 8.95 | 9.75 | 5.54 | missed |
-| comparator 1 offset sigma, channel B (mV) | 6 | 6.31 | 8.34 | 9.18 | 5.09 | missed |
-| comparator 8 offset sigma, channel B (mV) | 6 | 4.14 | 4.96 | 4.16 | 3.89 | met, judged at tt |
+| comparator 15 offset sigma, channel A, 30 samples (mV) | 6 | 6.03 | 7.74 | 8.25 | 5.21 | missed |
+| comparator 1 offset sigma, channel A (mV) | 6 | 7.36 | 9.61 | 10.83 | 5.88 | missed |
+| comparator 8 offset sigma, channel A (mV) | 6 | 3.35 | 4.34 | 3.46 | 2.96 | met, judged at tt |
+| comparator 15 offset sigma, channel B (mV) | 6 | 6.41 | 8.51 | 9.07 | 5.39 | missed |
+| comparator 1 offset sigma, channel B (mV) | 6 | 6.25 | 7.69 | 8.97 | 5.44 | missed |
+| comparator 8 offset sigma, channel B (mV) | 6 | 4.15 | 4.89 | 3.96 | 3.84 | met, judged at tt |
 | decision time at 5 mV (ns) | 1.2 | | 1.1998 | | | met, with 0.2 ps to spare |
 | search step at 14 mV (ns) | 0.5 at tt, 0.75 at ss_hot | 0.885 | 1.411 | | | missed |
 | flash against search threshold, comparator 15 (mV) | 5 | -21.4 | -8.25 | | | missed |
@@ -54,8 +58,8 @@ the CI run of commit 1b79ef6, on the array's schematic.
 | largest code error, 250 MS/s sine (LSB) | 1 | 1 | | | | met |
 | power-down current (uA) | 2 | 0.122 | | | | met |
 | lost samples at 320 MS/s (stretch) | 0 | | 23 | | | missed, gates nothing |
-| ENOB, model, 10 samples (bit) | 3.6 | | 0.55 to 0.75 | | | missed; 2 samples gave no figure (too many lost samples for a coherent record) |
-| model against transistors, mean search time (%) | 15 | 3.75 | no figure | no figure | 4.77 | missed: the transistor loop loses a conversion at the slow corners |
+| ENOB, model, 10 samples (bit) | 3.6 | | 0.54 to 0.74 | | | missed; 5 samples gave no figure (too many lost samples for a coherent record) |
+| model against transistors, mean search time (%) | 15 | 3.73 | no figure | no figure | 4.59 | missed: the transistor loop loses a conversion at the slow corners |
 | controller bench failures | 0 | 0 | | | | met |
 | controller outputs unknown after reset | 0 | 0 | | | | met |
 | controller route violations | 0 | 0 | | | | met |
@@ -65,7 +69,7 @@ the CI run of commit 1b79ef6, on the array's schematic.
 The offset rows of comparators 1 and 8 and of channel B are the project's
 own and are judged at tt; the figures at the other corners are printed for
 reference. Their means show large systematic errors of the drawn array that
-no row holds, such as -20.6 mV on comparator 1 of channel B at tt and -32.1
+no row holds, such as -18.3 mV on comparator 1 of channel B at tt and -29.9
 mV at ff_cold. At the slow corners the drawn comparator decides and resets
 about a third slower than its schematic, so a search ends about 6.8 ns after
 its edge at ss_hot, the flash after it is forced at its deadline before its
@@ -93,7 +97,9 @@ power is not in the supply power row; OpenROAD gives 3.24 mW at its slow and
 The array is drawn by Magic Tcl scripts (layout/, doc/layout.md): DRC clean,
 LVS matched, 52952 um2. Every bench simulates its extracted netlist
 (capacitance only), in the converter's configuration and in the array's own
-(signoff/forswap_array.toml). The other blocks and the top level are not
+(signoff/forswap_array.toml); cmp_offset and the model's searches and
+decision times simulate only the units they fire, cut out of it
+(python/forswap/units.py). The other blocks and the top level are not
 drawn, so the wires between them carry estimated loads. The controller
 goes through the kit's stock OpenROAD flow (flow/, doc/flow.md), and the
 model is described in doc/model.md.
@@ -153,4 +159,8 @@ run misses a row:
 
 The whole sign-off run, every configuration at every corner, is
 `bash .ci/run`, which also installs what the project uses. On a clean clone
-of commit 1b79ef6 it took 117 minutes on 8 cores.
+of commit c14dccb it took 105 minutes on 8 cores: 64 minutes for the
+converter's spec phase and 41 for its fault phase, in which
+ready_gate_unbuffered reruns ready_bench at four corners and cmp_tail_weak
+reruns the model's ten samples, each on one core. The array's configuration
+and the tests run beside it.

@@ -234,8 +234,46 @@ on the extracted array, the other corners or mismatch samples.
 - The tap bus adds about 230 fF to each tap, 62 fF of it to each neighbouring
   tap, and the held-sample lines about 600 fF each, against the 30 fF a tap
   that the schematic estimated.
-- Channel B of comparator 1 moves by 14.4 mV without mismatch, and its cause
-  was not traced.
+- Channel B of comparator 1 moves by 14.4 mV without mismatch. The cause is
+  the unit's own wiring, which couples the two halves unequally (see below).
 - The supply trunks are 0.26 um of metal4 for each unit, and current density
   was not checked.
 - The EXTBlock step stays for as long as Magic leaves that layer out of rppd.
+
+## Systematic offset of the unit
+
+The unit is drawn mirror-symmetric, but its extracted coupling is not. Every
+unit has the same capacitances, since it is one cell, and the largest
+unequal pairs are these:
+
+| coupling | one half | other half |
+|---|---|---|
+| clock to the latch nodes (ck to ln, ck to lp) | 1.71 fF | 2.29 fF |
+| inverted clock to the latch nodes (nck to ln, nck to lp) | 1.96 fF | 1.39 fF |
+| channel B tail to drain (tb1 to xnb, tb2 to xpb) | 4.03 fF | 3.16 fF |
+| channel B compensation to drain (cmb to xnb, cmb to xpb) | 2.20 fF | 2.54 fF |
+| channel A compensation to drain (cma to xna, cma to xpa) | 2.04 fF | 1.74 fF |
+
+We traced it on cmp_offset without mismatch at tt, on units 1, 8 and 15 cut
+out of the extracted array, with unit 1's couplings moved to ground on both
+of their nets one group at a time (runs in build/s3/trace, ngspice on the
+bench's deck with a changed copy of the cut netlist):
+
+| unit 1's couplings moved to ground | 1A (mV) | 1B (mV) |
+|---|---|---|
+| none | -5.6 | -18.4 |
+| every coupling between two of its own nets (129) | +5.6 | +4.0 |
+| clock and inverted clock to the latch and drain nodes (10) | +5.6 | -7.2 |
+| channel B's input stage among itself and to the drains (16) | -4.0 | -8.8 |
+| channel A's input stage among itself and to the drains (18) | -5.6 | -18.4 |
+| the latch nodes among themselves and to the outputs (16) | -0.8 | -13.6 |
+
+The couplings of the trunks of the held inputs and of taps 1 and 15 to unit 1
+moved 1B by 1.6 mV only. So the threshold errors come from the unequal
+clock coupling onto the latch and from channel B's tail and compensation
+wiring. The same capacitances sit in every unit, and they show most at
+comparators 1 and 15, whose input pairs at 0.425 V have the least gm. The
+fix is in the unit's routing (layout/cmp.tcl): the clock and inverted clock
+must pass both latch nodes alike, and channel B's tail and compensation
+straps must mirror each other. It has not been made.
+
