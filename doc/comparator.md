@@ -212,3 +212,36 @@ statistics.
 
 The bench also prints shift15_mv and shift1_mv, the magnitudes of the
 threshold errors of comparators 15 and 1, for the common-mode rows.
+
+## Flash against search threshold
+
+cmp_kick's shift of threshold 15 in a flash (-21.4 mV at tt on the extracted
+array, CI run of c14dccb) is the kickback of the other fourteen comparators
+onto the held inputs. We traced it at tt without mismatch with changed copies
+of the bench's netlist (runs in build/s3/kick, ngspice on the bench's deck):
+
+| change | shift (mV) | common-mode step (mV) |
+|---|---|---|
+| none | -21.4 | 6.49 |
+| reltol 1e-4, or a 10 ps largest step | -21.8, -21.6 | 6.44, 6.51 |
+| only unit 15 kept, the others cut out (forswap.units) | -0.1 | 0.71 |
+| units 14 and 15 kept | -2.8 | 1.33 |
+| units 7 to 15 kept | -20.3 | 4.34 |
+| units 1 to 8 and 15 kept | -11.0 | 4.72 |
+| 100 pF on every tap | -23.9 | 6.49 |
+| every coupling between two units moved to ground | -20.4 | 6.47 |
+| every coupling to the floating metal moved to ground | -21.4 | 6.49 |
+| 100 pF on the held inputs, hold switches 0.25 ohm | +2.6 | 0.34 |
+| the same with 100 pF on every tap, reference and enable | -1.1 | 0.33 |
+
+So the taps, the floating metal and the coupling between units play no part,
+and the shift grows with the number of comparators that fire beside 15,
+most from those nearest in threshold. Their input pairs kick the held inputs
+while the hold capacitors float, and at threshold 15 every other comparator
+has decided the same way, so the kick is differential. The fix belongs in the
+comparator's input stage or its compensation devices, which must return the
+charge that the input pairs take from HAP and HAN in the same time, or in a
+larger hold capacitance. A first try with 100 pF on the held inputs kept the
+bench's 25 ohm hold switches, which cannot settle 100 pF in their 1.3 ns of
+tracking, and gave -28 mV and -44 mV: those runs measured the switch, not the
+kick, and are not in the table.
