@@ -23,6 +23,8 @@ Forswap ready logic and both decision banks alone, DONE swept across the clock e
 .csparam vdd={vdd}
 .csparam tclk={tclk}
 .csparam tfirst={tfirst}
+.csparam tabcal={tabzero}
+.csparam tabflash={tabone}
 .csparam nedges={nedges}
 
 * SUPPLY
@@ -232,8 +234,6 @@ set wr_singlescale
 set wr_vecnames
 let half = vdd/2
 let tcal = tfirst+16n
-let tabcal = tfirst*1e9+8.4
-let tabflash = tfirst*1e9+12.5
 tran 10p $&tcal 0 20p
 meas tran doneone when v(xrdy.done)=$&half rise=1 td=$&tfirst
 meas tran donetwo when v(xrdy.done)=$&half rise=2 td=$&tfirst

@@ -195,24 +195,26 @@ def search_pair(bench, k, m):
     return searches["a"].trip, searches["b"].trip
 
 
+def bisect_a(bench, lines, k, bisection):
+    """Comparator k of channel A read while the lines given fire, until the bisection ends."""
+    while not bisection.done:
+        bisection.record(bench.fire(lines, {"a": bisection.level}, [("a", k)])[0])
+    return bisection.trip
+
+
 def kick_trips(bench):
     """A few comparators of channel A searched alone, then again while all fifteen fire as in a
     flash, both in the one array so that the difference is the flash's own."""
-    search, flash = {}, {}
+    search = {}
     for k in KICK_COMPARATORS:
         bisection = Bisection(f"comparator {k}A", ideal_threshold(k), SPAN, STEPS)
         bench.fire([("a", k)], {"a": bisection.level}, [])
-        while not bisection.done:
-            bisection.record(bench.fire([("a", k)], {"a": bisection.level}, [("a", k)])[0])
-        search[k] = bisection.trip
+        search[k] = bisect_a(bench, [("a", k)], k, bisection)
     lines = [("a", k) for k in COMPARATORS]
     # Only the first flash is fired unread: every line of channel A fires in each period after it.
     bench.fire(lines, {"a": search[KICK_COMPARATORS[0]]}, [])
-    for k in KICK_COMPARATORS:
-        bisection = Bisection(f"comparator {k}A in a flash", search[k], FLASH_SPAN, FLASH_STEPS)
-        while not bisection.done:
-            bisection.record(bench.fire(lines, {"a": bisection.level}, [("a", k)])[0])
-        flash[k] = bisection.trip
+    flash = {k: bisect_a(bench, lines, k, Bisection(f"comparator {k}A in a flash", search[k], FLASH_SPAN, FLASH_STEPS))
+             for k in KICK_COMPARATORS}
     return search, flash
 
 
@@ -223,7 +225,7 @@ def decision_times(bench):
     for pair in TDEC_PAIRS:
         lines = list(pair)
         (_, k), (_, m) = pair
-        trips = dict(zip(((pair[0][0], k), (pair[1][0], m)), search_pair(bench, k, m)))
+        trips = dict(zip(pair, search_pair(bench, k, m)))
         refine = {c: Bisection(f"comparator {k}{c.upper()}", trips[(c, k)], REFINE_SPAN, REFINE_STEPS, extensions=0)
                   for c, k in lines}
         bench.fire(lines, {c: s.level for c, s in refine.items()}, [])
