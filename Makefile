@@ -73,20 +73,34 @@ test: deps ctrl
 	@grep -qx 'unknown_outputs = 0' build/ctrl/ctrl_reset.out || { echo "ctrl_reset: unknown outputs or no count"; exit 1; }
 
 # MAIN JOB
-# A typical-corner conversion of a short ramp, one sample at the centre of
-# each code, printing the simulation's progress and then each sample's code.
+# A typical-corner conversion of a ramp with one sample at the centre of each
+# code and one beyond each end, printing the simulation's progress and then
+# each sample's code. The ramp is converted in three parts side by side, each
+# a converter run of its own, so the demo ends within 10 minutes.
 DEMO := build/signoff/demo
-demo: deps netlists ctrl
-	@rm -rf $(DEMO)
-	@echo "converting a ramp of 18 samples at $(CORNER), about 25 cycles of the whole converter"
-	@signoff sim signoff/forswap.toml adc_ramp --corner $(CORNER) --at nsamp=18 --out $(DEMO) \
-	  > build/demo.log 2>&1 & run=$$!; shown=""; \
-	while kill -0 $$run 2> /dev/null; do \
-	  sleep 5; last=$$(cat $(DEMO)/spec/adc_ramp/*/run.log 2> /dev/null | grep '^simulated cycle' | tail -1); \
-	  if [ -n "$$last" ] && [ "$$last" != "$$shown" ]; then echo "$$last"; shown="$$last"; fi; \
-	done; wait $$run || { tail -20 build/demo.log; exit 1; }
-	@grep -h '^sample' $(DEMO)/spec/adc_ramp/*/post.log
-	@grep -h -E '^(missing_codes|max_error_lsb|lost_samples|flash_fraction) = ' $(DEMO)/spec/adc_ramp/*/post.log
+DEMO_PARTS := 1:-0.425:-0.175 2:-0.125:0.125 3:0.175:0.425
+demo: deps netlists ctrl layout
+	@rm -rf $(DEMO) && mkdir -p $(DEMO)
+	@echo "converting a ramp of 18 samples at $(CORNER) in three runs of 6 samples, about 14 cycles each"
+	@pids=""; for part in $(DEMO_PARTS); do \
+	  n=$${part%%:*}; range=$${part#*:}; low=$${range%%:*}; high=$${range#*:}; \
+	  signoff sim signoff/forswap.toml adc_ramp --corner $(CORNER) --at nsamp=6 --at vlow=$$low --at vhigh=$$high \
+	    --out $(DEMO)/part$$n > $(DEMO)/part$$n.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	shown=""; running=1; while [ $$running -eq 1 ]; do \
+	  sleep 10; running=0; for pid in $$pids; do kill -0 $$pid 2> /dev/null && running=1; done; \
+	  now=""; for n in 1 2 3; do \
+	    last=$$(cat $(DEMO)/part$$n/spec/adc_ramp/*/run.log 2> /dev/null | grep '^simulated cycle' | tail -1); \
+	    now="$$now part $$n: $${last#simulated }$${last:+;}"; \
+	  done; \
+	  if [ "$$now" != "$$shown" ]; then echo "$$now"; shown="$$now"; fi; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for n in 1 2 3; do \
+	  grep -h '^sample' $(DEMO)/part$$n/spec/adc_ramp/*/post.log 2> /dev/null | sed "s/^/part $$n /"; \
+	  grep -h -E '^(max_error_lsb|lost_samples|flash_fraction) = ' $(DEMO)/part$$n/spec/adc_ramp/*/post.log 2> /dev/null | sed "s/^/part $$n: /"; \
+	done; \
+	[ $$status -eq 0 ] || { for n in 1 2 3; do tail -5 $(DEMO)/part$$n.log; done; exit 1; }
 
 # CLOCK-RATE SWEEP
 # adc_power's sine at 100 to 320 MS/s, one run folder a corner, then the

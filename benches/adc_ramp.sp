@@ -3,13 +3,14 @@ Forswap slow ramp over full scale plus 1 LSB
 .include $ROOT/benches/adc_fixture.spi
 .model forswap_ctrl_lib d_cosim simulation="$ROOT/build/ctrl/forswap_ctrl_cosim.so" delay={tlogic}
 .options klu
-.param tclk=4n ten=1n nsamp=34
+.param tclk=4n ten=1n nsamp=18 vlow=-0.425 vhigh=0.425
 
 * RAMP
-* -425 mV to +425 mV differential over nsamp sampling edges, 2 a code
+* -425 mV to +425 mV differential over nsamp sampling edges: with 18, one
+* sample at the centre of each code and one beyond each end of full scale
 .param tfirst={2*tclk} tlast={tfirst+(nsamp-1)*tclk}
-Vinp VINP_S 0 PWL(0 {vcm-0.2125} {tfirst} {vcm-0.2125} {tlast} {vcm+0.2125})
-Vinn VINN_S 0 PWL(0 {vcm+0.2125} {tfirst} {vcm+0.2125} {tlast} {vcm-0.2125})
+Vinp VINP_S 0 PWL(0 {vcm+vlow/2} {tfirst} {vcm+vlow/2} {tlast} {vcm+vhigh/2})
+Vinn VINN_S 0 PWL(0 {vcm-vlow/2} {tfirst} {vcm-vlow/2} {tlast} {vcm-vhigh/2})
 
 * PROGRESS
 * The control section reads the period and the stop time from these two

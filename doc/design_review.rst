@@ -8,7 +8,10 @@ specification later added cases S1 to S6. Once the first cut had been
 measured, its conversion loop was read from internal nodes and the
 architecture's Timing, comparator, ready, controller and verification
 sections were rewritten (cases Q1 to Q8), and a reviewer who had no part in
-the rewrite worked cases through it by hand (P1 to P5).
+the rewrite worked cases through it by hand (P1 to P5). Once the array had
+been drawn, its loop was read again from internal nodes of the extracted
+array, which gave cases D1 to D10, and a reviewer who had no part in the
+revision that followed worked cases through it by hand (V1 to V5).
 
 Each row names the test or run that covers the case and says whether that
 run passes, or says that the part which will cover it is not built yet.
@@ -286,6 +289,135 @@ limit is at risk or a figure is wrong) or minor.
        their own cells, real loads and edges, at three duty cycles.
      - ready_bench, a row at every corner, and the planted fault
        ready_gate_unbuffered.
+   * - D1
+     - DAFS never takes back its excess delay on the drawn array. At tt a
+       search is idle 5.4 ns after the clock pin and a flash cycle takes
+       2.6 ns, so every search is followed by one or two flashes (67% flash,
+       4.4 mW). At ss_hot a flash cycle takes 4.4 ns, longer than a period,
+       so searches and the flashes after them are killed at their deadlines
+       and half the samples are lost.
+     - blocker
+     - The DAFS condition governs the budgets: t_BS at most 0.9 T at tt,
+       t_BS + t_FL at most 2 T at ss_hot, both read on the extracted array.
+     - The segment table of doc/loop_timing.md with t_BS and t_FL at tt and
+       ss_hot; function_corners, ramp_lost_samples, power_250, adc_320.
+   * - D2
+     - The drawn comparator is slow on every segment of the loop: 1.1998 ns
+       at 5 mV against 1.2 ns at ss_hot, 1.411 ns for the 14 mV step and
+       0.677 ns to reset, with 15 to 24 fF of wire on each latch and drain
+       node.
+     - blocker
+     - Comparator budgets on the extracted unit (0.8 ns decision, 0.7 ns
+       step, 0.35 ns reset at ss_hot) and at most 8 fF of wire a node.
+     - cmp_tdec at tt and ss_hot: cmp_decision_time, the step rows and
+       cmp_reset_ss_hot.
+   * - D3
+     - The outer comparators' offset (6 to 11 mV sigma at 1 and 15) comes
+       from the input type: an NMOS pair at 0.425 V has 3.3 to 6.1 times
+       less gm than one at 0.775 V, so the strong pair ends the integration
+       early and the weak pair adds little signal.
+     - blocker
+     - NMOS pairs sized by position with the strong pair's current limited
+       to about the weak pair's, by a small tail switch or a current source
+       biased from a replica; two candidates compared at all four corners
+       before drawing.
+     - cmp_offset at comparators 1, 8 and 15 on both channels, every
+       corner, 30 samples.
+   * - D4
+     - A firing costs 1.0 to 1.2 pJ, about 0.7 pJ of it in compensation
+       dummies switched from rail to rail, while a flash still moves
+       threshold 15 by -21 mV through the latch's regeneration onto the
+       floating hold nodes.
+     - major
+     - Cancellation driven by the comparator's own tail swing; the
+       regeneration kick cut at its source; 0.3 pJ a firing.
+     - cmp_tdec energy_pj (cmp_energy_tt); cmp_kick (kick_flash_search);
+       power_250.
+   * - D5
+     - The ready logic spends 2.9 ns of a 3.95 ns flash cycle at ss_hot in
+       twenty cells, and resizing moved it by 0.05 ns.
+     - blocker
+     - Level budgets from GO to a fire line, VALID to DONE, DONE to GO
+       falling, the bank gate and fire lines, VALID to idle and idle to GO;
+       the clock gate one gate and its driver.
+     - ready_bench segment figures at every corner; the segment table.
+   * - D6
+     - The co-simulated controller was faster than the routed one, whose
+       outputs reach the ports 1.03 to 1.25 ns after the clock pin in the
+       slow Liberty against a tlogic of 0.45 ns.
+     - major
+     - tlogic set to the routed figures with the derate (1.35 ns at the slow
+       corners, 0.6 ns at ff_cold, 0.8 ns at tt); the SDC follows; a
+       register after the decode.
+     - ctrl_flow slack rows; every whole-converter bench with the new
+       tlogic.
+   * - D7
+     - CI took 105 of its 120 minutes, and the planted comparator fault
+       reran ten model samples against a row that failed without it.
+     - major
+     - Each fault aimed at the shortest bench that shows it; the model
+       fault at one model run at ss_hot without mismatch.
+     - The CI minutes; the fault cmp_tail_weak against
+       model_search_ss_hot.
+   * - D8
+     - The offset rows of comparators 1 and 8 and of channel B were judged
+       at tt only, and no row held the systematic threshold errors of the
+       drawn array (to -30 mV at ff_cold).
+     - major
+     - Every offset row at every corner; a systematic-error row for each
+       measured comparator and channel; mirrored unit halves.
+     - cmp_offset rows and the cmp_systematic rows.
+   * - D9
+     - On a fresh clone ``make demo`` stopped at once because the array's
+       layout was not drawn, and took about 15 minutes once it was.
+     - major
+     - ``make demo`` draws the layout and converts its ramp in three runs
+       side by side.
+     - ``make demo`` on a fresh clone with an empty HOME.
+   * - D10
+     - Thresholds 1 to 3 of the assembled converter sit more than half an
+       LSB low at tt without mismatch, and no row holds it.
+     - major
+     - Balanced pairs, a mirrored unit, and adc_meta's trip-point errors
+       against ideal held within 10 mV.
+     - adc_meta at every corner.
+   * - V1
+     - Without the compensation devices a full flash shrinks the held
+       differential by about a third and drops its common mode by about
+       80 mV.
+     - blocker
+     - Firing-charge cancellation kept, matched to each input and driven by
+       the tail swing; held differential within 2% and common mode within
+       10 mV after a flash at +-350 mV.
+     - cmp_kick at comparators 1 and 15.
+   * - V2
+     - With tlogic at the routed figure, ODD reaches forswap_th later than
+       the falling edge at 320 MS/s and 45% duty and would open the track
+       phase of the channel in flight.
+     - major
+     - forswap_th takes its track phases from CK and the armed-channel
+       flip-flop of forswap_ready; ODD serves the controller alone.
+     - adc_320 at ss_hot; th_pedestal; ctrl_flow slack rows.
+   * - V3
+     - The first PMOS figures of the plan had the wrong supply and a
+       floating bulk, so a pair balanced at ss_hot would be 1.6 to 2.5 times
+       too strong elsewhere.
+     - major
+     - The PMOS candidate is dropped; both candidates keep NMOS pairs.
+     - cmp_offset and cmp_tdec at every corner on both candidates.
+   * - V4
+     - The ss_hot budgets did not add up once counted in cell levels.
+     - major
+     - Budgets restated from the level counts (t_FL 2.6 ns, t_BS 5.1 ns at
+       ss_hot) and the ss_hot condition written as t_BS + t_FL at most 2 T.
+     - The segment table at tt and ss_hot; adc_320.
+   * - V5
+     - The first revision aimed CI at 60 minutes; about 500 converter
+       cycles at 30 to 37.5 s of CPU fill 31 to 38 minutes of 8 cores alone.
+     - major
+     - CI aims at 30 minutes and never runs over 60; its time stands on the
+       pending list until the aim is met.
+     - The CI minutes and CPU seconds a cycle.
 
 Results of the covering runs
 ----------------------------

@@ -872,6 +872,8 @@ def main(argv=None):
         mean = figures["mean_search_ns"]
         print(f"model record: {RECORD} samples, {CYCLES} cycles, {figures['killed']} conversions killed, mean search "
               + (f"{mean:.3f} ns from the CLK pin to DONE" if mean is not None else "none, every conversion a flash"))
+        if mean is not None:
+            print(f"search_mean_ns = {mean:.4f}")
         print(f"enob = {figures['enob']:.4f}")
         print(f"flash_fraction = {figures['flash_fraction']:.4f}")
         print(f"dnl_max_lsb = {figures['dnl_max_lsb']:.4f}")
