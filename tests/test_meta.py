@@ -421,14 +421,12 @@ def test_pwl_changes_each_level_after_the_edge_before():
     assert "65.2000n 0.4250500 65.2500n 0.4246500)" in text.replace("\n+ ", " ")
 
 
-def test_pedestal_fit_and_input():
+def test_pedestal_fit():
     points = [(channel, vin, offset + slope * vin) for channel, offset, slope in (("a", 1.5 * MV, 0.01), ("b", -0.7 * MV, -0.004))
               for vin in (-0.3, 0.0, 0.3)]
     fit = meta.pedestal_fit(points)
     assert fit["a"] == pytest.approx((1.5 * MV, 0.01))
     assert fit["b"] == pytest.approx((-0.7 * MV, -0.004))
-    vin = meta.input_for(0.1, fit["a"])
-    assert vin + 1.5 * MV + 0.01 * vin == pytest.approx(0.1)
 
 
 def test_pedestal_fit_needs_two_points_a_channel():
@@ -514,3 +512,49 @@ def test_check_fit_stops_a_channel_far_off():
         meta.check_fit({"a": (0.5 * MV, 0.03), "b": (0.5 * MV, 0.12)})
     with pytest.raises(meta.MetaError, match="channel B"):
         meta.check_fit({"a": (0.5 * MV, 0.03), "b": (-21 * MV, 0.0)})
+
+
+# PLACEMENT AND TRIP ERRORS
+def test_held_offsets_known_answer():
+    edges = level_edges()
+    conversions = level_conversions()
+    conversions[5] = Conversion(9, path((8, True), (12, False), (10, False)), held_error=-4.0 * MV)
+    offsets = meta.held_offsets(record(edges, conversions), VDD, edges)
+    assert offsets[("b", 7)] == pytest.approx(0.2 * MV, abs=1e-6)
+    assert offsets[("a", 7)] == pytest.approx(1.7 * MV, abs=1e-6)
+    assert offsets[("b", 8)] == pytest.approx(0.2 * MV, abs=1e-6)
+    assert offsets[("a", 8)] == pytest.approx(-4.0 * MV, abs=1e-6)
+
+
+def test_held_offsets_leave_a_comparator_that_never_fired_open():
+    edges = level_edges()
+    conversions = level_conversions()
+    conversions[3] = Conversion(5, path((8, False), (4, True), (6, False)), held_error=1.0 * MV)
+    offsets = meta.held_offsets(record(edges, conversions), VDD, edges)
+    assert offsets[("a", 7)] is None
+    assert offsets[("b", 7)] == pytest.approx(0.2 * MV, abs=1e-6)
+
+
+def test_corrected_levels_move_each_level_by_its_own_offset():
+    trips = {("b", 7): -50.2 * MV, ("a", 7): -50.6 * MV}
+    for first, second in ((3.0 * MV, -2.0 * MV), (-2.0 * MV, 3.0 * MV)):
+        levels = meta.corrected_levels(trips, {("b", 7): first, ("a", 7): second})
+        assert levels[("b", 7)] == pytest.approx(-50.2 * MV + meta.LEVEL_OFFSET - first)
+        assert levels[("a", 7)] == pytest.approx(-50.6 * MV - meta.LEVEL_OFFSET - second)
+
+
+def test_corrected_levels_take_the_channel_median_where_a_comparator_never_fired():
+    trips = {("b", 1): -0.35, ("b", 3): -0.25, ("b", 5): -0.15, ("b", 7): -0.05}
+    offsets = {("b", 1): 1.0 * MV, ("b", 3): 2.0 * MV, ("b", 5): 9.0 * MV, ("b", 7): None}
+    levels = meta.corrected_levels(trips, offsets)
+    assert levels[("b", 7)] == pytest.approx(-0.05 + meta.LEVEL_OFFSET - 2.0 * MV)
+    with pytest.raises(meta.MetaError, match="channel A"):
+        meta.corrected_levels({("a", 2): -0.3}, {("a", 2): None, ("b", 2): 1.0 * MV})
+
+
+def test_trip_errors_known_answer():
+    trips = {("b", 7): -50.2 * MV, ("a", 15): 353.0 * MV, ("b", 1): -349.0 * MV}
+    errors = meta.trip_errors(trips, {("b", 7): 3.0 * MV, ("a", 15): -4.0 * MV, ("b", 1): None})
+    assert errors[("b", 7)] == pytest.approx(-3.2 * MV)
+    assert errors[("a", 15)] == pytest.approx(7.0 * MV)
+    assert errors[("b", 1)] is None

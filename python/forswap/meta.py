@@ -344,7 +344,6 @@ FIRST_EDGE = 60e-9
 LEVEL_CHANGE = 1.2e-9   # after the edge before the one that samples the level
 WAKE_EDGES = 2
 LATENCY = 3
-REFINE_ORDER = [("b", 2), ("a", 2), ("b", 8), ("a", 8), ("b", 14), ("a", 14)]
 SAVED = (["clk", "vinp_s", "vinn_s", "en", "valid", "flash"] + [f"code{b}" for b in range(4)]
          + ["xadc.ck", "xadc.odd", "xadc.hap", "xadc.han", "xadc.hbp", "xadc.hbn"]
          + [f"xadc.ck{channel}{k}" for channel in CHANNELS for k in COMPARATORS]
@@ -561,7 +560,7 @@ def pedestal_fit(points):
     for channel in CHANNELS:
         mine = [(vin, error) for where, vin, error in points if where == channel]
         if len(mine) < 2:
-            raise MetaError(f"channel {channel.upper()}: {len(mine)} refinement conversions reached their comparator, 2 needed")
+            raise MetaError(f"channel {channel.upper()}: {len(mine)} placement conversions reached their comparator, 2 needed")
         vin, error = np.array(mine).T
         slope, offset = np.polyfit(vin, error, 1)
         fit[channel] = (float(offset), float(slope))
@@ -575,12 +574,6 @@ def check_fit(fit, offset=0.02, slope=0.1):
         if abs(found_offset) > offset or abs(found_slope) > slope:
             raise MetaError(f"channel {channel.upper()} holds its input {found_offset * 1e3:+.1f} mV "
                             f"{found_slope * 100:+.1f}% off, beyond {offset * 1e3:.0f} mV and {slope * 100:.0f}%")
-
-
-def input_for(held, fit):
-    """The input whose held value is the given one, by the fitted line."""
-    offset, slope = fit
-    return (held - offset) / (1 + slope)
 
 
 def cpu_of_children():
@@ -638,19 +631,51 @@ def checked_samples(table, vdd, edges, count):
     return seen
 
 
-def refine(folder, header, netlist, root, vdd, vcm, trips):
-    """Converts at the seeded trips of a few thresholds and fits held minus input on each channel.
-    No code is read, so the run has no wake edges and ends once the last search is decided."""
-    edges = plan_edges({key: trips[key] for key in REFINE_ORDER}, REFINE_ORDER, wake=0)
-    table, cpu = convert(folder, "refine", header, netlist, root, vdd, vcm, edges, edge_time(len(edges) + 0.5))
-    seen = checked_samples(table, vdd, edges, len(edges))
-    points = []
-    for sample, edge in zip(seen, edges):
-        if edge.channel:
-            held = held_at_fire(table, sample, edge.comparator, vdd)
-            if held is not None:
-                points.append((edge.channel, sample.vin, held - sample.vin))
-    return pedestal_fit(points), cpu, len(edges) + 0.5
+def held_offsets(table, vdd, edges):
+    """Held minus input of each planned level as its own comparator fired: the pedestal and the kicks
+    of the comparators that fired before it in the same conversion. None where it never fired."""
+    planned = [index for index, edge in enumerate(edges) if edge.channel]
+    seen = checked_samples(table, vdd, edges, planned[-1] + 1)
+    offsets = {}
+    for index in planned:
+        edge, sample = edges[index], seen[index]
+        held = held_at_fire(table, sample, edge.comparator, vdd)
+        offsets[(edge.channel, edge.comparator)] = None if held is None else held - sample.vin
+    return offsets
+
+
+def corrected_levels(trips, offsets, offset=LEVEL_OFFSET):
+    """The inputs whose held value lands just beyond each trip, each moved by its level's measured
+    offset. A level whose comparator never fired takes the median offset of its channel."""
+    levels = {}
+    for key, trip in trips.items():
+        moved = offsets.get(key)
+        if moved is None:
+            known = [value for (channel, _), value in offsets.items() if channel == key[0] and value is not None]
+            if not known:
+                raise MetaError(f"no comparator of channel {key[0].upper()} fired in the placement run")
+            moved = float(np.median(known))
+        levels[key] = trip + side(*key) * offset - moved
+    return levels
+
+
+def trip_errors(trips, offsets):
+    """Each trip point of the assembled converter against its ideal threshold: the input whose held
+    value at the firing equals the comparator's own trip. None where the comparator never fired."""
+    return {key: None if offsets.get(key) is None else trip - offsets[key] - ideal_threshold(key[1])
+            for key, trip in trips.items()}
+
+
+def place(folder, header, netlist, root, vdd, vcm, trips):
+    """Converts once at the seeded trips and measures each level's held offset. No code is read, so
+    the run has no closing edges and ends once the last conversion is decided."""
+    levels = {key: trip + side(*key) * LEVEL_OFFSET for key, trip in trips.items()}
+    edges = plan_edges(levels, conversion_order())
+    table, cpu = convert(folder, "placement", header, netlist, root, vdd, vcm, edges, edge_time(len(edges) + 0.5))
+    offsets = held_offsets(table, vdd, edges)
+    points = [(channel, edge.level, offsets[(channel, edge.comparator)]) for edge in edges
+              for channel in [edge.channel] if channel and offsets[(channel, edge.comparator)] is not None]
+    return offsets, pedestal_fit(points), cpu, len(edges) + 0.5
 
 
 @dataclass
@@ -738,22 +763,25 @@ def main(argv=None):
             return 0
         trips = {key: search.trip for key, search in found.items()}
 
-        # REFINEMENT
-        fit, cpu_refine, cycles_refine = refine(folder, header, netlist, root, vdd, vcm, trips)
+        # PLACEMENT
+        first, fit, cpu_place, cycles_place = place(folder, header, netlist, root, vdd, vcm, trips)
         for channel in CHANNELS:
             print(f"channel {channel.upper()} held minus input: {fit[channel][0] * 1e3:+.3f} mV "
                   f"{fit[channel][1] * 100:+.3f}% of the input")
-        print(f"refinement: {cycles_refine:g} cycles, {cpu_refine:.1f} s of CPU")
+        print(f"placement: {cycles_place:g} cycles, {cpu_place:.1f} s of CPU")
         check_fit(fit)
 
         # LEVELS
-        levels = {key: input_for(trips[key] + side(*key) * LEVEL_OFFSET, fit[key[0]]) for key in trips}
-        edges = plan_edges(levels, conversion_order(), tail=LATENCY + 2)
+        edges = plan_edges(corrected_levels(trips, first), conversion_order(), tail=LATENCY + 2)
         last = max(index for index, edge in enumerate(edges) if edge.channel)
         stop = edge_time(last + LATENCY + 1.5)
         table, cpu_levels = convert(folder, "levels", header, netlist, root, vdd, vcm, edges, stop)
         figures = judge(table, vdd, edges, trips)
-        cycles = cycles_refine + (stop - FIRST_EDGE) / TCLK
+        errors = trip_errors(trips, held_offsets(table, vdd, edges))
+        for (channel, k), error in sorted(errors.items(), key=lambda item: (item[0][1], item[0][0])):
+            print(f"threshold {k}{channel.upper()} in the converter: "
+                  + ("comparator never fired" if error is None else f"{error * 1e3:+.3f} mV from ideal"))
+        cycles = cycles_place + (stop - FIRST_EDGE) / TCLK
         print(f"bad_cycles = {figures.bad}")
         print(f"deadline_cycles = {figures.late}")
         print(f"forced_cycles = {figures.forced}")
@@ -762,7 +790,13 @@ def main(argv=None):
         print(f"off_levels = {figures.off_levels}")
         print(f"side_misses = {figures.side_misses}")
         print(f"cycles = {cycles:g}")
-        print(f"cpu_s = {cpu + cpu_refine + cpu_levels:.1f}")
+        unknown = [key for key, error in errors.items() if error is None]
+        if not unknown:
+            print(f"trip_error_max_mv = {max(abs(error) for error in errors.values()) * 1e3:.3f}")
+        print(f"cpu_s = {cpu + cpu_place + cpu_levels:.1f}")
+        if unknown:
+            raise MetaError(f"{len(unknown)} comparators never fired at their own level, so their trips in the "
+                            "converter are unknown")
         if figures.off_levels:
             raise MetaError(f"{figures.off_levels} levels were held more than 0.75 mV from their trip as the "
                             "comparator fired, so the run did not test what it should")
