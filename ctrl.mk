@@ -4,7 +4,7 @@ CTRL_COSIM_RTL := $(CTRL_RTL) rtl/forswap_ctrl_cosim.sv
 CTRL_VERILATOR_FLAGS := -Wall
 NGSPICE_SCRIPTS ?= $(realpath $(dir $(shell command -v ngspice))../share/ngspice/scripts)
 
-.PHONY: ctrl-bench ctrl-reset ctrl-flow
+.PHONY: ctrl-bench ctrl-activity ctrl-reset ctrl-flow
 
 # CO-SIMULATION LIBRARY
 # The stock shim sets and reads port bits with an int shift, so bits 31 to 63
@@ -47,6 +47,17 @@ $(CTRL_BUILD)/bench/ctrl_bench: $(CTRL_RTL) tb/ctrl_bench.cpp ctrl.mk
 
 ctrl-bench: $(CTRL_BUILD)/bench/ctrl_bench
 	$(CTRL_BUILD)/bench/ctrl_bench
+
+# ACTIVITY TABLE
+# The bench again, writing the ports of its 250 MS/s sine for the flow's
+# gate-level replay. The table is kept only when every check passed.
+CTRL_ACTIVITY := $(CTRL_BUILD)/activity.txt
+
+ctrl-activity: $(CTRL_BUILD)/bench/ctrl_bench
+	rm -f $(CTRL_ACTIVITY)
+	$(CTRL_BUILD)/bench/ctrl_bench +activity=$(CTRL_ACTIVITY) > $(CTRL_BUILD)/activity.log
+	@grep -qx 'failures = 0' $(CTRL_BUILD)/activity.log || { rm -f $(CTRL_ACTIVITY); echo "ctrl_bench failed, no activity table"; exit 1; }
+	@test -s $(CTRL_ACTIVITY) || { echo "no activity table"; exit 1; }
 
 # ICARUS RESET TEST
 $(CTRL_BUILD)/ctrl_reset.vvp: $(CTRL_RTL) tb/ctrl_reset.sv ctrl.mk

@@ -5,13 +5,18 @@ current_design forswap_ctrl
 # the co-simulated delay differs by corner. The flow's own session, with both
 # corners loaded, therefore holds the outputs to the slow value, and the
 # routed database is timed again one corner at a time with FORSWAP_CORNER set,
-# where the fast Liberty meets the fast value. The slow value is ss_hot's,
-# the tighter of the two slow corners.
+# where the fast Liberty meets the fast value. tlogic is the co-simulation's
+# delay at ss_hot and ss_cold (slow), ff_cold (fast) and tt (typical), and the
+# derate below applies to it. The typical run only reads the outputs, so it
+# keeps the slow enable lead.
 if {[info exists ::env(FORSWAP_CORNER)] && $::env(FORSWAP_CORNER) eq "fast"} {
-  set tlogic 0.20
+  set tlogic 0.60
   set enable_lead 0.24
+} elseif {[info exists ::env(FORSWAP_CORNER)] && $::env(FORSWAP_CORNER) eq "typical"} {
+  set tlogic 0.80
+  set enable_lead 0.58
 } else {
-  set tlogic 0.45
+  set tlogic 1.35
   set enable_lead 0.58
 }
 
@@ -45,10 +50,9 @@ set output_budget [expr {$period / 2.0 - $duty_error - $tlogic}]
 set_output_delay -max $output_budget -clock CK [all_outputs]
 set_output_delay -max $output_budget -clock CK -clock_fall -add_delay [all_outputs]
 
-# The armed-channel flip-flop and the channel latch of forswap_ready take odd
-# on the rising edge. Their hold is under 0.1 ns at moderate slews in both
-# Libertys, so odd must not move until 0.1 ns after that edge.
-set_output_delay -min -0.1 -clock CK -add_delay [get_ports odd]
+# The outputs have no hold bound, since nothing in the macro samples them.
+# forswap_ready keeps its own armed channel, so ODD is the controller's
+# bookkeeping only.
 
 # BANK INPUTS
 # A bank bit is set whenever its comparator decides, so it has no edge

@@ -24,28 +24,49 @@ module forswap_ctrl (
 
   // BANK CAPTURE
 
-  // Before the rising edge odd still names the channel of the conversion
-  // being captured. After it the parity has flipped, so the falling-edge
-  // capture selects the other way round.
-  logic [15:1] s1_pos, s1_neg, s1_pos_sync, s1_neg_sync;
-  logic [15:1] s2_pos, s2_neg, s2_pos_sync, s2_neg_sync;
-  logic        s2_mode, s2_mode_sync, s2_ran, s2_ran_sync;
-  logic        live_sample, s1_live, s1_live_sync;   // pipeline fill after EN
+  // Both samples of a conversion (the next rising edge and the deadline) read
+  // the bank that odd named just before that rising edge. Falling-edge copies
+  // of odd, one for each bank, hold the choice across both, and the first
+  // flip-flops hold the bits inverted, so a bank line reaches them through one
+  // AND-OR-invert gate within its 0.5 ns bound. Their reset reads as a full
+  // bank, which the pipeline fill hides.
+  logic        select_a, select_b;
+  logic [15:1] bank_pos_n, bank_neg_n;
+  logic        bank_mode_n, bank_ran_n;
+
+  always_ff @(negedge ck or negedge en)
+    if (!en) begin
+      select_a <= 1'b1;
+      select_b <= 1'b0;
+    end else begin
+      select_a <= ~odd;
+      select_b <= odd;
+    end
+
+  assign bank_pos_n  = ~((pa & {15{select_a}}) | (pb & {15{select_b}}));
+  assign bank_neg_n  = ~((na & {15{select_a}}) | (nb & {15{select_b}}));
+  assign bank_mode_n = ~((ma & select_a) | (mb & select_b));
+  assign bank_ran_n  = ~((rana & select_a) | (ranb & select_b));
+
+  logic [15:1] s1_pos_n, s1_neg_n, s1_pos_sync, s1_neg_sync, s1_pos_late, s1_neg_late;
+  logic [15:1] s2_pos_n, s2_neg_n, s2_pos_sync, s2_neg_sync;
+  logic        s2_mode_n, s2_mode_sync, s2_ran_n, s2_ran_sync;
+  logic        live_sample, s1_live, s1_live_sync, s1_live_late;   // pipeline fill after EN
 
   always_ff @(posedge ck or negedge en)
     if (!en) begin
-      s1_pos       <= '0;
-      s1_neg       <= '0;
+      s1_pos_n     <= '0;
+      s1_neg_n     <= '0;
       s1_pos_sync  <= '0;
       s1_neg_sync  <= '0;
       live_sample  <= 1'b0;
       s1_live      <= 1'b0;
       s1_live_sync <= 1'b0;
     end else begin
-      s1_pos       <= odd ? pb : pa;
-      s1_neg       <= odd ? nb : na;
-      s1_pos_sync  <= s1_pos;
-      s1_neg_sync  <= s1_neg;
+      s1_pos_n     <= bank_pos_n;
+      s1_neg_n     <= bank_neg_n;
+      s1_pos_sync  <= ~s1_pos_n;
+      s1_neg_sync  <= ~s1_neg_n;
       live_sample  <= 1'b1;
       s1_live      <= live_sample;
       s1_live_sync <= s1_live;
@@ -53,31 +74,44 @@ module forswap_ctrl (
 
   always_ff @(negedge ck or negedge en)
     if (!en) begin
-      s2_pos       <= '0;
-      s2_neg       <= '0;
-      s2_mode      <= 1'b0;
-      s2_ran       <= 1'b0;
+      s2_pos_n     <= '0;
+      s2_neg_n     <= '0;
+      s2_mode_n    <= 1'b0;
+      s2_ran_n     <= 1'b0;
       s2_pos_sync  <= '0;
       s2_neg_sync  <= '0;
       s2_mode_sync <= 1'b0;
       s2_ran_sync  <= 1'b0;
     end else begin
-      s2_pos       <= odd ? pa : pb;
-      s2_neg       <= odd ? na : nb;
-      s2_mode      <= odd ? ma : mb;
-      s2_ran       <= odd ? rana : ranb;
-      s2_pos_sync  <= s2_pos;
-      s2_neg_sync  <= s2_neg;
-      s2_mode_sync <= s2_mode;
-      s2_ran_sync  <= s2_ran;
+      s2_pos_n     <= bank_pos_n;
+      s2_neg_n     <= bank_neg_n;
+      s2_mode_n    <= bank_mode_n;
+      s2_ran_n     <= bank_ran_n;
+      s2_pos_sync  <= ~s2_pos_n;
+      s2_neg_sync  <= ~s2_neg_n;
+      s2_mode_sync <= ~s2_mode_n;
+      s2_ran_sync  <= ~s2_ran_n;
+    end
+
+  // The rising-edge sample moves to the falling edge, so that both samples
+  // of a conversion stay still for a whole cycle ahead of the decode register.
+  always_ff @(negedge ck or negedge en)
+    if (!en) begin
+      s1_pos_late  <= '0;
+      s1_neg_late  <= '0;
+      s1_live_late <= 1'b0;
+    end else begin
+      s1_pos_late  <= s1_pos_sync;
+      s1_neg_late  <= s1_neg_sync;
+      s1_live_late <= s1_live_sync;
     end
 
   // A comparator is resolved once either of its bank flags is set, and the
   // high flag is its decision.
   logic [15:1] dec_early, res_early, dec_late, res_late;
 
-  assign dec_early = s1_pos_sync;
-  assign res_early = s1_pos_sync | s1_neg_sync;
+  assign dec_early = s1_pos_late;
+  assign res_early = s1_pos_late | s1_neg_late;
   assign dec_late  = s2_pos_sync;
   assign res_late  = s2_pos_sync | s2_neg_sync;
 
@@ -157,18 +191,35 @@ module forswap_ctrl (
     return count;
   endfunction
 
-  // OUTPUT REGISTERS
+  // DECODE REGISTER
 
-  logic [3:0] next_code;
-  logic       next_valid;
-  logic       valid_rise, valid_fall;
+  logic [3:0] next_code, decoded_code;
+  logic       next_valid, decoded_valid, decoded_flash;
 
   assign next_code  = s2_mode_sync ? flash_code(dec_late, res_late)
                                    : search_code(dec_early, res_early, dec_late, res_late);
 
   // A conversion that never got its GO leaves RAN clear, so it shows as a
   // missing VALID rather than as the stale code of its bank.
-  assign next_valid = s1_live_sync & s2_ran_sync;
+  assign next_valid = s1_live_late & s2_ran_sync;
+
+  // The decode gets a whole cycle, from the deadline sample to the next
+  // falling edge, because half a cycle is too little in the slow Liberty.
+  // CODE therefore shows four cycles after its sampling edge.
+  always_ff @(negedge ck or negedge en)
+    if (!en) begin
+      decoded_code  <= 4'd0;
+      decoded_valid <= 1'b0;
+      decoded_flash <= 1'b0;
+    end else begin
+      decoded_code  <= next_code;
+      decoded_valid <= next_valid;
+      decoded_flash <= s2_mode_sync;
+    end
+
+  // OUTPUT REGISTERS
+
+  logic valid_rise, valid_fall;
 
   always_ff @(posedge ck or negedge en)
     if (!en) begin
@@ -176,9 +227,9 @@ module forswap_ctrl (
       flash      <= 1'b0;
       valid_rise <= 1'b0;
     end else begin
-      code       <= next_code;
-      flash      <= s2_mode_sync;
-      valid_rise <= valid_rise ^ next_valid;
+      code       <= decoded_code;
+      flash      <= decoded_flash;
+      valid_rise <= valid_rise ^ decoded_valid;
     end
 
   always_ff @(negedge ck or negedge en)

@@ -3,7 +3,7 @@
 module forswap_model;
 
   localparam int MAX_CONVERSIONS = 4200;
-  localparam int LATENCY = 3;
+  localparam int LATENCY = 4;
   localparam int CHANNEL_A = 0;
   localparam int CHANNEL_B = 1;
   localparam real NEVER = 1.0e9;   // ns, a decision that never comes

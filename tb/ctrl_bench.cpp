@@ -2,6 +2,7 @@
 #include "verilated.h"
 
 #include <cmath>
+#include <cstdlib>
 #include <cstdio>
 #include <deque>
 #include <map>
@@ -14,7 +15,7 @@
 typedef long long ps_t;
 
 static const ps_t NEVER = -1;
-static const int LATENCY = 3;          // cycles from sampling edge to registered code
+static const int LATENCY = 4;          // cycles from sampling edge to registered code
 static const double LSB_MV = 50.0;
 static const double FAR_MV = 10.0;     // at least this far from every threshold, the code must be exact
 
@@ -28,9 +29,9 @@ struct Timing {
   ps_t reset;       // array reset after GO falls
 };
 
-static const Timing TT = {"tt", 1.0, 300, 300, 300};
-static const Timing SS_HOT = {"ss_hot", 1.6, 450, 300, 300};
-static const Timing FF_COLD = {"ff_cold", 0.6, 200, 300, 300};
+static const Timing TT = {"tt", 1.0, 800, 300, 300};
+static const Timing SS_HOT = {"ss_hot", 1.6, 1350, 300, 300};
+static const Timing FF_COLD = {"ff_cold", 0.6, 600, 300, 300};
 
 // STIMULUS
 
@@ -60,6 +61,7 @@ struct Segment {
   Timing timing;
   ps_t period;
   std::vector<Conversion> conversions;
+  bool traced = false;               // written to the activity table when one is asked for
 };
 
 // RESULTS
@@ -155,7 +157,7 @@ struct Pending {
 // ready_bench tests that logic itself, so only the controller is checked here.
 class Bench {
 public:
-  explicit Bench(Vforswap_ctrl *dut) : dut(dut) {}
+  Bench(Vforswap_ctrl *dut, const std::string &activity_file) : dut(dut), activity_file(activity_file) {}
 
   void run(const Segment &seg) {
     segment = &seg;
@@ -179,6 +181,7 @@ public:
     now += 3 * seg.period;
     dut->en = 1;
     settle_dut();
+    if (seg.traced && !activity_file.empty()) start_table();
 
     // first rising edge half a period after EN
     int edges = (int)seg.conversions.size() + LATENCY + 1;
@@ -193,6 +196,10 @@ public:
       now = ev.t;
       dispatch(ev);
     }
+    if (table) {
+      std::fclose(table);
+      table = nullptr;
+    }
     now += seg.period;
     dut->en = 0;
     settle_dut();
@@ -200,6 +207,9 @@ public:
 
 private:
   Vforswap_ctrl *dut;
+  std::string activity_file;
+  FILE *table = nullptr;
+  ps_t table_origin = 0;
   const Segment *segment = nullptr;
   Timing timing{};
   std::vector<Record> records;
@@ -231,6 +241,26 @@ private:
     conversion = 0;
   }
 
+  // ACTIVITY TABLE
+  // Every evaluation of the controller is a line, several to a time step,
+  // so that a gate-level replay can keep their order. Times are in ps from
+  // EN rising, and each line ends with the outputs the RTL gave.
+  void start_table() {
+    table_origin = now;
+    table = std::fopen(activity_file.c_str(), "w");
+    if (!table) {
+      std::printf("cannot write %s\n", activity_file.c_str());
+      std::exit(1);
+    }
+    write_line();
+  }
+
+  void write_line() {
+    std::fprintf(table, "%lld %d %d %04x %04x %d %d %04x %04x %d %d %d %x %d %d\n", now - table_origin, dut->ck,
+                 dut->en, dut->pa, dut->na, dut->ma, dut->rana, dut->pb, dut->nb, dut->mb, dut->ranb, dut->odd,
+                 dut->code, dut->valid, dut->flash);
+  }
+
   void schedule(ps_t t, int type, int a, int b, int c) { queue.push(Event{t, seq++, type, a, b, c}); }
 
   // Evaluate the controller and send a change of ODD to ready after tlogic.
@@ -244,6 +274,7 @@ private:
     dut->mb = bank[1].mode;
     dut->ranb = bank[1].ran;
     dut->eval();
+    if (table) write_line();
     if (dut->odd != odd_last) {
       odd_last = dut->odd;
       if (dut->en) schedule(now + timing.tlogic, EV_ODD, odd_last, 0, 0);
@@ -682,6 +713,18 @@ static std::vector<Segment> build_cases() {
     {"7 sine (ss_hot, 320 MS/s)", SS_HOT, T320, 4000},
     {"7 sine (ff_cold, 250 MS/s)", FF_COLD, T250, 2000},
   };
+  // case 9, the sine for the activity file: 449 periods in 1024 samples at
+  // 250 MS/s (109.6 MHz), 0.2 dB below full scale as in adc_power
+  {
+    Segment s{"activity sine", TT, T250, {}};
+    s.traced = true;
+    pads(s, 4);
+    for (int i = 0; i < 1024; i++)
+      s.conversions.push_back(directed("9 activity sine (tt, 250 MS/s)", 390.0 * std::sin(2.0 * M_PI * 449.0 * i / 1024.0 + 0.3)));
+    pads(s, 4);
+    list.push_back(s);
+  }
+
   for (auto &run : sines) {
     Segment s{run.label, run.timing, run.period, {}};
     std::uniform_real_distribution<double> unit(0.0, 1.0);
@@ -698,8 +741,11 @@ static std::vector<Segment> build_cases() {
 
 int main(int argc, char **argv) {
   Verilated::commandArgs(argc, argv);
+  std::string activity_file;
+  const char *plusarg = Verilated::commandArgsPlusMatch("activity=");
+  if (plusarg[0]) activity_file = plusarg + std::string("+activity=").size();
   Vforswap_ctrl *dut = new Vforswap_ctrl;
-  Bench bench(dut);
+  Bench bench(dut, activity_file);
 
   for (const Segment &s : build_cases()) bench.run(s);
 

@@ -6,9 +6,10 @@ from forswap import measure
 VDD = 1.2
 PERIOD = 4e-9
 STEP = 50e-12
+LATENCY = 4         # the controller's, held here apart from measure's own
 
 
-def waves(vins, codes, flashes=None, latency=3, drop=(), enable_at=None):
+def waves(vins, codes, flashes=None, latency=LATENCY, drop=(), enable_at=None):
     """A table as the converter would write it: code of sample j shown latency cycles later."""
     cycles = len(vins) + latency + 1
     t = np.arange(0, cycles * PERIOD, STEP)
@@ -60,21 +61,21 @@ def test_ramp_known_answer():
     vins = [(-0.4 + 0.8 * (j + 0.5) / 32) for j in range(32)]
     codes = [measure.ideal_code(v) for v in vins]
     table = waves(vins, codes)
-    edges, period, found = measure.conversions(table, VDD, 3)
+    edges, period, found = measure.conversions(table, VDD, LATENCY)
     assert abs(period - PERIOD) < 1e-12
     assert [c.code for c in found] == codes
     assert measure.max_error_lsb(found) == 0
     assert measure.missing_codes(found) == 0
-    assert measure.lost_samples(edges, found, 3, period, table["time"][-1]) == 0
+    assert measure.lost_samples(edges, found, LATENCY, period, table["time"][-1]) == 0
 
 
 def test_code_off_by_two_and_sign():
     vins = [0.12, -0.12, 0.0]
     codes = [measure.ideal_code(0.12) + 2, measure.ideal_code(-0.12), 8]
-    _, _, found = measure.conversions(waves(vins, codes), VDD, 3)
+    _, _, found = measure.conversions(waves(vins, codes), VDD, LATENCY)
     assert [c.error for c in found] == [2, 0, 0]
     codes = [measure.ideal_code(0.12), measure.ideal_code(-0.12) - 2, 8]
-    _, _, found = measure.conversions(waves(vins, codes), VDD, 3)
+    _, _, found = measure.conversions(waves(vins, codes), VDD, LATENCY)
     assert [c.error for c in found] == [0, -2, 0]
     assert measure.max_error_lsb(found) == 2
 
@@ -82,25 +83,36 @@ def test_code_off_by_two_and_sign():
 def test_wrong_latency_is_seen():
     vins = [-0.3, 0.3, -0.3, 0.3, -0.3, 0.3]
     codes = [measure.ideal_code(v) for v in vins]
-    _, _, found = measure.conversions(waves(vins, codes, latency=3), VDD, 2)
+    _, _, found = measure.conversions(waves(vins, codes), VDD, LATENCY - 1)
     assert measure.max_error_lsb(found) > 5
+    _, _, found = measure.conversions(waves(vins, codes, latency=LATENCY + 1), VDD, LATENCY)
+    assert measure.max_error_lsb(found) > 5
+
+
+def test_default_latency_is_the_controllers(tmp_path, capsys):
+    vins = [-0.3, 0.3, -0.3, 0.3, -0.3, 0.3]
+    codes = [measure.ideal_code(v) for v in vins]
+    assert measure.main(["sine", write(tmp_path, waves(vins, codes)), "--vdd", "1.2"]) == 0
+    assert "max_error_lsb = 0" in capsys.readouterr().out
+    assert measure.main(["sine", write(tmp_path, waves(vins, codes, latency=LATENCY + 1)), "--vdd", "1.2"]) == 0
+    assert "max_error_lsb = 0" not in capsys.readouterr().out
 
 
 def test_missing_and_lost():
     vins = [0.01 * j for j in range(8)]
     codes = [measure.ideal_code(v) for v in vins]
     table = waves(vins, codes, drop={3, 5})
-    edges, period, found = measure.conversions(table, VDD, 3)
-    assert measure.lost_samples(edges, found, 3, period, table["time"][-1]) == 2
+    edges, period, found = measure.conversions(table, VDD, LATENCY)
+    assert measure.lost_samples(edges, found, LATENCY, period, table["time"][-1]) == 2
     table = waves(vins, codes, drop={7})
-    edges, period, found = measure.conversions(table, VDD, 3)
-    assert measure.lost_samples(edges, found, 3, period, table["time"][-1]) == 1
+    edges, period, found = measure.conversions(table, VDD, LATENCY)
+    assert measure.lost_samples(edges, found, LATENCY, period, table["time"][-1]) == 1
     assert measure.missing_codes(found) == 16 - len({codes[j] for j in range(8) if j not in (3, 5)})
 
 
 def lost_in(table):
-    edges, period, found = measure.conversions(table, VDD, 3)
-    return measure.lost_samples(edges, found, 3, period, table["time"][-1])
+    edges, period, found = measure.conversions(table, VDD, LATENCY)
+    return measure.lost_samples(edges, found, LATENCY, period, table["time"][-1])
 
 
 SINE = [0.3 * np.sin(2 * np.pi * 5 * j / 16) + 0.013 for j in range(16)]
@@ -121,7 +133,7 @@ def test_lost_counts_a_code_3_lsb_off():
     codes[9] = codes[9] + 3 if codes[9] <= 12 else codes[9] - 3
     table = waves(SINE, codes)
     assert lost_in(table) == 1
-    _, _, found = measure.conversions(table, VDD, 3)
+    _, _, found = measure.conversions(table, VDD, LATENCY)
     assert measure.max_error_lsb(found) == 3
 
 
@@ -143,7 +155,7 @@ def test_lost_counts_each_sample_once(tmp_path, capsys):
 
 def test_lost_fails_without_a_record(tmp_path):
     with pytest.raises(measure.MeasureError):
-        measure.lost_samples(np.array([]), [], 3, PERIOD, 1e-6)
+        measure.lost_samples(np.array([]), [], LATENCY, PERIOD, 1e-6)
     table = waves(SINE, [measure.ideal_code(v) for v in SINE])
     short = {name: column[: int(2.5 * PERIOD / STEP)] for name, column in table.items()}
     assert measure.main(["sine", write(tmp_path, short), "--vdd", "1.2"]) != 0
@@ -157,17 +169,17 @@ def test_lost_fails_without_a_record(tmp_path):
 def test_flash_fraction_both_orders():
     vins = [0.0] * 4
     codes = [8] * 4
-    _, _, found = measure.conversions(waves(vins, codes, flashes=[1, 0, 0, 0]), VDD, 3)
+    _, _, found = measure.conversions(waves(vins, codes, flashes=[1, 0, 0, 0]), VDD, LATENCY)
     assert measure.flash_fraction(found) == pytest.approx(0.25)
-    _, _, found = measure.conversions(waves(vins, codes, flashes=[0, 0, 1, 1]), VDD, 3)
+    _, _, found = measure.conversions(waves(vins, codes, flashes=[0, 0, 1, 1]), VDD, LATENCY)
     assert measure.flash_fraction(found) == pytest.approx(0.5)
 
 
 def test_worst_error_in_both_orders():
     vins = [0.0, 0.0]
-    _, _, found = measure.conversions(waves(vins, [9, 11]), VDD, 3)
+    _, _, found = measure.conversions(waves(vins, [9, 11]), VDD, LATENCY)
     assert measure.max_error_lsb(found) == 3
-    _, _, found = measure.conversions(waves(vins, [11, 9]), VDD, 3)
+    _, _, found = measure.conversions(waves(vins, [11, 9]), VDD, LATENCY)
     assert measure.max_error_lsb(found) == 3
 
 
@@ -201,8 +213,8 @@ def test_wake_counts_cycles(tmp_path):
     vins = [0.1] * 12
     codes = [0, 0, 0, 0, 0, 0, measure.ideal_code(0.1)] + [measure.ideal_code(0.1)] * 5
     table = waves(vins, codes, enable_at=0.2e-9)
-    edges, _, found = measure.conversions(table, VDD, 3)
-    assert measure.first_good_cycle(table, edges, found, VDD) == 10
+    edges, _, found = measure.conversions(table, VDD, LATENCY)
+    assert measure.first_good_cycle(table, edges, found, VDD) == 11
 
 
 def test_cli_prints_figures(tmp_path, capsys):

@@ -7,6 +7,7 @@ import numpy as np
 
 LSB = 0.05          # volts, differential
 CODES = 16
+LATENCY = 4         # cycles from the sampling edge to the edge that registers its code
 
 
 class MeasureError(Exception):
@@ -212,7 +213,7 @@ def main(argv=None):
     parser.add_argument("table")
     parser.add_argument("slow_table", nargs="?", help="scaling: the run at the lower clock rate")
     parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--latency", type=int, default=3)
+    parser.add_argument("--latency", type=int, default=LATENCY)
     parser.add_argument("--supplies", default="i_vdd,i_vrp")
     parser.add_argument("--prefix", default="")
     args = parser.parse_args(argv)

@@ -343,7 +343,7 @@ FIRST_EDGE = 60e-9
 # and the hold switch opens after that, so a change 0.3 ns after the pin reached the held sample.
 LEVEL_CHANGE = 1.2e-9   # after the edge before the one that samples the level
 WAKE_EDGES = 2
-LATENCY = 3
+LATENCY = measure.LATENCY
 REFINE_ORDER = [("b", 2), ("a", 2), ("b", 8), ("a", 8), ("b", 14), ("a", 14)]
 SAVED = (["clk", "vinp_s", "vinn_s", "en", "valid", "flash"] + [f"code{b}" for b in range(4)]
          + ["xadc.ck", "xadc.odd", "xadc.hap", "xadc.han", "xadc.hbp", "xadc.hbn"]

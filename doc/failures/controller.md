@@ -86,3 +86,40 @@ ctrl_bench went with the logic they tested, which ready_bench covers:
   either side of the edge, to check that CODE follows the mode in the bank)
 - a bank sampled after D had risen and before RES followed, because P and N
   each carry a decision together with its resolution
+
+## Deadline sample decoded in half a cycle
+
+The first routed run of the controller had a setup slack of -1.62 ns at the
+slow corner (ctrl_flow, Controller flow).
+
+**Cause.** The second flip-flops of the deadline sample, on the falling
+edge, fed the search and flash decode, and CODE took the result at the next
+rising edge. That half-cycle path leaves 1.8 ns with the duty allowance and
+took 3.1 ns in the slow Liberty.
+
+**Fix.** The rising-edge sample gets a third flip-flop on the falling edge
+(s1_pos_late, s1_neg_late, s1_live_late), so both samples of a conversion
+stay still for a whole cycle, and a falling-edge register (decoded_code,
+decoded_valid, decoded_flash) takes the decode one cycle after the deadline
+sample. CODE, VALID and FLASH follow at the next rising edge, four cycles
+after the sampling edge instead of three. ctrl_bench, the real-number model,
+the waveform measurements and adc_meta read the new latency, and each of
+their known-answer tests fails with the old one.
+
+## Bank bits late at their first flip-flops
+
+The bank inputs missed their 0.5 ns bound at the slow corner by 0.09 ns in
+the first routed run and by 0.115 ns once the decode register was in.
+
+**Cause.** Each bank line drove two multiplexers, one for the rising-edge
+sample and one for the deadline, through an input buffer that the flow puts
+on every port. The flip-flop's own setup takes 0.2 ns of the bound at the
+slow corner, and the buffer and the multiplexer took 0.33 ns more.
+
+**Fix.** Both samples of a conversion read the same bank, so one gate per
+bank bit now serves both, selected by falling-edge copies of ODD. The
+selects are one register for each bank and the first flip-flops hold the
+bits inverted, so the gate is a single AND-OR-invert, and the flow no
+longer buffers the ports (each output already drives an sg13g2_buf_2 in
+the macro). A shared multiplexer without the port buffers still missed by
+2 ps, and an AND-OR followed by an inverter by 42 ps.
