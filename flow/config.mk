@@ -22,7 +22,7 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
 # No port buffers. Each output already drives an sg13g2_buf_2 in the macro,
-# and an input buffer costs the bank bits a quarter of their 0.5 ns bound.
+# and an input buffer costs the bank bits a third of their 0.5 ns bound.
 export DONT_BUFFER_PORTS = 1
 
 # CLOCK TREE

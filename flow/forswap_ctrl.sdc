@@ -50,9 +50,9 @@ set output_budget [expr {$period / 2.0 - $duty_error - $tlogic}]
 set_output_delay -max $output_budget -clock CK [all_outputs]
 set_output_delay -max $output_budget -clock CK -clock_fall -add_delay [all_outputs]
 
-# The outputs have no hold bound, since nothing in the macro samples them.
-# forswap_ready keeps its own armed channel, so ODD is the controller's
-# bookkeeping only.
+# The outputs have no hold bound. ODD was the only one sampled inside the
+# macro, and forswap_ready now keeps its own armed channel, so ODD is the
+# controller's bookkeeping only.
 
 # BANK INPUTS
 # A bank bit is set whenever its comparator decides, so it has no edge
