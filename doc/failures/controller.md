@@ -90,7 +90,8 @@ ctrl_bench went with the logic they tested, which ready_bench covers:
 ## Deadline sample decoded in half a cycle
 
 The first routed run of the controller had a setup slack of -1.62 ns at the
-slow corner (ctrl_flow, Controller flow).
+slow corner (ctrl_flow, build/signoff/flow_ctrl_flow_tt on commit c341081,
+routed netlist).
 
 **Cause.** The second flip-flops of the deadline sample, on the falling
 edge, fed the search and flash decode, and CODE took the result at the next
@@ -103,13 +104,15 @@ stay still for a whole cycle, and a falling-edge register (decoded_code,
 decoded_valid, decoded_flash) takes the decode one cycle after the deadline
 sample. CODE, VALID and FLASH follow at the next rising edge, four cycles
 after the sampling edge instead of three. ctrl_bench, the real-number model,
-the waveform measurements and adc_meta read the new latency, and each of
-their known-answer tests fails with the old one.
+the waveform measurements and adc_meta read the new latency, and the
+known-answer tests of the bench, the model and the measurements fail with
+the old one.
 
 ## Bank bits late at their first flip-flops
 
 The bank inputs missed their 0.5 ns bound at the slow corner by 0.09 ns in
-the first routed run and by 0.115 ns once the decode register was in.
+the first routed run and by 0.115 ns once the decode register was in
+(build/flow/run1, routed netlist).
 
 **Cause.** Each bank line drove two multiplexers, one for the rising-edge
 sample and one for the deadline, through an input buffer that the flow puts
@@ -122,4 +125,6 @@ selects are one register for each bank and the first flip-flops hold the
 bits inverted, so the gate is a single AND-OR-invert, and the flow no
 longer buffers the ports (each output already drives an sg13g2_buf_2 in
 the macro). A shared multiplexer without the port buffers still missed by
-2 ps, and an AND-OR followed by an inverter by 42 ps.
+2 ps (build/flow/run3), and an AND-OR followed by an inverter by 42 ps
+(build/flow/run5). The AND-OR-invert meets the bound by 8 ps
+(build/signoff/ctrl_flow on commit 5cde6f9), all routed netlists.
