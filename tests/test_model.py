@@ -1,6 +1,5 @@
 import math
 import os
-import shutil
 
 import numpy as np
 import pytest
@@ -21,9 +20,6 @@ def ideal_blocks(offset=lambda channel, k: 0.0, fit=FIT, segments=SEGMENTS, kick
     trips = {(c, k): model.ideal_threshold(k) + offset(c, k) for c in model.CHANNELS for k in model.COMPARATORS}
     return {"taps": taps, "trips": trips, "kick": {k: kick for k in model.KICK_COMPARATORS}, "fits": {(c, k): dict(fit) for c in model.CHANNELS for k in (8, 15)},
             "th": {"a": (1.0, 0.0, 0.0), "b": (1.0, 0.0, 0.0)}, "segments": dict(segments)}
-
-
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 
 
 def run(tmp_path, blocks, stimulus=None):
@@ -171,7 +167,6 @@ def test_missing_value_is_refused(tmp_path):
 
 
 # THE MODEL
-@needs_icarus
 def test_ideal_converter_gives_four_bits(tmp_path):
     figures = model.enob_figures(run(tmp_path, ideal_blocks()))
     assert figures["enob"] == pytest.approx(4 + math.log2(7.8 / 8), abs=0.1)
@@ -179,7 +174,6 @@ def test_ideal_converter_gives_four_bits(tmp_path):
     assert figures["dnl_max_lsb"] < 0.15
 
 
-@needs_icarus
 def test_offsets_lower_enob(tmp_path):
     rng = np.random.default_rng(3)
     draws = {(c, k): rng.normal(0, 0.015) for c in model.CHANNELS for k in model.COMPARATORS}
@@ -188,7 +182,6 @@ def test_offsets_lower_enob(tmp_path):
     assert spread < ideal - 0.2
 
 
-@needs_icarus
 def test_search_time_follows_the_segments(tmp_path):
     # With every decision at t0 (v1 below any overdrive), a search from an idle array takes the
     # clock, start and fire delays, four decisions, three gates and the done delay.
@@ -202,7 +195,6 @@ def test_search_time_follows_the_segments(tmp_path):
     assert np.allclose(searches, expected, atol=2e-3)
 
 
-@needs_icarus
 def test_slow_comparator_makes_flashes_and_kills(tmp_path):
     slow = model.enob_figures(run(tmp_path, ideal_blocks(fit={"t0": 0.9e-9, "tau": 0.15e-9, "v1": 0.1})))
     fast = model.enob_figures(run(tmp_path, ideal_blocks()))
@@ -210,7 +202,6 @@ def test_slow_comparator_makes_flashes_and_kills(tmp_path):
     assert slow["flash_fraction"] > 0.3
 
 
-@needs_icarus
 def test_missing_parameter_stops_the_model(tmp_path):
     parameters, results = str(tmp_path / "p.txt"), str(tmp_path / "r.txt")
     entries = [e for e in model.model_parameters(ideal_blocks()) if e[0] != "gate_delay"]

@@ -113,7 +113,7 @@ model is described in doc/model.md.
 | VREFP, VREFN | in | 0.8 V and 0.4 V through the reference's source resistance |
 | CLK | in | sample clock, 50% duty cycle |
 | EN | in | high to convert, low for power-down |
-| CODE[3:0] | out | binary code, 0 for the lowest input, 3 cycles after the sampling edge |
+| CODE[3:0] | out | binary code, 0 for the lowest input, 4 cycles after the sampling edge |
 | VALID | out | one half-cycle pulse a code of a conversion that ran |
 | FLASH | out | the code came from a flash conversion |
 
