@@ -1,63 +1,281 @@
 # Comparator
 
-The comparator is a StrongARM latch with one input stage per channel. Each
-channel's fire line is that channel's clocked tail, so the channel is no longer
-a select device in the stack, which is now five high (latch PMOS, latch NMOS,
-drain select, input, tail). Every figure in this note is from the schematic
-with the estimated wire loads that forswap_array carried before it was drawn,
-except those of the drawn unit under Open items. Since the array was drawn,
-the sign-off benches simulate its extracted netlist.
+The comparator is a StrongARM latch per channel behind cross-paired NMOS input
+pairs, with the two channels' latch nodes merged in the output stage. Its
+input stage is sized by position: at comparators 1 and 15 one pair sits at
+0.425 V and the other at 0.775 V, so the pair at the low tap (the weak pair)
+is made wider and the pair at the high tap (the strong pair) has its current
+limited to about the weak pair's. Every figure in this note is from the
+schematic with 8 fF of estimated wire on each latch and drain node (`make
+build/wire/forswap_array.spice`), except those of the drawn unit under
+Previous unit, and names its run folder.
 
 ## Design
 
 Each channel has the cross-paired inputs of the first cut. The signal pair
-(HxP against RP) and the reference pair (HxN against RN) each have a tail of
-their own on the channel's fire line, so each pair works at its own common
-mode. The pair's drains (XNx, XPx) reach the shared drain nodes (XN, XP) of the
-latch through drain select devices on the same fire line. While a channel is
-idle, PMOS devices on its fire line hold its drains and both tails at VDD, so
-the idle pair is off, cut off from the latch, and starts every firing from the
-same state.
+(HxP against RP) and the reference pair (HxN against RN) each have a tail
+switch on the channel's fire line, so each pair works at its own common mode.
+Both pairs' drains (XNx, XPx) are the sources of that channel's own latch, so
+the stack is four high (latch PMOS, latch NMOS, input, tail) and there is no
+drain select. The idle channel's latch sits in reset and never touches the
+firing one.
 
-The shared drain nodes and the latch nodes are held at VDD, and each pair
-shorted, by one PMOS device a node. Their gate is the OR of the two fire lines,
-made locally as a NOR and an inverter. The latch nodes drive one inverter each,
-sized to trip below the latch's metastable level, so an open decision reads as
-both outputs low.
+The second pair of every unit is its weak pair. Comparators 9 to 15 have their
+low tap on RN, and comparators 1 to 7 are instanced with their held inputs,
+taps and outputs swapped, so one unit serves both halves of the array. The
+strong pair's tail (MTx1) is a switch sized by position whose on-resistance
+limits the strong pair's current. For a differential pair the tail sets only
+the common-mode current, so the limit raises the strong pair's gm/I without
+cutting its differential gain, and the integration lasts until the weak pair
+has added its signal.
 
-Charge compensation is the first cut's. Each input has a dummy of the same size
-on its gate, whose source and drain (CMx) are driven by an inverter on the
-channel's first tail. CMx rises as the tails fall and returns the channel charge
-that the inputs take from the hold capacitors and the ladder taps.
+While a channel is idle, PMOS devices on its own fire line hold its drain and
+latch nodes at VDD, and one PMOS a pair of nodes equalizes them. There is no
+NOR of the fire lines in the release path. The tails are not precharged. They
+float up to about a threshold below the lower gate during the reset.
+
+DP is the NAND of the two channels' LN nodes, DN the NAND of their LP nodes,
+and VALID the NAND of all four latch nodes, so the ready logic reads one line
+a comparator. While a channel fires, its tails keep drawing current through
+the latch, so a metastable latch sits at 0.48 to 0.58 V, close to the
+threshold of a 0.13u NMOS at the slow corners. The NANDs therefore use 4u/0.2u
+NMOS, whose threshold is lower, against 1u PMOS (0.3u for VALID), and read low
+at the metastable level at every corner.
+
+The firing charge is returned by a dummy on every input, an NMOS with its gate
+on the input and its source and drain on a node (CNx or CPx) that a small
+inverter drives from the input's own drain. When the drain falls and the
+input's channel forms, the dummy's channel collapses and gives its charge back
+to the same gate. The regeneration kick is tracked in the same way, since each
+dummy follows its own input's drain. The dummies are as large as the strong
+inputs and three quarters of the weak inputs, because full-size dummies on the
+weak side returned too much charge and moved the means of comparators 1 and 15
+outward by 4 to 5 mV (dev runs o_A_ss_hot and o_B_ss_hot in build/dev).
 
 | port | dir | description |
 |---|---|---|
 | CKA, CKB | in | fire lines of channels A and B, never both high, both low for reset |
 | HAP, HAN, HBP, HBN | in | held samples of channels A and B |
-| RP, RN | in | ladder taps t(k) and t(16-k) |
+| RP, RN | in | ladder taps t(k) and t(16-k) (swapped for comparators 1 to 7) |
 | DP, DN | out | both low in reset, DP rises when HP - HN is above RP - RN, DN when below |
+| VALID | out | high once either channel has decided, low in reset and while metastable |
 | VDD, VSS | supply | |
 
-| group | size | reason |
+Sizes by position are subcircuit parameters, set in forswap_array for three
+groups that a row-based layout script can draw from one template: comparator
+8, comparators 5 to 7 and 9 to 11, and the outer eight. Three groups were
+chosen over a variant for every comparator because the gm ratio only needs
+help at the outer taps, and every group boundary adds two comparators to the
+offset checks.
+
+| group | weak pair | strong pair | strong tail | weak tail | dummies, weak and strong |
+|---|---|---|---|---|---|
+| 1 to 4, 12 to 15 | 32u/0.5u, 4 fingers | 8u/0.5u | 5u/0.13u | 8u/0.13u | 24u and 8u |
+| 5 to 7, 9 to 11 | 16u/1u, 4 fingers | 8u/1u | 6u/0.13u | 8u/0.13u | 12u and 8u |
+| 8 | 16u/1u, 4 fingers | 16u/1u | 4u/0.13u | 4u/0.13u | 16u and 16u |
+
+| device | size | reason |
 |---|---|---|
-| inputs and dummies | 8u/1u | 8 um2 a device, long for a low threshold at the 0.425 V pair |
-| tails | 8u/0.13u | decision time at ss_hot |
-| drain selects | 6u/0.13u | |
-| drain and tail precharge | 2.5u and 3u | drains and tails back at VDD early in the reset |
-| latch NMOS, PMOS | 4u and 6u at 0.13u | regeneration at ss_hot |
-| reset and equalizers | 1.5u (drain nodes), 1u (latch) | |
-| compensation inverter | 12u/6u | CM follows the tails |
-| output inverters | 3u NMOS, 1.5u PMOS | trip below the metastable level |
+| latch NMOS, PMOS | 4u/0.2u | regeneration at ss_hot, 0.2u for the latch's share of the offset |
+| drain and latch reset | 3u and 2u | drains and latch back at VDD within the reset at ss_hot |
+| equalizers | 1u | no decision carried into the next firing |
+| dummy drivers | 2u PMOS, 1u NMOS | the dummies follow the drain within the integration |
+| DP, DN NAND | 1u PMOS, 4u/0.2u NMOS | read low at the metastable level |
+| VALID NAND | 0.3u PMOS, 4u/0.2u NMOS | the same |
 
-One comparator has 56 MOS. A fire line presents 97 fF at tt and 80 fF at
-ss_hot, taken as the charge drawn on its rising edge divided by VDD, with DP
-and DN loaded by 16 fF, in a scratch testbench of one firing of comparator 15.
-The wire of a line is not included. The line is about three times the double
-tail's (34 fF): the tails, drain selects, precharge devices and NOR input are
-all on it. The testbenches drive each line through an inverter pair sized as
-the inner and output stages of sg13g2_and2_2, plus 8 fF of wire.
+One comparator has 64 MOS against the previous unit's 56. The dummy drivers,
+the second latch and the VALID gate outweigh the drain selects, precharge
+devices and NOR that were removed.
 
-## Figures
+## Input stage by position
+
+The specification's offset is out of reach while both tails of an outer
+comparator are switched hard on. The strong pair then carries about ten times
+the weak pair's current at a gm/I of about 4 per volt, ends the integration
+early, and refers the latch's mismatch to the input through little gain. We
+kept NMOS pairs, widened the weak pair by position, and compared two ways of
+holding the strong pair's current to about the weak pair's.
+
+1. A small tail switch on the strong pair, sized by position, whose
+   on-resistance limits the current (MTx1 5u/0.13u at the outer comparators,
+   6u/0.13u at 5 to 7 and 9 to 11).
+2. A current source on the strong pair (12u/0.5u), biased from one bias cell
+   for the array (an rppd of 0.5u by 60u from VDD into a diode-connected
+   1u/0.5u NMOS, switched off by an NMOS on EN, with 2 pF of MOS decoupling).
+   Each channel's strong tail gate is driven between ground and the bias by
+   four small devices on its fire line (an inverter, an NMOS pass from the
+   bias and an NMOS pull-down), so the stack does not grow. The cell draws
+   about 20 uA. Its diode mirrors the tail, not the weak pair at the low tap,
+   so the tail current follows the supply and the resistor over the corners
+   rather than the weak pair's current.
+
+Both candidates had the rest of the unit described above, with the earlier
+output stage (2u PMOS and 3u/0.13u NMOS in the DP and DN NANDs, 0.5u PMOS and
+2u/0.13u NMOS in the VALID NAND) and latch PMOS of 4u/0.2u. The figures below
+are schematic, with 8 fF on each latch and drain node, from `signoff sim` on a
+scratch configuration that includes the specification's limits and adds the
+channel B and comparator 1 and 8 sigma rows, over 10 mismatch samples
+(`--samples 10`) for the offsets. Each offset cell gives the sigma and the
+mean. The mean is the systematic threshold error, since the draws scatter
+about it.
+
+Candidate 1, tail switch (runs c1c_tdec_C and c1c_offset_C, schematic):
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| tdec_ns | 0.402 | 0.641 | 0.639 | 0.269 |
+| tstep14_ns | 0.471 | 0.725 | 0.704 | 0.324 |
+| treset_ns | 0.188 | 0.304 | 0.284 | 0.123 |
+| energy_pj | 0.71 | 0.57 | 0.52 | 0.86 |
+| offset sigma, mean (mV), 15 A | 4.1, +5.9 | 4.3, +5.3 | 4.2, -6.9 | 3.7, +4.6 |
+| offset sigma, mean (mV), 1 A | 5.0, -1.0 | 5.2, +0.2 | 4.8, +6.4 | 4.6, -0.6 |
+| offset sigma, mean (mV), 8 A | 3.8, +0.3 | 4.3, +0.2 | 3.5, +0.2 | 3.5, +0.2 |
+| offset sigma, mean (mV), 15 B | 2.4, -0.6 | 2.7, -1.8 | 2.9, -6.9 | 2.4, -0.5 |
+| offset sigma, mean (mV), 1 B | 5.1, -6.9 | 5.7, -6.6 | 4.9, +6.2 | 4.7, -5.4 |
+| offset sigma, mean (mV), 8 B | 3.4, -0.6 | 4.6, -1.1 | 3.2, -0.5 | 3.5, -0.5 |
+
+Candidate 2, current source (runs c2c_tdec_C and c2c_offset_C, schematic):
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| tdec_ns | 0.535 | 0.822 | 0.992 | 0.374 |
+| tstep14_ns | 0.608 | 0.912 | 1.082 | 0.428 |
+| treset_ns | 0.191 | 0.310 | 0.286 | 0.124 |
+| energy_pj | 0.80 | 0.64 | 0.57 | 0.99 |
+| offset sigma, mean (mV), 15 A | 2.9, +34.7 | 2.8, +36.6 | 2.6, +18.9 | 2.5, +31.7 |
+| offset sigma, mean (mV), 1 A | 3.3, -15.8 | 3.4, -15.2 | 2.5, -6.4 | 2.8, -14.1 |
+| offset sigma, mean (mV), 8 A | 4.9, +34.2 | 6.4, +27.5 | 5.2, +35.2 | 4.2, +26.6 |
+| offset sigma, mean (mV), 15 B | 3.4, +14.6 | 3.3, +14.7 | 3.3, +5.8 | 3.1, +13.1 |
+| offset sigma, mean (mV), 1 B | 3.8, -35.2 | 4.9, -37.1 | 3.6, -18.9 | 3.7, -32.0 |
+| offset sigma, mean (mV), 8 B | 4.8, +34.7 | 6.0, +27.4 | 5.8, +33.9 | 4.1, +27.4 |
+
+We chose candidate 1. It decides at 5 mV in 0.64 ns at ss_hot and ss_cold
+against 0.82 and 0.99 ns, its thresholds stay within 7 mV of ideal at every
+corner against +15 to +37 mV for candidate 2 at comparators 1 and 15, and it
+needs no bias cell, no static current and no gate drivers. Candidate 2's
+strong tail node floats up to about 0.5 V between firings, and its limited
+current needs most of the integration to pull it down, so the strong pair
+starts late and the weak pair alone sets the start of the decision. That is
+also why its outer sigmas are lower (2.5 to 4.9 mV), but in the first 0.1 ns
+of a firing its strong pair carries less than 1 uA against more than 50 uA in
+the weak pair, far outside the 1.5 ratio of the gm. Its comparator 8 sat 27 to
+35 mV off because only the first pair's tail has the driver, which passes VDD
+less a threshold there (VB is tied to VDD at comparator 8), while the second
+tail sees the full fire line. A variant without the driver at comparator 8
+would remove that, but not the late start.
+
+In candidate 1 the strong pair carries 0.71 to 0.96 times the weak pair's gm
+at comparator 15, 0.1 ns into a firing, at the four corners (dev probes pc1_C,
+schematic), so the two stay within 1.5 times of each other. The middle group
+(comparators 5 to 7 and 9 to 11) was not probed.
+
+### The chosen unit
+
+After the comparison the output stage was changed, because the DC point of a
+latch held metastable with its tails on (LN and LP tied, inputs at their taps)
+read DP, DN and VALID high at every corner. The latch sits at 0.48 to 0.58 V
+there, where the 0.13u NMOS of the NANDs hardly conduct. With 4u/0.2u NMOS and
+weaker PMOS the same DC point reads DP and DN at 0.02 to 0.06 V and VALID at
+0.02 to 0.07 V (dev run build/dev/meta2, one deck a corner, schematic). The
+change costs about 0.13 ns at 5 mV at ss_hot. The chosen unit's figures, from
+the netlist that `make` builds (build/wire/forswap_array.spice), are below
+(runs cwg_tdec_C and cwf_offset_C, schematic). The offsets were run before the
+middle group's dummies were made full size, which does not touch the units
+that cmp_offset keeps.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| tdec_ns | 0.496 | 0.773 | 0.757 | 0.338 |
+| tstep14_ns | 0.553 | 0.843 | 0.808 | 0.383 |
+| treset_ns | 0.182 | 0.296 | 0.273 | 0.118 |
+| energy_pj | 0.73 | 0.59 | 0.53 | 0.89 |
+| offset sigma, mean (mV), 15 A | 4.3, +5.4 | 4.4, +5.1 | 4.2, -6.7 | 3.8, +4.5 |
+| offset sigma, mean (mV), 1 A | 5.2, -0.6 | 5.5, +1.1 | 4.9, +6.6 | 4.7, -0.0 |
+| offset sigma, mean (mV), 8 A | 3.8, -0.0 | 4.5, -0.3 | 3.5, +0.2 | 3.5, +0.2 |
+| offset sigma, mean (mV), 15 B | 2.6, -1.1 | 2.7, -2.7 | 3.0, -7.4 | 2.4, -1.3 |
+| offset sigma, mean (mV), 1 B | 5.1, -6.9 | 5.7, -6.6 | 4.9, +6.2 | 4.7, -5.4 |
+| offset sigma, mean (mV), 8 B | 3.8, -1.3 | 4.4, -2.1 | 3.5, -1.0 | 3.4, -0.6 |
+
+The charge of a firing is returned. In cmp_kick a flash of all fifteen
+comparators moves the held common mode by 0.4 mV at tt and 7.9 mV at ss_hot
+(runs c1e_kick_tt and c1e_kick_ss_hot, schematic, on a scratch copy of the
+array identical to the one `make` builds), against 166 mV without the dummies
+(run c1b_kick_tt). With three-quarter dummies in the middle group as well the
+step was 13.9 mV at ss_hot (run cwf_kick_ss_hot), so the middle group's
+dummies are full size. Threshold 15 moves by 33.0 mV in a flash at tt and 33.9
+mV at ss_hot against a search, against 5 mV, with or without the dummies (32.8
+mV in run c1b_kick_tt), so the threshold shift comes from the kick during the
+integration and not from the charge left after it (Open items).
+
+The group boundaries were checked with copies of cmp_offset that search
+comparators 12, 4 and 11 and comparators 9, 7 and 8 in the same three phases
+(dev runs in build/dev, 10 samples at ss_hot, schematic):
+
+| comparator | A: sigma, mean (mV) | B: sigma, mean (mV) | run |
+|---|---|---|---|
+| 12 | 4.2, +18.2 | 2.4, +2.6 | o_g12_ss_hot_1 to _10 |
+| 4 | 5.0, -4.3 | 5.7, -19.8 | o_g12_ss_hot_1 to _10 |
+| 11 | 5.0, +1.6 | 5.6, +0.3 | o_g12_ss_hot_1 to _10 |
+| 9 | 4.0, +18.1 | 2.7, +3.0 | o_g9_ss_hot_1 to _10 |
+| 7 | 4.7, -5.4 | 5.5, -20.0 | o_g9_ss_hot_1 to _10 |
+| 8 | 4.5, -0.3 | 4.4, -2.1 | o_g9_ss_hot_1 to _10 |
+
+The first phase of each copy fires two comparators on the same two taps at
+once, comparators 12 and 4 and comparators 9 and 7, and those sit 18 to 20 mV
+from ideal in opposite directions. Comparators 15 and 1, which share their
+taps in the first phase of cmp_offset, move the same way by 5 to 7 mV. The
+middle group had 0.5u inputs in the comparison and sigmas of 5.8 to 6.6 mV at
+comparators 7 and 11 (dev runs o_b12_ss_hot and o_b9_ss_hot), so it was given
+1u inputs.
+
+## Open items
+
+- Step time. The 14 mV step with its firing gate takes 0.84 ns at ss_hot and
+  0.55 ns at tt on the schematic (runs cwg_tdec_ss_hot, cwg_tdec_tt) against
+  0.7 and 0.45 ns, and the 5 mV decision takes 0.77 ns at ss_hot against 0.8
+  ns, with the estimated wire but before the drawing. The bench's firing gate
+  (an and2_2 output stage) drives two tails, four reset devices and two
+  equalizers. A stronger line driver in forswap_ready would shorten the step,
+  and the metastable-safe output stage costs 0.13 ns of it.
+- Energy. A firing with its fire line costs 0.73 pJ at tt (run cwg_tdec_tt)
+  against 0.3 pJ and a 0.5 pJ limit. The dummies and their drivers cost 0.22
+  pJ of it (0.51 pJ with them cut to 0.15u, dev runs ct_final_tt and
+  ct_nodummy_tt on comparator 15 alone), and the drain nodes of the 32u weak
+  pair and the recharge of its tail most of the rest. A 24u weak pair saved
+  0.06 pJ and cost 25 ps at tt.
+- Flash against search. A flash moves threshold 15 by 33 to 34 mV (runs
+  c1e_kick_tt, c1e_kick_ss_hot) against 5 mV. The held common mode after a
+  flash is within 10 mV. The held differential after a full flash at +-350 mV
+  is not measured by cmp_kick, and comparator 1 was not run in it.
+- Offset. Comparator 1 has a sigma of 4.7 to 5.7 mV on the two channels
+  against 5 mV (limit 6), and comparators 4, 7 and 11 of 4.7 to 5.7 mV at
+  ss_hot. Only comparators 1, 4, 7, 8, 9, 11, 12 and 15 were searched, and the
+  boundary checks ran at ss_hot only. Two comparators that fire together on
+  the same taps sit up to 20 mV from ideal in opposite directions (Flash
+  against search).
+- Layout. The drawn array (layout/*.tcl) is still the previous unit, so
+  signoff/forswap.toml simulates a layout that no longer matches the schematic
+  until the unit is redrawn. The new unit needs one row template for three
+  groups, mirror-symmetric halves, and the swapped instances of comparators 1
+  to 7. The drawing will add its wire to 8 fF or less on each latch and drain
+  node, which the figures above already carry, and the dummy drivers' nodes
+  (CNx, CPx) and the NAND inputs carry none.
+- VALID is made in the unit but is not yet a port of forswap_array, because
+  adding 15 ports changes every deck that instances the array. The ready logic
+  takes it when its level budgets are reworked.
+
+## Previous unit
+
+The unit of project commit 7612fbf shared one latch between the channels
+through drain select devices, released its reset through a NOR of the fire
+lines, precharged its tails to VDD, and returned the firing charge with 8u/1u
+dummies driven rail to rail from the first tail. On the extracted array its
+comparator 15 decided at 5 mV in 0.730 ns at tt and 1.199 ns at ss_hot, and
+took the 14 mV step in 0.885 and 1.390 ns, because the drawn unit added 15 to
+24 fF to each latch and drain node (Layout, Results). Its schematic figures
+and the sizes tried on it follow, as they were measured.
+
+### Figures
 
 Each figure comes from `signoff sim CONFIG BENCH --corner C --out
 build/signoff/RUN`, with a scratch configuration that includes the project's
@@ -92,7 +310,7 @@ beside comparator 1 on channel B on the same taps, and the other five within
 target, the step misses at both corners, and the offset, the flash shift at tt
 and the energy miss.
 
-## Candidates
+### Candidates
 
 We tried the sizes below behind the same ports. The rows from "NOR with 3u
 NMOS" to "inputs and dummies" keep the 1u drain precharge of the row above the
@@ -122,48 +340,6 @@ first sizes left the ladder taps disturbed into the next firing (Comparator and
 ladder, "Per-channel StrongARM: taps still disturbed at the next firing"). The weaker tails brought comparator 1's largest
 offsets down, but cmp_offset read more than two decisions open within 1.3 ns at
 ss_hot in every sample, so no figure was kept.
-
-## Open items
-
-- Offset. Comparators 1 and 15 are above target on both channels, comparator 1
-  on channel A the worst (9.6 mV at tt, 11.3 mV at ss_hot). With 8u tails, both
-  tail nodes fall to near 0 V and the 0.775 V pair carries far more current
-  than the 0.425 V pair, so the latch's and the strong pair's mismatch is
-  referred to the input through the weak pair's small gain. Larger or longer
-  inputs and a longer latch did not help enough and cost 80 to 130 ps. The next
-  step is a tail that saturates between the two pairs' currents, so that it
-  clips the 0.775 V pair and leaves the 0.425 V pair alone, with the decision
-  time watched at ss_hot.
-
-  The common-mode rows measure the imbalance. A held common mode 20 mV off
-  moves a threshold by 2 x 20 mV x (gm1 - gm2)/(gm1 + gm2), where gm1 is the
-  pair at the higher tap. At ss_cold comparator 15 moved by 12.0 to 21.6 mV
-  and comparator 1 by 13.6 to 34.4 mV on the two channels (run
-  lead_off_base, cmp_offset at vcm 0.58 and 0.62 V, no mismatch), so
-  the strong pair has 1.9 to 13 times the weak pair's gm. The imbalance alone would raise the offset from 1.4 to at most 2
-  times a pair's own, which comparator 8's 2.4 mV puts near 3.4 mV, so most
-  of the 7 to 10 mV comes from the short integration that the strong pair's
-  current sets. An input stage whose gm does not follow the tap voltage
-  (complementary pairs, or a current-limited tail) is needed. With the
-  present pairs the offset rows stay open after three attempts: the first
-  cut's StrongARM, the double tail and this one.
-- Layout. On the extracted array (Layout, Results) comparator 15's
-  decision at 5 mV takes 0.730 ns at tt and 1.199 ns at ss_hot, and the
-  14 mV step 0.885 and 1.390 ns: the drawn unit adds 15 to 24 fF to each
-  latch and drain node. Without mismatch, the thresholds move by 1.6 to
-  6.4 mV against the schematic, and comparator 1 on channel B by 14.4 mV,
-  which is not traced.
-- Decision and step time. The shared nodes are released through the NOR and
-  its inverter 0.1 to 0.2 ns after the tails fall at ss_hot, and the 97 fF line
-  gives the fire line a slow edge through the and2_2-sized driver. A stronger
-  line driver in forswap_ready would shorten both.
-- A line's first firing after a long idle trips apart from the firings that
-  follow it: in the first version of the offset search it read low at the ideal
-  threshold in every phase. In a search a comparator fires once a conversion at
-  most, so the size of this effect against idle time must be measured.
-- Kickback and energy. The flash moves threshold 15 by 14 mV at tt (3.25 mV at
-  ss_hot), and a firing costs 0.79 to 1.19 pJ (Comparator and ladder,
-  "Per-channel StrongARM: kickback and energy").
 
 ## Offset testbench
 
@@ -209,6 +385,10 @@ wall time against 76 to 110 s for the whole array, alone on the machine. The
 mismatch draws follow the netlist, so the cut array's sample n is not the
 whole array's sample n: the sigma over 30 samples is a fresh draw of the same
 statistics.
+
+On the schematic the same command cuts the plain array: the unit instances
+of the schematic netlist carry the unit number in their port names, so
+forswap.units keeps comparators 1, 8 and 15 without a change.
 
 The bench also prints shift15_mv and shift1_mv, the magnitudes of the
 threshold errors of comparators 15 and 1, for the common-mode rows.

@@ -152,3 +152,69 @@ more than two reads still open in one search and printed no figure. **Fix,
 not yet in the bench.** A 2.4 ns firing with 1.7 ns fired gave figures at
 ss_cold in a scratch copy of the bench. The tt, ss_hot and ff_cold figures in
 the comparator note were taken with the 2 ns firing.
+
+## Input stage by position: memory of the previous decision
+
+The first cut of the per-channel StrongARM without tail precharge read
+offsets of either about 0 or about 26 mV at comparators 1 and 15 over the
+samples of cmp_offset at ss_hot (run c1_offset_ss_hot, schematic). Stepping one sample's input up from 350 mV
+kept it low until 380 mV, and stepping it down from 386 mV kept it high down to
+356 mV (dev runs in build/dev/o_V_ss_hot_1). **Cause.** The tails float and recharge through the input devices in
+the reset, so the reset devices also carry the inputs' current, and 0.75 ns
+after the fire line fell the latch still held 0.6 V against 1.1 V and the
+drains 0.36 against 0.48 V. **Fix.** A PMOS equalizer across each latch pair
+and each drain pair, and reset devices of 3u on the drains and 2u on the latch
+nodes. The reset at ss_hot went from 0.55 to 0.32 ns (runs c1_tdec_ss_hot, c1b_tdec_ss_hot).
+
+## Input stage by position: the current-source tail starved its pair
+
+With the current source on the strong pair (candidate 2) the strong input
+carried less than 1 uA 0.1 ns into a firing. **Cause.** The first gate driver
+passed the 0.45 V bias through a PMOS, which cannot pass it. With an NMOS pass
+of 1u the tail gate took 0.3 ns to reach the bias, and the bias node drooped
+while it charged 15 gates. With a 4u pass and 2 pF on the bias node the gate
+was on time, but the tail node floats up to about 0.5 V between firings and
+the limited current needs most of the integration to pull it down. **Not
+fixed.** It is why candidate 2 decides 0.18 to 0.35 ns later than candidate 1
+and was not chosen.
+
+## Input stage by position: firing-charge dummies on the fire line
+
+Dummies of 1u and 2u with their source and drain on the fire line changed the
+held inputs' step after a firing by 0.7 mV out of 12 to 18 mV and cost 80 ps
+of step time, because their channel collapses while the fire line is still
+below 0.3 V and carries only the charge of a device near its threshold.
+cap_cmim capacitors from the fire line to each input cut the kick at the
+decision from 8 and 11 mV to 1.4 and 0.5 mV, but moved the outer thresholds
+further inward (-25 mV at comparator 15), because they push the taps and the
+held inputs before the tails fall and the taps recover more slowly than the
+held inputs. Without any cancellation a flash dropped the held common mode by
+166 mV (run c1b_kick_tt). **Fix.** Full dummies whose source and drain follow
+an inverter on the input's own drain. The common-mode step of a flash is 0.4
+mV at tt and 7.9 mV at ss_hot (runs c1e_kick_tt, c1e_kick_ss_hot). Dummies of
+three quarters of the weak inputs in the middle group left 13.9 mV at ss_hot
+(run cwf_kick_ss_hot), so only the outer group keeps them.
+
+## Input stage by position: a metastable latch read as decided
+
+With the tails on, a latch held metastable sits at 0.48 to 0.58 V, and the
+output NANDs of 2u PMOS against 3u/0.13u NMOS read DP, DN and VALID high at
+every corner. **Cause.** The 0.13u NMOS has a threshold of about 0.45 V at the
+slow corners, so it hardly conducts at the metastable level. A three-stage
+output with a weak first PMOS read low but cost 0.2 to 0.3 ns. **Fix.** NAND
+NMOS of 4u/0.2u, whose threshold is lower, against 1u PMOS (0.3u for VALID).
+The metastable point reads 0.02 to 0.07 V, for 0.13 ns at 5 mV at ss_hot.
+
+## Input stage by position: flash against search (open)
+
+A flash moves threshold 15 by 32 to 34 mV at tt and ss_hot against 5 mV,
+with and without the firing-charge dummies (runs c1b_kick_tt, c1c_kick_tt,
+c1c_kick_ss_hot, cwf_kick_tt, cwf_kick_ss_hot). In the offset bench, comparator 15 on channel A and
+comparator 1 on channel B, which fire together on the same taps, sit 5 to 7
+mV from ideal in opposite directions, while the two searched beside
+comparator 8 sit within 3 mV. Without mismatch, 100 pF on every tap halved
+the outer comparators' error (-15.2 to -7.2 mV at comparator 15 on channel A,
+ss_hot) and ideal hold sources changed it by 3 mV (dev runs s_nom_ss_hot,
+s_tapdec_ss_hot and s_hold_ss_hot in build/dev).
+The kick of the comparators that decide first reaches the taps and the held
+inputs during the integration of the ones still deciding. Not fixed.
