@@ -3,7 +3,8 @@ Forswap ready logic and both decision banks alone, DONE swept across the clock e
 * Calibration runs with an 8 ns clock: a search from an idle array that
 * overruns the next edge, then the flash that follows it. It measures how
 * long DONE follows the leaf decision in a search (lags, ns) and in a flash
-* (lagf), and how long after DONE the mode sample BF falls (lagb). The sweep
+* (lagf), and how long after DONE the mode sample BF falls (lagb). DONE is
+* the fall of SEARCH_N in a search and of FLASH_N in a flash. The sweep
 * then sets, for each edge n, the time at which conversion n is to raise
 * DONE (TAB, ns). Its leaf comparators decide lags or lagf before that, as
 * BFL shows the mode. DONE lands 20 ps apart from 40 ps before to 40 ps
@@ -30,19 +31,15 @@ Forswap ready logic and both decision banks alone, DONE swept across the clock e
 * SUPPLY
 Vdd VDD 0 {vdd}
 
-* CLOCK, CHANNEL AND ENABLE
+* CLOCK AND ENABLE
 * CK is the buffered clock: 50% duty up to edge 16, 45% up to edge 21, then
-* 55%. ODD is the controller's channel, changed tlogic after each rising
-* edge and low before the first edge after EN.
+* 55%.
 Vck50 ck50 0 PULSE(0 1 {tfirst-25p} 50p 50p {0.50*tclk-50p} {tclk})
 Vck45 ck45 0 PULSE(0 1 {tfirst-25p} 50p 50p {0.45*tclk-50p} {tclk})
 Vck55 ck55 0 PULSE(0 1 {tfirst-25p} 50p 50p {0.55*tclk-50p} {tclk})
 Bck ck_src 0 V = vdd*(time<tfirst+16.8*tclk ? v(ck50) : (time<tfirst+21.8*tclk ? v(ck45) : v(ck55)))
 Rck ck_src CK 50
 Cck CK 0 20f
-Vodd odd_src 0 PULSE(0 {vdd} {tfirst+tlogic-25p} 50p 50p {tclk-50p} {2*tclk})
-Rodd odd_src ODD 200
-Codd ODD 0 10f
 Ven en_src 0 PWL(0 0 {ten} 0 {ten+50p} {vdd})
 Ren en_src EN 200
 Cen EN 0 10f
@@ -162,7 +159,7 @@ xc14 CKA14 CKB14 DP14 DN14 VHA VHB TABA TABB BFL standin thr=0.30
 xc15 CKA15 CKB15 DP15 DN15 VHA VHB TABA TABB BFL standin thr=0.35 leaf=1
 
 * READY LOGIC
-xrdy CK ODD EN DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15
+xrdy CK ARM EN DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15
 + DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15
 + CKA1 CKA2 CKA3 CKA4 CKA5 CKA6 CKA7 CKA8 CKA9 CKA10 CKA11 CKA12 CKA13 CKA14 CKA15
 + CKB1 CKB2 CKB3 CKB4 CKB5 CKB6 CKB7 CKB8 CKB9 CKB10 CKB11 CKB12 CKB13 CKB14 CKB15
@@ -216,9 +213,14 @@ Cgb GB 0 20f
 Ccla CLRA 0 20f
 Cclb CLRB 0 20f
 Cbfl BFL 0 20f
+* ARM: the track-phase gates of forswap_th and 20 fF of wire.
+Carm ARM 0 45f
 
-.save v(CK) v(ODD) v(EN) v(GA) v(GB) v(CLRA) v(CLRB) v(BFL)
-+ v(xrdy.go) v(xrdy.done) v(xrdy.idle) v(xrdy.busy) v(xrdy.bf) v(MA) v(MB) v(RANA) v(RANB) v(VHA) v(VHB)
+.save v(CK) v(ARM) v(EN) v(GA) v(GB) v(CLRA) v(CLRB) v(BFL)
++ v(xrdy.go) v(xrdy.goa) v(xrdy.gob) v(xrdy.firea_n) v(xrdy.fireb_n) v(xrdy.search_n) v(xrdy.flash_n) v(xrdy.idle) v(xrdy.busy) v(xrdy.bf)
++ v(MA) v(MB) v(RANA) v(RANB) v(VHA) v(VHB)
++ v(xrdy.v1) v(xrdy.v2) v(xrdy.v3) v(xrdy.v4) v(xrdy.v5) v(xrdy.v6) v(xrdy.v7) v(xrdy.v8)
++ v(xrdy.v9) v(xrdy.v10) v(xrdy.v11) v(xrdy.v12) v(xrdy.v13) v(xrdy.v14) v(xrdy.v15)
 + v(CKA1) v(CKA2) v(CKA3) v(CKA4) v(CKA5) v(CKA6) v(CKA7) v(CKA8) v(CKA9) v(CKA10) v(CKA11) v(CKA12) v(CKA13) v(CKA14) v(CKA15)
 + v(CKB1) v(CKB2) v(CKB3) v(CKB4) v(CKB5) v(CKB6) v(CKB7) v(CKB8) v(CKB9) v(CKB10) v(CKB11) v(CKB12) v(CKB13) v(CKB14) v(CKB15)
 + v(DP1) v(DP2) v(DP3) v(DP4) v(DP5) v(DP6) v(DP7) v(DP8) v(DP9) v(DP10) v(DP11) v(DP12) v(DP13) v(DP14) v(DP15)
@@ -235,8 +237,8 @@ set wr_vecnames
 let half = vdd/2
 let tcal = tfirst+16n
 tran 10p $&tcal 0 20p
-meas tran doneone when v(xrdy.done)=$&half rise=1 td=$&tfirst
-meas tran donetwo when v(xrdy.done)=$&half rise=2 td=$&tfirst
+meas tran doneone when v(xrdy.search_n)=$&half fall=1 td=$&tfirst
+meas tran donetwo when v(xrdy.flash_n)=$&half fall=1 td=$&tfirst
 meas tran busytwo when v(xrdy.bf)=$&half fall=1 td=$&donetwo
 let lagsearch = doneone*1e9-tabcal
 let lagflash = donetwo*1e9-tabflash

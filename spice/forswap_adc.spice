@@ -2,19 +2,22 @@
 .subckt forswap_adc VINP VINN VREFP VREFN CLK EN CODE0 CODE1 CODE2 CODE3 VALID FLASH VDD VSS
 
 * CLOCK AND ENABLE
-* EN stops CLK at the first gate, so nothing toggles in power-down. The
-* clock gate behind it takes its enable through a delay cell: when EN rises
-* while CLK is high, the gate's latch closes on the low enable first, so
-* the first clock pulse is never a runt. EN falling while CLK is high cuts
-* that pulse short, which is harmless because EN low resets every register.
+* The CK path is one nand2 and its driver. ENS, the enable at that gate,
+* changes only while CLK is low, so EN never makes a runt pulse. The latch
+* takes its clock through an and2 with EN, so nothing toggles in
+* power-down, and its input comes through a delay cell: when EN rises
+* while CLK is high, the latch has closed before the enable reaches it. EN
+* falling while CLK is high cuts that pulse short, which is harmless
+* because EN low resets every register.
 xenb ENI EN VDD VSS sg13g2_buf_2
 xenc CKE CLK EN VDD VSS sg13g2_and2_1
 xend END ENI VDD VSS sg13g2_dlygate4sd1_1
-xgate CKG CKE END VDD VSS sg13g2_lgcp_1
-xckb CK CKG VDD VSS sg13g2_buf_8
+xens ENS END CKE ENI VDD VSS sg13g2_dllrq_1
+xgate CKG_N CLK ENS VDD VSS sg13g2_nand2_2
+xckb CK CKG_N VDD VSS sg13g2_inv_8
 
 * TRACK AND HOLD
-xth VINP VINN CK ODD HAP HAN HBP HBN VDD VSS forswap_th
+xth VINP VINN CK ARM HAP HAN HBP HBN VDD VSS forswap_th
 
 * COMPARATOR ARRAY AND LADDER
 xarr CKA1 CKA2 CKA3 CKA4 CKA5 CKA6 CKA7 CKA8 CKA9 CKA10 CKA11 CKA12 CKA13 CKA14 CKA15 CKB1 CKB2 CKB3
@@ -23,7 +26,7 @@ xarr CKA1 CKA2 CKA3 CKA4 CKA5 CKA6 CKA7 CKA8 CKA9 CKA10 CKA11 CKA12 CKA13 CKA14 
 + DN9 DN10 DN11 DN12 DN13 DN14 DN15 VDD VSS forswap_array
 
 * READY LOGIC
-xrdy CK ODD ENI DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15 DN1 DN2 DN3 DN4
+xrdy CK ARM ENI DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15 DN1 DN2 DN3 DN4
 + DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15 CKA1 CKA2 CKA3 CKA4 CKA5 CKA6 CKA7 CKA8 CKA9
 + CKA10 CKA11 CKA12 CKA13 CKA14 CKA15 CKB1 CKB2 CKB3 CKB4 CKB5 CKB6 CKB7 CKB8 CKB9 CKB10 CKB11 CKB12
 + CKB13 CKB14 CKB15 GA GB CLRA CLRB BFL VDD VSS forswap_ready
@@ -130,5 +133,6 @@ cw_dp15 DP15 VSS 8f
 cw_dn15 DN15 VSS 8f
 * Clock to the track-and-hold, the ready logic and the controller's interface
 cw_ck CK VSS 20f
+cw_arm ARM VSS 20f
 cw_odd ODD VSS 20f
 .ends forswap_adc

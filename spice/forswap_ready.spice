@@ -1,5 +1,5 @@
 * Forswap ready logic: start, mode, kill, channel, done, idle and firing
-.subckt forswap_ready CK ODD EN DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15
+.subckt forswap_ready CK ARM EN DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 DP15
 + DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15
 + CKA1 CKA2 CKA3 CKA4 CKA5 CKA6 CKA7 CKA8 CKA9 CKA10 CKA11 CKA12 CKA13 CKA14 CKA15
 + CKB1 CKB2 CKB3 CKB4 CKB5 CKB6 CKB7 CKB8 CKB9 CKB10 CKB11 CKB12 CKB13 CKB14 CKB15
@@ -10,29 +10,34 @@ xckn CKN CK VDD VSS sg13g2_inv_1
 xenn ENN EN VDD VSS sg13g2_inv_1
 
 * ARMED CHANNEL
-xarm ARMA ARMA_N CK ODD EN VDD VSS sg13g2_dfrbp_1
+* Two latches toggle at every rising edge from reset, as the controller's
+* ODD does, so ARM high arms channel B and the first start after EN runs on
+* channel B. ARMM, the master, already holds the channel of the next edge.
+xarmm ARMM ARMQ_N CK EN VDD VSS sg13g2_dllrq_1
+xarms ARMQ ARMM CK EN VDD VSS sg13g2_dlhrq_1
+xarmn ARMQ_N ARMQ VDD VSS sg13g2_inv_1
+* buf_4: the track-phase gates of forswap_th and their wire
+xarm ARM ARMQ VDD VSS sg13g2_buf_4
 
-* NEXT CHANNEL
-* ODDM is the master half of the armed flip-flop. NEXT copies it while no
-* start is pending, so the channel of the coming edge is in the run latch
-* before that edge, and GO waits for no channel logic.
-xoddm ODDM ODD CK EN VDD VSS sg13g2_dllrq_1
-xnext NEXT ODDM PEND EN VDD VSS sg13g2_dllrq_1
-
-* RUN AND LAST CHANNEL
-xrun RUNA NEXT GO EN VDD VSS sg13g2_dllrq_1
-xrunb RUNB RUNA VDD VSS sg13g2_inv_1
-xlast LASTB RUNB GO EN VDD VSS sg13g2_dlhrq_1
-xsame SAME RUNA NEXT VDD VSS sg13g2_xnor2_1
+* NEXT AND LAST CHANNEL
+* NEXTB copies the master while no start is pending, so the channel of a
+* start is known before its edge and held until its GO. LASTB is set by
+* GB and cleared by GA or EN low.
+xnext NEXTB ARMM PEND EN VDD VSS sg13g2_dllrq_1
+xnexta NEXTA NEXTB VDD VSS sg13g2_inv_1
+xlastb LASTB GA ENN LASTA VDD VSS sg13g2_nor3_1
+xlasta LASTA GB LASTB VDD VSS sg13g2_nor2_1
 
 * START
-* A start is pending from the rising edge until its GO, while the next
-* channel differs from the channel of the last GO. The channel alternates,
-* and LASTB resets to channel A because the controller's first ODD is low.
-xdiff DIFF NEXT LASTB VDD VSS sg13g2_xnor2_1
-xdiffe DIFFE DIFF EN VDD VSS sg13g2_and2_1
-xpendn PEND_N CK PEND DIFFE VDD VSS sg13g2_o21ai_1
-xpend PEND PEND_N VDD VSS sg13g2_inv_2
+* A start is due while the next channel differs from the channel of the
+* last GO. It is pending from the rising edge until its own GO.
+xduea DUEA NEXTA LASTB EN VDD VSS sg13g2_and3_1
+xdueb DUEB NEXTB LASTA EN VDD VSS sg13g2_and3_1
+xpendan PENDA_N CK PENDA DUEA VDD VSS sg13g2_o21ai_1
+xpenda PENDA PENDA_N VDD VSS sg13g2_inv_1
+xpendbn PENDB_N CK PENDB DUEB VDD VSS sg13g2_o21ai_1
+xpendb PENDB PENDB_N VDD VSS sg13g2_inv_1
+xpend PEND PENDA_N PENDB_N VDD VSS sg13g2_nand2_1
 
 * MODE
 * BF is transparent while CK is low and holds the sample of the rising edge.
@@ -42,171 +47,173 @@ xpold PENDOLD_N PEND CKN VDD VSS sg13g2_nand2_1
 xbusy BUSY IDLE PENDOLD_N VDD VSS sg13g2_nand2_1
 xbf BF BUSY CK EN VDD VSS sg13g2_dllrq_1
 xbfl BFLI BF GO EN VDD VSS sg13g2_dllrq_1
+* buf_4: fourteen enables, the search end and both banks
 xbflb BFL BFLI VDD VSS sg13g2_buf_4
-xbfln BFLN BFLI VDD VSS sg13g2_inv_1
 
-* RESOLVED
-xu1 UNR1 DP1 DN1 VDD VSS sg13g2_nor2_1
-xu2 UNR2 DP2 DN2 VDD VSS sg13g2_nor2_1
-xu3 UNR3 DP3 DN3 VDD VSS sg13g2_nor2_1
-xu4 UNR4 DP4 DN4 VDD VSS sg13g2_nor2_1
-xu5 UNR5 DP5 DN5 VDD VSS sg13g2_nor2_1
-xu6 UNR6 DP6 DN6 VDD VSS sg13g2_nor2_1
-xu7 UNR7 DP7 DN7 VDD VSS sg13g2_nor2_1
-xu8 UNR8 DP8 DN8 VDD VSS sg13g2_nor2_1
-xu9 UNR9 DP9 DN9 VDD VSS sg13g2_nor2_1
-xu10 UNR10 DP10 DN10 VDD VSS sg13g2_nor2_1
-xu11 UNR11 DP11 DN11 VDD VSS sg13g2_nor2_1
-xu12 UNR12 DP12 DN12 VDD VSS sg13g2_nor2_1
-xu13 UNR13 DP13 DN13 VDD VSS sg13g2_nor2_1
-xu14 UNR14 DP14 DN14 VDD VSS sg13g2_nor2_1
-xu15 UNR15 DP15 DN15 VDD VSS sg13g2_nor2_1
-
-* IDLE
-* QUIET rises once every output is low, READY once the run channel has
-* settled as well. The three gates after the last output falls are the
-* allowance for the comparators' own reset. IDLE also needs GO low and no
-* start being set.
-xq0 QUIET0_N UNR1 UNR2 UNR3 UNR4 VDD VSS sg13g2_nand4_1
-xq1 QUIET1_N UNR5 UNR6 UNR7 UNR8 VDD VSS sg13g2_nand4_1
-xq2 QUIET2_N UNR9 UNR10 UNR11 UNR12 VDD VSS sg13g2_nand4_1
-xq3 QUIET3_N UNR13 UNR14 UNR15 VDD VSS sg13g2_nand3_1
-xr3 READY3_N UNR13 UNR14 UNR15 SAME VDD VSS sg13g2_nand4_1
-xquiet QUIET QUIET0_N QUIET1_N QUIET2_N QUIET3_N VDD VSS sg13g2_nor4_2
-xready READY QUIET0_N QUIET1_N QUIET2_N READY3_N VDD VSS sg13g2_nor4_2
-xidle IDLE QUIET GOQ_N VDD VSS sg13g2_and2_1
+* RESOLVED LINES
+* Stand-in for the comparator's VALID output: each or2 goes once the
+* comparator gives VALID, which has the same polarity.
+xv1 V1 DP1 DN1 VDD VSS sg13g2_or2_1
+xv2 V2 DP2 DN2 VDD VSS sg13g2_or2_1
+xv3 V3 DP3 DN3 VDD VSS sg13g2_or2_1
+xv4 V4 DP4 DN4 VDD VSS sg13g2_or2_1
+xv5 V5 DP5 DN5 VDD VSS sg13g2_or2_1
+xv6 V6 DP6 DN6 VDD VSS sg13g2_or2_1
+xv7 V7 DP7 DN7 VDD VSS sg13g2_or2_1
+xv8 V8 DP8 DN8 VDD VSS sg13g2_or2_1
+xv9 V9 DP9 DN9 VDD VSS sg13g2_or2_1
+xv10 V10 DP10 DN10 VDD VSS sg13g2_or2_1
+xv11 V11 DP11 DN11 VDD VSS sg13g2_or2_1
+xv12 V12 DP12 DN12 VDD VSS sg13g2_or2_1
+xv13 V13 DP13 DN13 VDD VSS sg13g2_or2_1
+xv14 V14 DP14 DN14 VDD VSS sg13g2_or2_1
+xv15 V15 DP15 DN15 VDD VSS sg13g2_or2_1
 
 * DONE
-* A search ends on any leaf, a flash on all fifteen.
-xl0 LEAF0_N DP1 DN1 DP3 DN3 VDD VSS sg13g2_nor4_1
-xl1 LEAF1_N DP5 DN5 DP7 DN7 VDD VSS sg13g2_nor4_1
-xl2 LEAF2_N DP9 DN9 DP11 DN11 VDD VSS sg13g2_nor4_1
-xl3 LEAF3_N DP13 DN13 DP15 DN15 VDD VSS sg13g2_nor4_1
-xleaf LEAF LEAF0_N LEAF1_N LEAF2_N LEAF3_N VDD VSS sg13g2_nand4_1
-xsrch SEARCH_N LEAF BFLN VDD VSS sg13g2_nand2_1
-xall0 ALL0 UNR1 UNR2 UNR3 VDD VSS sg13g2_nor3_1
-xall1 ALL1 UNR4 UNR5 UNR6 VDD VSS sg13g2_nor3_1
-xall2 ALL2 UNR7 UNR8 UNR9 VDD VSS sg13g2_nor3_1
-xall3 ALL3 UNR10 UNR11 UNR12 VDD VSS sg13g2_nor3_1
-xall4 ALL4 UNR13 UNR14 UNR15 VDD VSS sg13g2_nor3_1
-xalla ALLA_N ALL0 ALL1 ALL2 VDD VSS sg13g2_nand3_1
-xallb ALLB_N ALL3 ALL4 VDD VSS sg13g2_nand2_1
-xall ALL ALLA_N ALLB_N VDD VSS sg13g2_nor2_1
-xflash FLASH_N ALL BFLI VDD VSS sg13g2_nand2_1
-xdone DONE SEARCH_N FLASH_N VDD VSS sg13g2_nand2_1
+* A search ends on any leaf and a flash on all fifteen. The two ends go
+* to the GO latches as separate lines, because one DONE would cost a level.
+* In a search never more than four comparators fire, so the flash end
+* needs no mode term.
+xleaf0 LEAF0_N V1 V3 V5 V7 VDD VSS sg13g2_nor4_1
+xleaf1 LEAF1_N V9 V11 V13 V15 VDD VSS sg13g2_nor4_1
+xsearch SEARCH_N LEAF0_N LEAF1_N BFL VDD VSS sg13g2_a21o_1
+xall0 ALL0 V1 V2 V3 V4 VDD VSS sg13g2_and4_1
+xall1 ALL1 V5 V6 V7 V8 VDD VSS sg13g2_and4_1
+xall2 ALL2 V9 V10 V11 V12 VDD VSS sg13g2_and4_1
+xall3 ALL3 V13 V14 V15 VDD VSS sg13g2_and3_1
+xflash FLASH_N ALL0 ALL1 ALL2 ALL3 VDD VSS sg13g2_nand4_1
+
+* IDLE
+xquiet0 QUIET0 V1 V2 V3 V4 VDD VSS sg13g2_nor4_2
+xquiet1 QUIET1 V5 V6 V7 V8 VDD VSS sg13g2_nor4_2
+xquiet2 QUIET2 V9 V10 V11 V12 VDD VSS sg13g2_nor4_2
+xquiet3 QUIET3 V13 V14 V15 GO VDD VSS sg13g2_nor4_2
+xidle IDLE QUIET0 QUIET1 QUIET2 QUIET3 VDD VSS sg13g2_and4_1
 
 * KILL
-* KILLP is a pulse of one delay cell on the falling edge of CK, long
-* enough for GO's latch to flip (about 0.15 ns at tt). It clears GO
-* only while the run channel differs from the armed one, and that ends as
-* soon as GO falls and the run latch takes the pending channel. CLR_N also
-* holds GO clear while EN is low.
+* KILLP is a pulse of one delay cell on the falling edge of CK. It clears
+* the GO of the channel that is not armed, so only a conversion left over
+* from the previous edge is killed.
 xckd CKD CK VDD VSS sg13g2_dlygate4sd2_1
 xckdn CKD_N CKD VDD VSS sg13g2_inv_1
 xkillp KILLP CK CKD_N VDD VSS sg13g2_nor2_1
-xmis MISMATCH RUNA ARMA VDD VSS sg13g2_xor2_1
-xclr CLR_N KILLP MISMATCH ENN VDD VSS sg13g2_a21oi_1
+xkilla KILLA_N KILLP ARMQ ENN VDD VSS sg13g2_a21oi_1
+xkillb KILLB_N KILLP ARMQ_N ENN VDD VSS sg13g2_a21oi_1
 
-* GO LATCH
-* Set by a pending start once the array is ready, cleared by STOP (DONE, the
-* kill or EN low). The clear always wins, and the set is a level, so a killed
-* start is delayed and never dropped.
-xstop STOP SEARCH_N FLASH_N CLR_N VDD VSS sg13g2_nand3_1
-xgoqn GOQ_N PEND READY GOQ VDD VSS sg13g2_a21oi_1
-xgoq GOQ STOP GOQ_N VDD VSS sg13g2_nor2_2
-xgo GO GOQ VDD VSS sg13g2_buf_2
+* GO LATCHES
+* One latch a channel, so the latch that holds is the run channel. The set
+* is a level held until GO rises, and every clear wins: DONE, the kill or EN
+* low. The kill is in the set term too, so a start that meets it waits.
+xseta SETA_N IDLE PENDA KILLA_N VDD VSS sg13g2_nand3_1
+xholda HOLDA_N GOA SEARCH_N FLASH_N KILLA_N VDD VSS sg13g2_nand4_1
+xgoa GOA SETA_N HOLDA_N VDD VSS sg13g2_nand2_2
+xsetb SETB_N IDLE PENDB KILLB_N VDD VSS sg13g2_nand3_1
+xholdb HOLDB_N GOB SEARCH_N FLASH_N KILLB_N VDD VSS sg13g2_nand4_1
+xgob GOB SETB_N HOLDB_N VDD VSS sg13g2_nand2_2
 
-* BANK GATES
-* The fire lines are taken from a copy of the gate (GAF, GBF) that switches
-* with it, so a gate closes one gate delay before its fire lines fall and
-* long before any output resets. Each gate drives 31 bank latches and
-* about 110 fF, so it has its own nand2 and an inv_16 for a 0.1 ns edge at
-* ss_hot; an inv_16 on the shared nand2 slowed the fire lines by 80 ps.
-xgan GA_N GOQ RUNA VDD VSS sg13g2_nand2_2
-xgasn GAS_N GOQ RUNA VDD VSS sg13g2_nand2_2
-xga GA GAS_N VDD VSS sg13g2_inv_16
-xgaf GAF GA_N VDD VSS sg13g2_inv_4
-xgbn GB_N GOQ RUNB VDD VSS sg13g2_nand2_2
-xgbsn GBS_N GOQ RUNB VDD VSS sg13g2_nand2_2
-xgb GB GBS_N VDD VSS sg13g2_inv_16
-xgbf GBF GB_N VDD VSS sg13g2_inv_4
+* GO LINES AND BANK GATES
+* Each latch drives two inv_4, one for the firing gates and one for its
+* bank gate, so the latch sees a light load. The fire lines follow two
+* stages after the gate, so a gate has closed before its fire lines fall.
+* inv_4 on FIREA_N, FIREB_N: fifteen firing gates, about 45 fF
+* inv_16 on GA, GB: 31 bank latches and 20 fF of wire in 0.1 ns
+xfirea FIREA_N GOA VDD VSS sg13g2_inv_4
+xfireb FIREB_N GOB VDD VSS sg13g2_inv_4
+xgan GA_N GOA VDD VSS sg13g2_inv_4
+xgbn GB_N GOB VDD VSS sg13g2_inv_4
+xga GA GA_N VDD VSS sg13g2_inv_16
+xgb GB GB_N VDD VSS sg13g2_inv_16
+xgo GO GA GB VDD VSS sg13g2_or2_1
 
 * BANK CLEARS
 * A bank is cleared from the arming of a start on its channel until its GO,
-* and while EN is low. The clear ends as its gate opens. A decision that
-* comes while it is still high is taken as it falls, because a bank bit is
-* set by a level.
-xnextb NEXTB NEXT VDD VSS sg13g2_inv_1
-xwaita WAITA NEXT GA_N VDD VSS sg13g2_and2_1
-xwaitb WAITB NEXTB GB_N VDD VSS sg13g2_and2_1
-xclran CLRA_N PEND WAITA ENN VDD VSS sg13g2_a21oi_1
+* and while EN is low. A decision that comes while the clear is still high
+* is taken as it falls, because a bank bit is set by a level.
+xclran CLRA_N PENDA FIREA_N ENN VDD VSS sg13g2_a21oi_1
 xclra CLRA CLRA_N VDD VSS sg13g2_inv_8
-xclrbn CLRB_N PEND WAITB ENN VDD VSS sg13g2_a21oi_1
+xclrbn CLRB_N PENDB FIREB_N ENN VDD VSS sg13g2_a21oi_1
 xclrb CLRB CLRB_N VDD VSS sg13g2_inv_8
 
+* ENABLES
+* Each comparator but 8 is enabled by its parent's decision or by a flash.
+xe4 ENABLE4_N DN8 BFL VDD VSS sg13g2_nor2_1
+xe12 ENABLE12_N DP8 BFL VDD VSS sg13g2_nor2_1
+xe2 ENABLE2_N DN4 BFL VDD VSS sg13g2_nor2_1
+xe6 ENABLE6_N DP4 BFL VDD VSS sg13g2_nor2_1
+xe10 ENABLE10_N DN12 BFL VDD VSS sg13g2_nor2_1
+xe14 ENABLE14_N DP12 BFL VDD VSS sg13g2_nor2_1
+xe1 ENABLE1_N DN2 BFL VDD VSS sg13g2_nor2_1
+xe3 ENABLE3_N DP2 BFL VDD VSS sg13g2_nor2_1
+xe5 ENABLE5_N DN6 BFL VDD VSS sg13g2_nor2_1
+xe7 ENABLE7_N DP6 BFL VDD VSS sg13g2_nor2_1
+xe9 ENABLE9_N DN10 BFL VDD VSS sg13g2_nor2_1
+xe11 ENABLE11_N DP10 BFL VDD VSS sg13g2_nor2_1
+xe13 ENABLE13_N DN14 BFL VDD VSS sg13g2_nor2_1
+xe15 ENABLE15_N DP14 BFL VDD VSS sg13g2_nor2_1
+
 * FIRING, CHANNEL A
-* Comparator 8 fires on the gate in both modes; every other comparator on
-* its parent's decision or in a flash.
-xfa8 CKA8_N GAF VDD VSS sg13g2_inv_2
-xfa4 CKA4_N DN8 BFL GAF VDD VSS sg13g2_o21ai_1
-xfa12 CKA12_N DP8 BFL GAF VDD VSS sg13g2_o21ai_1
-xfa2 CKA2_N DN4 BFL GAF VDD VSS sg13g2_o21ai_1
-xfa6 CKA6_N DP4 BFL GAF VDD VSS sg13g2_o21ai_1
-xfa10 CKA10_N DN12 BFL GAF VDD VSS sg13g2_o21ai_1
-xfa14 CKA14_N DP12 BFL GAF VDD VSS sg13g2_o21ai_1
-xfa1 CKA1_N DN2 BFL GAF VDD VSS sg13g2_o21ai_1
-xfa3 CKA3_N DP2 BFL GAF VDD VSS sg13g2_o21ai_1
-xfa5 CKA5_N DN6 BFL GAF VDD VSS sg13g2_o21ai_1
-xfa7 CKA7_N DP6 BFL GAF VDD VSS sg13g2_o21ai_1
-xfa9 CKA9_N DN10 BFL GAF VDD VSS sg13g2_o21ai_1
-xfa11 CKA11_N DP10 BFL GAF VDD VSS sg13g2_o21ai_1
-xfa13 CKA13_N DN14 BFL GAF VDD VSS sg13g2_o21ai_1
-xfa15 CKA15_N DP14 BFL GAF VDD VSS sg13g2_o21ai_1
-xda1 CKA1 CKA1_N VDD VSS sg13g2_inv_4
-xda2 CKA2 CKA2_N VDD VSS sg13g2_inv_4
-xda3 CKA3 CKA3_N VDD VSS sg13g2_inv_4
-xda4 CKA4 CKA4_N VDD VSS sg13g2_inv_4
-xda5 CKA5 CKA5_N VDD VSS sg13g2_inv_4
-xda6 CKA6 CKA6_N VDD VSS sg13g2_inv_4
-xda7 CKA7 CKA7_N VDD VSS sg13g2_inv_4
-xda8 CKA8 CKA8_N VDD VSS sg13g2_inv_4
-xda9 CKA9 CKA9_N VDD VSS sg13g2_inv_4
-xda10 CKA10 CKA10_N VDD VSS sg13g2_inv_4
-xda11 CKA11 CKA11_N VDD VSS sg13g2_inv_4
-xda12 CKA12 CKA12_N VDD VSS sg13g2_inv_4
-xda13 CKA13 CKA13_N VDD VSS sg13g2_inv_4
-xda14 CKA14 CKA14_N VDD VSS sg13g2_inv_4
-xda15 CKA15 CKA15_N VDD VSS sg13g2_inv_4
+* Comparator 8 fires on GO in both modes. Each line has a buf_16 for a
+* 0.1 ns edge on its 105 fF at ss_hot.
+xfa8 GATEA8 FIREA_N VDD VSS sg13g2_inv_1
+xfa4 GATEA4 FIREA_N ENABLE4_N VDD VSS sg13g2_nor2_1
+xfa12 GATEA12 FIREA_N ENABLE12_N VDD VSS sg13g2_nor2_1
+xfa2 GATEA2 FIREA_N ENABLE2_N VDD VSS sg13g2_nor2_1
+xfa6 GATEA6 FIREA_N ENABLE6_N VDD VSS sg13g2_nor2_1
+xfa10 GATEA10 FIREA_N ENABLE10_N VDD VSS sg13g2_nor2_1
+xfa14 GATEA14 FIREA_N ENABLE14_N VDD VSS sg13g2_nor2_1
+xfa1 GATEA1 FIREA_N ENABLE1_N VDD VSS sg13g2_nor2_1
+xfa3 GATEA3 FIREA_N ENABLE3_N VDD VSS sg13g2_nor2_1
+xfa5 GATEA5 FIREA_N ENABLE5_N VDD VSS sg13g2_nor2_1
+xfa7 GATEA7 FIREA_N ENABLE7_N VDD VSS sg13g2_nor2_1
+xfa9 GATEA9 FIREA_N ENABLE9_N VDD VSS sg13g2_nor2_1
+xfa11 GATEA11 FIREA_N ENABLE11_N VDD VSS sg13g2_nor2_1
+xfa13 GATEA13 FIREA_N ENABLE13_N VDD VSS sg13g2_nor2_1
+xfa15 GATEA15 FIREA_N ENABLE15_N VDD VSS sg13g2_nor2_1
+xda1 CKA1 GATEA1 VDD VSS sg13g2_buf_16
+xda2 CKA2 GATEA2 VDD VSS sg13g2_buf_16
+xda3 CKA3 GATEA3 VDD VSS sg13g2_buf_16
+xda4 CKA4 GATEA4 VDD VSS sg13g2_buf_16
+xda5 CKA5 GATEA5 VDD VSS sg13g2_buf_16
+xda6 CKA6 GATEA6 VDD VSS sg13g2_buf_16
+xda7 CKA7 GATEA7 VDD VSS sg13g2_buf_16
+xda8 CKA8 GATEA8 VDD VSS sg13g2_buf_16
+xda9 CKA9 GATEA9 VDD VSS sg13g2_buf_16
+xda10 CKA10 GATEA10 VDD VSS sg13g2_buf_16
+xda11 CKA11 GATEA11 VDD VSS sg13g2_buf_16
+xda12 CKA12 GATEA12 VDD VSS sg13g2_buf_16
+xda13 CKA13 GATEA13 VDD VSS sg13g2_buf_16
+xda14 CKA14 GATEA14 VDD VSS sg13g2_buf_16
+xda15 CKA15 GATEA15 VDD VSS sg13g2_buf_16
 
 * FIRING, CHANNEL B
-xfb8 CKB8_N GBF VDD VSS sg13g2_inv_2
-xfb4 CKB4_N DN8 BFL GBF VDD VSS sg13g2_o21ai_1
-xfb12 CKB12_N DP8 BFL GBF VDD VSS sg13g2_o21ai_1
-xfb2 CKB2_N DN4 BFL GBF VDD VSS sg13g2_o21ai_1
-xfb6 CKB6_N DP4 BFL GBF VDD VSS sg13g2_o21ai_1
-xfb10 CKB10_N DN12 BFL GBF VDD VSS sg13g2_o21ai_1
-xfb14 CKB14_N DP12 BFL GBF VDD VSS sg13g2_o21ai_1
-xfb1 CKB1_N DN2 BFL GBF VDD VSS sg13g2_o21ai_1
-xfb3 CKB3_N DP2 BFL GBF VDD VSS sg13g2_o21ai_1
-xfb5 CKB5_N DN6 BFL GBF VDD VSS sg13g2_o21ai_1
-xfb7 CKB7_N DP6 BFL GBF VDD VSS sg13g2_o21ai_1
-xfb9 CKB9_N DN10 BFL GBF VDD VSS sg13g2_o21ai_1
-xfb11 CKB11_N DP10 BFL GBF VDD VSS sg13g2_o21ai_1
-xfb13 CKB13_N DN14 BFL GBF VDD VSS sg13g2_o21ai_1
-xfb15 CKB15_N DP14 BFL GBF VDD VSS sg13g2_o21ai_1
-xdb1 CKB1 CKB1_N VDD VSS sg13g2_inv_4
-xdb2 CKB2 CKB2_N VDD VSS sg13g2_inv_4
-xdb3 CKB3 CKB3_N VDD VSS sg13g2_inv_4
-xdb4 CKB4 CKB4_N VDD VSS sg13g2_inv_4
-xdb5 CKB5 CKB5_N VDD VSS sg13g2_inv_4
-xdb6 CKB6 CKB6_N VDD VSS sg13g2_inv_4
-xdb7 CKB7 CKB7_N VDD VSS sg13g2_inv_4
-xdb8 CKB8 CKB8_N VDD VSS sg13g2_inv_4
-xdb9 CKB9 CKB9_N VDD VSS sg13g2_inv_4
-xdb10 CKB10 CKB10_N VDD VSS sg13g2_inv_4
-xdb11 CKB11 CKB11_N VDD VSS sg13g2_inv_4
-xdb12 CKB12 CKB12_N VDD VSS sg13g2_inv_4
-xdb13 CKB13 CKB13_N VDD VSS sg13g2_inv_4
-xdb14 CKB14 CKB14_N VDD VSS sg13g2_inv_4
-xdb15 CKB15 CKB15_N VDD VSS sg13g2_inv_4
+xfb8 GATEB8 FIREB_N VDD VSS sg13g2_inv_1
+xfb4 GATEB4 FIREB_N ENABLE4_N VDD VSS sg13g2_nor2_1
+xfb12 GATEB12 FIREB_N ENABLE12_N VDD VSS sg13g2_nor2_1
+xfb2 GATEB2 FIREB_N ENABLE2_N VDD VSS sg13g2_nor2_1
+xfb6 GATEB6 FIREB_N ENABLE6_N VDD VSS sg13g2_nor2_1
+xfb10 GATEB10 FIREB_N ENABLE10_N VDD VSS sg13g2_nor2_1
+xfb14 GATEB14 FIREB_N ENABLE14_N VDD VSS sg13g2_nor2_1
+xfb1 GATEB1 FIREB_N ENABLE1_N VDD VSS sg13g2_nor2_1
+xfb3 GATEB3 FIREB_N ENABLE3_N VDD VSS sg13g2_nor2_1
+xfb5 GATEB5 FIREB_N ENABLE5_N VDD VSS sg13g2_nor2_1
+xfb7 GATEB7 FIREB_N ENABLE7_N VDD VSS sg13g2_nor2_1
+xfb9 GATEB9 FIREB_N ENABLE9_N VDD VSS sg13g2_nor2_1
+xfb11 GATEB11 FIREB_N ENABLE11_N VDD VSS sg13g2_nor2_1
+xfb13 GATEB13 FIREB_N ENABLE13_N VDD VSS sg13g2_nor2_1
+xfb15 GATEB15 FIREB_N ENABLE15_N VDD VSS sg13g2_nor2_1
+xdb1 CKB1 GATEB1 VDD VSS sg13g2_buf_16
+xdb2 CKB2 GATEB2 VDD VSS sg13g2_buf_16
+xdb3 CKB3 GATEB3 VDD VSS sg13g2_buf_16
+xdb4 CKB4 GATEB4 VDD VSS sg13g2_buf_16
+xdb5 CKB5 GATEB5 VDD VSS sg13g2_buf_16
+xdb6 CKB6 GATEB6 VDD VSS sg13g2_buf_16
+xdb7 CKB7 GATEB7 VDD VSS sg13g2_buf_16
+xdb8 CKB8 GATEB8 VDD VSS sg13g2_buf_16
+xdb9 CKB9 GATEB9 VDD VSS sg13g2_buf_16
+xdb10 CKB10 GATEB10 VDD VSS sg13g2_buf_16
+xdb11 CKB11 GATEB11 VDD VSS sg13g2_buf_16
+xdb12 CKB12 GATEB12 VDD VSS sg13g2_buf_16
+xdb13 CKB13 GATEB13 VDD VSS sg13g2_buf_16
+xdb14 CKB14 GATEB14 VDD VSS sg13g2_buf_16
+xdb15 CKB15 GATEB15 VDD VSS sg13g2_buf_16
 .ends forswap_ready

@@ -274,8 +274,10 @@ def loop_events(first_channel="b", path=((8, "n"), (4, "p"), (6, "n"), (5, "n"))
     ns = 1e-9
     e = {"clk": [(3.025 * ns, 1), (4.275 * ns, 0), (5.525 * ns, 1), (10.525 * ns, 0)],
          "ck": [(3.31 * ns, 1), (4.52 * ns, 0), (5.8 * ns, 1), (10.77 * ns, 0)],
-         "xrdy.go": [(3.78 * ns, 1), (6.75 * ns, 0), (7.95 * ns, 1), (9.26 * ns, 0)],
-         "xrdy.done": [(6.55 * ns, 1), (7.12 * ns, 0), (9.07 * ns, 1), (9.9 * ns, 0)],
+         f"xrdy.go{first_channel}": [(3.78 * ns, 1), (6.75 * ns, 0)],
+         f"xrdy.go{'a' if first_channel == 'b' else 'b'}": [(7.95 * ns, 1), (9.26 * ns, 0)],
+         "xrdy.search_n": [(-ns, 1), (6.55 * ns, 0), (7.12 * ns, 1)],
+         "xrdy.flash_n": [(-ns, 1), (9.07 * ns, 0), (9.9 * ns, 1)],
          "xrdy.idle": [(3.63 * ns, 0), (10.2 * ns, 1)]}
     other = "a" if first_channel == "b" else "b"
     gate, other_gate = f"g{first_channel}", f"g{other}"
@@ -315,7 +317,7 @@ def test_loop_segments_need_one_decision_a_comparator():
 
 def test_loop_segments_need_the_flash():
     events = loop_events()
-    events["xrdy.go"] = events["xrdy.go"][:2]
+    events["xrdy.goa"] = []
     with pytest.raises(model.ModelError):
         model.loop_segments(table_of(events, model.loop_saved(), 13e-9), VDD)
 
@@ -324,7 +326,8 @@ def converter_events(modes):
     """One conversion a 4 ns edge: a search is done 3.5 ns after its pin, a flash 5.5 ns after, a
     killed one has no DONE. Each GO rises 0.6 ns after the pin or 1.2 ns after the last GO fell."""
     ns = 1e-9
-    e = {"clk": [], "xadc.ck": [], "xadc.xrdy.go": [], "xadc.xrdy.done": [], "xadc.bfl": []}
+    e = {"clk": [], "xadc.ck": [], "xadc.xrdy.go": [], "xadc.xrdy.search_n": [(-ns, 1)],
+         "xadc.xrdy.flash_n": [(-ns, 1)], "xadc.bfl": []}
     off = 0.0
     for index, mode in enumerate(modes):
         pin = (60 + 4 * index) * ns + 25e-12
@@ -334,7 +337,7 @@ def converter_events(modes):
         e["xadc.bfl"] += [(go - 0.2 * ns, 1 if mode == "flash" else 0)]
         end = pin + (3.5 if mode == "search" else 5.5) * ns
         if mode != "killed":
-            e["xadc.xrdy.done"] += [(end, 1), (end + 0.5 * ns, 0)]
+            e[f"xadc.xrdy.{mode}_n"] += [(end, 0), (end + 0.5 * ns, 1)]
         off = end + 0.2 * ns
         e["xadc.xrdy.go"] += [(go, 1), (off, 0)]
     return e

@@ -36,10 +36,12 @@ def run(held, edges=8, spoil=None):
     t = np.arange(0, FIRST + (edges + 1) * PERIOD, STEP)
     w = {name: np.zeros_like(t) for name in ready.needed_columns()}
     w["time"] = t
+    w["xrdy.search_n"] += VDD
+    w["xrdy.flash_n"] += VDD
     starts = [FIRST + n * PERIOD for n in range(edges + 1)]
     w["ck"] = sum(pulse(t, s, s + PERIOD / 2) for s in starts)
     w["en"] = level(t, [(2e-9, VDD)])
-    w["odd"] = level(t, [(s + 0.3e-9, VDD * ((n + 1) % 2)) for n, s in enumerate(starts)])
+    w["arm"] = level(t, [(s + 0.3e-9, VDD * ((n + 1) % 2)) for n, s in enumerate(starts)])
     for bank in "ab":
         w[f"clr{bank}"] = level(t, [(0, VDD), (2e-9, 0)], VDD)
     w["vha"] = level(t, [(s - 0.4e-9, held[n]) for n, s in enumerate(starts) if n % 2])
@@ -48,7 +50,7 @@ def run(held, edges=8, spoil=None):
     for n, s in enumerate(starts[:edges]):
         bank = "a" if n % 2 else "b"
         times = {"go_on": s + 0.4e-9, "gate_on": s + 0.5e-9, "fire": 0.6e-9, "decide": 0.25e-9,
-                 "go_gate": 0.1e-9, "gate_fire": 0.1e-9, "reset": 0.15e-9}
+                 "go_gate": 0.1e-9, "gate_fire": 0.1e-9, "reset": 0.15e-9, "resolve": 0.05e-9}
         if spoil:
             spoil("times", n, times)
         path = ready.search_path(held[n])
@@ -63,12 +65,14 @@ def run(held, edges=8, spoil=None):
         gate_off = go_off + times["go_gate"]
         fire_off = gate_off + times["gate_fire"]
         w["xrdy.go"] += pulse(t, times["go_on"], go_off)
-        w["xrdy.done"] += pulse(t, done, fire_off + times["reset"] + 0.05e-9)
+        w[f"xrdy.go{bank}"] += pulse(t, times["go_on"], go_off)
+        w["xrdy.search_n"] -= pulse(t, done, fire_off + times["reset"] + 0.05e-9)
         w[f"g{bank}"] += pulse(t, times["gate_on"], gate_off)
         out_off = fire_off + times["reset"]
         for k, side, on, decided in decisions:
             w[f"ck{bank}{k}"] += pulse(t, on, fire_off)
             w[f"d{side}{k}"] += pulse(t, decided, out_off)
+            w[f"xrdy.v{k}"] += pulse(t, decided + times["resolve"], out_off + times["resolve"])
             bank_bits.setdefault(bank, []).append((f"{side}{bank}{k}", decided, s + 2 * PERIOD + 0.15e-9))
         w["xrdy.idle"] += pulse(t, out_off + 0.3e-9, s + PERIOD + 0.4e-9) if n + 1 < edges else 0
         bank_bits.setdefault(bank, []).append((f"ran{bank}", times["gate_on"], s + 2 * PERIOD + 0.15e-9))
@@ -104,6 +108,14 @@ def test_clean_searches_pass():
     assert figures["flash_conversions"] == 0
     assert figures["gate_margin_ns"] == pytest.approx(0.21, abs=0.01)
     assert figures["ck_to_fire_ns"] == pytest.approx(0.6, abs=0.01)
+    assert figures["go_to_fire_ns"] == pytest.approx(0.2, abs=0.01)
+    assert figures["resolve_gate_ns"] == pytest.approx(0.05, abs=0.01)
+    assert figures["search_valid_to_done_ns"] == pytest.approx(0.05, abs=0.01)
+    assert figures["done_to_go_ns"] == pytest.approx(0.05, abs=0.01)
+    assert figures["go_to_gate_ns"] == pytest.approx(0.1, abs=0.01)
+    assert figures["gate_to_fire_low_ns"] == pytest.approx(0.1, abs=0.01)
+    assert figures["outputs_low_to_idle_ns"] == pytest.approx(0.25, abs=0.01)
+    assert figures["ck_to_arm_ns"] == pytest.approx(0.3, abs=0.01)
 
 
 def test_gate_closing_after_outputs_fall_fails():
@@ -114,6 +126,25 @@ def test_gate_closing_after_outputs_fall_fails():
     found, figures = failures(run(HELD, spoil=late_gate))
     assert any("before gate" in f for f in found)
     assert figures["gate_margin_ns"] < 0
+
+
+def test_fire_line_falling_before_its_gate_fails():
+    def early_fire(kind, n, times):
+        if kind == "times" and n == 4:
+            times["go_gate"] = 0.2e-9
+            times["gate_fire"] = -0.1e-9
+    found, figures = failures(run(HELD, spoil=early_fire))
+    assert any("a fire line falls before gate" in f for f in found)
+    assert figures["gate_margin_ns"] > 0
+
+
+def test_armed_channel_that_does_not_alternate_fails():
+    def stuck(kind, n, w):
+        if kind == "waves":
+            t = w["time"]
+            w["arm"] = np.where(t > FIRST + 3 * PERIOD + 0.2e-9, VDD, w["arm"])
+    found, _ = failures(run(HELD, spoil=stuck))
+    assert any("ARM is not" in f for f in found)
 
 
 def test_second_go_for_one_start_fails():

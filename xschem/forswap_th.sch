@@ -7,29 +7,29 @@ E {}
 C {ipin.sym} -600 0 0 0 {name=p0 lab=VINP}
 C {ipin.sym} -600 20 0 0 {name=p1 lab=VINN}
 C {ipin.sym} -600 40 0 0 {name=p2 lab=CK}
-C {ipin.sym} -600 60 0 0 {name=p3 lab=ODD}
+C {ipin.sym} -600 60 0 0 {name=p3 lab=ARM}
 C {opin.sym} -600 80 0 0 {name=p4 lab=HAP}
 C {opin.sym} -600 100 0 0 {name=p5 lab=HAN}
 C {opin.sym} -600 120 0 0 {name=p6 lab=HBP}
 C {opin.sym} -600 140 0 0 {name=p7 lab=HBN}
 C {iopin.sym} -600 160 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -600 180 0 0 {name=p9 lab=VSS}
-T {CK reaches the sampling edge through one NOR, so ODD may toggle while CK is high.} -400 100 0 0 0.3 0.3 {}
+T {CK reaches the sampling edge through one NOR, so ARM may toggle while CK is high.} -400 100 0 0 0.3 0.3 {}
 T {The switches have no dummies. The bootstrapped NMOS charge barely depends on the signal, and half-size dummies driven from logic levels raised the signal-dependent pedestal in simulation.} 0 1450 0 0 0.3 0.3 {}
 T {GROUND lags HOLD by two stages. The bottom plates stay grounded until the boosted gates rise, and at the sampling edge they are grounded only after the gates have fallen, which keeps the input from being shorted.} -400 1250 0 0 0.3 0.3 {}
 T {TOP is the n-well of every PMOS whose terminals rise above VDD.} 1600 1450 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 300 0 0 {name=MODDP l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.3808p ad=0.3808p ps=2.92u pd=2.92u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -380 330 0 0 {name=l1 sig_type=std_logic lab=ODD_BAR}
-C {lab_pin.sym} -420 300 0 0 {name=l2 sig_type=std_logic lab=ODD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 300 0 0 {name=MARMP l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.3808p ad=0.3808p ps=2.92u pd=2.92u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -380 330 0 0 {name=l1 sig_type=std_logic lab=ARM_BAR}
+C {lab_pin.sym} -420 300 0 0 {name=l2 sig_type=std_logic lab=ARM}
 C {lab_pin.sym} -380 270 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -380 300 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {1.12u/0.13u: ODD inverter} -360 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 400 0 0 {name=MODDN l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.2516p ad=0.2516p ps=2.16u pd=2.16u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -380 370 0 0 {name=l5 sig_type=std_logic lab=ODD_BAR}
-C {lab_pin.sym} -420 400 0 0 {name=l6 sig_type=std_logic lab=ODD}
+T {1.12u/0.13u: ARM inverter} -360 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 400 0 0 {name=MARMN l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.2516p ad=0.2516p ps=2.16u pd=2.16u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -380 370 0 0 {name=l5 sig_type=std_logic lab=ARM_BAR}
+C {lab_pin.sym} -420 400 0 0 {name=l6 sig_type=std_logic lab=ARM}
 C {lab_pin.sym} -380 430 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -380 400 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {0.74u/0.13u: ODD inverter} -360 390 0 0 0.2 0.2 {}
+T {0.74u/0.13u: ARM inverter} -360 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 300 0 0 {name=MNOR1A l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -80 330 0 0 {name=l9 sig_type=std_logic lab=NOR_A}
 C {lab_pin.sym} -120 300 0 0 {name=l10 sig_type=std_logic lab=CK}
@@ -38,7 +38,7 @@ C {lab_pin.sym} -80 300 0 0 {name=l12 sig_type=std_logic lab=VDD}
 T {10u/0.13u: series pair, 3 times the NMOS} -60 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 200 0 0 {name=MNOR2A l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -80 230 0 0 {name=l13 sig_type=std_logic lab=TRACK_A}
-C {lab_pin.sym} -120 200 0 0 {name=l14 sig_type=std_logic lab=ODD_BAR}
+C {lab_pin.sym} -120 200 0 0 {name=l14 sig_type=std_logic lab=ARM_BAR}
 C {lab_pin.sym} -80 170 0 0 {name=l15 sig_type=std_logic lab=NOR_A}
 C {lab_pin.sym} -80 200 0 0 {name=l16 sig_type=std_logic lab=VDD}
 T {10u/0.13u: series pair, 3 times the NMOS} -60 190 0 0 0.2 0.2 {}
@@ -47,10 +47,10 @@ C {lab_pin.sym} -80 370 0 0 {name=l17 sig_type=std_logic lab=TRACK_A}
 C {lab_pin.sym} -120 400 0 0 {name=l18 sig_type=std_logic lab=CK}
 C {lab_pin.sym} -80 430 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 400 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {3u/0.13u: track phase from CK and ODD} -60 390 0 0 0.2 0.2 {}
+T {3u/0.13u: track phase from CK and ARM} -60 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 50 400 0 0 {name=MNOR4A l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 70 370 0 0 {name=l21 sig_type=std_logic lab=TRACK_A}
-C {lab_pin.sym} 30 400 0 0 {name=l22 sig_type=std_logic lab=ODD_BAR}
+C {lab_pin.sym} 30 400 0 0 {name=l22 sig_type=std_logic lab=ARM_BAR}
 C {lab_pin.sym} 70 430 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 70 400 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 550 0 0 {name=MDRV1A l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 220 270 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 300 0 0 {name=l52 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MNOR2B l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 230 0 0 {name=l53 sig_type=std_logic lab=TRACK_B}
-C {lab_pin.sym} 180 200 0 0 {name=l54 sig_type=std_logic lab=ODD}
+C {lab_pin.sym} 180 200 0 0 {name=l54 sig_type=std_logic lab=ARM}
 C {lab_pin.sym} 220 170 0 0 {name=l55 sig_type=std_logic lab=NOR_B}
 C {lab_pin.sym} 220 200 0 0 {name=l56 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MNOR3B l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 220 430 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 400 0 0 {name=l60 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 400 0 0 {name=MNOR4B l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 370 370 0 0 {name=l61 sig_type=std_logic lab=TRACK_B}
-C {lab_pin.sym} 330 400 0 0 {name=l62 sig_type=std_logic lab=ODD}
+C {lab_pin.sym} 330 400 0 0 {name=l62 sig_type=std_logic lab=ARM}
 C {lab_pin.sym} 370 430 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 370 400 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 550 0 0 {name=MDRV1B l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

@@ -399,8 +399,9 @@ CLOCK_CELLS = """\
 xenb ENI EN VDD VSS sg13g2_buf_2
 xenc CKE CLK EN VDD VSS sg13g2_and2_1
 xend END ENI VDD VSS sg13g2_dlygate4sd1_1
-xgate CKG CKE END VDD VSS sg13g2_lgcp_1
-xckb CK CKG VDD VSS sg13g2_buf_8
+xens ENS END CKE ENI VDD VSS sg13g2_dllrq_1
+xgate CKG_N CLK ENS VDD VSS sg13g2_nand2_2
+xckb CK CKG_N VDD VSS sg13g2_inv_8
 """
 
 
@@ -409,7 +410,7 @@ def numbered(prefix):
 
 
 def loop_saved():
-    nodes = ["clk", "ck", "odd", "xrdy.go", "xrdy.done", "xrdy.idle", "ga", "gb"]
+    nodes = ["clk", "ck", "arm", "xrdy.goa", "xrdy.gob", "xrdy.search_n", "xrdy.flash_n", "xrdy.idle", "ga", "gb"]
     nodes += [f"ck{c}{k}" for c in CHANNELS for k in COMPARATORS]
     nodes += [f"{side}{k}" for side in ("dp", "dn") for k in COMPARATORS]
     nodes += [f"{side}{c}{k}" for side in ("p", "n") for c in CHANNELS for k in COMPARATORS]
@@ -424,7 +425,6 @@ def loop_deck(header, netlist, kit, vdd, vcm):
     clock = [(0, 0), (LOOP_FIRST, 0), (LOOP_FIRST + 50e-12, vdd), (LOOP_FIRST + LOOP_HIGH[0], vdd),
              (LOOP_FIRST + LOOP_HIGH[0] + 50e-12, 0), (second, 0), (second + 50e-12, vdd),
              (second + LOOP_HIGH[1], vdd), (second + LOOP_HIGH[1] + 50e-12, 0)]
-    odd = [(0, 0), (LOOP_FIRST + 1e-9, 0), (LOOP_FIRST + 1e-9 + 50e-12, vdd)]
 
     def pwl(points):
         return "PWL(" + " ".join(f"{t * 1e9:.4f}n {v:.4f}" for t, v in points) + ")"
@@ -436,11 +436,9 @@ def loop_deck(header, netlist, kit, vdd, vcm):
              "Vrp VRP_S 0 {vrefp}", "Rrp VRP_S VREFP 25", "Vrn VRN_S 0 {vrefn}", "Rrn VRN_S VREFN 25",
              "* The ladder is enabled from the start, so it has settled by the first edge.",
              "Vladder LADDER_EN 0 {vdd}", "",
-             "* CLOCK, ENABLE AND CHANNEL",
+             "* CLOCK AND ENABLE",
              f"Vclk CLK_S 0 {pwl(clock)}", "Rclk CLK_S CLK 50",
-             "Ven EN_S 0 PWL(0 0 1n 0 1.05n {vdd})", "Ren EN_S EN 50",
-             "* ODD changes 1 ns after the first edge, as the controller's output does after tlogic.",
-             f"Vodd ODD_S 0 {pwl(odd)}", "Rodd ODD_S ODD 200", "",
+             "Ven EN_S 0 PWL(0 0 1n 0 1.05n {vdd})", "Ren EN_S EN 50", "",
              CLOCK_CELLS, "* HELD INPUTS"]
     for channel, level in LOOP_LEVELS.items():
         for side, sign in (("P", 1), ("N", -1)):
@@ -451,12 +449,12 @@ def loop_deck(header, netlist, kit, vdd, vcm):
     dp, dn = numbered("DP"), numbered("DN")
     lines += ["", "* ARRAY, READY LOGIC AND BANKS",
               f"xarr {fire} HAP HAN HBP HBN VREFP VREFN LADDER_EN {dp} {dn} VDD VSS forswap_array",
-              f"xrdy CK ODD ENI {dp} {dn} {fire} GA GB CLRA CLRB BFL VDD VSS forswap_ready",
+              f"xrdy CK ARM ENI {dp} {dn} {fire} GA GB CLRA CLRB BFL VDD VSS forswap_ready",
               f"xbanka GA CLRA BFL {dp} {dn} {numbered('PA')} {numbered('NA')} MA RANA VDD VSS forswap_bank",
               f"xbankb GB CLRB BFL {dp} {dn} {numbered('PB')} {numbered('NB')} MB RANB VDD VSS forswap_bank",
               "", "* WIRE LOADS, as in forswap_adc"]
     lines += [f"cw_{node.lower()} {node} VSS 8f" for node in (fire + " " + dp + " " + dn).split()]
-    lines += ["cw_ck CK VSS 20f", "cw_odd ODD VSS 20f", "",
+    lines += ["cw_ck CK VSS 20f", "cw_arm ARM VSS 20f", "",
               f".tran 50p {(LOOP_FIRST + LOOP_END) * 1e9:.4f}n",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(f"v({n})" for n in loop_saved()),
@@ -471,6 +469,21 @@ def first_after(times, after, before=None):
     if before is not None:
         later = later[later < before]
     return float(later[0]) if len(later) else None
+
+
+def with_done(table, prefix, vdd):
+    """forswap_ready has no DONE node: a search and a flash end on separate active-low lines.
+    DONE is taken as the first of the two."""
+    table = dict(table)
+    table[f"{prefix}done"] = vdd - np.minimum(table[f"{prefix}search_n"], table[f"{prefix}flash_n"])
+    return table
+
+
+def with_go_latch(table, prefix):
+    """GO read at the latches of both channels, ahead of the drivers that the fire lines share."""
+    table = dict(table)
+    table[f"{prefix}golatch"] = np.maximum(table[f"{prefix}goa"], table[f"{prefix}gob"])
+    return table
 
 
 class LoopReading:
@@ -498,10 +511,10 @@ class LoopReading:
 
 def loop_segments(table, vdd):
     """Segment delays of the search and the flash, each at half the supply."""
-    r = LoopReading(table, vdd)
+    r = LoopReading(with_go_latch(with_done(table, "xrdy.", vdd), "xrdy."), vdd)
     pin = r.rise("clk", LOOP_FIRST - 0.1e-9)
     ck = r.rise("ck", pin)
-    go = r.rise("xrdy.go", ck)
+    go = r.rise("xrdy.golatch", ck)
     fired = {c: first_after(r.rises(f"ck{c}8"), go, go + 2e-9) for c in CHANNELS}
     if sum(v is not None for v in fired.values()) != 1:
         raise ModelError("loop bench: the search did not fire comparator 8 on exactly one channel")
@@ -528,14 +541,14 @@ def loop_segments(table, vdd):
         fire_time = r.rise(f"ck{channel}{k}", decided - 0.1e-9, decided + 2e-9, f"fire line {k}")
         gates.append(fire_time - decided)
     done = r.rise("xrdy.done", decided - 0.1e-9, decided + 2e-9, "DONE of the search")
-    go_off = r.fall("xrdy.go", done)
+    go_off = r.fall("xrdy.golatch", done)
     gate = "ga" if channel == "a" else "gb"
     seg.update({"gate_delay": float(np.mean(gates)), "done_search": done - decided, "go_fall": go_off - done,
                 "bank_close": r.fall(gate, go_off - 0.1e-9) - go_off, "bank_delay": float(np.mean(latches)),
                 "search_pin_to_done": done - pin})
 
     # flash that waited for the search
-    flash_go = r.rise("xrdy.go", go_off)
+    flash_go = r.rise("xrdy.golatch", go_off)
     other = "b" if channel == "a" else "a"
     # Comparator 8 fires on the gate itself, as in a search, and the rest through their firing gates.
     fires = [r.rise(f"ck{other}{j}", flash_go - 0.05e-9, flash_go + 2e-9, f"flash fire line {j}") for j in COMPARATORS if j != 8]
@@ -548,7 +561,7 @@ def loop_segments(table, vdd):
             raise ModelError(f"loop bench: comparator {j} of the flash gave no single decision")
         decisions.append(times[0])
     flash_done = r.rise("xrdy.done", max(decisions) - 0.1e-9, max(decisions) + 2e-9, "DONE of the flash")
-    flash_off = r.fall("xrdy.go", flash_done)
+    flash_off = r.fall("xrdy.golatch", flash_done)
     seg.update({"restart_delay": flash_go - go_off, "fire_flash": float(np.mean(fires)) - flash_go,
                 "done_flash": flash_done - max(decisions),
                 "idle_delay": r.rise("xrdy.idle", flash_off) - flash_off})
@@ -720,8 +733,8 @@ AGREE_EDGES = 8
 AGREE_AMPLITUDE = 0.195  # each side, as adc_power
 AGREE_FREQUENCY = 7 / (16 * TCLK)
 AGREE_SINE_START = AGREE_FIRST - 2 * TCLK
-AGREE_SAVED = ["clk", "vinp_s", "vinn_s", "xadc.ck", "xadc.xrdy.go", "xadc.xrdy.done", "xadc.bfl",
-               "valid", "flash"] + [f"code{b}" for b in range(4)]
+AGREE_SAVED = ["clk", "vinp_s", "vinn_s", "xadc.ck", "xadc.xrdy.go", "xadc.xrdy.search_n", "xadc.xrdy.flash_n",
+               "xadc.bfl", "valid", "flash"] + [f"code{b}" for b in range(4)]
 
 
 def converter_deck(header, netlist, kit, root, vdd):
@@ -736,7 +749,7 @@ def converter_deck(header, netlist, kit, root, vdd):
 def converter_searches(table, vdd):
     """Each pin edge's conversion in the transistor run: its GO, mode and CLK pin to DONE. A
     conversion killed before DONE has no search time."""
-    r = LoopReading(table, vdd)
+    r = LoopReading(with_done(table, "xadc.xrdy.", vdd), vdd)
     pins = r.rises("clk")
     if len(pins) < AGREE_EDGES:
         raise ModelError(f"converter run: {len(pins)} clock edges, {AGREE_EDGES} planned")

@@ -18,7 +18,11 @@ MODE_EARLY = 300e-12  # BUSY falling from this long before an edge ...
 MODE_LATE = 150e-12   # ... to this long after it counts towards both mode outcomes
 LOOKBACK = 1.5e-9     # an array quiet this long before an edge is idle at it
 RACE = 30e-12         # a decision this close to the gate closing may go either way
-AFTER = 0.4e-9        # time after GO falls in which the gate and fire lines fall
+AFTER = 0.8e-9        # time after GO falls in which the gate and fire lines fall
+SETTLE = 50e-12       # ARM must have settled this long before a falling edge
+FLASH_CYCLE = ("go_to_fire_ns", "decision_ns", "resolve_gate_ns", "flash_valid_to_done_ns", "done_to_go_ns",
+               "go_to_gate_ns", "gate_to_fire_low_ns", "fire_low_to_outputs_low_ns", "outputs_low_to_idle_ns",
+               "idle_to_go_ns")
 DUTIES = (45, 50, 55)
 
 
@@ -38,10 +42,11 @@ def search_path(held):
 
 
 def needed_columns():
-    names = ["time", "ck", "odd", "en", "ga", "gb", "clra", "clrb", "bfl", "xrdy.go", "xrdy.done",
-             "xrdy.idle", "xrdy.busy", "ma", "mb", "rana", "ranb", "vha", "vhb"]
+    names = ["time", "ck", "arm", "en", "ga", "gb", "clra", "clrb", "bfl", "xrdy.go", "xrdy.goa", "xrdy.gob",
+             "xrdy.firea_n", "xrdy.fireb_n",
+             "xrdy.search_n", "xrdy.flash_n", "xrdy.idle", "xrdy.busy", "ma", "mb", "rana", "ranb", "vha", "vhb"]
     for k in ROWS:
-        names += [f"cka{k}", f"ckb{k}", f"dp{k}", f"dn{k}"]
+        names += [f"cka{k}", f"ckb{k}", f"dp{k}", f"dn{k}", f"xrdy.v{k}"]
         names += [f"pa{k}", f"na{k}", f"pb{k}", f"nb{k}"]
     return names
 
@@ -64,8 +69,10 @@ class Conversion:
 
 class Bench:
     def __init__(self, table, vdd):
-        self.w = table
+        self.w = dict(table)
         self.vdd = vdd
+        # DONE is the first of the two ends, each active low at the GO latches
+        self.w["done"] = vdd - np.minimum(table["xrdy.search_n"], table["xrdy.flash_n"])
         self.t = table["time"]
         self.failures = []
         self.figures = {}
@@ -114,9 +121,31 @@ class Bench:
         for n, edge in enumerate(usable):
             fall = falls[falls > edge]
             duty = int(round(100 * (fall[0] - edge) / period)) if len(fall) else 0
-            channel = "a" if self.high("odd", edge - 60e-12) else "b"
+            channel = "a" if self.high("arm", edge - 60e-12) else "b"
             found.append(Conversion(n, float(edge), channel, duty))
+        self.armed(usable)
         return found
+
+    def armed(self, usable):
+        """ARM must follow the controller's ODD: low from EN, then toggled by every rising edge and
+        settled before the falling edge, where forswap_th opens a track phase."""
+        if self.high("arm", usable[0] - 60e-12):
+            self.fail("ARM high before the first edge after EN")
+        for n, edge in enumerate(usable):
+            fall = self.falls[self.falls > edge]
+            if not len(fall):
+                continue
+            following = self.rises[self.rises > edge]
+            end = following[0] if len(following) else self.t[-1]
+            sel = (self.t >= fall[0] - SETTLE) & (self.t <= end - 60e-12)
+            want = n % 2 == 0
+            seen = self.w["arm"][sel] > self.vdd / 2
+            if not np.all(seen == want):
+                self.fail(f"edge {n}: ARM is not {int(want)} from {SETTLE * 1e12:.0f} ps before the falling edge "
+                          "to the next rising edge")
+            settled = self.cross("arm", self.vdd / 2, want, edge - 60e-12, fall[0])
+            if settled is not None:
+                self.worst("ck_to_arm_ns", (settled - edge) * 1e9)
 
     def follow(self, conversions):
         half = self.vdd / 2
@@ -130,9 +159,13 @@ class Bench:
         if extra > 0:
             self.fail(f"{extra} GO pulses more than starts")
         for c, rise in zip(conversions, go_on):
-            c.go_on = float(rise)
             after = go_off[go_off > rise]
-            c.go_off = float(after[0]) if len(after) else None
+            line = f"xrdy.go{c.channel}"
+            c.go_on = self.cross(line, half, True, rise - 0.8e-9, rise + 50e-12)
+            c.go_off = self.cross(line, half, False, rise, after[0] + 50e-12) if len(after) else None
+            if c.go_on is None:
+                self.fail(f"start {c.index}: GO{c.channel.upper()} does not rise with GO")
+                c.go_on = float(rise)
             newer = self.rises[c.index + 2] if c.index + 2 < len(self.rises) else self.t[-1]
             if not c.start < c.go_on < newer:
                 self.fail(f"start {c.index} at {c.start * 1e9:.3f} ns: its GO at {c.go_on * 1e9:.3f} ns "
@@ -145,7 +178,7 @@ class Bench:
         on, off = c.go_on, c.go_off
         own, other = ("a", "b") if c.channel == "a" else ("b", "a")
         c.flash = self.high("bfl", (on + off) / 2)
-        c.done = self.cross("xrdy.done", half, True, on, off)
+        c.done = self.cross("done", half, True, on, off)
         falls = crossings(self.t, self.w["xrdy.busy"], half, False) - c.start
         c.mode_race = bool(np.any((falls >= -MODE_EARLY) & (falls <= MODE_LATE)))
 
@@ -224,7 +257,7 @@ class Bench:
         else:
             if min(fire_falls) <= shut:
                 self.fail(f"start {c.index}: a fire line falls before gate {own.upper()} closes")
-            self.worst("go_to_fire_ns", (max(fire_falls) - off) * 1e9)
+            self.worst("gate_to_fire_low_ns", (max(fire_falls) - shut) * 1e9)
         self.worst("go_to_gate_ns", (shut - off) * 1e9)
         resets = []
         for k, (side, _) in c.decisions.items():
@@ -264,24 +297,57 @@ class Bench:
                     self.fail(f"start {c.index}: bank {bank.upper()} {side.upper()}{k} is {int(stored)}")
 
         # segments
+        kind = "flash" if c.flash else "search"
+        lines = list(ROWS) if c.flash else [8]
+        rises = [self.cross(f"ck{own}{k}", half, True, on - 50e-12, off) for k in lines]
+        if all(r is not None for r in rises):
+            self.worst("go_to_fire_ns", (max(rises) - on) * 1e9)
+        for k, (side, when) in c.decisions.items():
+            valid = self.cross(f"xrdy.v{k}", half, True, when - 0.3e-9, off + AFTER)
+            if valid is not None:
+                self.worst("resolve_gate_ns", (valid - when) * 1e9)
+            fired = self.cross(f"ck{own}{k}", half, True, on - 50e-12, when)
+            if fired is not None:
+                self.worst("decision_ns", (when - fired) * 1e9, largest=False)
         if c.done is not None:
             self.worst("done_to_go_ns", (off - c.done) * 1e9)
-            last = max(when for _, when in c.decisions.values())
-            kind = "flash" if c.flash else "search"
-            self.worst(f"{kind}_decision_to_done_ns", (c.done - last) * 1e9)
+            valid = [self.cross(f"xrdy.v{k}", half, True, on, c.done + 10e-12) for k in c.decisions]
+            valid = [v for v in valid if v is not None]
+            if valid:
+                self.worst(f"{kind}_valid_to_done_ns", (c.done - max(valid)) * 1e9)
+            lows = [self.cross(f"xrdy.v{k}", half, False, c.done, c.done + 4e-9) for k in c.decisions]
             idle = self.cross("xrdy.idle", half, True, off, off + 4e-9)
             if idle is not None:
                 self.worst("done_to_idle_ns", (idle - c.done) * 1e9)
+                if lows and all(q is not None for q in lows):
+                    self.worst("outputs_low_to_idle_ns", (idle - max(lows)) * 1e9)
+                    if fire_falls and all(f is not None for f in fire_falls):
+                        self.worst("fire_low_to_outputs_low_ns", (max(lows) - max(fire_falls)) * 1e9)
         if quiet and not c.flash:
-            fire = self.cross(f"ck{own}8", half, True, edge, off)
+            fire = self.cross(f"ck{own}8", half, True, c.start, off)
             if fire is not None:
-                self.worst("ck_to_fire_ns", (fire - edge) * 1e9)
+                self.worst("ck_to_fire_ns", (fire - c.start) * 1e9)
+
+    def restarts(self, conversions):
+        """GO rising after IDLE for a start that was already pending when the array went idle."""
+        half = self.vdd / 2
+        for first, second in zip(conversions, conversions[1:]):
+            if first.go_off is None or second.go_on is None:
+                continue
+            idle = self.cross("xrdy.idle", half, True, first.go_off, second.go_on + 10e-12)
+            if idle is None or second.start > idle:
+                continue
+            self.worst("idle_to_go_ns", (second.go_on - idle) * 1e9)
+        # A flash cycle from GO to GO, summed from the slowest of each segment.
+        parts = [self.figures.get(name) for name in FLASH_CYCLE]
+        if all(part is not None for part in parts):
+            self.figures["flash_cycle_ns"] = float(sum(parts))
 
     def edges(self):
         """Slowest 10-90% edge of the lines that fan out to a row."""
         lo, hi = 0.1 * self.vdd, 0.9 * self.vdd
         slowest = 0.0
-        for name in ["xrdy.go", "ga", "gb"] + [f"ck{s}{k}" for s in "ab" for k in ROWS]:
+        for name in ["xrdy.firea_n", "xrdy.fireb_n", "ga", "gb"] + [f"ck{s}{k}" for s in "ab" for k in ROWS]:
             v = self.w[name]
             for rising in (True, False):
                 first = crossings(self.t, v, lo if rising else hi, rising)
@@ -334,6 +400,7 @@ class Bench:
             if c.go_on is None or c.go_off is None:
                 continue
             self.examine(c, conversions)
+        self.restarts(conversions)
         if coverage:
             self.coverage(conversions)
         self.edges()

@@ -11,14 +11,14 @@ by the deadline rule, which costs at most 1 LSB.
 
 ```
  VINP/VINN ─► forswap_th ─(HAP HAN HBP HBN)─► forswap_array: 15 x forswap_cmp + forswap_ladder ─(DP DN)─┐
- CLK ─► clock gate ─► CK ─► forswap_th, forswap_ready, controller                                       │
+ CLK ─► clock gate ─► CK ─► forswap_th, forswap_ready, controller; ARM forswap_ready ─► forswap_th     │
  VREFP/VREFN ─► forswap_ladder        CKA1..15, CKB1..15 ◄── forswap_ready ◄────────────────────────────┤
  EN ─► clock gate, ladder switch, ready, banks, controller      │ GA GB CLRA CLRB BFL                   │
                                                                 ▼                                       │
                       forswap_bank A, B (P, N, M, RAN) ◄────────────────────────────────────────────────┘
                                     │
                                     ▼
-                      forswap_ctrl ─► CODE[3:0] VALID FLASH, and ODD to forswap_th and forswap_ready
+                      forswap_ctrl ─► CODE[3:0] VALID FLASH, and ODD for its own bank selection
 ```
 
 ## Results
@@ -88,7 +88,7 @@ power is not in the supply power row; OpenROAD gives 3.24 mW at its slow and
 | forswap_cmp | xschem | dynamic comparator with cross-paired differential-difference inputs and one clocked tail a channel, fired by CKA or CKB |
 | forswap_ladder | xschem | 16 rppd units, NMOS power-down switch at the VREFN end |
 | forswap_array | SPICE, Magic Tcl | fifteen comparators on the ladder taps, drawn between dummy units beside the ladder |
-| forswap_ready | SPICE, sg13g2 cells | start from the local clock, armed and run channel, mode sample, GO latch, fire lines split by channel, done and idle detection, kill at the falling edge |
+| forswap_ready | SPICE, sg13g2 cells | start from the local clock, armed channel (ARM, also to forswap_th), one GO latch a channel, mode sample, fire lines split by channel, done and idle detection, kill at the falling edge |
 | forswap_bank | SPICE, sg13g2 cells | one decision bank a channel: decision high, decision low, mode and RAN flags |
 | forswap_adc | SPICE | the whole converter: clock gate, blocks, controller co-simulation and its buffers |
 | forswap_ctrl | SystemVerilog | channel parity, bank capture, deadline rule, search and flash encoders |

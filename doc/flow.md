@@ -58,11 +58,10 @@ both corners.
   flow's own session holds the slow value at both corners, and the fast
   value is judged in the fast corner's own timing run. Of the two slow
   corners we hold ss_hot's value because it is the tighter one.
-- **ODD.** forswap_ready loads ODD into its armed-channel flip-flop
-  (sg13g2_dfrbp_1) and its channel latch (sg13g2_dllrq_1) on the rising
-  edge. The tlogic bound already settles ODD well before that edge. The hold
-  side is a minimum output delay of -0.1 ns on the rising edge, which covers
-  the hold of both cells at moderate slews in both Libertys.
+- **ODD.** ODD only selects the controller's own bank captures. forswap_th
+  and forswap_ready take the channel from forswap_ready's armed-channel
+  latches (ARM), which toggle on CK from the same reset as ODD, so ODD's
+  output delay bounds no circuit outside the controller.
 - **Bank inputs.** P, N, M and RAN of both banks are set whenever a
   comparator decides, so they have no edge relation to CK, and each goes
   through two flip-flops. They have a set_max_delay of 0.5 ns with

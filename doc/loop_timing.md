@@ -144,3 +144,129 @@ and is forced at its own deadline, and the two conversions after it never
 start, so the run loses two of every four samples. The comparator's drawn
 unit and the ready logic's stage count are the two places to win this back
 (pending list).
+
+## Ready logic rebuilt to level budgets
+
+forswap_ready now has one GO latch a channel. Each latch is a nand2_2, set
+by a nand3 of IDLE, the channel's pending start and the channel's kill, and
+held by a nand4 of its own output, the two done lines and the kill. The
+latch that holds names the run channel, and the kill reaches only the latch
+of the channel that is not armed, so no run-channel latch and no channel
+compare sit in the loop. A start still waits for the kill to end, because
+the kill is in the set term too.
+
+The armed channel is a pair of latches that toggles on every rising edge of
+CK from the reset of EN, as the controller's ODD does, and settles about
+0.5 ns after the edge at the slow corners. Its output ARM drives forswap_th's
+channel input, which was ODD's, so the controller's outputs (tlogic after the
+edge) no longer reach a circuit that acts at the falling edge. ARM is high
+while a conversion on channel B is armed: the first conversion after EN runs
+on channel B, and the controller's first ODD, low until that edge, selects
+bank B for it.
+
+A search ends on any of the eight leaves and a flash on all fifteen
+comparators. The two ends reach the latches as separate active-low lines
+(SEARCH_N, FLASH_N), because one DONE node would cost a third level, and
+the bench takes DONE as the first of the two. Each comparator's resolved
+line is an or2 of DP and DN. It stands in for the comparator's VALID
+output, which has the same polarity, and goes when that output arrives.
+Every fire line has a buf_16. Each GO latch drives two inv_4: one for the
+fifteen firing gates (a nor2_1 of the GO line and the comparator's enable,
+an inverter for comparator 8) and one for the inv_16 of its bank gate. The
+bank gate therefore closes two stages after the latch and the fire lines
+fall four stages after it.
+
+The levels, counted in cells from the first named signal to the second:
+
+| segment | budget | now | cells |
+|---|---|---|---|
+| GO to a fire line | 2 | 3 | inv_4, nor2_1 (inv_1 for comparator 8), buf_16 |
+| VALID lines to DONE, search | 2 | 2 | nor4_1, a21o_1 |
+| VALID lines to DONE, flash | 2 | 2 | and4_1 or and3_1, nand4_1 |
+| DONE, the kill or EN low to GO falling | 2 | 2 | nand4_1, nand2_2 |
+| GO falling to the bank gate closed | 1 | 2 | inv_4, inv_16 |
+| bank gate closed to the fire lines falling | 1 | 1 | nor2_1 and buf_16 behind the other inv_4 |
+| VALID lines to idle | 2 | 2 | nor4_2, and4_1 |
+| idle and a pending start to GO rising | 2 | 2 | nand3_1, nand2_2 |
+| resolved line, stand-in for VALID | counted apart | 1 | or2_1 |
+| CLK pin to CK | one gate and its driver | 2 | nand2_2, inv_8 |
+
+GO here is the latch output (GOA, GOB), with a fan-out of four. The two
+segments over budget are over by the inv_4 that drives each GO line. The
+strongest two-input cell in the library is a nand2_2, which cannot drive
+fifteen firing gates or an inv_16 in 0.1 ns, and a latch that drove them
+directly had 0.22 to 0.24 ns edges at ss_hot (Ready logic failures,
+"Rebuilt GO latches too weak for their fan-out").
+
+The clock gate at the CLK pin is now a nand2_2 of CLK and a latched enable,
+driven by an inv_8. The latch (sg13g2_dllrq_1) takes the delayed EN while
+CLK is low and is clocked through an and2 with EN, so EN never makes a runt
+pulse and nothing toggles in power-down. The controller's ODD still selects
+its bank captures.
+
+ready_bench, rerun with the rebuilt logic (runs r4_ready_tt, r4_ready_ss_hot,
+r4_ready_ss_cold and r4_ready_ff_cold, schematic, stand-in comparators with
+real 105 fF fire lines). The figures are from python/forswap/ready.py of
+this change on each run's waveforms. The stand-ins decide 0.1 ns after they
+fire and reset 0.1 ns after their fire line falls. A segment is the slowest
+seen in the run, so the flash cycle, their sum, is an upper bound.
+
+| figure (ns) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| local CK to the first firing | 0.569 | 0.888 | 0.887 | 0.391 |
+| CK to ARM settled | 0.323 | 0.501 | 0.502 | 0.220 |
+| GO to a fire line | 0.352 | 0.555 | 0.567 | 0.232 |
+| stand-in decision, fire line to DP or DN | 0.109 | 0.111 | 0.111 | 0.111 |
+| resolved-line stand-in, DP or DN to VALID | 0.091 | 0.129 | 0.130 | 0.065 |
+| VALID to DONE, search | 0.177 | 0.273 | 0.273 | 0.117 |
+| VALID to DONE, flash | 0.308 | 0.515 | 0.538 | 0.209 |
+| DONE to GO falling | 0.192 | 0.307 | 0.311 | 0.130 |
+| GO falling to the bank gate closed | 0.130 | 0.205 | 0.211 | 0.089 |
+| bank gate closed to the fire lines low | 0.143 | 0.225 | 0.225 | 0.097 |
+| fire lines low to VALID low (stand-in reset and resolved line) | 0.242 | 0.310 | 0.307 | 0.205 |
+| VALID low to idle | 0.355 | 0.569 | 0.575 | 0.234 |
+| idle to GO | 0.210 | 0.263 | 0.267 | 0.115 |
+| flash cycle, GO to GO (sum of the rows from GO to a fire line on) | 2.134 | 3.189 | 3.241 | 1.487 |
+| DONE to idle | 1.057 | 1.605 | 1.621 | 0.746 |
+| bank gate closed to the first output falling | 0.183 | 0.246 | 0.247 | 0.144 |
+| slowest edge of GO lines, bank gates and fire lines | 0.122 | 0.170 | 0.153 | 0.090 |
+| failed checks | 0 | 0 | 0 | 0 |
+| CPU seconds of the run | 569 | 524 | 819 | 554 |
+
+The same bench on the logic before this change (runs base_ready_tt and
+base_ready_ss_hot, schematic) gave, at tt and ss_hot: local CK to the first
+firing 0.641 and 0.999 ns, DP or DN to DONE 0.185 and 0.287 ns in a search
+and 0.437 and 0.704 ns in a flash, DONE to GO falling 0.179 and 0.278 ns,
+GO falling to the bank gate closed 0.077 and 0.116 ns, DONE to idle 1.061
+and 1.595 ns, slowest fan-out edge 0.189 and 0.287 ns, 0 failed checks, and
+647 and 629 CPU seconds. The table of lead_ready runs above has the other
+corners.
+
+At ss_hot the rebuilt logic starts a search 0.11 ns sooner (0.89 against
+1.00 ns from the local CK), and its bank gates and fire lines switch in
+0.10 ns against 0.29 ns before. The rest of the loop is no faster. DP or DN
+to GO falling takes 0.71 ns in a search (0.40 ns through the resolved line
+and the two done levels, 0.31 ns through the latch) against 0.57 ns before,
+about 0.95 ns in a flash as before, and DONE to idle is unchanged at 1.6 ns.
+The levels that remain are slow cells:
+- the or2 stand-in and the a21o of the search end are two stages each;
+- the flash end and the idle tree pass a four-transistor stack at both of
+  their levels (0.52 and 0.57 ns at ss_hot);
+- the nand2_2 latches have 0.19 to 0.21 ns edges at a fan-out of four, and
+  their GO lines 0.13 to 0.17 ns, which misses the 0.1 ns budget;
+- the bank gates and fire lines rise in 0.101 ns, at the budget.
+
+Fewer levels therefore did not buy the 0.12 ns a level that the plan
+assumes at ss_hot. The comparator's own VALID removes the or2 (0.13 ns),
+and the rest needs cells of one stage at a fan-out near two, which the
+library has only as inverters.
+
+The sweep of ready_bench is unchanged. The rebuilt logic has 696 MOS against
+760, and its CPU seconds a corner fell from 647 to 569 at tt and from 629
+to 524 at ss_hot.
+
+The planted fault ready_gate_unbuffered now drives each bank gate from an
+inv_1 in place of its inv_16. On a patched copy it gives 265 failed checks
+at ss_hot (run fault_ready_ss_hot, schematic): the gate closes after the fire
+lines fall, and GO and the last-channel latch, which follow the bank gates,
+come too late for their conversions.

@@ -174,3 +174,36 @@ fault ready_gate_unbuffered gives 26 failures at tt and at ss_hot (runs
 s2_rgu_ready_tt and s2_rgu_ready_ss_hot), so the row can catch it again.
 The inv_8 drivers were not kept (Conversion loop timing, Cell sizes tried in
 the ready logic).
+
+## Rebuilt GO latches too weak for their fan-out
+
+The first version of the logic rebuilt to level budgets drove each bank
+gate's buf_16 and an inv_8 for the fifteen firing gates straight from its
+GO latch, a nand2_2. At ss_hot the latch outputs GOA and GOB had 0.22 to
+0.24 ns edges, the firing-gate line 0.18 ns, and GO to the last fire line
+took 0.56 ns (run r2_ready_ss_hot, schematic, 0 failed checks).
+
+**Cause.** A nand2_2 is the strongest two-input cell in the library. With
+its two series 1.44 um NMOS it drives about 20 um of gate at a fan-out of
+five, and every stage behind it inherits the slow edge.
+
+**Fix.** Each latch now drives two inv_4, one for the firing gates and one
+for an inv_16 that drives the bank gate. The bank gates and fire lines then
+have 0.10 ns edges at ss_hot, but the latch and the firing-gate lines still
+have 0.19 to 0.21 ns and 0.13 to 0.17 ns (run r4_ready_ss_hot). A faster GO
+needs a stronger latch than a nand2_2 or one more driver level, which the
+level budgets do not leave room for.
+
+## ready_bench windows too short for the rebuilt logic
+
+The first runs of the rebuilt logic failed 26 times at ss_hot with "a fire
+line does not fall" (run r1_ready_ss_hot) and then with "GOA does not rise
+with GO" (run r3_ready_ss_hot), while the waveforms showed every conversion
+correct.
+
+**Cause.** The fire lines now fall four stages after the GO latch, up to
+0.55 ns at ss_hot, and the bench looked for them 0.4 ns after GO. GO, the
+OR of both bank gates, follows the latch by three stages, and the bench
+looked for the latch 0.3 ns before it.
+
+**Fix.** Both windows are 0.8 ns. The checks themselves are unchanged.
