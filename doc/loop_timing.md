@@ -202,10 +202,15 @@ The clock gate at the CLK pin is now a nand2_2 of CLK and a latched enable,
 driven by an inv_8. The latch (sg13g2_dllrq_1) takes the delayed EN while
 CLK is low and is clocked through an and2 with EN, so EN never makes a runt
 pulse and nothing toggles in power-down. The controller's ODD still selects
-its bank captures.
+its bank captures. In a scratch deck of the old and the new clock gate, each
+loaded by an inv_16, an inv_8 and 20 fF (runs ckgate_ss_hot and ckgate_tt,
+schematic), CLK pin to CK takes 0.205 ns at ss_hot and 0.135 ns at tt
+against 0.438 and 0.281 ns through the and2, lgcp_1 and buf_8. With EN
+rising while CLK is high, the first CK pulse comes whole at the next rising
+edge, and with CLK running and EN low the gate draws 0.026 uA.
 
-ready_bench, rerun with the rebuilt logic (runs r4_ready_tt, r4_ready_ss_hot,
-r4_ready_ss_cold and r4_ready_ff_cold, schematic, stand-in comparators with
+ready_bench, rerun with the rebuilt logic (runs r5_ready_tt, r5_ready_ss_hot,
+r5_ready_ss_cold and r5_ready_ff_cold, schematic, stand-in comparators with
 real 105 fF fire lines). The figures are from python/forswap/ready.py of
 this change on each run's waveforms. The stand-ins decide 0.1 ns after they
 fire and reset 0.1 ns after their fire line falls. A segment is the slowest
@@ -231,16 +236,24 @@ seen in the run, so the flash cycle, their sum, is an upper bound.
 | bank gate closed to the first output falling | 0.183 | 0.246 | 0.247 | 0.144 |
 | slowest edge of GO lines, bank gates and fire lines | 0.122 | 0.170 | 0.153 | 0.090 |
 | failed checks | 0 | 0 | 0 | 0 |
-| CPU seconds of the run | 569 | 524 | 819 | 554 |
+| CPU seconds of the run | 492 | 491 | 823 | 552 |
 
 The same bench on the logic before this change (runs base_ready_tt and
-base_ready_ss_hot, schematic) gave, at tt and ss_hot: local CK to the first
-firing 0.641 and 0.999 ns, DP or DN to DONE 0.185 and 0.287 ns in a search
-and 0.437 and 0.704 ns in a flash, DONE to GO falling 0.179 and 0.278 ns,
-GO falling to the bank gate closed 0.077 and 0.116 ns, DONE to idle 1.061
-and 1.595 ns, slowest fan-out edge 0.189 and 0.287 ns, 0 failed checks, and
-647 and 629 CPU seconds. The table of lead_ready runs above has the other
-corners.
+base_ready_ss_hot in this worktree, base_ready_ss_cold and base_ready_ff_cold
+in a checkout of the previous commit, schematic) gave:
+
+| figure (ns) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| local CK to the first firing | 0.641 | 0.999 | 0.996 | 0.436 |
+| DP or DN to DONE, search | 0.185 | 0.287 | 0.292 | 0.128 |
+| DP or DN to DONE, flash | 0.437 | 0.704 | 0.724 | 0.289 |
+| DONE to GO falling | 0.179 | 0.278 | 0.277 | 0.123 |
+| GO falling to the bank gate closed | 0.077 | 0.116 | 0.116 | 0.052 |
+| GO falling to the fire lines low | 0.211 | 0.327 | 0.318 | 0.143 |
+| DONE to idle | 1.061 | 1.595 | 1.616 | 0.764 |
+| slowest edge of GO, bank gates and fire lines | 0.189 | 0.287 | 0.265 | 0.126 |
+| failed checks | 0 | 0 | 0 | 0 |
+| CPU seconds of the run | 647 | 629 | 847 | 523 |
 
 At ss_hot the rebuilt logic starts a search 0.11 ns sooner (0.89 against
 1.00 ns from the local CK), and its bank gates and fire lines switch in
@@ -254,16 +267,21 @@ The levels that remain are slow cells:
   their levels (0.52 and 0.57 ns at ss_hot);
 - the nand2_2 latches have 0.19 to 0.21 ns edges at a fan-out of four, and
   their GO lines 0.13 to 0.17 ns, which misses the 0.1 ns budget;
-- the bank gates and fire lines rise in 0.101 ns, at the budget.
+- the bank gates and fire lines rise in 0.101 to 0.102 ns, 1 to 2 ps over
+  the budget, and fall in 0.08 to 0.095 ns.
 
 Fewer levels therefore did not buy the 0.12 ns a level that the plan
 assumes at ss_hot. The comparator's own VALID removes the or2 (0.13 ns),
 and the rest needs cells of one stage at a fan-out near two, which the
 library has only as inverters.
 
-The sweep of ready_bench is unchanged. The rebuilt logic has 696 MOS against
-760, and its CPU seconds a corner fell from 647 to 569 at tt and from 629
-to 524 at ss_hot.
+The sweep of ready_bench is unchanged, because each of its points serves
+its purpose. The rebuilt logic has 696 MOS against 760. Its CPU seconds a
+corner are 492, 491, 823 and 552 at tt, ss_hot, ss_cold and ff_cold against
+647, 629, 847 and 523 before. The same deck's CPU seconds vary by about 15%
+between runs on this shared machine (569 and 492 at tt in runs r4_ready_tt
+and r5_ready_tt, which differ only in internal net names), so only the
+saving at tt and ss_hot is clearly more than that.
 
 The planted fault ready_gate_unbuffered now drives each bank gate from an
 inv_1 in place of its inv_16. On a patched copy it gives 265 failed checks

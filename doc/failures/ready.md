@@ -190,7 +190,7 @@ five, and every stage behind it inherits the slow edge.
 **Fix.** Each latch now drives two inv_4, one for the firing gates and one
 for an inv_16 that drives the bank gate. The bank gates and fire lines then
 have 0.10 ns edges at ss_hot, but the latch and the firing-gate lines still
-have 0.19 to 0.21 ns and 0.13 to 0.17 ns (run r4_ready_ss_hot). A faster GO
+have 0.19 to 0.21 ns and 0.13 to 0.17 ns (run r5_ready_ss_hot). A faster GO
 needs a stronger latch than a nand2_2 or one more driver level, which the
 level budgets do not leave room for.
 
