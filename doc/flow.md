@@ -80,9 +80,10 @@ every corner.
 - **No output hold.** The outputs have no minimum output delay. ODD was the
   only output sampled inside the macro, by the armed-channel flip-flop and
   the channel latch of the earlier forswap_ready, and had a bound of
-  -0.1 ns for them. forswap_ready now keeps its own armed channel, which
-  alternates from reset, and forswap_th takes its track phases from that
-  channel, so ODD serves only the controller's bookkeeping.
+  -0.1 ns for them. forswap_ready now keeps its own armed channel (ARM), two
+  latches that toggle on CK from the same reset as ODD, and forswap_th takes
+  its track phases from it, so ODD only selects the controller's own bank
+  captures and its output delay bounds no circuit outside the controller.
 - **Bank inputs.** P, N, M and RAN of both banks are set whenever a
   comparator decides, so they have no edge relation to CK, and each goes
   through two flip-flops. They have a set_max_delay of 0.5 ns with
