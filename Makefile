@@ -75,32 +75,36 @@ test: deps ctrl
 # MAIN JOB
 # A typical-corner conversion of a ramp with one sample at the centre of each
 # code and one beyond each end, printing the simulation's progress and then
-# each sample's code. The ramp is converted in three parts side by side, each
-# a converter run of its own, so the demo ends within 10 minutes.
+# each sample's code. The ramp is converted in four parts side by side, each
+# a converter run of its own, so the demo ends within 10 minutes. A part is
+# NUMBER:SAMPLES:FIRST:LAST, its first and last input in volts, 50 mV apart.
+# A part covers a few codes only, so sign-off's ramp rows miss in each run and
+# its exit status is not read; a part that printed no figures fails the demo.
 DEMO := build/signoff/demo
-DEMO_PARTS := 1:-0.425:-0.175 2:-0.125:0.125 3:0.175:0.425
+DEMO_PARTS := 1:5:-0.425:-0.225 2:5:-0.175:0.025 3:4:0.075:0.225 4:4:0.275:0.425
 demo: deps netlists ctrl layout
 	@rm -rf $(DEMO) && mkdir -p $(DEMO)
-	@echo "converting a ramp of 18 samples at $(CORNER) in three runs of 6 samples, about 14 cycles each"
+	@echo "converting a ramp of 18 samples at $(CORNER) in four runs of 4 or 5 samples, 10 or 11 cycles each"
 	@pids=""; for part in $(DEMO_PARTS); do \
-	  n=$${part%%:*}; range=$${part#*:}; low=$${range%%:*}; high=$${range#*:}; \
-	  signoff sim signoff/forswap.toml adc_ramp --corner $(CORNER) --at nsamp=6 --at vlow=$$low --at vhigh=$$high \
+	  n=$${part%%:*}; rest=$${part#*:}; count=$${rest%%:*}; range=$${rest#*:}; low=$${range%%:*}; high=$${range#*:}; \
+	  signoff sim signoff/forswap.toml adc_ramp --corner $(CORNER) --at nsamp=$$count --at vlow=$$low --at vhigh=$$high \
 	    --out $(DEMO)/part$$n > $(DEMO)/part$$n.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	shown=""; running=1; while [ $$running -eq 1 ]; do \
 	  sleep 10; running=0; for pid in $$pids; do kill -0 $$pid 2> /dev/null && running=1; done; \
-	  now=""; for n in 1 2 3; do \
+	  now=""; for n in 1 2 3 4; do \
 	    last=$$(cat $(DEMO)/part$$n/spec/adc_ramp/*/run.log 2> /dev/null | grep '^simulated cycle' | tail -1); \
 	    now="$$now part $$n: $${last#simulated }$${last:+;}"; \
 	  done; \
 	  if [ "$$now" != "$$shown" ]; then echo "$$now"; shown="$$now"; fi; \
 	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for n in 1 2 3; do \
-	  grep -h '^sample' $(DEMO)/part$$n/spec/adc_ramp/*/post.log 2> /dev/null | sed "s/^/part $$n /"; \
-	  grep -h -E '^(max_error_lsb|lost_samples|flash_fraction) = ' $(DEMO)/part$$n/spec/adc_ramp/*/post.log 2> /dev/null | sed "s/^/part $$n: /"; \
-	done; \
-	[ $$status -eq 0 ] || { for n in 1 2 3; do tail -5 $(DEMO)/part$$n.log; done; exit 1; }
+	for pid in $$pids; do wait $$pid; done; \
+	status=0; for n in 1 2 3 4; do \
+	  post=$$(cat $(DEMO)/part$$n/spec/adc_ramp/*/post.log 2> /dev/null); \
+	  echo "$$post" | grep '^sample' | sed "s/^/part $$n /"; \
+	  echo "$$post" | grep -E '^(max_error_lsb|lost_samples|flash_fraction) = ' | sed "s/^/part $$n: /"; \
+	  echo "$$post" | grep -q '^lost_samples = ' || { tail -5 $(DEMO)/part$$n.log; status=1; }; \
+	done; exit $$status
 
 # CLOCK-RATE SWEEP
 # adc_power's sine at 100 to 320 MS/s, one run folder a corner, then the

@@ -131,11 +131,15 @@ pytest; it stops with a message when ngspice, xschem, Verilator, Icarus,
 Magic, Netgen, KLayout, signoff or the kit is missing. The datasheet
 generator and `make sweep`'s plot also need matplotlib.
 
-Build everything from source and convert a short ramp at the typical
-corner, printing the simulation's progress a cycle at a time and then each
-sample's code. It runs 24 whole-converter cycles. With a full sign-off run
-on the same machine it simulated 11 cycles in about 10 minutes; its time on
-an idle machine has not been measured:
+Build everything from source, draw the array, and convert a ramp at the
+typical corner with one sample at the centre of each code and one beyond
+each end of full scale, printing the simulation's progress and then each
+sample's code. The ramp is converted in four whole-converter runs side by
+side (four cores), each of 4 or 5 samples and 10 or 11 cycles, so a part
+covers a few codes only and the demo prints no missing-code count. A
+three-run version of the same target (12 cycles a run) took 10 min 17 s on a
+fresh clone with an empty HOME while the machine's other cores were busy;
+the four-run version has not been timed on its own:
 
     make demo
 

@@ -288,3 +288,63 @@ inv_1 in place of its inv_16. On a patched copy it gives 265 failed checks
 at ss_hot (run fault_ready_ss_hot, schematic): the gate closes after the fire
 lines fall, and GO and the last-channel latch, which follow the bank gates,
 come too late for their conversions.
+## The DAFS condition on the drawn array
+
+The plan holds the loop to two numbers (Timing, The DAFS condition): the
+search cycle t_BS, from the CLK pin to the array idle again, at most 0.9 T at
+tt, and t_BS plus the flash cycle t_FL, from one GO to the next, at most 2 T
+at ss_hot. We read both, with every segment of the loop, from internal nodes
+of 9-cycle runs of the near-Nyquist sine at 250 MS/s on the extracted array.
+The scratch deck is adc_power's with the clock, the local CK, the GO latch,
+DONE, READY, BFL, both bank gates, fire lines 4, 8 and 12 and the outputs of
+comparators 4, 8 and 12 saved, run with `signoff sim` at one corner in a
+scratch configuration that includes the project's limits. Each figure is the
+value of one named cycle, read at half the supply.
+
+"Before" is commit 0c8683d (the lock's new tlogic of 0.8 ns at tt and 1.35
+ns at ss_hot, every circuit as in the CI run of c14dccb), runs base_loop_tt
+and base_loop_ss_hot. "After" is commit 756515e with the ready logic
+rebuilt to its level budgets, runs after_loop_tt and after_loop_ss_hot.
+
+| segment | budget tt / ss_hot | before, tt / ss_hot | after, tt / ss_hot |
+|---|---|---|---|
+| CLK pin to the local CK | 0.2 / 0.3 ns | 0.28 / 0.44 ns | 0.14 / 0.21 ns |
+| CLK pin to the first firing (CKA8 or CKB8), search | 0.65 / 1.0 ns | 0.93 / 1.48 ns | 0.72 / 1.13 ns |
+| search step, fire line 8 to fire line 4 or 12 | 0.45 / 0.7 ns | 0.78 / 1.32 ns | 0.80 / 1.37 ns |
+| search, CLK pin to DONE | 2.9 / 4.4 ns | 4.35 ns / killed at 6.77 ns | 4.16 / 6.45 ns |
+| DONE to GO falling | | 0.09 ns / | 0.14 ns / |
+| DONE to the array idle | 0.7 / 1.1 ns | 1.20 / 1.78 ns (kill to idle) | 1.18 / 1.85 ns |
+| flash, GO to DONE | 0.8 / 1.3 ns | 1.45 / 2.24 ns | 1.36 / 2.06 ns |
+| flash, DONE to the array idle | | 1.22 ns / | 1.29 / 1.68 ns |
+| t_BS, search cycle, CLK pin to idle | 3.6 / 5.1 ns | 5.55 ns (1.39 T) / 8.55 ns | 5.34 ns (1.34 T) / 8.30 ns |
+| t_FL, flash cycle, GO to the next GO | 1.7 / 2.6 ns | 2.9 / 4.4 ns | 2.8 / 4.0 ns |
+| t_BS + t_FL at ss_hot | 8 ns (2 T) | 12.95 ns | 12.3 ns |
+| flash fraction of the run | | 0.67 / 0.5, half the samples lost | 0.67 / 1.0 after the first search, none lost |
+
+The DAFS condition is missed at both corners, before and after. At tt a
+search is still idle 1.34 T after its edge, so the two conversions after it
+run as flashes, as before. At ss_hot the loop now keeps up: after the first
+search each conversion is a flash that starts 0.71 ns after its own edge,
+since the array is still busy at the edge, is decided 2.06 ns later, well
+before its deadline, and leaves the array idle 0.45 ns after the next edge.
+Before, each flash cycle took 4.4 ns, longer than the period, so searches and
+flashes alike were killed and half the samples were lost. The gain is the
+clock gate (0.23 ns at ss_hot) and the start (0.26 ns), which put the flash
+cycle just under one period. The comparator's step is as slow as before, and
+the ready logic's return to idle is not shorter, so the search cycle is still
+2.1 T at ss_hot and no flash chain ends there.
+
+A whole-converter cycle cost 42 s of CPU at tt and 29 s at ss_hot before
+(2193 and 1597 time points in 9 cycles), and 46 s and 37 s after (2293 and
+1826 points), with the machine fully loaded in both cases, so the timings
+compare only roughly. At ss_hot more conversions run, and each draws more
+time points.
+
+The model's own loop bench (the loop without the track-and-hold and the
+controller, one search then a flash, run model_loop_ss_hot of the rebuilt
+logic, extracted array) reads at ss_hot: CLK pin to CK 0.18 ns, CK to GO
+0.52 ns, GO to the first fire line 0.40 ns, a parent's decision to its
+child's fire line 0.57 ns, the last decision to DONE 0.49 ns, DONE to GO
+falling 0.23 ns, search from the CLK pin to DONE 6.77 ns (7.01 ns before,
+run model_nom_ss_hot), GO falling to the flash's GO 1.92 ns (2.21 ns), and
+the flash's GO falling to idle 1.77 ns (1.81 ns).
