@@ -782,7 +782,13 @@ def main(argv=None):
             print(f"threshold {k}{channel.upper()} in the converter: "
                   + ("comparator never fired" if error is None else f"{error * 1e3:+.3f} mV from ideal"))
         cycles = cycles_place + (stop - FIRST_EDGE) / TCLK
-        print(f"bad_cycles = {figures.bad}")
+        # A level held off its trip did not test its threshold, so bad_cycles is withheld and its
+        # row fails as unmeasured. The trip errors come from every firing and stand apart from it.
+        if figures.off_levels:
+            print(f"bad_cycles withheld: {figures.off_levels} levels were held more than 0.75 mV from their "
+                  "trip as the comparator fired, so the level run did not test every threshold")
+        else:
+            print(f"bad_cycles = {figures.bad}")
         print(f"deadline_cycles = {figures.late}")
         print(f"forced_cycles = {figures.forced}")
         print(f"flash_fraction = {figures.flash_fraction:.4f}")
@@ -791,15 +797,11 @@ def main(argv=None):
         print(f"side_misses = {figures.side_misses}")
         print(f"cycles = {cycles:g}")
         unknown = [key for key, error in errors.items() if error is None]
-        if not unknown:
+        if unknown:
+            print(f"trip_error_max_mv withheld: {len(unknown)} comparators never fired at their own level")
+        else:
             print(f"trip_error_max_mv = {max(abs(error) for error in errors.values()) * 1e3:.3f}")
         print(f"cpu_s = {cpu + cpu_place + cpu_levels:.1f}")
-        if unknown:
-            raise MetaError(f"{len(unknown)} comparators never fired at their own level, so their trips in the "
-                            "converter are unknown")
-        if figures.off_levels:
-            raise MetaError(f"{figures.off_levels} levels were held more than 0.75 mV from their trip as the "
-                            "comparator fired, so the run did not test what it should")
     except (MetaError, measure.MeasureError) as err:
         print(f"meta: {err}", file=sys.stderr)
         return 2

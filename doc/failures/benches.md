@@ -220,3 +220,28 @@ array: cut down to one unit at a time, its trips at tt moved by up to 3.8 mV
 (run s3 meta_trips_tt against the CI run of 163d6ce), because the left-out
 units' input pairs no longer load the held inputs, and the bench places its
 levels within 0.75 mV of each trip.
+
+## adc_meta held its levels 10 to 20 mV from their trips
+
+In the CI runs of 163d6ce and c14dccb, adc_meta gave no figure at any
+corner: 25, 24, 29 and 11 of its 30 levels (tt, ss_hot, ss_cold, ff_cold)
+were held more than 0.75 mV from their trip as their comparator fired.
+
+**Cause.** The bench placed each level by a straight line of held minus
+input, fitted on six refinement conversions. In the converter the held
+sample also carries the kick of every comparator that fired before the
+level's own comparator in the same conversion (comparator 8, then 4 or 12,
+and so on, or all fifteen in a flash), and that kick depends on the path and
+the mode, so no line through six points places thirty levels. In the
+placement run of this change at tt (run meta_tt, extracted array), the held
+offset at the firing ran from -9.3 to +11.9 mV, +6.5 to +11.9 mV on channel
+B's lower thresholds.
+
+**Fix.** The refinement is replaced by a placement run: every level is
+converted once at its seeded trip, and the held minus input at its own
+comparator's firing is read for each level. The level run then moves each
+level by its own offset. The same offsets give each threshold of the
+assembled converter against its ideal (the input whose held value meets the
+comparator's trip as it fires), which the bench prints with their largest
+as trip_error_max_mv. The placement run costs 32.5 cycles against the
+refinement's 6.5.
