@@ -3,11 +3,12 @@ Forswap slow ramp over full scale plus 1 LSB
 .include $ROOT/benches/adc_fixture.spi
 .model forswap_ctrl_lib d_cosim simulation="$ROOT/build/ctrl/forswap_ctrl_cosim.so" delay={tlogic}
 .options klu
-.param tclk=4n ten=1n nsamp=18 vlow=-0.425 vhigh=0.425
+.param tclk=4n ten=1n nsamp=34 vlow=-0.425 vhigh=0.425
 
 * RAMP
-* -425 mV to +425 mV differential over nsamp sampling edges: with 18, one
-* sample at the centre of each code and one beyond each end of full scale
+* -425 mV to +425 mV differential over nsamp sampling edges, 2 a code. One a
+* code, at its centre, reads a narrow code as missing where a slow ramp
+* would find it: threshold 3 more than 25 mV low at tt took code 2's centre.
 .param tfirst={2*tclk} tlast={tfirst+(nsamp-1)*tclk}
 Vinp VINP_S 0 PWL(0 {vcm+vlow/2} {tfirst} {vcm+vlow/2} {tlast} {vcm+vhigh/2})
 Vinn VINN_S 0 PWL(0 {vcm-vlow/2} {tfirst} {vcm-vlow/2} {tlast} {vcm-vhigh/2})
