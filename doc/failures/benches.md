@@ -245,3 +245,19 @@ assembled converter against its ideal (the input whose held value meets the
 comparator's trip as it fires), which the bench prints with their largest
 as trip_error_max_mv. The placement run costs 32.5 cycles against the
 refinement's 6.5.
+
+## A ramp of one sample a code read a narrow code as missing
+
+To save CI time, adc_ramp was cut from 34 samples (two a code) to 18, one at
+the centre of each code and one beyond each end of full scale. Before it
+reached CI, a typical-corner run of the same spacing (`make demo` on a fresh
+clone, three parts of six samples, commit ba15daf with the rebuilt ready
+logic, extracted array) read the centre of code 2 (-274.7 mV) as code 3.
+
+**Cause.** Threshold 3 of the assembled converter sits more than 25 mV low at
+tt (D10 of the design review), so code 2 is narrower than half an LSB on that
+side of its centre. A slow ramp still finds it, and so do two samples a code,
+but a sample at the centre alone does not, and function_typical would have
+counted it missing.
+
+**Fix.** adc_ramp keeps 34 samples. The cycles are saved elsewhere.
