@@ -260,4 +260,4 @@ side of its centre. A slow ramp still finds it, and so do two samples a code,
 but a sample at the centre alone does not, and function_typical would have
 counted it missing.
 
-**Fix.** adc_ramp keeps 34 samples. The cycles are saved elsewhere.
+**Fix.** adc_ramp keeps its 34 samples, two a code.
