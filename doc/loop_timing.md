@@ -319,20 +319,32 @@ rebuilt to its level budgets, runs after_loop_tt and after_loop_ss_hot.
 | t_BS, search cycle, CLK pin to idle | 3.6 / 5.1 ns | 5.55 ns (1.39 T) / 8.55 ns | 5.34 ns (1.34 T) / 8.30 ns |
 | t_FL, flash cycle, GO to the next GO | 1.7 / 2.6 ns | 2.9 / 4.4 ns | 2.8 / 4.0 ns |
 | t_BS + t_FL at ss_hot | 8 ns (2 T) | 12.95 ns | 12.3 ns |
-| flash fraction of the run | | 0.67 / 0.5, half the samples lost | 0.67 / 1.0 after the first search, none lost |
+| flash fraction of the run | | 0.67 / 0.5, half the samples lost | 0.67 / 1.0 after the first search, none lost in this run (see below) |
 
 The DAFS condition is missed at both corners, before and after. At tt a
 search is still idle 1.34 T after its edge, so the two conversions after it
-run as flashes, as before. At ss_hot the loop now keeps up: after the first
-search each conversion is a flash that starts 0.71 ns after its own edge,
-since the array is still busy at the edge, is decided 2.06 ns later, well
-before its deadline, and leaves the array idle 0.45 ns after the next edge.
-Before, each flash cycle took 4.4 ns, longer than the period, so searches and
-flashes alike were killed and half the samples were lost. The gain is the
-clock gate (0.23 ns at ss_hot) and the start (0.26 ns), which put the flash
-cycle just under one period. The comparator's step is as slow as before, and
-the ready logic's return to idle is not shorter, so the search cycle is still
-2.1 T at ss_hot and no flash chain ends there.
+run as flashes, as before. At ss_hot the rebuilt loop has two steady states:
+
+- In the sine run above the first search ended 6.45 ns after its edge, just
+  before its kill, and from then on each conversion was a flash that started
+  0.71 ns after its own edge (the array is still busy at the edge), was
+  decided 2.06 ns later, well before its deadline, and left the array idle
+  0.45 ns after the next edge, so no sample was lost.
+- On the ramp of the CI run of fb5772e, and in a 5-sample ramp read from
+  internal nodes (run ramp_dbg_ss_hot, same commit), the first search (at
+  -425 mV) was killed at its deadline, and from then on each conversion
+  started only about 1.0 ns after the next edge, as a flash, and was killed
+  at that cycle's falling edge about 1.6 ns later, before its 2.06 ns flash
+  could end. Every code after the first two is then forced, and the ramp at
+  ss_hot read codes 13 to 15 for inputs from -373 mV up (28 samples lost, 11
+  codes missing).
+
+The clock gate (0.23 ns at ss_hot) and the start (0.26 ns) put the flash
+cycle just under one period, which is what the first state needs, but
+nothing brings a loop that has fallen one cycle behind back to it: the
+comparator's step and the return to idle are unchanged, so a search is
+still 2.1 T long at ss_hot and a flash that starts late never ends before
+its kill (Ready logic failures, "Rebuilt loop one cycle behind at ss_hot").
 
 A whole-converter cycle cost 42 s of CPU at tt and 29 s at ss_hot before
 (2193 and 1597 time points in 9 cycles), and 46 s and 37 s after (2293 and

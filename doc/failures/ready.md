@@ -207,3 +207,30 @@ OR of both bank gates, follows the latch by three stages, and the bench
 looked for the latch 0.3 ns before it.
 
 **Fix.** Both windows are 0.8 ns. The checks themselves are unchanged.
+
+## Rebuilt loop one cycle behind at ss_hot
+
+In the CI run of commit fb5772e the ramp at ss_hot read codes 13 to 15 for
+every input from -373 mV up (28 samples lost, 11 codes missing), and at
+ss_cold it read codes 4 to 8 LSB too high. Before the rebuild the same
+ramp lost 8 samples at ss_hot. A 5-sample ramp read from internal nodes at
+ss_hot (run ramp_dbg_ss_hot, extracted array) shows what happens.
+
+**Cause.** The first search, at -425 mV, is still stepping when its kill
+comes at the falling edge of the next cycle. Its reset and the idle tree
+take about 1.8 ns after the kill, so the conversion of that next edge, on
+the other channel, gets its GO only about 1.0 ns after the edge after it,
+runs as a flash, and is killed at that cycle's falling edge about 1.6 ns
+later, before the 2.06 ns that a flash needs at ss_hot. Its unresolved
+comparators are taken as high, and the conversion after it meets the same
+timing. In a sine run whose first search ended just before its kill, each
+conversion instead started 0.71 ns after its own edge and ended in time
+(Conversion loop timing, The DAFS condition on the drawn array), so the
+loop has two steady states, and nothing returns it from the late one to
+the early one.
+
+**Fix.** Not made. The loop must meet the DAFS condition at ss_hot
+(t_BS + t_FL within 2 T): the comparator's step and reset and the return to
+idle must shorten, which is the next comparator unit and the ready logic's
+idle path. The function rows at the slow corners stay on the pending list
+with these figures.
