@@ -26,15 +26,21 @@ proc image {net {gates {}}} {
 }
 
 # The row of a left half, outside first, completed by its mirror image; centre is one
-# self-symmetric device or nothing. A device is {name w left gate right l}.
+# self-symmetric device or nothing. A device is {name w left gate right l}, and a seventh
+# element names a device to stand in the mirrored place instead of the image.
 proc mirrored_row {half {centre {}} {gates {}}} {
+    set left_half {}
     set right {}
     foreach device $half {
-        lassign $device name w left gate right_net l
-        set right [linsert $right 0 [list ${name}m $w [image $right_net] [image $gate $gates] [image $left] $l]]
+        lassign $device name w left gate right_net l other
+        lappend left_half [lrange $device 0 5]
+        if {$other eq ""} {
+            set other [list ${name}m $w [image $right_net] [image $gate $gates] [image $left] $l]
+        }
+        set right [linsert $right 0 $other]
     }
-    if {$centre ne ""} { lappend half $centre }
-    return [concat $half $right]
+    if {$centre ne ""} { lappend left_half $centre }
+    return [concat $left_half $right]
 }
 
 proc pieces {name count w left gate right l} {
@@ -72,18 +78,24 @@ proc input_rows {group x} {
         [list nmos $pitch [mirrored_row [concat $dummies $p_side] {} $gates]]]
 }
 
-# Tails, latch NMOS and the dummies' inverter NMOS
+# Tails, the dummies' inverter NMOS, the NMOS of the NANDs on this channel's latch, and
+# the latch NMOS. The VALID stack cannot be mirrored, so its devices take mirrored places only.
 proc core_nmos {group x} {
     global cmp_groups
     set g [dict get $cmp_groups $group]
     set X [string toupper $x]
-    set tail [dict get $g tail]
-    set tailw [dict get $g tailw]
-    return [list nmos 1.2 [mirrored_row [list \
-        [list MT${X}2 $tailw VSS CK$X T${X}2 0.13] \
-        [list MT${X}1 $tail VSS CK$X T${X}1 0.13] \
-        [list MK${X}2 1 VSS XN$X CN$X 0.13] \
-        [list ML${X}1 4 XN$X LP$X LN$X 0.2]]]]
+    if {$x eq "a"} {
+        set nands {{MON3 4 DNS LPA DN 0.2 {MON1 4 DP LNA DPS 0.2}}
+            {MVN2 4 VS2 LPA VS1 0.2 {MVN1 4 VS1 LNA VALID 0.2}}}
+    } else {
+        set nands {{MON4 4 VSS LPB DNS 0.2 {MON2 4 DPS LNB VSS 0.2}}
+            {MVN4 4 VSS LPB VS3 0.2 {MVN3 4 VS3 LNB VS2 0.2}}}
+    }
+    return [list nmos 1.2 [mirrored_row [concat [list \
+        [list MT${X}2 [dict get $g tailw] VSS CK$X T${X}2 0.13] \
+        [list MT${X}1 [dict get $g tail] VSS CK$X T${X}1 0.13] \
+        [list MK${X}2 1 VSS XN$X CN$X 0.13]] $nands \
+        [list [list ML${X}1 4 XN$X LP$X LN$X 0.2]]]]]
 }
 
 # Reset, latch PMOS, equalizers and the dummies' inverter PMOS. The latch equalizer is split
@@ -99,23 +111,21 @@ proc core_pmos {x} {
         [list ME${X}2 1 XN$X CK$X XP$X 0.13]]]
 }
 
-# DP, DN and VALID NANDs. DP stands right, beside the trunks of LNA and LNB. The VALID stack
-# cannot be mirrored, so its devices take mirrored places only.
-proc output_rows {} {
-    set pmos [mirrored_row {
-        {MVP4 0.3 VDD LPB VALID 0.13} {MOP4 1 VDD LPB DN 0.13}
-        {MOP3 1 VDD LPA DN 0.13} {MVP2 0.3 VDD LPA VALID 0.13}}]
-    set nmos {
-        {MON4 4 VSS LPB DNS 0.2} {MON3 4 DNS LPA DN 0.2} {MVN4 4 VSS LPB VS3 0.2} {MVN2 4 VS2 LPA VS1 0.2}
-        {MVN1 4 VS1 LNA VALID 0.2} {MVN3 4 VS2 LNB VS3 0.2} {MON1 4 DP LNA DPS 0.2} {MON2 4 DPS LNB VSS 0.2}}
-    return [list [list pmos 1.1 $pmos] [list nmos 1.2 $nmos]]
+# PMOS of the DP, DN and VALID NANDs on one channel's latch. DP stands right, beside the
+# trunks of LNA and LNB.
+proc output_pmos {x} {
+    if {$x eq "a"} {
+        return [list pmos 1.1 [mirrored_row {
+            {MOP3 1 VDD LPA DN 0.13} {MVP2 0.3 VDD LPA VALID 0.13 {MVP1 0.3 VALID LNA VDD 0.13}}}]]
+    }
+    return [list pmos 1.1 [mirrored_row {
+        {MOP4 1 VDD LPB DN 0.13} {MVP4 0.3 VDD LPB VALID 0.13 {MVP3 0.3 VALID LNB VDD 0.13}}}]]
 }
 
 proc unit_rows {group} {
     lassign [input_rows $group a] a0 a1
     lassign [input_rows $group b] b0 b1
-    lassign [output_rows] out_p out_n
-    return [list $a0 $a1 [core_nmos $group a] [core_pmos a] $out_p $out_n \
+    return [list $a0 $a1 [core_nmos $group a] [core_pmos a] [output_pmos a] [output_pmos b] \
         [core_pmos b] [core_nmos $group b] $b1 $b0]
 }
 

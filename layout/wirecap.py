@@ -11,6 +11,8 @@ parser = argparse.ArgumentParser(description="wire capacitance of the latch and 
 parser.add_argument("netlist")
 parser.add_argument("comparator", type=int)
 parser.add_argument("--least", type=float, default=0.1, help="smallest coupling listed, fF")
+parser.add_argument("--held", action="store_true",
+                    help="only couplings from a fire line or the other channel, which must match within 5%%")
 args = parser.parse_args()
 k = args.comparator
 prefix = f"xcmp{k}_"
@@ -25,9 +27,18 @@ def local(net):
         return match.group(1).upper()
     return net
 
-# Comparators 1 to 7 are flipped: their DP port carries DN and the reverse
 def image(net):
     return MIRROR.get(net, net)
+
+# A fire line of any unit, or a net of the other channel than the node's
+def held(other, node):
+    if re.fullmatch(r"CK[AB]\d*", other):
+        return True
+    if re.fullmatch(r"(XN|XP|LN|LP|CN|CP)[AB]", other):
+        return other[-1] != node[-1]
+    if re.fullmatch(r"T[AB][12]|H[AB][PN]", other):
+        return other[1] != node[-1]
+    return False
 
 coupling = defaultdict(float)
 total = defaultdict(float)
@@ -55,11 +66,13 @@ for n, p in NODES:
         if other in (n, p):
             continue
         cn, cp = coupling.get((n, other), 0.0), coupling.get((p, image(other)), 0.0)
+        if args.held and not held(other, n):
+            continue
         if max(cn, cp) >= args.least:
             rows.append((max(cn, cp), f"| {other} to {n}, {image(other)} to {p} | {cn:.3f} | {cp:.3f} | "
                          f"{100 * (cn - cp) / max(cn, cp):+.1f}% |"))
     cnp = coupling.get((n, p), 0.0)
-    if cnp >= args.least:
+    if cnp >= args.least and not args.held:
         rows.append((cnp, f"| {n} to {p} | {cnp:.3f} | {cnp:.3f} | 0% |"))
 for _, row in sorted(rows, key=lambda item: -item[0]):
     print(row)
