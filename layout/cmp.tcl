@@ -72,7 +72,7 @@ proc input_rows {group x} {
         [pieces M${X}1_ [expr {$sn / 2}] $sw XN$X H${X}P T${X}1 $l]]
     set p_side [concat [pieces M${X}3_ [expr {$wn / 2}] $ww XP$X H${X}N T${X}2 $l] \
         [pieces M${X}2_ [expr {$sn / 2}] $sw XP$X RP T${X}1 $l]]
-    set pitch [expr {$l > 0.5 ? 2.1 : 1.5}]
+    set pitch [expr {$l > 0.5 ? 2.2 : 1.7}]
     set gates [list H${X}P RP RN H${X}N]
     return [list [list nmos $pitch [mirrored_row [concat $dummies $n_side] {} $gates]] \
         [list nmos $pitch [mirrored_row [concat $dummies $p_side] {} $gates]]]
@@ -91,7 +91,7 @@ proc core_nmos {group x} {
         set nands {{MON4 4 VSS LPB DNS 0.2 {MON2 4 DPS LNB VSS 0.2}}
             {MVN4 4 VSS LPB VS3 0.2 {MVN3 4 VS3 LNB VS2 0.2}}}
     }
-    return [list nmos 1.2 [mirrored_row [concat [list \
+    return [list nmos 1.4 [mirrored_row [concat [list \
         [list MT${X}2 [dict get $g tailw] VSS CK$X T${X}2 0.13] \
         [list MT${X}1 [dict get $g tail] VSS CK$X T${X}1 0.13] \
         [list MK${X}2 1 VSS XN$X CN$X 0.13]] $nands \
@@ -102,7 +102,7 @@ proc core_nmos {group x} {
 # in two halves so that the drain equalizer can take the centre.
 proc core_pmos {x} {
     set X [string toupper $x]
-    return [list pmos 1.2 [mirrored_row [list \
+    return [list pmos 1.4 [mirrored_row [list \
         [list MK${X}1 2 VDD XN$X CN$X 0.13] \
         [list MR${X}1 3 VDD CK$X XN$X 0.13] \
         [list MR${X}3 2 VDD CK$X LN$X 0.13] \
@@ -115,10 +115,10 @@ proc core_pmos {x} {
 # trunks of LNA and LNB.
 proc output_pmos {x} {
     if {$x eq "a"} {
-        return [list pmos 1.1 [mirrored_row {
+        return [list pmos 1.35 [mirrored_row {
             {MOP3 1 VDD LPA DN 0.13} {MVP2 0.3 VDD LPA VALID 0.13 {MVP1 0.3 VALID LNA VDD 0.13}}}]]
     }
-    return [list pmos 1.1 [mirrored_row {
+    return [list pmos 1.35 [mirrored_row {
         {MOP4 1 VDD LPB DN 0.13} {MVP4 0.3 VDD LPB VALID 0.13 {MVP3 0.3 VALID LNB VDD 0.13}}}]]
 }
 
@@ -137,7 +137,7 @@ set cmp_ports {{CKA VSS CKB VDD HAP RP HBP DN} {CKA VSS CKB VDD HAN RN HBN DP}}
 
 set cmp_trunk_pitch 0.6
 set cmp_track_pitch 0.5
-set cmp_row_width 33.6          ;# the widest row, sixteen 4/1 pieces of comparator 8
+set cmp_row_width 35.2          ;# the widest row, sixteen 4/1 pieces of comparator 8
 set cmp_device_left [expr {0.5 + ([llength [lindex $cmp_ports 0]] - 1) * $cmp_trunk_pitch + 2.0}]
 set cmp_centre [expr {$cmp_device_left + $cmp_row_width / 2}]
 set cmp_width [expr {2 * $cmp_centre}]
@@ -197,7 +197,7 @@ proc trunk_fits {net x low high shapes} {
         lassign $shape owner left right bottom top
         if {$top < $low - 0.25 || $bottom > $high + 0.25} { continue }
         if {$owner eq $net && abs(($left + $right) / 2.0 - $x) < 0.01} { continue }
-        if {$right > $x - 0.33 && $left < $x + 0.33} { return 0 }
+        if {$right > $x - 0.31 && $left < $x + 0.31} { return 0 }
     }
     return 1
 }
@@ -421,7 +421,12 @@ proc comparator {cell group {dummy 0}} {
             } elseif {$partner ne "" && [dict exists $cmp_sides $partner]} {
                 set side [expr {-[dict get $cmp_sides $partner]}]
             }
-            set middle [expr {[tcl::mathfunc::min {*}$xs] / 2.0 + [tcl::mathfunc::max {*}$xs] / 2.0}]
+            if {$side != 0} {
+                set own [lsort -real [lmap x $xs {expr {($x - $cmp_centre) * $side > 0 ? $x : [continue]}}]]
+                set middle [lindex $own [expr {[llength $own] / 2}]]
+            } else {
+                set middle [expr {[tcl::mathfunc::min {*}$xs] / 2.0 + [tcl::mathfunc::max {*}$xs] / 2.0}]
+            }
             set candidates {}
             for {set x $low_x} {$x <= $high_x} {set x [expr {$x + 0.05}]} {
                 lappend candidates [list [expr {abs($x - $middle)}] [format %.3f $x]]
@@ -612,7 +617,12 @@ proc comparator {cell group {dummy 0}} {
         foreach net $nets($c) {
             set y $track($c,$net)
             lassign $span($c,$net) low high
-            rect metal3 [expr {$low - 0.15}] [expr {$y - 0.1}] [expr {$high + 0.15}] [expr {$y + 0.1}]
+            if {$high - $low < 0.42} {
+                # A track that only turns a corner is a square pad of the minimum area
+                patch metal3 [expr {($low + $high) / 2.0}] $y [expr {max(0.38, $high - $low + 0.3)}] 0.38
+            } else {
+                rect metal3 [expr {$low - 0.15}] [expr {$y - 0.1}] [expr {$high + 0.15}] [expr {$y + 0.1}]
+            }
             if {[info exists trunk($net)]} {
                 foreach x $trunk($net) {
                     patch via3 $x $y 0.2 0.2
