@@ -7,8 +7,8 @@ MIRROR = {"XNA": "XPA", "LNA": "LPA", "CNA": "CPA", "XNB": "XPB", "LNB": "LPB", 
           "DN": "DP", "DNS": "DPS"}
 MIRROR.update({b: a for a, b in list(MIRROR.items())})
 
-parser = argparse.ArgumentParser(description="wire capacitance of the latch and drain nodes")
-parser.add_argument("netlist")
+parser = argparse.ArgumentParser(description="wire capacitance of one comparator's latch and drain nodes")
+parser.add_argument("netlist", help="the extracted forswap_array")
 parser.add_argument("comparator", type=int)
 parser.add_argument("--least", type=float, default=0.1, help="smallest coupling listed, fF")
 parser.add_argument("--held", action="store_true",
@@ -17,18 +17,31 @@ args = parser.parse_args()
 k = args.comparator
 prefix = f"xcmp{k}_"
 
-# Unit-local name of a net: the comparator's own nets lose their prefix, its ports their number
-def local(net):
-    lower = net.lower()
-    if lower.startswith(prefix):
-        return net[len(prefix):].upper()
-    match = re.fullmatch(r"(CKA|CKB|DP|DN|VALID)(\d+)", net, re.IGNORECASE)
-    if match and int(match.group(2)) == k:
-        return match.group(1).upper()
-    return net
+# The array's nets on this comparator's ports. Comparators 1 to 7 are flipped, so their
+# inputs, taps and outputs are swapped.
+ports = {f"CKA{k}": "CKA", f"CKB{k}": "CKB", f"VALID{k}": "VALID"}
+if k >= 8:
+    ports.update({"HAP": "HAP", "HAN": "HAN", "HBP": "HBP", "HBN": "HBN", f"DP{k}": "DP", f"DN{k}": "DN"})
+    taps = {f"T{k}": "RP", f"T{16 - k}": "RN"}
+else:
+    ports.update({"HAN": "HAP", "HAP": "HAN", "HBN": "HBP", "HBP": "HBN", f"DN{k}": "DP", f"DP{k}": "DN"})
+    taps = {f"T{16 - k}": "RP", f"T{k}": "RN"}
+if k != 8:
+    ports.update(taps)
 
-def image(net):
-    return MIRROR.get(net, net)
+
+def local(net):
+    if net.lower().startswith(prefix):
+        return net[len(prefix):].upper()
+    return ports.get(net.upper(), net)
+
+
+# The image of a net across the unit's centre line, seen from a node of the given channel.
+# The input gates are imaged device by device (MA1 on HAP faces MA2 on RP).
+def image(net, channel):
+    gates = {f"H{channel}P": "RP", "RP": f"H{channel}P", "RN": f"H{channel}N", f"H{channel}N": "RN"}
+    return gates.get(net, MIRROR.get(net, net))
+
 
 # A fire line of any unit, or a net of the other channel than the node's
 def held(other, node):
@@ -39,6 +52,7 @@ def held(other, node):
     if re.fullmatch(r"T[AB][12]|H[AB][PN]", other):
         return other[1] != node[-1]
     return False
+
 
 coupling = defaultdict(float)
 total = defaultdict(float)
@@ -52,27 +66,30 @@ for line in open(args.netlist):
     coupling[(a, b)] += value
     coupling[(b, a)] += value
 
-print(f"| node | wire, fF | node | wire, fF |")
-print("|---|---|---|---|")
-for n, p in NODES:
-    print(f"| {n} | {total[n]:.2f} | {p} | {total[p]:.2f} |")
-print()
+if not args.held:
+    print("| node | wire, fF | node | wire, fF |")
+    print("|---|---|---|---|")
+    for n, p in NODES:
+        print(f"| {n} | {total[n]:.2f} | {p} | {total[p]:.2f} |")
+    print()
 print("| coupling | N side, fF | P side, fF | difference |")
 print("|---|---|---|---|")
 rows = []
+seen = set()
 for n, p in NODES:
-    others = {b for (a, b) in coupling if a == n} | {image(b) for (a, b) in coupling if a == p}
+    channel = n[-1]
+    others = {b for (a, b) in coupling if a == n} | {image(b, channel) for (a, b) in coupling if a == p}
     for other in sorted(others):
-        if other in (n, p):
+        if other in (n, p) or frozenset((n, other)) in seen:
             continue
-        cn, cp = coupling.get((n, other), 0.0), coupling.get((p, image(other)), 0.0)
+        seen.add(frozenset((n, other)))
         if args.held and not held(other, n):
             continue
+        cn, cp = coupling.get((n, other), 0.0), coupling.get((p, image(other, channel)), 0.0)
         if max(cn, cp) >= args.least:
-            rows.append((max(cn, cp), f"| {other} to {n}, {image(other)} to {p} | {cn:.3f} | {cp:.3f} | "
+            rows.append((max(cn, cp), f"| {other} to {n}, {image(other, channel)} to {p} | {cn:.2f} | {cp:.2f} | "
                          f"{100 * (cn - cp) / max(cn, cp):+.1f}% |"))
-    cnp = coupling.get((n, p), 0.0)
-    if cnp >= args.least and not args.held:
-        rows.append((cnp, f"| {n} to {p} | {cnp:.3f} | {cnp:.3f} | 0% |"))
+    if not args.held and coupling.get((n, p), 0.0) >= args.least:
+        rows.append((coupling[(n, p)], f"| {n} to {p} | {coupling[(n, p)]:.2f} | | |"))
 for _, row in sorted(rows, key=lambda item: -item[0]):
     print(row)
