@@ -43,10 +43,15 @@ proc mirrored_row {half {centre {}} {gates {}}} {
     return [concat $left_half $right]
 }
 
+# Fingers of one device, every second one turned so that neighbours face with the same net
 proc pieces {name count w left gate right l} {
     set devices {}
     for {set i 0} {$i < $count} {incr i} {
-        lappend devices [list $name$i $w $left $gate $right $l]
+        if {$i % 2} {
+            lappend devices [list $name$i $w $right $gate $left $l]
+        } else {
+            lappend devices [list $name$i $w $left $gate $right $l]
+        }
     }
     return $devices
 }
