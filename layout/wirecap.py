@@ -82,7 +82,7 @@ for n, p in NODES:
     for other in sorted(others):
         if other in (n, p) or frozenset((n, other)) in seen:
             continue
-        seen.add(frozenset((n, other)))
+        seen.update({frozenset((n, other)), frozenset((p, image(other, channel)))})
         if args.held and not held(other, n):
             continue
         cn, cp = coupling.get((n, other), 0.0), coupling.get((p, image(other, channel)), 0.0)
