@@ -77,7 +77,7 @@ proc input_rows {group x} {
         [pieces M${X}1_ [expr {$sn / 2}] $sw XN$X H${X}P T${X}1 $l]]
     set p_side [concat [pieces M${X}3_ [expr {$wn / 2}] $ww XP$X H${X}N T${X}2 $l] \
         [pieces M${X}2_ [expr {$sn / 2}] $sw XP$X RP T${X}1 $l]]
-    set pitch [expr {$l > 0.5 ? 2.2 : 1.7}]
+    set pitch [expr {$l > 0.5 ? 2.2 : 1.7}]     ;# the least at which a trunk passes between fingers
     set gates [list H${X}P RP RN H${X}N]
     return [list [list nmos $pitch [mirrored_row [concat $dummies $n_side] {} $gates]] \
         [list nmos $pitch [mirrored_row [concat $dummies $p_side] {} $gates]]]
@@ -85,6 +85,7 @@ proc input_rows {group x} {
 
 # Tails, the dummies' inverter NMOS, the NMOS of the NANDs on this channel's latch, and
 # the latch NMOS. The VALID stack cannot be mirrored, so its devices take mirrored places only.
+# The core rows stand at 1.4 um pitch, where a trunk passes between two devices.
 proc core_nmos {group x} {
     global cmp_groups
     set g [dict get $cmp_groups $group]

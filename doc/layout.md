@@ -8,7 +8,7 @@ come in the three position groups of the schematic (comparator 8, comparators
 5 to 7 and 9 to 11, the outer eight), and comparators 1 to 7 are placed
 flipped. The array is clean in DRC and matches its schematic in LVS, and the
 two halves of every unit are mirror images. The wiring on each latch and drain
-node is 15 to 35 fF, against a budget of 8 fF, see Results.
+node is 16 to 30 fF, against a budget of 8 fF, see Results.
 
 ![forswap_array, ladder at the left, plates and metal5 hidden](array_layout.png)
 
@@ -85,6 +85,8 @@ The input rows hold the group's own sizes, all in fingers of 4 um.
 - A net met in more than one channel gets a metal4 trunk over the rows. The
   core rows stand at 1.4 um pitch so that a trunk can pass between two devices
   near its terminals.
+- Every second finger of a device is turned, so neighbouring fingers face
+  each other with the same net.
 - Every port has a full-height metal4 trunk at the unit's edges. The fire
   lines and supplies have one on each side and every tap strip reaches both.
 
