@@ -284,8 +284,28 @@ The extracted runs are build/signoff/forswap_array (the sign-off run above)
 and build/signoff/lay4_tdec_ss_hot (`signoff sim signoff/forswap.toml cmp_tdec
 --corner ss_hot --out build/signoff/lay4_tdec_ss_hot`).
 
+Systematic threshold error of the extracted array without mismatch,
+benches/cmp_offset.sp at the held common mode of 0.6 V (runs
+build/signoff/lay4_offset_tt and build/signoff/lay4_offset_corners, `signoff
+sim signoff/forswap.toml cmp_offset --corner C --samples 0 --at vcm=0.6 -j 1`).
+The bench brackets each trip point within 1.6 mV and prints the centre.
+
+| corner | A 15 (mV) | A 1 (mV) | A 8 (mV) | B 15 (mV) | B 1 (mV) | B 8 (mV) |
+|---|---|---|---|---|---|---|
+| tt | 4.0 | 2.4 | -4.0 | -0.8 | -5.6 | -2.4 |
+| ss_hot | -4.0 | 8.8 | -4.0 | -8.8 | 4.0 | -2.4 |
+| ss_cold | -12.0 | 12.0 | -4.0 | -10.4 | 10.4 | -2.4 |
+| ff_cold | 4.0 | 2.4 | -4.0 | 0.8 | -7.2 | -2.4 |
+
+On the schematic the means of the mismatch samples were within 7 mV at every
+corner and within 1.1 mV at comparator 8 (runs build/signoff/c1c_offset_C, in
+the comparator's notes). The outer comparators move apart at ss_cold, where
+the schematic already had -6.9 and +6.4 mV on channel A, and comparator 8
+sits 2.4 to 4 mV low at every corner, which is what the unequal couplings
+within a channel (see Open items) leave.
+
 Density and antenna rules were not run, and neither were the other benches
-on the extracted array, the other corners or mismatch samples.
+on the extracted array or mismatch samples.
 
 ## Open items
 
@@ -303,8 +323,9 @@ on the extracted array, the other corners or mismatch samples.
   the centre line would make these equal by construction.
 - The totals of partner nodes differ by up to 9% (LNB 19.3 against LPB
   17.5 fF in comparator 10), for the same reason and from the VALID stack.
-- The systematic threshold error of the extracted array (benches/cmp_offset.sp
-  without mismatch) has not been measured.
+- Without mismatch, comparators 15 and 1 sit 10.4 to 12 mV off at ss_cold on
+  the extracted array, over the 10 mV that the design review (third round,
+  D8) allows.
 - The tap bus carries 281 to 372 fF a tap and the held-sample lines 748 to
   802 fF each, since the row is 948 um long.
 - The supply trunks are 0.26 um of metal4 on each side of a unit, and current
