@@ -61,7 +61,8 @@ proc pieces {name count w left gate right l} {
 # sources and drains into the channel above), odd rows face up, so each pair of rows shares
 # one channel for its sources and drains. Every device is one finger; LVS merges the pieces.
 # Each input pair stands cross-quad over two rows (the N-side pieces left in one row and right
-# in the other), with the firing-charge dummies at the row ends.
+# in the other), with the firing-charge dummies at the row ends. An empty place (GAP) on the
+# centre line leaves room for the drain nodes to change tracks there.
 proc input_rows {group x} {
     global cmp_groups
     set g [dict get $cmp_groups $group]
@@ -79,8 +80,9 @@ proc input_rows {group x} {
         [pieces M${X}2_ [expr {$sn / 2}] $sw XP$X RP T${X}1 $l]]
     set pitch [expr {$l > 0.5 ? 2.2 : 1.7}]     ;# the least at which a trunk passes between fingers
     set gates [list H${X}P RP RN H${X}N]
-    return [list [list nmos $pitch [mirrored_row [concat $dummies $n_side] {} $gates]] \
-        [list nmos $pitch [mirrored_row [concat $dummies $p_side] {} $gates]]]
+    set gap {GAP 0 {} {} {} 0}
+    return [list [list nmos $pitch [mirrored_row [concat $dummies $n_side] $gap $gates]] \
+        [list nmos $pitch [mirrored_row [concat $dummies $p_side] $gap $gates]]]
 }
 
 # Tails, the dummies' inverter NMOS, the NMOS of the NANDs on this channel's latch, and
@@ -143,7 +145,7 @@ set cmp_ports {{CKA VSS CKB VDD HAP RP HBP DN} {CKA VSS CKB VDD HAN RN HBN DP}}
 
 set cmp_trunk_pitch 0.6
 set cmp_track_pitch 0.5
-set cmp_row_width 35.2          ;# the widest row, sixteen 4/1 pieces of comparator 8
+set cmp_row_width 37.4          ;# the widest row, sixteen 4/1 fingers of comparator 8 and the gap
 set cmp_device_left [expr {0.5 + ([llength [lindex $cmp_ports 0]] - 1) * $cmp_trunk_pitch + 2.0}]
 set cmp_centre [expr {$cmp_device_left + $cmp_row_width / 2}]
 set cmp_width [expr {2 * $cmp_centre}]
@@ -215,6 +217,17 @@ proc partner {net present} {
     return ""
 }
 
+# The track of a net at x. Partners that cross in a channel between two gapped rows change
+# tracks at the centre line, so each side of either sees the same neighbours.
+proc lane_y {c net x} {
+    upvar 1 track track twisted twisted
+    global cmp_centre
+    if {[info exists twisted($c,$net)] && $x > $cmp_centre} {
+        return $track($c,[image $net])
+    }
+    return $track($c,$net)
+}
+
 proc compare_spans {c a b} {
     upvar 1 span span
     return [expr {[lindex $span($c,[lindex $a 0]) 0] < [lindex $span($c,[lindex $b 0]) 0] ? -1 : 1}]
@@ -254,8 +267,10 @@ proc comparator {cell group {dummy 0}} {
         set supply [expr {$type eq "pmos" ? "VDD" : "VSS"}]
         set row_left($r) [expr {$cmp_centre - [llength $cells] * $pitch / 2.0}]
         set row_right($r) [expr {$cmp_centre + [llength $cells] * $pitch / 2.0}]
+        if {"GAP" in [lmap device $cells {lindex $device 0}]} { set gapped($r) 1 }
         foreach device [row_devices $r] {
             lassign $device x name w left gate right l
+            if {$name eq "GAP"} { continue }
             set offset [expr {$l / 2.0 + 0.19}]
             set sides {}
             foreach net [list $left $right] side {-1 1} {
@@ -295,7 +310,7 @@ proc comparator {cell group {dummy 0}} {
     set high_x [expr {$cmp_width - $low_x}]
     set last ""
     for {set pass 0} {$pass < 8} {incr pass} {
-        catch {unset span track tap bottom top trunk_low trunk_high}
+        catch {unset span track tap bottom top trunk_low trunk_high twisted}
         for {set c 0} {$c <= $rows} {incr c} {
             foreach net $nets($c) {
                 set xs {}
@@ -355,6 +370,9 @@ proc comparator {cell group {dummy 0}} {
                     foreach net $item {
                         set track($c,$net) [expr {$y + 0.4 + [llength $ends] * $cmp_track_pitch}]
                         lappend ends [lindex $span($c,$net) 1]
+                        if {$second ne "" && [info exists gapped([expr {$c - 1}])] && [info exists gapped($c)]} {
+                            set twisted($c,$net) 1
+                        }
                     }
                 }
             }
@@ -390,18 +408,25 @@ proc comparator {cell group {dummy 0}} {
             set supply [expr {[lindex $rows_table $r 0] eq "pmos" ? "VDD" : "VSS"}]
             foreach device [row_devices $r] {
                 lassign $device x name w left gate right l
+                if {$name eq "GAP"} { continue }
                 set offset [expr {$l / 2.0 + 0.19}]
                 lassign [device_heights $up $w $top($r) $bottom($r)] centre gate_y via_y
                 if {$up} {
                     foreach net [list $left $right] side {-1 1} {
                         if {$net eq $supply} { continue }
                         set xs [expr {$x + $side * $offset}]
-                        lappend shapes [list $net [expr {$xs - 0.1}] [expr {$xs + 0.1}] [expr {$track($r,$net) - 0.15}] [expr {$via_y + 0.15}]]
+                        lappend shapes [list $net [expr {$xs - 0.1}] [expr {$xs + 0.1}] [expr {[lane_y $r $net $xs] - 0.15}] [expr {$via_y + 0.15}]]
                     }
                 } else {
-                    lappend shapes [list $gate [expr {$x - 0.1}] [expr {$x + 0.1}] [expr {$track($r,$gate) - 0.15}] [expr {$gate_y + 0.15}]]
+                    lappend shapes [list $gate [expr {$x - 0.1}] [expr {$x + 0.1}] [expr {[lane_y $r $gate $x] - 0.15}] [expr {$gate_y + 0.15}]]
                 }
             }
+        }
+        foreach key [array names twisted] {
+            lassign [split $key ,] c net
+            lappend shapes [list $net [expr {$cmp_centre - 0.45}] [expr {$cmp_centre + 0.45}] \
+                [expr {min($track($c,$net), $track($c,[image $net])) - 0.15}] \
+                [expr {max($track($c,$net), $track($c,[image $net])) + 0.15}]]
         }
         set placed_trunks {}
         catch {unset placed}
@@ -411,7 +436,10 @@ proc comparator {cell group {dummy 0}} {
             if {$partner eq $net} { set partner "" }
             foreach owner [list $net $partner] {
                 if {$owner eq ""} { continue }
-                set ys [lmap c $channels($owner) {set track($c,$owner)}]
+                set ys {}
+                foreach c $channels($owner) {
+                    lappend ys [lane_y $c $owner $cmp_centre] [lane_y $c $owner [expr {$cmp_centre + 1}]]
+                }
                 set trunk_low($owner) [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
                 set trunk_high($owner) [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
             }
@@ -498,7 +526,7 @@ proc comparator {cell group {dummy 0}} {
         foreach c $channels($net) {
             lassign $span($c,$net) low high
             foreach other $nets($c) {
-                if {$other ne $net && abs($track($c,$other) - $track($c,$net)) < 0.01} {
+                if {$other ne $net && ![info exists twisted($c,$net)] && abs($track($c,$other) - $track($c,$net)) < 0.01} {
                     lassign $span($c,$other) other_low other_high
                     set gap [expr {$other eq [image $net] ? 0.5 : 0.6}]
                     if {$low < $other_high + $gap && $high > $other_low - $gap} {
@@ -522,6 +550,7 @@ proc comparator {cell group {dummy 0}} {
         set supply [expr {$type eq "pmos" ? "VDD" : "VSS"}]
         foreach device [row_devices $r] {
             lassign $device x name w left gate right l
+            if {$name eq "GAP"} { continue }
             set offset [expr {$l / 2.0 + 0.19}]
             lassign [device_heights $up $w $top($r) $bottom($r)] centre gate_y via_y
             place [device_cell sg13_lv_$type w $w l $l nf 1 topc $up botc [expr {!$up}] guard 0 \
@@ -544,7 +573,7 @@ proc comparator {cell group {dummy 0}} {
                 rect metal1 [expr {$x - $offset - 0.13}] [expr {$via_y - 0.15}] [expr {$x + $offset + 0.13}] [expr {$via_y + 0.15}]
                 rect metal1 [expr {$x - $offset - 0.13}] [expr {$gate_y - 0.15}] $x [expr {$gate_y + 0.15}]
             } elseif {$up} {
-                set t $track([expr {$r + 1}],$gate)
+                set t [lane_y [expr {$r + 1}] $gate $x]
                 rect metal2 [expr {$x - 0.1}] [expr {$gate_y - 0.15}] [expr {$x + 0.1}] [expr {$t + 0.15}]
                 patch via1 $x $gate_y 0.2 0.2
                 patch via2 $x $t 0.2 0.2
@@ -554,13 +583,13 @@ proc comparator {cell group {dummy 0}} {
                         rect metal1 [expr {$xs - 0.13}] [expr {$tap($r) - 0.2}] [expr {$xs + 0.13}] $via_y
                         continue
                     }
-                    set t $track($r,$net)
+                    set t [lane_y $r $net $xs]
                     narrow_stack $xs $via_y {1 2 3 4} [expr {$w < 1 ? -1 : 1}]
                     rect metal4 [expr {$xs - 0.1}] [expr {$t - 0.15}] [expr {$xs + 0.1}] [expr {$via_y + 0.15}]
                     patch via3 $xs $t 0.2 0.2
                 }
             } else {
-                set t $track($r,$gate)
+                set t [lane_y $r $gate $x]
                 via_stack $x $gate_y metal2 metal3 0.2
                 patch via1 $x $gate_y 0.2 0.2
                 patch via3 $x $gate_y 0.2 0.2
@@ -572,7 +601,7 @@ proc comparator {cell group {dummy 0}} {
                         rect metal1 [expr {$xs - 0.13}] $via_y [expr {$xs + 0.13}] [expr {$tap($r) + 0.2}]
                         continue
                     }
-                    set t $track([expr {$r + 1}],$net)
+                    set t [lane_y [expr {$r + 1}] $net $xs]
                     rect metal2 [expr {$xs - 0.1}] [expr {$via_y - 0.15}] [expr {$xs + 0.1}] [expr {$t + 0.15}]
                     patch via1 $xs $via_y 0.2 0.2
                     patch via2 $xs $t 0.2 0.2
@@ -619,11 +648,25 @@ proc comparator {cell group {dummy 0}} {
     }
 
     # TRACKS
+    # A crossing pair changes tracks 0.3 um either side of the centre line, the lower net's
+    # link on metal4 and the upper one's on metal2.
     for {set c 0} {$c <= $rows} {incr c} {
         foreach net $nets($c) {
             set y $track($c,$net)
             lassign $span($c,$net) low high
-            if {$high - $low < 0.42} {
+            if {[info exists twisted($c,$net)]} {
+                set other_y $track($c,[image $net])
+                set left [expr {$cmp_centre - 0.3}]
+                set right [expr {$cmp_centre + 0.3}]
+                rect metal3 [expr {$low - 0.15}] [expr {$y - 0.1}] [expr {$left + 0.15}] [expr {$y + 0.1}]
+                rect metal3 [expr {$right - 0.15}] [expr {$other_y - 0.1}] [expr {$high + 0.15}] [expr {$other_y + 0.1}]
+                set metal [expr {$y < $other_y ? 4 : 2}]
+                set via [expr {$metal == 4 ? 3 : 2}]
+                patch via$via $left $y 0.2 0.2
+                patch via$via $right $other_y 0.2 0.2
+                rect metal$metal [expr {$left - 0.1}] [expr {min($y, $other_y) - 0.15}] [expr {$left + 0.1}] [expr {max($y, $other_y) + 0.15}]
+                rect metal$metal [expr {$left - 0.15}] [expr {$other_y - 0.1}] [expr {$right + 0.15}] [expr {$other_y + 0.1}]
+            } elseif {$high - $low < 0.42} {
                 # A track that only turns a corner is a square pad of the minimum area
                 patch metal3 [expr {($low + $high) / 2.0}] $y [expr {max(0.38, $high - $low + 0.3)}] 0.38
             } else {
@@ -631,7 +674,7 @@ proc comparator {cell group {dummy 0}} {
             }
             if {[info exists trunk($net)]} {
                 foreach x $trunk($net) {
-                    patch via3 $x $y 0.2 0.2
+                    patch via3 $x [lane_y $c $net $x] 0.2 0.2
                 }
             }
         }
@@ -640,8 +683,8 @@ proc comparator {cell group {dummy 0}} {
     # TRUNKS
     foreach net [array names trunk] {
         if {[info exists inner($net)]} {
-            set ys [lmap c $channels($net) {set track($c,$net)}]
             foreach x $trunk($net) {
+                set ys [lmap c $channels($net) {lane_y $c $net $x}]
                 rect metal4 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
                     [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
             }
