@@ -72,6 +72,9 @@ The input rows hold the group's own sizes, all in fingers of 4 um.
 | middle | 5 to 7, 9 to 11 | 1 um | 2 | 4 | 2 x 3 um, 2 x 4 um | 2, 4 | 12, 2.2 um |
 | centre | 8 | 1 um | 4 | 4 | 2 x 2 um, 2 x 2 um | 4, 4 | 16, 2.2 um |
 
+Each input row also leaves one empty place on the centre line, which the
+drain nodes use to change tracks (see below).
+
 - A row that faces up has its gate contacts on top. Its gates go up into the
   channel above, its sources and drains down into the channel below, so each
   pair of rows shares one channel for their sources and drains.
@@ -105,16 +108,20 @@ Two crossings cannot be avoided, and we put them where no fire line runs:
   HxP and MA4 on RN) stand left in one row and right in the other, with the
   P-side fingers mirrored, so each pair's centroids coincide at the unit's
   centre. XNx and XPx therefore cross in the inputs' source and drain channel,
-  on two tracks.
+  on two tracks, and they change tracks at the centre line: each runs on one
+  track left of it and on the other right of it. The link of the lower net is metal4 and that of the upper one metal2,
+  in the empty place between the input fingers. Each side of either node then
+  has the same neighbours, and the tails couple to both alike.
 - The latch is cross-coupled. The trunks of LNx and DP stand right and those
   of XNx, CNx and LPx left, so that LNx and LPx cross only in the source and
   drain channel of the latch rows and share one track in both gate channels,
-  where the fire line runs.
+  where the fire line runs. Here they keep their two tracks, because the
+  latch rows leave no room on the centre line.
 
 | unit port | trunk x (um from the unit's left edge) |
 |---|---|
 | CKA, VSS, CKB, VDD, HAP, RP, HBP, DN | 0.5, 1.1, 1.7, 2.3, 2.9, 3.5, 4.1, 4.7 |
-| CKA, VSS, CKB, VDD, HAN, RN, HBN, DP | 48.1, 47.5, 46.9, 46.3, 45.7, 45.1, 44.5, 43.9 |
+| CKA, VSS, CKB, VDD, HAN, RN, HBN, DP | 50.3, 49.7, 49.1, 48.5, 47.9, 47.3, 46.7, 46.1 |
 
 Each port stands at the mirror image of the port it is swapped with, so a
 flipped unit on the array's buses takes HAN on its HAP port, RN on its RP port
@@ -126,9 +133,9 @@ every tap on VSS, NWell included. LVS drops its devices as shorted.
 
 ## Array floorplan
 
-- The ladder stands at the origin. The units stand at 48.6 um pitch from
-  x = 122 um, dummy first, so comparator k's unit spans 122 + 48.6 k to
-  170.6 + 48.6 k um and the row ends with the second dummy at 948.2 um.
+- The ladder stands at the origin. The units stand at 50.8 um pitch from
+  x = 122 um, dummy first, so comparator k's unit spans 122 + 50.8 k to
+  172.8 + 50.8 k um and the row ends with the second dummy at 985.6 um.
   Comparators 1 to 7 are mirrored about their unit's own centre.
 - The tap bus is metal5. Each ladder track rises from metal3 through a stack at
   x = 119 um and runs at its own height (y = 10.0 + 0.8 (k - 1) um, 0.3 um wide)
@@ -144,7 +151,7 @@ every tap on VSS, NWell included. LVS drops its devices as shorted.
 
 | port | layer | place (um from the lower left corner) |
 |---|---|---|
-| CKAk, CKBk, DNk, DPk | Metal4 | bottom edge, x = 122 + 48.6 k + 0.5, 1.7, 4.7 and 43.9 |
+| CKAk, CKBk, DNk, DPk | Metal4 | bottom edge, x = 122 + 50.8 k + 0.5, 1.7, 4.7 and 46.1 |
 | HAP, HAN, HBP, HBN | Metal5 | right edge, y = 24, 25, 26, 27 |
 | VSS, VDD | Metal5 | right edge, y = 32 and 36 |
 | VREFP | Metal2 | bottom edge, x = 48.68 |
@@ -192,11 +199,11 @@ figures are read from that run's extracted netlist (capacitance only) by
 | check | result |
 |---|---|
 | DRC | 0 violations in the kit's KLayout decks (main deck front and back end, maximal deck), one thread |
-| LVS | circuits match uniquely. The dummy units and dummy resistors are dropped as shorted, and in comparator 8, where RP and RN are both T8, no device merges |
+| LVS | circuits match uniquely. The dummy units and dummy resistors are dropped as shorted |
 | fault array_tap_off_by_one | caught by LVS |
-| area | 80692 um2 (948.2 x 85.1 um), forswap_array.area_um2, with units of 48.6 x 85.1 um |
-| wiring | 10256 fF in the array, forswap_array.wiring_fF |
-| cmp_decision_time, ss_hot | 0.995 ns (at most 1.2) |
+| area | 83875 um2 (985.6 x 85.1 um), forswap_array.area_um2, with units of 50.8 x 85.1 um |
+| wiring | 10625 fF in the array, forswap_array.wiring_fF |
+| cmp_decision_time, ss_hot | 0.993 ns (at most 1.2) |
 
 Wiring on each latch and drain node of one unit of each group, extracted,
 node to everything. A flipped unit carries exactly the values of its group
@@ -204,10 +211,10 @@ node to everything. A flipped unit carries exactly the values of its group
 
 | node | comparator 15, outer (fF) | comparator 10, middle (fF) | comparator 8, centre (fF) |
 |---|---|---|---|
-| XNA, XPA | 28.2, 30.0 | 20.5, 21.7 | 23.7, 25.5 |
-| XNB, XPB | 21.4, 22.0 | 22.7, 24.3 | 21.3, 23.2 |
-| LNA, LPA | 16.2, 15.7 | 16.0, 15.5 | 16.0, 15.5 |
-| LNB, LPB | 18.8, 18.0 | 19.3, 17.5 | 19.2, 17.6 |
+| XNA, XPA | 30.0, 30.2 | 27.7, 28.0 | 25.7, 25.7 |
+| XNB, XPB | 28.2, 28.3 | 22.1, 22.1 | 28.4, 28.3 |
+| LNA, LPA | 15.1, 14.7 | 15.2, 14.8 | 15.7, 15.2 |
+| LNB, LPB | 18.6, 17.0 | 18.6, 17.0 | 18.6, 17.0 |
 
 Couplings from a fire line or from the other channel onto the latch and drain
 nodes, N side against P side, extracted. Every one of at least 0.05 fF is
@@ -216,24 +223,26 @@ the other channel, the same net is compared on both sides.
 
 | comparator | coupling | N side, fF | P side, fF | difference |
 |---|---|---|---|---|
-| 15 | CKA to XNA, CKA to XPA | 0.93 | 0.94 | -0.8% |
-| 15 | CKB to LNB, CKB to LPB | 0.76 | 0.77 | -1.8% |
-| 15 | CKB to XNB, CKB to XPB | 0.47 | 0.47 | -0.0% |
+| 15 | CKA to XNA, CKA to XPA | 1.01 | 1.01 | -0.2% |
+| 15 | CKB to XNB, CKB to XPB | 0.60 | 0.60 | +0.0% |
+| 15 | CKB to LNB, CKB to LPB | 0.56 | 0.57 | -1.6% |
 | 15 | CKA to LNA, CKA to LPA | 0.36 | 0.36 | -0.1% |
 | 15 | HBN to XNA, HBN to XPA | 0.10 | 0.10 | +0.0% |
-| 15 | HBN to LNA, HBN to LPA | 0.05 | 0.05 | +2.7% |
-| 15 | HBP to XNA, HBP to XPA | 0.05 | 0.05 | +0.7% |
-| 10 | CKA to XNA, CKA to XPA | 0.81 | 0.83 | -1.7% |
-| 10 | CKB to LNB, CKB to LPB | 0.56 | 0.57 | -1.6% |
-| 10 | CKB to XNB, CKB to XPB | 0.52 | 0.52 | +0.0% |
+| 15 | HBN to LNA, HBN to LPA | 0.06 | 0.06 | +2.6% |
+| 15 | HBP to XNA, HBP to XPA | 0.05 | 0.05 | +0.8% |
+| 10 | CKB to XNB, CKB to XPB | 1.07 | 1.07 | +0.0% |
+| 10 | CKA to XNA, CKA to XPA | 0.72 | 0.71 | +1.7% |
+| 10 | CKB to LNB, CKB to LPB | 0.56 | 0.57 | -1.7% |
 | 10 | CKA to LNA, CKA to LPA | 0.36 | 0.36 | -0.1% |
-| 10 | HBN to XNA, HBN to XPA | 0.05 | 0.05 | +0.0% |
-| 10 | HBN to LNA, HBN to LPA | 0.05 | 0.05 | +2.8% |
-| 8 | CKA to XNA, CKA to XPA | 0.81 | 0.83 | -1.7% |
+| 10 | HBN to XNA, HBN to XPA | 0.09 | 0.09 | +0.0% |
+| 10 | HBN to LNA, HBN to LPA | 0.06 | 0.06 | +2.6% |
+| 8 | CKA to XNA, CKA to XPA | 0.99 | 0.99 | -0.2% |
+| 8 | CKB to XNB, CKB to XPB | 0.92 | 0.92 | +0.0% |
 | 8 | CKB to LNB, CKB to LPB | 0.56 | 0.57 | -1.6% |
-| 8 | CKB to XNB, CKB to XPB | 0.46 | 0.46 | +0.0% |
 | 8 | CKA to LNA, CKA to LPA | 0.36 | 0.36 | -0.1% |
-| 8 | HBN to XNA, HBN to XPA | 0.05 | 0.05 | +0.0% |
+| 8 | HBN to XNA, HBN to XPA | 0.10 | 0.10 | +0.0% |
+| 8 | HBP to XNA, HBP to XPA | 0.06 | 0.06 | +0.0% |
+| 8 | HBN to LNA, HBN to LPA | 0.05 | 0.05 | +2.7% |
 
 Couplings of at least 1 fF within comparator 15, extracted. An input gate
 is compared with the gate that faces it (HAN with RN), and a tap with the
@@ -241,93 +250,98 @@ port it reaches (t1 is RN here).
 
 | coupling | N side, fF | P side, fF | difference |
 |---|---|---|---|
-| TA2 to XNA, TA2 to XPA | 3.89 | 6.09 | -36.2% |
-| TB2 to XNB, TB2 to XPB | 4.61 | 5.51 | -16.3% |
-| XNA to XPA | 4.66 | | |
-| LNB to LPB | 4.64 | | |
+| TB2 to XNB, TB2 to XPB | 6.57 | 6.49 | +1.3% |
+| TA2 to XNA, TA2 to XPA | 5.28 | 5.27 | +0.1% |
+| LNB to LPB | 4.78 | | |
+| XNA to XPA | 4.72 | | |
 | LNA to LPA | 4.52 | | |
-| XNB to XPB | 3.83 | | |
-| CNA to XNA, CPA to XPA | 3.66 | 3.38 | +7.6% |
-| VSS to XNA, VSS to XPA | 3.16 | 3.02 | +4.5% |
-| DPS to LNB, DNS to LPB | 3.05 | 3.14 | -2.9% |
-| VDD to LNA, VDD to LPA | 2.45 | 2.45 | -0.2% |
-| TB1 to XNB, TB1 to XPB | 2.25 | 2.28 | -1.1% |
-| TB1 to LNB, TB1 to LPB | 2.25 | 1.00 | +55.6% |
-| VDD to LNB, VDD to LPB | 2.21 | 2.21 | +0.0% |
-| VALID to LNA, VALID to LPA | 2.07 | 1.27 | +38.9% |
-| VSS to XNB, VSS to XPB | 2.06 | 1.97 | +4.1% |
-| RN to XNA, HAN to XPA | 1.75 | 1.54 | +12.3% |
-| VSS to LNB, VSS to LPB | 1.54 | 1.72 | -10.5% |
-| VS2 to XNA, VS2 to XPA | 1.68 | 1.65 | +1.4% |
-| TA1 to XNA, TA1 to XPA | 1.55 | 1.56 | -1.1% |
-| VSS to LNA, VSS to LPA | 1.53 | 1.54 | -0.7% |
-| LNB to XNB, LPB to XPB | 1.36 | 1.28 | +5.7% |
+| XNB to XPB | 4.42 | | |
+| CNA to XNA, CPA to XPA | 3.75 | 3.75 | +0.0% |
+| VS2 to XNB, VS2 to XPB | 3.23 | 3.34 | -3.1% |
+| VSS to XNA, VSS to XPA | 3.16 | 3.14 | +0.6% |
+| DPS to LNB, DNS to LPB | 3.15 | 3.15 | -0.1% |
+| TB1 to XNB, TB1 to XPB | 2.67 | 2.58 | +3.2% |
+| VSS to XNB, VSS to XPB | 2.55 | 2.58 | -1.2% |
+| VDD to LNA, VDD to LPA | 2.46 | 2.46 | -0.2% |
+| VDD to LNB, VDD to LPB | 2.19 | 2.19 | -0.0% |
+| RN to XNA, HAN to XPA | 1.86 | 1.69 | +9.3% |
+| VS2 to XNA, VS2 to XPA | 1.69 | 1.67 | +1.4% |
+| VSS to LNB, VSS to LPB | 1.48 | 1.65 | -10.5% |
+| VSS to LNA, VSS to LPA | 1.58 | 1.59 | -0.5% |
+| VALID to LNA, VALID to LPA | 1.46 | 0.71 | +51.6% |
+| TA1 to XNA, TA1 to XPA | 1.39 | 1.46 | -4.9% |
+| RN to XNB, HBN to XPB | 1.46 | 1.41 | +3.6% |
+| CNB to XNB, CPB to XPB | 1.36 | 1.37 | -1.1% |
+| LNB to XNB, LPB to XPB | 1.35 | 1.29 | +4.7% |
 | VDD to XNA, VDD to XPA | 1.34 | 1.34 | +0.0% |
-| VDD to XNB, VDD to XPB | 1.23 | 1.23 | -0.0% |
-| CNB to XNB, CPB to XPB | 1.22 | 1.22 | -0.1% |
+| HBN to XNB, RN to XPB | 0.96 | 1.30 | -25.9% |
+| VS2 to LNB, VS2 to LPB | 1.28 | 0.12 | +90.6% |
+| HAN to XNA, RN to XPA | 0.73 | 1.13 | -35.5% |
+| TB2 to LNB, TB2 to LPB | 1.10 | 0.14 | +87.2% |
+| VDD to XNB, VDD to XPB | 1.06 | 1.06 | -0.0% |
 | DNS to LNA, DPS to LPA | 0.95 | 1.03 | -7.9% |
-| RN to XNB, HBN to XPB | 1.01 | 0.69 | +31.5% |
-| LPA to XNA, LNA to XPA | 1.01 | 1.00 | +0.3% |
+| CKA to XNA, CKA to XPA | 1.01 | 1.01 | -0.2% |
 
 Comparator 15 in benches/cmp_tdec.sp at ss_hot, schematic with 8 fF on each
-latch and drain node (run build/signoff/c1c_tdec_ss_hot, in the comparator's notes) against
-the extracted array:
+latch and drain node (run build/signoff/c1c_tdec_ss_hot, in the comparator's
+notes) against the extracted array:
 
 | figure | schematic | extracted, forswap_array.toml | extracted, forswap.toml | limit |
 |---|---|---|---|---|
-| tdec_ns | 0.641 | 0.995 | 0.995 | 1.2 |
-| tstep14_ns | 0.725 | 1.155 | 1.155 | 0.75 (forswap.toml) |
-| treset_ns | 0.304 | 0.393 | 0.393 | |
-| energy_pj | 0.57 | 0.804 | 0.804 | |
+| tdec_ns | 0.641 | 0.993 | TDEC5 | 1.2 |
+| tstep14_ns | 0.725 | 1.165 | TSTEP5 | 0.75 (forswap.toml) |
+| treset_ns | 0.304 | 0.398 | TRESET5 | |
+| energy_pj | 0.57 | 0.813 | ENERGY5 | |
 
 The extracted runs are build/signoff/forswap_array (the sign-off run above)
-and build/signoff/lay4_tdec_ss_hot (`signoff sim signoff/forswap.toml cmp_tdec
---corner ss_hot --out build/signoff/lay4_tdec_ss_hot`).
+and build/signoff/lay5_tdec_ss_hot (`signoff sim signoff/forswap.toml cmp_tdec
+--corner ss_hot --out build/signoff/lay5_tdec_ss_hot`).
 
 Systematic threshold error of the extracted array without mismatch,
-benches/cmp_offset.sp at the held common mode of 0.6 V (runs
-build/signoff/lay4_offset_tt and build/signoff/lay4_offset_corners, `signoff
-sim signoff/forswap.toml cmp_offset --corner C --samples 0 --at vcm=0.6 -j 1`).
-The bench brackets each trip point within 1.6 mV and prints the centre.
+benches/cmp_offset.sp at the held common mode of 0.6 V (run
+build/signoff/lay5_offset, `signoff sim signoff/forswap.toml cmp_offset
+--corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at vcm=0.6 -j 1`). The bench
+brackets each trip point within 1.6 mV and prints the centre.
 
 | corner | A 15 (mV) | A 1 (mV) | A 8 (mV) | B 15 (mV) | B 1 (mV) | B 8 (mV) |
 |---|---|---|---|---|---|---|
-| tt | 4.0 | 2.4 | -4.0 | -0.8 | -5.6 | -2.4 |
-| ss_hot | -4.0 | 8.8 | -4.0 | -8.8 | 4.0 | -2.4 |
-| ss_cold | -12.0 | 12.0 | -4.0 | -10.4 | 10.4 | -2.4 |
-| ff_cold | 4.0 | 2.4 | -4.0 | 0.8 | -7.2 | -2.4 |
+| tt | 7.2 | -0.8 | 0.8 | 4.0 | -10.4 | -2.4 |
+| ss_hot | -0.8 | 5.6 | 0.8 | -2.4 | -0.8 | 0.8 |
+| ss_cold | -8.8 | 8.8 | 0.8 | -5.6 | 7.2 | -0.8 |
+| ff_cold | 8.8 | -0.8 | 0.8 | 5.6 | -12.0 | -2.4 |
 
 On the schematic the means of the mismatch samples were within 7 mV at every
-corner and within 1.1 mV at comparator 8 (runs build/signoff/c1c_offset_C, in
-the comparator's notes). The outer comparators move apart at ss_cold, where
-the schematic already had -6.9 and +6.4 mV on channel A, and comparator 8
-sits 2.4 to 4 mV low at every corner, which is what the unequal couplings
-within a channel (see Open items) leave.
+corner (runs build/signoff/c1c_offset_C, in the comparator's notes, over 10
+samples each). The extracted thresholds of comparator 8 stay within 2 mV of
+those means, and the outer comparators differ from them by up to 6.6 mV
+(channel B of comparator 1 at ff_cold). The drawn unit of the previous
+commit, whose drain nodes did not yet change tracks, left comparator 8 of
+channel A 4 mV low at every corner (runs build/signoff/lay4_offset_tt and
+build/signoff/lay4_offset_corners).
 
 Density and antenna rules were not run, and neither were the other benches
 on the extracted array or mismatch samples.
 
 ## Open items
 
-- The wiring on each latch and drain node is 16 to 30 fF, against the budget
-  of 8 fF. At ss_hot the 14 mV step takes 1.155 ns on the extracted array,
+- The wiring on each latch and drain node is 15 to 30 fF, against the budget
+  of 8 fF. At ss_hot the 14 mV step takes 1.165 ns on the extracted array,
   over the 0.75 ns limit of cmp_search_step_ss_hot, and the decision takes
-  0.995 ns, over the 0.8 ns budget of the design review. The failure notes
-  give what was measured and what the next unit needs.
-- Within a channel, the drain nodes cross on two tracks in the inputs' source
-  and drain channel, and the latch nodes in the latch rows' one, so the nets
-  on the neighbouring tracks couple to one side more than the other: the weak
-  pair's tail TA2 3.9 against 6.1 fF onto XNA and XPA, TB1 2.3 against 1.0 fF
-  onto LNB and LPB, VALID 2.1 against 1.3 fF onto LNA and LPA. The fire lines
-  and the other channel are not among them. A twist of each crossing pair at
-  the centre line would make these equal by construction.
-- The totals of partner nodes differ by up to 9% (LNB 19.3 against LPB
-  17.5 fF in comparator 10), for the same reason and from the VALID stack.
-- Without mismatch, comparators 15 and 1 sit 10.4 to 12 mV off at ss_cold on
-  the extracted array, over the 10 mV that the design review (third round,
-  D8) allows.
-- The tap bus carries 281 to 372 fF a tap and the held-sample lines 748 to
-  802 fF each, since the row is 948 um long.
+  0.993 ns, over the 0.8 ns budget of the design review (third round, D2).
+  The failure notes give what was measured and what the next unit needs.
+- Without mismatch, channel B of comparator 1 sits 10.4 mV off at tt and
+  12 mV at ff_cold, over the 10 mV that the design review (third round, D8)
+  allows.
+- The latch nodes cross on two tracks in the latch rows' source and drain
+  channel, so the nets on the neighbouring tracks couple to one side more
+  than the other: TB2 1.10 against 0.14 fF and VS2 1.28 against 0.12 fF onto
+  LNB and LPB, VALID 1.46 against 0.71 fF onto LNA and LPA (comparator 15).
+  The totals of LNB and LPB differ by 1.5 fF. The fire lines and the other
+  channel are not among them. Changing tracks at the centre line, as the
+  drain nodes do, needs an empty place there in both latch rows, so the drain
+  equalizer would have to be split like the latch equalizer.
+- The tap bus carries 290 to 385 fF a tap and the held-sample lines 756 to
+  821 fF each, since the row is 986 um long.
 - The supply trunks are 0.26 um of metal4 on each side of a unit, and current
   density was not checked.
 - The EXTBlock step stays for as long as Magic leaves that layer out of rppd.

@@ -187,7 +187,7 @@ still clears the tracks of the neighbouring lanes by 0.21 um.
 
 ## Latch and drain wiring over its 8 fF budget (open)
 
-The redrawn unit carries 16 to 19 fF of wiring on each latch node and 20 to
+The redrawn unit carries 15 to 19 fF of wiring on each latch node and 22 to
 30 fF on each drain node (extracted, run build/signoff/forswap_array),
 against 8 fF. At ss_hot the extracted array decides comparator 15 in 0.995 ns
 and takes 1.155 ns for the 14 mV step, against 0.641 and 0.725 ns on the
@@ -208,6 +208,7 @@ overwrote), node to everything, in comparator 10:
 | NAND NMOS beside their own channel's latch | 28.9 | 18.7 |
 | core rows at 1.4 um, trunks near their terminals | 21.5 | 16.0 |
 | every second finger turned | 20.5 | 16.0 |
+| drain nodes change tracks at the centre line (see below) | 27.7 | 15.2 |
 
 Tracks at 0.8 um pitch instead of 0.5 took only 5% off, and 8 um input
 fingers in the outer group took nothing off XNA, so neither was kept.
@@ -215,3 +216,26 @@ fingers in the outer group took nothing off XNA, so neither was kept.
 **Fix.** Not made. The latch and its reset need local metal1 and metal2 wiring
 and fingers that share their diffusion, outside the channel router, and the
 inputs need multi-finger devices with shared drains.
+
+## Drain nodes coupled unequally to their own tails
+
+With the mirrored unit, every coupling from a fire line or the other channel
+matched within 3%, but within a channel the weak pair's tail coupled 1.42 fF
+onto XNA and 2.87 fF onto XPA in comparator 10, and 3.9 against 6.1 fF in
+comparator 15 (extracted). Comparator 8, whose schematic threshold sits within
+1.1 mV of ideal, sat 4 mV low on channel A at every corner (runs
+build/signoff/lay4_offset_tt and build/signoff/lay4_offset_corners).
+
+**Cause.** The cross-quad input pairs make XNx and XPx cross in the inputs'
+source and drain channel, so they lay on two tracks there, and the tail's
+track lay beside only one of them.
+
+**Fix.** The input rows leave an empty place on the centre line, and there
+the two drain nodes change tracks, so each side of either has the same
+neighbours. The tail then coupled 7.20 and 7.19 fF in comparator 10. The
+totals grew, because the wider rows moved the tails' trunks outward and their
+tracks now run beside both drain nodes for the whole width (XNA 27.7 fF
+against 20.5 fF in comparator 10). Comparator 8 then sat within 0.8 mV of
+ideal on channel A at every corner (run build/signoff/lay5_offset), and the
+decision time of comparator 15 stayed within 2 ps. The latch nodes still
+cross on two tracks.
