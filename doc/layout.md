@@ -288,10 +288,10 @@ notes) against the extracted array:
 
 | figure | schematic | extracted, forswap_array.toml | extracted, forswap.toml | limit |
 |---|---|---|---|---|
-| tdec_ns | 0.641 | 0.993 | TDEC5 | 1.2 |
-| tstep14_ns | 0.725 | 1.165 | TSTEP5 | 0.75 (forswap.toml) |
-| treset_ns | 0.304 | 0.398 | TRESET5 | |
-| energy_pj | 0.57 | 0.813 | ENERGY5 | |
+| tdec_ns | 0.641 | 0.993 | 0.993 | 1.2 |
+| tstep14_ns | 0.725 | 1.165 | 1.165 | 0.75 (forswap.toml) |
+| treset_ns | 0.304 | 0.398 | 0.398 | |
+| energy_pj | 0.57 | 0.813 | 0.813 | |
 
 The extracted runs are build/signoff/forswap_array (the sign-off run above)
 and build/signoff/lay5_tdec_ss_hot (`signoff sim signoff/forswap.toml cmp_tdec
