@@ -239,3 +239,11 @@ against 20.5 fF in comparator 10). Comparator 8 then sat within 0.8 mV of
 ideal on channel A at every corner (run build/signoff/lay5_offset), and the
 decision time of comparator 15 stayed within 2 ps. The latch nodes still
 cross on two tracks.
+
+We also tried the same change on the latch nodes, with both equalizers split
+and an empty place on the centre line of both latch rows. Every coupling onto
+LNx and LPx then matched within 4% except the VALID stack's, but each latch
+node grew from 15 to 21 fF, comparator 15 decided in 1.071 ns against 0.993 ns
+at ss_hot (run build/signoff/lay6_tdec_ss_hot), and the largest threshold
+error without mismatch fell only from 12 to 10.4 mV (run
+build/signoff/lay6_offset). We kept the latch on two tracks.
