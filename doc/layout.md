@@ -8,7 +8,7 @@ come in the three position groups of the schematic (comparator 8, comparators
 5 to 7 and 9 to 11, the outer eight), and comparators 1 to 7 are placed
 flipped. The array is clean in DRC and matches its schematic in LVS, and the
 two halves of every unit are mirror images. The wiring on each latch and drain
-node is 16 to 30 fF, against a budget of 8 fF, see Results.
+node is 15 to 30 fF, against a budget of 8 fF, see Results.
 
 ![forswap_array, ladder at the left, plates and metal5 hidden](array_layout.png)
 

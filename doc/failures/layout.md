@@ -187,10 +187,10 @@ still clears the tracks of the neighbouring lanes by 0.21 um.
 
 ## Latch and drain wiring over its 8 fF budget (open)
 
-The redrawn unit carries 15 to 19 fF of wiring on each latch node and 22 to
-30 fF on each drain node (extracted, run build/signoff/forswap_array),
-against 8 fF. At ss_hot the extracted array decides comparator 15 in 0.995 ns
-and takes 1.155 ns for the 14 mV step, against 0.641 and 0.725 ns on the
+The redrawn unit carries 14.7 to 18.6 fF of wiring on each latch node and 22
+to 30 fF on each drain node (extracted, run build/signoff/forswap_array),
+against 8 fF. At ss_hot the extracted array decides comparator 15 in 0.993 ns
+and takes 1.165 ns for the 14 mV step, against 0.641 and 0.725 ns on the
 schematic with 8 fF a node (run build/signoff/c1c_tdec_ss_hot).
 
 **Cause.** The channel routing. Every terminal climbs a via stack to a metal3
