@@ -482,3 +482,58 @@ means every figure of the run that covers the case is within its limit.
    * - Q7
      - cmp_tdec at ss_hot
      - passes the limit (0.899 ns against 1.2), misses the 0.8 ns target
+
+Results of the covering runs, third round
+-----------------------------------------
+
+Each case's covering runs in the CI run of ``.ci/run`` on a clean clone of
+commit fb5772e (extracted array, the rebuilt ready logic and controller),
+and in the scratch runs of the same session named in doc/loop_timing.md and
+the comparator note. "passes" means every figure of the run that covers the
+case is within its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 60 30
+
+   * - Case
+     - Covering run
+     - Result
+   * - D1, V4
+     - The segment table of doc/loop_timing.md (runs base_loop_* and
+       after_loop_*); adc_ramp at every corner
+     - fails: t_BS 1.34 T at tt, t_BS + t_FL 12.3 ns at ss_hot; the ramp at
+       ss_hot and ss_cold loses 28 and 27 samples
+   * - D2
+     - cmp_tdec at tt and ss_hot (runs tdec_tt, tdec_ss_hot)
+     - the decision at 5 mV passes the limit (1.1998 ns); the step (0.885
+       and 1.411 ns) and the reset (0.677 ns) fail
+   * - D3, V3
+     - cmp_offset rows; the two candidates of the next unit on the schematic
+       (Comparator, Next unit)
+     - fails on the drawn unit at comparators 1 and 15; the next unit's
+       schematic meets the limit at every corner over 10 samples
+   * - D4, V1
+     - cmp_tdec energy_pj; cmp_kick
+     - fails: 1.224 pJ at tt; -21.4 mV kick; the held differential after a
+       full flash has no figure yet
+   * - D5
+     - ready_bench segment figures at every corner (runs r5_ready_*)
+     - ready_failures passes; two level budgets are missed by one level
+   * - D6, V2
+     - ctrl_flow slack rows; ARM to forswap_th; th_pedestal
+     - slack rows pass (run ctrl_flow of commit 5cde6f9); th_pedestal passes
+   * - D7, V5
+     - The CI minutes; cmp_tail_weak against model_search_ss_hot
+     - fails the 30-minute aim (see the pending list); the fault's row
+       fails without it
+   * - D8
+     - cmp_offset rows at every corner; cmp_systematic rows (runs off_nom_*)
+     - fails at 1B, 15B and 15A
+   * - D9
+     - ``make demo`` on a fresh clone with an empty HOME
+     - 10 min 17 s for the three-run version with the machine busy; the
+       four-run version is not timed
+   * - D10
+     - adc_meta's trip errors (run meta_tt)
+     - fails: 21.97 mV at tt, threshold 1 of channel B

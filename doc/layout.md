@@ -277,3 +277,38 @@ fix is in the unit's routing (layout/cmp.tcl): the clock and inverted clock
 must pass both latch nodes alike, and channel B's tail and compensation
 straps must mirror each other. It has not been made.
 
+
+## Next unit drawn (commit 2093078, not in the product yet)
+
+The next comparator unit (Comparator, Next unit) is drawn in commit 2093078
+by the same scripts, one unit for each position group (outer, middle,
+centre) from a size table, with comparators 1 to 7 placed flipped so that
+their port trunks give the swap of inputs, taps and outputs that the
+schematic asks for. Each input pair is cross-quad, the halves are mirror
+images, and each channel's drain nodes change tracks at the unit's centre
+line so that their couplings within the channel are equal. That array's own
+configuration ended SIGNOFF PASS in that commit's worktree (DRC, LVS, the
+extraction, its row and its layout fault). The product still draws the unit
+of this note, because the converter's benches have not run on the new one.
+
+Figures of that run, from the extracted array (build/signoff/forswap_array
+and lay5_tdec_ss_hot, lay5_offset of that worktree):
+
+| figure | next unit, extracted | its schematic with 8 fF a node | drawn unit of the product, extracted |
+|---|---|---|---|
+| array area | 83,875 um2 (985.6 by 85.1 um) | | 52,952 um2 |
+| wire on each latch node | 14.7 to 18.6 fF | 8 fF | 15 to 24 fF |
+| wire on each drain node | 22 to 30 fF | 8 fF | 15 to 24 fF |
+| fire-line and other-channel couplings, N against P | within 2.7% | | up to 41% apart |
+| tdec_ns at ss_hot, comparator 15 | 0.993 | 0.641 | 1.1998 |
+| tstep14_ns at ss_hot | 1.165 | 0.725 | 1.411 |
+| treset_ns at ss_hot | 0.398 | 0.304 | 0.677 |
+| energy_pj at ss_hot | 0.813 | 0.57 | 1.000 |
+| threshold error without mismatch, comparator 8 | within 2.4 mV at every corner | | |
+| threshold error without mismatch, comparator 1 channel B | -10.4 mV at tt, -12 mV at ff_cold | | -18.4 mV at tt, -29.6 mV at ff_cold |
+
+The wire on the latch and drain nodes is two to four times the 8 fF budget:
+the trunk-and-track routing of these scripts cannot reach it, and a denser
+unit needs local metal1 and metal2 wiring and shared-diffusion fingers.
+Density and antenna rules, mismatch samples, and every other bench on that
+array were not run.
