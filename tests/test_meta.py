@@ -421,19 +421,6 @@ def test_pwl_changes_each_level_after_the_edge_before():
     assert "65.2000n 0.4250500 65.2500n 0.4246500)" in text.replace("\n+ ", " ")
 
 
-def test_pedestal_fit():
-    points = [(channel, vin, offset + slope * vin) for channel, offset, slope in (("a", 1.5 * MV, 0.01), ("b", -0.7 * MV, -0.004))
-              for vin in (-0.3, 0.0, 0.3)]
-    fit = meta.pedestal_fit(points)
-    assert fit["a"] == pytest.approx((1.5 * MV, 0.01))
-    assert fit["b"] == pytest.approx((-0.7 * MV, -0.004))
-
-
-def test_pedestal_fit_needs_two_points_a_channel():
-    with pytest.raises(meta.MetaError, match="channel B"):
-        meta.pedestal_fit([("a", 0.0, 0.001), ("a", 0.3, 0.002), ("b", 0.0, 0.001)])
-
-
 def test_read_waves_refuses_a_missing_column(tmp_path):
     path = tmp_path / "waves.txt"
     path.write_text("time v(clk)\n0 0\n1e-9 1.2\n")
@@ -504,17 +491,7 @@ def test_session_fails_on_an_ngspice_error(tmp_path):
     session.close()
 
 
-def test_check_fit_stops_a_channel_far_off():
-    meta.check_fit({"a": (1.5 * MV, 0.01), "b": (-19 * MV, -0.09)})
-    with pytest.raises(meta.MetaError, match="channel A"):
-        meta.check_fit({"a": (80 * MV, -0.17), "b": (0.5 * MV, 0.03)})
-    with pytest.raises(meta.MetaError, match="channel B"):
-        meta.check_fit({"a": (0.5 * MV, 0.03), "b": (0.5 * MV, 0.12)})
-    with pytest.raises(meta.MetaError, match="channel B"):
-        meta.check_fit({"a": (0.5 * MV, 0.03), "b": (-21 * MV, 0.0)})
-
-
-# PLACEMENT AND TRIP ERRORS
+# HELD OFFSETS AND TRIP ERRORS
 def test_held_offsets_known_answer():
     edges = level_edges()
     conversions = level_conversions()
@@ -533,23 +510,6 @@ def test_held_offsets_leave_a_comparator_that_never_fired_open():
     offsets = meta.held_offsets(record(edges, conversions), VDD, edges)
     assert offsets[("a", 7)] is None
     assert offsets[("b", 7)] == pytest.approx(0.2 * MV, abs=1e-6)
-
-
-def test_corrected_levels_move_each_level_by_its_own_offset():
-    trips = {("b", 7): -50.2 * MV, ("a", 7): -50.6 * MV}
-    for first, second in ((3.0 * MV, -2.0 * MV), (-2.0 * MV, 3.0 * MV)):
-        levels = meta.corrected_levels(trips, {("b", 7): first, ("a", 7): second})
-        assert levels[("b", 7)] == pytest.approx(-50.2 * MV + meta.LEVEL_OFFSET - first)
-        assert levels[("a", 7)] == pytest.approx(-50.6 * MV - meta.LEVEL_OFFSET - second)
-
-
-def test_corrected_levels_take_the_channel_median_where_a_comparator_never_fired():
-    trips = {("b", 1): -0.35, ("b", 3): -0.25, ("b", 5): -0.15, ("b", 7): -0.05}
-    offsets = {("b", 1): 1.0 * MV, ("b", 3): 2.0 * MV, ("b", 5): 9.0 * MV, ("b", 7): None}
-    levels = meta.corrected_levels(trips, offsets)
-    assert levels[("b", 7)] == pytest.approx(-0.05 + meta.LEVEL_OFFSET - 2.0 * MV)
-    with pytest.raises(meta.MetaError, match="channel A"):
-        meta.corrected_levels({("a", 2): -0.3}, {("a", 2): None, ("b", 2): 1.0 * MV})
 
 
 def test_trip_errors_known_answer():

@@ -554,28 +554,6 @@ def held_at_fire(table, sample, comparator, vdd):
     return float(measure.sample_at(t, table[f"xadc.{plus}"] - table[f"xadc.{minus}"], fires[0]))
 
 
-def pedestal_fit(points):
-    """Held minus input against input, a straight line a channel: {channel: (offset, slope)}."""
-    fit = {}
-    for channel in CHANNELS:
-        mine = [(vin, error) for where, vin, error in points if where == channel]
-        if len(mine) < 2:
-            raise MetaError(f"channel {channel.upper()}: {len(mine)} placement conversions reached their comparator, 2 needed")
-        vin, error = np.array(mine).T
-        slope, offset = np.polyfit(vin, error, 1)
-        fit[channel] = (float(offset), float(slope))
-    return fit
-
-
-def check_fit(fit, offset=0.02, slope=0.1):
-    """A held sample that far from its input can't be steered to a trip point by a straight line,
-    so the level run is not started."""
-    for channel, (found_offset, found_slope) in sorted(fit.items()):
-        if abs(found_offset) > offset or abs(found_slope) > slope:
-            raise MetaError(f"channel {channel.upper()} holds its input {found_offset * 1e3:+.1f} mV "
-                            f"{found_slope * 100:+.1f}% off, beyond {offset * 1e3:.0f} mV and {slope * 100:.0f}%")
-
-
 def cpu_of_children():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -644,38 +622,11 @@ def held_offsets(table, vdd, edges):
     return offsets
 
 
-def corrected_levels(trips, offsets, offset=LEVEL_OFFSET):
-    """The inputs whose held value lands just beyond each trip, each moved by its level's measured
-    offset. A level whose comparator never fired takes the median offset of its channel."""
-    levels = {}
-    for key, trip in trips.items():
-        moved = offsets.get(key)
-        if moved is None:
-            known = [value for (channel, _), value in offsets.items() if channel == key[0] and value is not None]
-            if not known:
-                raise MetaError(f"no comparator of channel {key[0].upper()} fired in the placement run")
-            moved = float(np.median(known))
-        levels[key] = trip + side(*key) * offset - moved
-    return levels
-
-
 def trip_errors(trips, offsets):
     """Each trip point of the assembled converter against its ideal threshold: the input whose held
     value at the firing equals the comparator's own trip. None where the comparator never fired."""
     return {key: None if offsets.get(key) is None else trip - offsets[key] - ideal_threshold(key[1])
             for key, trip in trips.items()}
-
-
-def place(folder, header, netlist, root, vdd, vcm, trips):
-    """Converts once at the seeded trips and measures each level's held offset. No code is read, so
-    the run has no closing edges and ends once the last conversion is decided."""
-    levels = {key: trip + side(*key) * LEVEL_OFFSET for key, trip in trips.items()}
-    edges = plan_edges(levels, conversion_order())
-    table, cpu = convert(folder, "placement", header, netlist, root, vdd, vcm, edges, edge_time(len(edges) + 0.5))
-    offsets = held_offsets(table, vdd, edges)
-    points = [(channel, edge.level, offsets[(channel, edge.comparator)]) for edge in edges
-              for channel in [edge.channel] if channel and offsets[(channel, edge.comparator)] is not None]
-    return offsets, pedestal_fit(points), cpu, len(edges) + 0.5
 
 
 @dataclass
@@ -763,16 +714,12 @@ def main(argv=None):
             return 0
         trips = {key: search.trip for key, search in found.items()}
 
-        # PLACEMENT
-        first, fit, cpu_place, cycles_place = place(folder, header, netlist, root, vdd, vcm, trips)
-        for channel in CHANNELS:
-            print(f"channel {channel.upper()} held minus input: {fit[channel][0] * 1e3:+.3f} mV "
-                  f"{fit[channel][1] * 100:+.3f}% of the input")
-        print(f"placement: {cycles_place:g} cycles, {cpu_place:.1f} s of CPU")
-        check_fit(fit)
-
         # LEVELS
-        edges = plan_edges(corrected_levels(trips, first), conversion_order(), tail=LATENCY + 2)
+        # Each level sits at its seeded trip. The kicks of the comparators that fire before a level's
+        # own comparator move its held sample, so the held offset at each firing gives that
+        # threshold's place in the assembled converter.
+        levels = {key: trip + side(*key) * LEVEL_OFFSET for key, trip in trips.items()}
+        edges = plan_edges(levels, conversion_order(), tail=LATENCY + 2)
         last = max(index for index, edge in enumerate(edges) if edge.channel)
         stop = edge_time(last + LATENCY + 1.5)
         table, cpu_levels = convert(folder, "levels", header, netlist, root, vdd, vcm, edges, stop)
@@ -781,7 +728,7 @@ def main(argv=None):
         for (channel, k), error in sorted(errors.items(), key=lambda item: (item[0][1], item[0][0])):
             print(f"threshold {k}{channel.upper()} in the converter: "
                   + ("comparator never fired" if error is None else f"{error * 1e3:+.3f} mV from ideal"))
-        cycles = cycles_place + (stop - FIRST_EDGE) / TCLK
+        cycles = (stop - FIRST_EDGE) / TCLK
         # A level held off its trip did not test its threshold, so bad_cycles is withheld and its
         # row fails as unmeasured. The trip errors come from every firing and stand apart from it.
         if figures.off_levels:
@@ -801,7 +748,7 @@ def main(argv=None):
             print(f"trip_error_max_mv withheld: {len(unknown)} comparators never fired at their own level")
         else:
             print(f"trip_error_max_mv = {max(abs(error) for error in errors.values()) * 1e3:.3f}")
-        print(f"cpu_s = {cpu + cpu_place + cpu_levels:.1f}")
+        print(f"cpu_s = {cpu + cpu_levels:.1f}")
     except (MetaError, measure.MeasureError) as err:
         print(f"meta: {err}", file=sys.stderr)
         return 2

@@ -237,14 +237,19 @@ placement run of this change at tt (run meta_tt, extracted array), the held
 offset at the firing ran from -9.3 to +11.9 mV, +6.5 to +11.9 mV on channel
 B's lower thresholds.
 
-**Fix.** The refinement is replaced by a placement run: every level is
-converted once at its seeded trip, and the held minus input at its own
-comparator's firing is read for each level. The level run then moves each
-level by its own offset. The same offsets give each threshold of the
-assembled converter against its ideal (the input whose held value meets the
-comparator's trip as it fires), which the bench prints with their largest
-as trip_error_max_mv. The placement run costs 32.5 cycles against the
-refinement's 6.5.
+**Fix.** The refinement is gone, and the bench converts its thirty levels
+once, at their seeded trips. It reads the held minus input at each level's
+own firing, which gives each threshold of the assembled converter against
+its ideal (the input whose held value meets the comparator's trip as it
+fires), and prints their largest as trip_error_max_mv. While any level is
+held more than 0.75 mV from its trip, bad_cycles is withheld and its row
+fails as unmeasured. A second level run that moves each level by its own
+measured offset took the levels held off their trip at tt from 25 to 5 of
+30, with 0 bad cycles among the others (run meta_tt, commit f394d66), but it
+doubled the bench's converter cycles, and in the CI run of fb5772e adc_meta
+at ff_cold alone ran past 90 minutes, which would have taken CI past its
+two hours, so it was taken out again. The five levels it still missed had
+changed path or mode between its two runs.
 
 ## A ramp of one sample a code read a narrow code as missing
 
