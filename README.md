@@ -24,61 +24,63 @@ by the deadline rule, which costs at most 1 LSB.
 ## Results
 
 Every figure below is from the drawn array's extracted netlist (capacitance
-only) with the schematics of the other blocks, made by the CI run of
-`.ci/run` on a clean clone of commit c14dccb, with every analog block as
-transistors and the controller co-simulated, unless its row says otherwise.
+only) with the schematics of the other blocks, with every analog block as
+transistors and the controller co-simulated. Rows marked (c14) are from the
+CI run of `.ci/run` on a clean clone of commit c14dccb, whose array and
+comparator benches are those of today, so the same seeds give the same
+figures. The other rows come from the run named in the row: the CI run of
+commit fb5772e (marked fb57), which ran on this machine with the rebuilt
+ready logic and controller and had not finished when these figures were
+taken, or the scratch runs of the same session named in doc/loop_timing.md.
 The offset rows and the model's searches simulate only the comparator units
 that fire, cut out of the extracted array with the ladder and every shared
-net (doc/comparator.md, Offset testbench).
-The verdict of the converter's run is SIGNOFF OPEN: every row not met is in
+net (doc/comparator.md, Offset testbench). Every row not met is in
 signoff/pending with its cause. The array's own configuration signs off
-(SIGNOFF PASS in this run, and with `--release` in a run of commit 163d6ce,
-whose array and configuration are the same). doc/loop_timing.md has the conversion
-loop's segments. doc/datasheet.md gives every row with its margin from the
-same run.
+(SIGNOFF PASS in the CI run of fb5772e). doc/loop_timing.md has the
+conversion loop's segments.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | status |
-|---|---|---|---|---|---|---|
-| missing codes on a slow ramp | 0 | 0 | 1 | 2 | 0 | missed at the slow corners |
-| largest code error on the ramp (LSB) | 1 | 1 | 15 | 15 | 1 | missed at the slow corners |
-| lost samples on the ramp | 0 | 0 | 8 | 7 | 0 | missed at the slow corners |
-| bad cycles within 1 mV of the thresholds | 0 | no figure | no figure | no figure | no figure | missed: 25, 24, 29 and 11 levels held more than 0.75 mV from their trip |
-| cycles from EN to the first good code | 20 | 4 | 7 | 5 | 4 | met |
-| comparator 15 offset sigma, channel A, 30 samples (mV) | 6 | 6.03 | 7.74 | 8.25 | 5.21 | missed |
-| comparator 1 offset sigma, channel A (mV) | 6 | 7.36 | 9.61 | 10.83 | 5.88 | missed |
-| comparator 8 offset sigma, channel A (mV) | 6 | 3.35 | 4.34 | 3.46 | 2.96 | met, judged at tt |
-| comparator 15 offset sigma, channel B (mV) | 6 | 6.41 | 8.51 | 9.07 | 5.39 | missed |
-| comparator 1 offset sigma, channel B (mV) | 6 | 6.25 | 7.69 | 8.97 | 5.44 | missed |
-| comparator 8 offset sigma, channel B (mV) | 6 | 4.15 | 4.89 | 3.96 | 3.84 | met, judged at tt |
-| decision time at 5 mV (ns) | 1.2 | | 1.1998 | | | met, with 0.2 ps to spare |
-| search step at 14 mV (ns) | 0.5 at tt, 0.75 at ss_hot | 0.885 | 1.411 | | | missed |
-| flash against search threshold, comparator 15 (mV) | 5 | -21.4 | -8.25 | | | missed |
-| forswap_ready alone, failed checks | 0 | 0 | 0 | 0 | 0 | met |
-| supply power at 250 MS/s (mW) | 2.2 | 4.395 | | | | missed |
-| largest code error, 250 MS/s sine (LSB) | 1 | 1 | | | | met |
-| power-down current (uA) | 2 | 0.122 | | | | met |
-| lost samples at 320 MS/s (stretch) | 0 | | 23 | | | missed, gates nothing |
-| ENOB, model, 10 samples (bit) | 3.6 | | 0.54 to 0.74 | | | missed; 5 samples gave no figure (too many lost samples for a coherent record) |
-| model against transistors, mean search time (%) | 15 | 3.73 | no figure | no figure | 4.59 | missed: the transistor loop loses a conversion at the slow corners |
-| controller bench failures | 0 | 0 | | | | met |
-| controller outputs unknown after reset | 0 | 0 | | | | met |
-| controller route violations | 0 | 0 | | | | met |
-| controller setup slack, slow and fast (ns) | 0 | -1.62 and -0.35 | | | | missed |
-| controller hold slack, slow and fast (ns) | 0 | 0.249 and 0.097 | | | | met |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | run | status |
+|---|---|---|---|---|---|---|---|
+| missing codes on a slow ramp | 0 | 0 | 11 | 8 | 0 | fb57 | missed at the slow corners |
+| largest code error on the ramp (LSB) | 1 | 1 | 14 | 9 | 1 | fb57 | missed at the slow corners |
+| lost samples on the ramp | 0 | 0 | 28 | 27 | 0 | fb57 | missed at the slow corners |
+| bad cycles within 1 mV of the thresholds | 0 | no figure | | | | meta_tt | missed: bad_cycles is withheld while levels are held off their trip |
+| largest threshold error of the assembled converter (mV) | 10 | 21.97 | | | | meta_tt | missed |
+| cycles from EN to the first good code | 20 | 5 | 6 | 5 | 5 | fb57 | met |
+| comparator 15 offset sigma, channel A, 30 samples (mV) | 6 | 6.03 | 7.74 | 8.25 | 5.21 | c14 | missed |
+| comparator 1 offset sigma, channel A (mV) | 6 | 7.36 | 9.61 | 10.83 | 5.88 | c14 | missed |
+| comparator 8 offset sigma, channel A (mV) | 6 | 3.35 | 4.34 | 3.46 | 2.96 | c14 | met |
+| comparator 15 offset sigma, channel B (mV) | 6 | 6.41 | 8.51 | 9.07 | 5.39 | c14 | missed |
+| comparator 1 offset sigma, channel B (mV) | 6 | 6.25 | 7.69 | 8.97 | 5.44 | c14 | missed |
+| comparator 8 offset sigma, channel B (mV) | 6 | 4.15 | 4.89 | 3.96 | 3.84 | c14 | met |
+| threshold error without mismatch, 1B (mV) | +-10 | -18.4 | -2.4 | -10.4 | -29.6 | off_nom_* | missed (15B and 15A too, 1A, 8A, 8B met) |
+| decision time at 5 mV (ns) | 1.2 | | 1.1998 | | | tdec_ss_hot | met, with 0.2 ps to spare |
+| search step at 14 mV (ns) | 0.45 at tt, 0.7 at ss_hot | 0.885 | 1.411 | | | tdec_* | missed |
+| comparator reset (ns), energy of a firing (pJ) | 0.35 at ss_hot, 0.3 at tt | 1.224 pJ | 0.677 ns | | | tdec_* | missed |
+| flash against search threshold, comparator 15 (mV) | 5 | -21.4 | -8.25 | | | c14 | missed |
+| forswap_ready alone, failed checks | 0 | 0 | 0 | 0 | 0 | r5_ready_* | met |
+| supply power at 250 MS/s (mW) | 2.2 | 4.734 | | | | fb57 | missed |
+| largest code error, 250 MS/s sine (LSB) | 1 | 1 | | | | fb57 | met |
+| power-down current (uA) | 2 | 0.152 | | | | fb57 | met |
+| ENOB, model, 10 samples (bit) | 3.6 | | 0.95 to 1.06 over 7 samples | | | fb57 | missed |
+| controller bench failures, outputs unknown after reset | 0 | 0, 0 | | | | fb57 | met |
+| controller route violations | 0 | 0 | | | | ctrl_flow (5cde6f9) | met |
+| controller setup slack, slow and fast (ns) | 0 | 0.0076 and 0.0702 | | | | ctrl_flow (5cde6f9) | met |
+| controller hold slack, slow and fast (ns) | 0 | 0.2528 and 0.1033 | | | | ctrl_flow (5cde6f9) | met |
 
-The offset rows of comparators 1 and 8 and of channel B are the project's
-own and are judged at tt; the figures at the other corners are printed for
-reference. Their means show large systematic errors of the drawn array that
-no row holds, such as -18.3 mV on comparator 1 of channel B at tt and -29.9
-mV at ff_cold. At the slow corners the drawn comparator decides and resets
-about a third slower than its schematic, so a search ends about 6.8 ns after
-its edge at ss_hot, the flash after it is forced at its deadline before its
-comparators have decided and reads 15, and the conversions after it never
-start. At tt searches and flashes alternate (flash fraction 0.67 on the
-ramp), which is why the power is 4.4 mW. The sweep of power against clock
-rate (doc/sweep.csv) is still from the schematic array. The controller's own
-power is not in the supply power row; OpenROAD gives 3.24 mW at its slow and
-5.0 mW at its fast corner with default activity (doc/flow.md).
+At ss_hot and ss_cold the loop falls one cycle behind once its first search
+is killed: each conversion then starts about 1 ns after the next edge as a
+flash and is killed before it decides, so its code reads high (Ready logic
+failures, Rebuilt loop one cycle behind at ss_hot). At tt a search is still
+idle 1.34 T after its edge, so two flashes follow each search (flash
+fraction 0.63 on the ramp), which is why the power is 4.7 mW. The sweep of
+power against clock rate (doc/sweep.csv) is still from the schematic array.
+The controller's own power is not in the supply power row: from the activity
+of a 250 MS/s sine replayed on the routed netlist OpenROAD gives 4.34 mW at
+its slow and 6.72 mW at its fast corner (doc/flow.md). The next comparator
+unit, sized by position, is designed and drawn in the history (commits
+1a73ed8 and 2093078) but not yet in the product (doc/comparator.md, Next
+unit).
 
 ## Blocks
 
@@ -164,7 +166,11 @@ run misses a row:
 The whole sign-off run, every configuration at every corner, is
 `bash .ci/run`, which also installs what the project uses. On a clean clone
 of commit c14dccb it took 105 minutes on 8 cores: 64 minutes for the
-converter's spec phase and 41 for its fault phase, in which
-ready_gate_unbuffered reruns ready_bench at four corners and cmp_tail_weak
-reruns the model's ten samples, each on one core. The array's configuration
-and the tests run beside it.
+converter's spec phase and 41 for its fault phase. Since then the planted
+comparator fault reruns one model run at ss_hot instead of the model's ten
+samples. The run of commit fb5772e on this machine, whose adc_meta still
+converted its levels twice, had not finished its spec phase after 90
+minutes, with adc_meta at ff_cold the longest bench; adc_meta now converts
+once. The array's configuration and the tests run beside the converter's
+sign-off. The specification aims CI at 30 minutes, and its time stands on
+the pending list.
