@@ -82,6 +82,7 @@ test: deps ctrl
 # its exit status is not read; a part that printed no figures fails the demo.
 DEMO := build/signoff/demo
 DEMO_PARTS := 1:5:-0.425:-0.225 2:5:-0.175:0.025 3:4:0.075:0.225 4:4:0.275:0.425
+DEMO_NUMBERS := $(foreach part,$(DEMO_PARTS),$(firstword $(subst :, ,$(part))))
 demo: deps netlists ctrl layout
 	@rm -rf $(DEMO) && mkdir -p $(DEMO)
 	@echo "converting a ramp of 18 samples at $(CORNER) in four runs of 4 or 5 samples, 10 or 11 cycles each"
@@ -92,14 +93,14 @@ demo: deps netlists ctrl layout
 	done; \
 	shown=""; running=1; while [ $$running -eq 1 ]; do \
 	  sleep 10; running=0; for pid in $$pids; do kill -0 $$pid 2> /dev/null && running=1; done; \
-	  now=""; for n in 1 2 3 4; do \
+	  now=""; for n in $(DEMO_NUMBERS); do \
 	    last=$$(cat $(DEMO)/part$$n/spec/adc_ramp/*/run.log 2> /dev/null | grep '^simulated cycle' | tail -1); \
 	    now="$$now part $$n: $${last#simulated }$${last:+;}"; \
 	  done; \
 	  if [ "$$now" != "$$shown" ]; then echo "$$now"; shown="$$now"; fi; \
 	done; \
 	for pid in $$pids; do wait $$pid; done; \
-	status=0; for n in 1 2 3 4; do \
+	status=0; for n in $(DEMO_NUMBERS); do \
 	  post=$$(cat $(DEMO)/part$$n/spec/adc_ramp/*/post.log 2> /dev/null); \
 	  echo "$$post" | grep '^sample' | sed "s/^/part $$n /"; \
 	  echo "$$post" | grep -E '^(max_error_lsb|lost_samples|flash_fraction) = ' | sed "s/^/part $$n: /"; \
