@@ -13,6 +13,9 @@ Vinn VINN_S 0 {vcm-0.1}
 .tran 50p {10*tclk}
 .control
 set num_threads=1
+* XSPICE cuts trtol to 1 for the whole circuit once the controller is in it.
+* 7, the default of every block bench, halves the run (README, CI time).
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run

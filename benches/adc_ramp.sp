@@ -24,6 +24,9 @@ Rstop probe_stop 0 1meg
 .tran 50p {tlast+5*tclk}
 .control
 set num_threads=1
+* XSPICE cuts trtol to 1 for the whole circuit once the controller is in it.
+* 7, the default of every block bench, halves the run (README, CI time).
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 stop when time > 1p

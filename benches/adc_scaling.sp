@@ -14,6 +14,9 @@ Vinn VINN_S 0 SIN({vcm} {-amp} {fin} {2*tclk})
 .tran 50p {22*tclk}
 .control
 set num_threads=1
+* XSPICE cuts trtol to 1 for the whole circuit once the controller is in it.
+* 7, the default of every block bench, halves the run (README, CI time).
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run

@@ -219,8 +219,8 @@ Carm ARM 0 45f
 .save v(CK) v(ARM) v(EN) v(GA) v(GB) v(CLRA) v(CLRB) v(BFL)
 + v(xrdy.go) v(xrdy.goa) v(xrdy.gob) v(xrdy.firea_n) v(xrdy.fireb_n) v(xrdy.search_n) v(xrdy.flash_n) v(xrdy.idle) v(xrdy.busy) v(xrdy.bf)
 + v(MA) v(MB) v(RANA) v(RANB) v(VHA) v(VHB)
-+ v(xrdy.v1) v(xrdy.v2) v(xrdy.v3) v(xrdy.v4) v(xrdy.v5) v(xrdy.v6) v(xrdy.v7) v(xrdy.v8)
-+ v(xrdy.v9) v(xrdy.v10) v(xrdy.v11) v(xrdy.v12) v(xrdy.v13) v(xrdy.v14) v(xrdy.v15)
++ v(xrdy.v1_n) v(xrdy.v2_n) v(xrdy.v3_n) v(xrdy.v4_n) v(xrdy.v5_n) v(xrdy.v6_n) v(xrdy.v7_n) v(xrdy.v8_n)
++ v(xrdy.v9_n) v(xrdy.v10_n) v(xrdy.v11_n) v(xrdy.v12_n) v(xrdy.v13_n) v(xrdy.v14_n) v(xrdy.v15_n)
 + v(CKA1) v(CKA2) v(CKA3) v(CKA4) v(CKA5) v(CKA6) v(CKA7) v(CKA8) v(CKA9) v(CKA10) v(CKA11) v(CKA12) v(CKA13) v(CKA14) v(CKA15)
 + v(CKB1) v(CKB2) v(CKB3) v(CKB4) v(CKB5) v(CKB6) v(CKB7) v(CKB8) v(CKB9) v(CKB10) v(CKB11) v(CKB12) v(CKB13) v(CKB14) v(CKB15)
 + v(DP1) v(DP2) v(DP3) v(DP4) v(DP5) v(DP6) v(DP7) v(DP8) v(DP9) v(DP10) v(DP11) v(DP12) v(DP13) v(DP14) v(DP15)

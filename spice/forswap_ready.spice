@@ -49,46 +49,63 @@ xbf BF BUSY CK EN VDD VSS sg13g2_dllrq_1
 xbfl BFLI BF GO EN VDD VSS sg13g2_dllrq_1
 * buf_4: fourteen enables, the search end and both banks
 xbflb BFL BFLI VDD VSS sg13g2_buf_4
+xbfln BFL_N BFLI VDD VSS sg13g2_inv_1
 
 * RESOLVED LINES
-* Stand-in for the comparator's VALID output: each or2 goes once the
-* comparator gives VALID, which has the same polarity.
-xv1 V1 DP1 DN1 VDD VSS sg13g2_or2_1
-xv2 V2 DP2 DN2 VDD VSS sg13g2_or2_1
-xv3 V3 DP3 DN3 VDD VSS sg13g2_or2_1
-xv4 V4 DP4 DN4 VDD VSS sg13g2_or2_1
-xv5 V5 DP5 DN5 VDD VSS sg13g2_or2_1
-xv6 V6 DP6 DN6 VDD VSS sg13g2_or2_1
-xv7 V7 DP7 DN7 VDD VSS sg13g2_or2_1
-xv8 V8 DP8 DN8 VDD VSS sg13g2_or2_1
-xv9 V9 DP9 DN9 VDD VSS sg13g2_or2_1
-xv10 V10 DP10 DN10 VDD VSS sg13g2_or2_1
-xv11 V11 DP11 DN11 VDD VSS sg13g2_or2_1
-xv12 V12 DP12 DN12 VDD VSS sg13g2_or2_1
-xv13 V13 DP13 DN13 VDD VSS sg13g2_or2_1
-xv14 V14 DP14 DN14 VDD VSS sg13g2_or2_1
-xv15 V15 DP15 DN15 VDD VSS sg13g2_or2_1
+* Stand-in for the comparator's VALID output, inverted: each nor2 falls once
+* its comparator decides. Active low, the trees below need three stages
+* where an or2 line needed five.
+* nor2_2: three or four tree inputs, and a fast rise for the idle tree
+xv1 V1_N DP1 DN1 VDD VSS sg13g2_nor2_2
+xv2 V2_N DP2 DN2 VDD VSS sg13g2_nor2_2
+xv3 V3_N DP3 DN3 VDD VSS sg13g2_nor2_2
+xv4 V4_N DP4 DN4 VDD VSS sg13g2_nor2_2
+xv5 V5_N DP5 DN5 VDD VSS sg13g2_nor2_2
+xv6 V6_N DP6 DN6 VDD VSS sg13g2_nor2_2
+xv7 V7_N DP7 DN7 VDD VSS sg13g2_nor2_2
+xv8 V8_N DP8 DN8 VDD VSS sg13g2_nor2_2
+xv9 V9_N DP9 DN9 VDD VSS sg13g2_nor2_2
+xv10 V10_N DP10 DN10 VDD VSS sg13g2_nor2_2
+xv11 V11_N DP11 DN11 VDD VSS sg13g2_nor2_2
+xv12 V12_N DP12 DN12 VDD VSS sg13g2_nor2_2
+xv13 V13_N DP13 DN13 VDD VSS sg13g2_nor2_2
+xv14 V14_N DP14 DN14 VDD VSS sg13g2_nor2_2
+xv15 V15_N DP15 DN15 VDD VSS sg13g2_nor2_2
 
 * DONE
 * A search ends on any leaf and a flash on all fifteen. The two ends go
 * to the GO latches as separate lines, because one DONE would cost a level.
 * In a search never more than four comparators fire, so the flash end
 * needs no mode term.
-xleaf0 LEAF0_N V1 V3 V5 V7 VDD VSS sg13g2_nor4_1
-xleaf1 LEAF1_N V9 V11 V13 V15 VDD VSS sg13g2_nor4_1
-xsearch SEARCH_N LEAF0_N LEAF1_N BFL VDD VSS sg13g2_a21o_1
-xall0 ALL0 V1 V2 V3 V4 VDD VSS sg13g2_and4_1
-xall1 ALL1 V5 V6 V7 V8 VDD VSS sg13g2_and4_1
-xall2 ALL2 V9 V10 V11 V12 VDD VSS sg13g2_and4_1
-xall3 ALL3 V13 V14 V15 VDD VSS sg13g2_and3_1
+xleaf0 LEAF0 V1_N V3_N V5_N V7_N VDD VSS sg13g2_nand4_1
+xleaf1 LEAF1 V9_N V11_N V13_N V15_N VDD VSS sg13g2_nand4_1
+xsearch SEARCH_N LEAF0 LEAF1 BFL_N VDD VSS sg13g2_o21ai_1
+xall0 ALL0 V1_N V2_N V3_N V4_N VDD VSS sg13g2_nor4_2
+xall1 ALL1 V5_N V6_N V7_N V8_N VDD VSS sg13g2_nor4_2
+xall2 ALL2 V9_N V10_N V11_N V12_N VDD VSS sg13g2_nor4_2
+xall3 ALL3 V13_N V14_N V15_N VDD VSS sg13g2_nor3_2
 xflash FLASH_N ALL0 ALL1 ALL2 ALL3 VDD VSS sg13g2_nand4_1
 
 * IDLE
-xquiet0 QUIET0 V1 V2 V3 V4 VDD VSS sg13g2_nor4_2
-xquiet1 QUIET1 V5 V6 V7 V8 VDD VSS sg13g2_nor4_2
-xquiet2 QUIET2 V9 V10 V11 V12 VDD VSS sg13g2_nor4_2
-xquiet3 QUIET3 V13 V14 V15 GO VDD VSS sg13g2_nor4_2
-xidle IDLE QUIET0 QUIET1 QUIET2 QUIET3 VDD VSS sg13g2_and4_1
+* A tree of two-input gates: four fast levels beat a nand4 into a nor4, whose
+* rising output climbs through four PMOS in series (0.29 ns at ss_hot, run
+* vv_ss_hot).
+xquiet0 QUIET0_N V1_N V2_N VDD VSS sg13g2_nand2_1
+xquiet1 QUIET1_N V3_N V4_N VDD VSS sg13g2_nand2_1
+xquiet2 QUIET2_N V5_N V6_N VDD VSS sg13g2_nand2_1
+xquiet3 QUIET3_N V7_N V8_N VDD VSS sg13g2_nand2_1
+xquiet4 QUIET4_N V9_N V10_N VDD VSS sg13g2_nand2_1
+xquiet5 QUIET5_N V11_N V12_N VDD VSS sg13g2_nand2_1
+xquiet6 QUIET6_N V13_N V14_N VDD VSS sg13g2_nand2_1
+xquiet7 QUIET7_N V15_N GO_N VDD VSS sg13g2_nand2_1
+xquad0 QUAD0 QUIET0_N QUIET1_N VDD VSS sg13g2_nor2_1
+xquad1 QUAD1 QUIET2_N QUIET3_N VDD VSS sg13g2_nor2_1
+xquad2 QUAD2 QUIET4_N QUIET5_N VDD VSS sg13g2_nor2_1
+xquad3 QUAD3 QUIET6_N QUIET7_N VDD VSS sg13g2_nor2_1
+xhalf0 HALF0_N QUAD0 QUAD1 VDD VSS sg13g2_nand2_1
+xhalf1 HALF1_N QUAD2 QUAD3 VDD VSS sg13g2_nand2_1
+* nor2_2: the busy term and both GO sets
+xidle IDLE HALF0_N HALF1_N VDD VSS sg13g2_nor2_2
 
 * KILL
 * KILLP is a pulse of one delay cell on the falling edge of CK. It clears
@@ -112,18 +129,20 @@ xholdb HOLDB_N GOB SEARCH_N FLASH_N KILLB_N VDD VSS sg13g2_nand4_1
 xgob GOB SETB_N HOLDB_N VDD VSS sg13g2_nand2_2
 
 * GO LINES AND BANK GATES
-* Each latch drives two inv_4, one for the firing gates and one for its
+* Each latch drives two inverters, one for the firing gates and one for its
 * bank gate, so the latch sees a light load. The fire lines follow two
 * stages after the gate, so a gate has closed before its fire lines fall.
-* inv_4 on FIREA_N, FIREB_N: fifteen firing gates, about 45 fF
+* inv_8 on FIREA_N, FIREB_N: fifteen firing gates, fourteen of them nor2_2,
+* about 80 fF (0.29 ns edges with inv_4 at ss_hot, run rv3_ss_hot)
 * inv_16 on GA, GB: 31 bank latches and 20 fF of wire in 0.1 ns
-xfirea FIREA_N GOA VDD VSS sg13g2_inv_4
-xfireb FIREB_N GOB VDD VSS sg13g2_inv_4
+xfirea FIREA_N GOA VDD VSS sg13g2_inv_8
+xfireb FIREB_N GOB VDD VSS sg13g2_inv_8
 xgan GA_N GOA VDD VSS sg13g2_inv_4
 xgbn GB_N GOB VDD VSS sg13g2_inv_4
 xga GA GA_N VDD VSS sg13g2_inv_16
 xgb GB GB_N VDD VSS sg13g2_inv_16
 xgo GO GA GB VDD VSS sg13g2_or2_1
+xgon GO_N GA GB VDD VSS sg13g2_nor2_1
 
 * BANK CLEARS
 * A bank is cleared from the arming of a start on its channel until its GO,
@@ -153,22 +172,23 @@ xe15 ENABLE15_N DP14 BFL VDD VSS sg13g2_nor2_1
 
 * FIRING, CHANNEL A
 * Comparator 8 fires on GO in both modes. Each line has a buf_16 for a
-* 0.1 ns edge on its 105 fF at ss_hot.
+* 0.1 ns edge on its 105 fF at ss_hot. The gates are nor2_2, so that a flash
+* fires the fourteen with comparator 8 and not 0.15 ns after it.
 xfa8 GATEA8 FIREA_N VDD VSS sg13g2_inv_1
-xfa4 GATEA4 FIREA_N ENABLE4_N VDD VSS sg13g2_nor2_1
-xfa12 GATEA12 FIREA_N ENABLE12_N VDD VSS sg13g2_nor2_1
-xfa2 GATEA2 FIREA_N ENABLE2_N VDD VSS sg13g2_nor2_1
-xfa6 GATEA6 FIREA_N ENABLE6_N VDD VSS sg13g2_nor2_1
-xfa10 GATEA10 FIREA_N ENABLE10_N VDD VSS sg13g2_nor2_1
-xfa14 GATEA14 FIREA_N ENABLE14_N VDD VSS sg13g2_nor2_1
-xfa1 GATEA1 FIREA_N ENABLE1_N VDD VSS sg13g2_nor2_1
-xfa3 GATEA3 FIREA_N ENABLE3_N VDD VSS sg13g2_nor2_1
-xfa5 GATEA5 FIREA_N ENABLE5_N VDD VSS sg13g2_nor2_1
-xfa7 GATEA7 FIREA_N ENABLE7_N VDD VSS sg13g2_nor2_1
-xfa9 GATEA9 FIREA_N ENABLE9_N VDD VSS sg13g2_nor2_1
-xfa11 GATEA11 FIREA_N ENABLE11_N VDD VSS sg13g2_nor2_1
-xfa13 GATEA13 FIREA_N ENABLE13_N VDD VSS sg13g2_nor2_1
-xfa15 GATEA15 FIREA_N ENABLE15_N VDD VSS sg13g2_nor2_1
+xfa4 GATEA4 FIREA_N ENABLE4_N VDD VSS sg13g2_nor2_2
+xfa12 GATEA12 FIREA_N ENABLE12_N VDD VSS sg13g2_nor2_2
+xfa2 GATEA2 FIREA_N ENABLE2_N VDD VSS sg13g2_nor2_2
+xfa6 GATEA6 FIREA_N ENABLE6_N VDD VSS sg13g2_nor2_2
+xfa10 GATEA10 FIREA_N ENABLE10_N VDD VSS sg13g2_nor2_2
+xfa14 GATEA14 FIREA_N ENABLE14_N VDD VSS sg13g2_nor2_2
+xfa1 GATEA1 FIREA_N ENABLE1_N VDD VSS sg13g2_nor2_2
+xfa3 GATEA3 FIREA_N ENABLE3_N VDD VSS sg13g2_nor2_2
+xfa5 GATEA5 FIREA_N ENABLE5_N VDD VSS sg13g2_nor2_2
+xfa7 GATEA7 FIREA_N ENABLE7_N VDD VSS sg13g2_nor2_2
+xfa9 GATEA9 FIREA_N ENABLE9_N VDD VSS sg13g2_nor2_2
+xfa11 GATEA11 FIREA_N ENABLE11_N VDD VSS sg13g2_nor2_2
+xfa13 GATEA13 FIREA_N ENABLE13_N VDD VSS sg13g2_nor2_2
+xfa15 GATEA15 FIREA_N ENABLE15_N VDD VSS sg13g2_nor2_2
 xda1 CKA1 GATEA1 VDD VSS sg13g2_buf_16
 xda2 CKA2 GATEA2 VDD VSS sg13g2_buf_16
 xda3 CKA3 GATEA3 VDD VSS sg13g2_buf_16
@@ -187,20 +207,20 @@ xda15 CKA15 GATEA15 VDD VSS sg13g2_buf_16
 
 * FIRING, CHANNEL B
 xfb8 GATEB8 FIREB_N VDD VSS sg13g2_inv_1
-xfb4 GATEB4 FIREB_N ENABLE4_N VDD VSS sg13g2_nor2_1
-xfb12 GATEB12 FIREB_N ENABLE12_N VDD VSS sg13g2_nor2_1
-xfb2 GATEB2 FIREB_N ENABLE2_N VDD VSS sg13g2_nor2_1
-xfb6 GATEB6 FIREB_N ENABLE6_N VDD VSS sg13g2_nor2_1
-xfb10 GATEB10 FIREB_N ENABLE10_N VDD VSS sg13g2_nor2_1
-xfb14 GATEB14 FIREB_N ENABLE14_N VDD VSS sg13g2_nor2_1
-xfb1 GATEB1 FIREB_N ENABLE1_N VDD VSS sg13g2_nor2_1
-xfb3 GATEB3 FIREB_N ENABLE3_N VDD VSS sg13g2_nor2_1
-xfb5 GATEB5 FIREB_N ENABLE5_N VDD VSS sg13g2_nor2_1
-xfb7 GATEB7 FIREB_N ENABLE7_N VDD VSS sg13g2_nor2_1
-xfb9 GATEB9 FIREB_N ENABLE9_N VDD VSS sg13g2_nor2_1
-xfb11 GATEB11 FIREB_N ENABLE11_N VDD VSS sg13g2_nor2_1
-xfb13 GATEB13 FIREB_N ENABLE13_N VDD VSS sg13g2_nor2_1
-xfb15 GATEB15 FIREB_N ENABLE15_N VDD VSS sg13g2_nor2_1
+xfb4 GATEB4 FIREB_N ENABLE4_N VDD VSS sg13g2_nor2_2
+xfb12 GATEB12 FIREB_N ENABLE12_N VDD VSS sg13g2_nor2_2
+xfb2 GATEB2 FIREB_N ENABLE2_N VDD VSS sg13g2_nor2_2
+xfb6 GATEB6 FIREB_N ENABLE6_N VDD VSS sg13g2_nor2_2
+xfb10 GATEB10 FIREB_N ENABLE10_N VDD VSS sg13g2_nor2_2
+xfb14 GATEB14 FIREB_N ENABLE14_N VDD VSS sg13g2_nor2_2
+xfb1 GATEB1 FIREB_N ENABLE1_N VDD VSS sg13g2_nor2_2
+xfb3 GATEB3 FIREB_N ENABLE3_N VDD VSS sg13g2_nor2_2
+xfb5 GATEB5 FIREB_N ENABLE5_N VDD VSS sg13g2_nor2_2
+xfb7 GATEB7 FIREB_N ENABLE7_N VDD VSS sg13g2_nor2_2
+xfb9 GATEB9 FIREB_N ENABLE9_N VDD VSS sg13g2_nor2_2
+xfb11 GATEB11 FIREB_N ENABLE11_N VDD VSS sg13g2_nor2_2
+xfb13 GATEB13 FIREB_N ENABLE13_N VDD VSS sg13g2_nor2_2
+xfb15 GATEB15 FIREB_N ENABLE15_N VDD VSS sg13g2_nor2_2
 xdb1 CKB1 GATEB1 VDD VSS sg13g2_buf_16
 xdb2 CKB2 GATEB2 VDD VSS sg13g2_buf_16
 xdb3 CKB3 GATEB3 VDD VSS sg13g2_buf_16

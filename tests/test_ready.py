@@ -38,6 +38,8 @@ def run(held, edges=8, spoil=None):
     w["time"] = t
     w["xrdy.search_n"] += VDD
     w["xrdy.flash_n"] += VDD
+    for k in ready.ROWS:
+        w[f"xrdy.v{k}_n"] += VDD
     starts = [FIRST + n * PERIOD for n in range(edges + 1)]
     w["ck"] = sum(pulse(t, s, s + PERIOD / 2) for s in starts)
     w["en"] = level(t, [(2e-9, VDD)])
@@ -72,7 +74,7 @@ def run(held, edges=8, spoil=None):
         for k, side, on, decided in decisions:
             w[f"ck{bank}{k}"] += pulse(t, on, fire_off)
             w[f"d{side}{k}"] += pulse(t, decided, out_off)
-            w[f"xrdy.v{k}"] += pulse(t, decided + times["resolve"], out_off + times["resolve"])
+            w[f"xrdy.v{k}_n"] -= pulse(t, decided + times["resolve"], out_off + times["resolve"])
             bank_bits.setdefault(bank, []).append((f"{side}{bank}{k}", decided, s + 2 * PERIOD + 0.15e-9))
         w["xrdy.idle"] += pulse(t, out_off + 0.3e-9, s + PERIOD + 0.4e-9) if n + 1 < edges else 0
         bank_bits.setdefault(bank, []).append((f"ran{bank}", times["gate_on"], s + 2 * PERIOD + 0.15e-9))

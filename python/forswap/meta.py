@@ -401,6 +401,8 @@ def kit_cells(netlist, library):
 def whole_converter_deck(title, header, netlist, kit, root, vdd, inputs, first, stop, saved, table):
     """A deck of forswap_adc in the benches' fixture, its clock held until first."""
     pulse = f"[ 0 {vdd} {first * 1e9:.4f}n 50p 50p {TCLK / 2 * 1e9 - 0.05:.4f}n {TCLK * 1e9:.4f}n ]"
+    # xtrtol keeps the truncation tolerance of the block benches with the controller in the circuit,
+    # as in the adc_ decks.
     lines = [title,
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{kit}"',
              f'.include "{root}/spice/forswap_adc.spice"', f'.include "{root}/benches/adc_fixture.spi"',
@@ -408,7 +410,7 @@ def whole_converter_deck(title, header, netlist, kit, root, vdd, inputs, first, 
              ".options klu", f".param tclk={TCLK * 1e9:.4f}n ten={EN_AT * 1e9:.4f}n", "",
              "* INPUT", *inputs, "",
              f".tran 50p {stop * 1e9:.4f}n",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             ".control", "set num_threads=1", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
              "* The clock starts once the ladder has settled.",
              f"alter @vclk[pulse] = {pulse}",
              "save " + " ".join(f"v({node})" for node in saved),

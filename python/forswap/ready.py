@@ -46,7 +46,7 @@ def needed_columns():
              "xrdy.firea_n", "xrdy.fireb_n",
              "xrdy.search_n", "xrdy.flash_n", "xrdy.idle", "xrdy.busy", "ma", "mb", "rana", "ranb", "vha", "vhb"]
     for k in ROWS:
-        names += [f"cka{k}", f"ckb{k}", f"dp{k}", f"dn{k}", f"xrdy.v{k}"]
+        names += [f"cka{k}", f"ckb{k}", f"dp{k}", f"dn{k}", f"xrdy.v{k}_n"]
         names += [f"pa{k}", f"na{k}", f"pb{k}", f"nb{k}"]
     return names
 
@@ -73,6 +73,9 @@ class Bench:
         self.vdd = vdd
         # DONE is the first of the two ends, each active low at the GO latches
         self.w["done"] = vdd - np.minimum(table["xrdy.search_n"], table["xrdy.flash_n"])
+        # resolved lines, active low in the ready logic
+        for k in ROWS:
+            self.w[f"resolved{k}"] = vdd - table[f"xrdy.v{k}_n"]
         self.t = table["time"]
         self.failures = []
         self.figures = {}
@@ -303,7 +306,7 @@ class Bench:
         if all(r is not None for r in rises):
             self.worst("go_to_fire_ns", (max(rises) - on) * 1e9)
         for k, (side, when) in c.decisions.items():
-            valid = self.cross(f"xrdy.v{k}", half, True, when - 0.3e-9, off + AFTER)
+            valid = self.cross(f"resolved{k}", half, True, when - 0.3e-9, off + AFTER)
             if valid is not None:
                 self.worst("resolve_gate_ns", (valid - when) * 1e9)
             fired = self.cross(f"ck{own}{k}", half, True, on - 50e-12, when)
@@ -311,11 +314,11 @@ class Bench:
                 self.worst("decision_ns", (when - fired) * 1e9, largest=False)
         if c.done is not None:
             self.worst("done_to_go_ns", (off - c.done) * 1e9)
-            valid = [self.cross(f"xrdy.v{k}", half, True, on, c.done + 10e-12) for k in c.decisions]
+            valid = [self.cross(f"resolved{k}", half, True, on, c.done + 10e-12) for k in c.decisions]
             valid = [v for v in valid if v is not None]
             if valid:
                 self.worst(f"{kind}_valid_to_done_ns", (c.done - max(valid)) * 1e9)
-            lows = [self.cross(f"xrdy.v{k}", half, False, c.done, c.done + 4e-9) for k in c.decisions]
+            lows = [self.cross(f"resolved{k}", half, False, c.done, c.done + 4e-9) for k in c.decisions]
             idle = self.cross("xrdy.idle", half, True, off, off + 4e-9)
             if idle is not None:
                 self.worst("done_to_idle_ns", (idle - c.done) * 1e9)

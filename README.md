@@ -166,11 +166,25 @@ run misses a row:
 The whole sign-off run, every configuration at every corner, is
 `bash .ci/run`, which also installs what the project uses. On a clean clone
 of commit c14dccb it took 105 minutes on 8 cores: 64 minutes for the
-converter's spec phase and 41 for its fault phase. Since then the planted
-comparator fault reruns one model run at ss_hot instead of the model's ten
-samples. The run of commit fb5772e on this machine, whose adc_meta still
-converted its levels twice, had not finished its spec phase after 90
-minutes, with adc_meta at ff_cold the longest bench; adc_meta now converts
-once. The array's configuration and the tests run beside the converter's
-sign-off. The specification aims CI at 30 minutes, and its time stands on
-the pending list.
+converter's spec phase and 41 for its fault phase. The landing run of
+commit 599114d did not finish within CI's 120 minutes: its spec phase alone
+took 6211 s. The specification aims CI at 30 minutes, and its time stands
+on the pending list.
+
+### CI time
+
+Every whole-converter deck sets `xtrtol=7`. With any XSPICE device in the
+circuit (here the controller's co-simulation and its bridges) ngspice cuts
+the truncation tolerance trtol from 7 to 1 for the whole circuit, so the
+converter took more than twice the time points of the same circuit without
+the controller. Restoring 7, the value that every block bench runs at,
+halved the cost of a converter run. Nine cycles of the near-Nyquist sine on
+the extracted array took 426 s of CPU and 2293 time points at trtol 1 and
+222 s and 1090 points at 7 at tt (runs x0_tt and x7_tt, commit 599114d),
+and 340 s and 169 s at ss_hot (runs x0_ss_hot and x7_ss_hot). The loop's
+edges moved by 30 ps on average and 100 ps at most at tt, and by 15 and
+60 ps at ss_hot, every one later, so timing read at 7 is pessimistic by that
+much. A trtol of 3 took 291 s with edges within 30 ps (run x3_tt). A larger
+maximum step in ready_bench (50 ps in place of 20 ps) gave two failures at
+ss_hot that the 20 ps step does not give (run rf50_ss_hot), so that bench
+keeps its step.

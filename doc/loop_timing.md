@@ -360,3 +360,72 @@ child's fire line 0.57 ns, the last decision to DONE 0.49 ns, DONE to GO
 falling 0.23 ns, search from the CLK pin to DONE 6.77 ns (7.01 ns before,
 run model_nom_ss_hot), GO falling to the flash's GO 1.92 ns (2.21 ns), and
 the flash's GO falling to idle 1.77 ns (1.81 ns).
+
+## Resolved lines active low, a two-input idle tree and nor2_2 fire gates
+
+In the loop of commit 599114d the ready logic still read each comparator
+through an or2 stand-in for its VALID output, and its trees were built of
+and4, nor4 and nand4 cells. At ss_hot the late steady state (above) missed
+its kill by 40 to 100 ps in every cycle, so the loop needed only a little
+more speed in the flash cycle to leave it. We read the loop from internal
+nodes as before (9-cycle near-Nyquist sine, extracted array, 250 MS/s),
+now with every deck at trtol 7 (README, CI time). "Before" is commit
+599114d, runs x7_tt and x7_ss_hot; "after" is the change below, runs a4_tt
+and a4_ss_hot. Figures are each cycle's value read at half the supply,
+given as a range over the cycles of the run.
+
+| segment | budget tt / ss_hot | before, tt / ss_hot | after, tt / ss_hot |
+|---|---|---|---|
+| CLK pin to the local CK | 0.2 / 0.3 ns | 0.14 / 0.21 ns | 0.14 / 0.21 ns |
+| CLK pin to the first firing, search | 0.65 / 1.0 ns | 0.73 / 1.14 ns | 0.74 to 0.75 / 1.17 ns |
+| search step, fire line 8 to fire line 4 or 12 | 0.45 / 0.7 ns | 0.80 to 0.87 / 1.36 ns | 0.76 to 0.83 / 1.29 ns |
+| search, CLK pin to DONE | 2.9 / 4.4 ns | 4.11 to 4.18 / 6.49 ns | 3.91 to 4.00 / 6.11 ns |
+| search, DONE to the array idle | 0.7 / 1.1 ns | 1.19 to 1.23 / 1.84 ns | 1.12 to 1.13 / 1.79 ns |
+| flash, GO to DONE | 0.8 / 1.3 ns | 1.28 to 1.37 / 2.09 ns, then killed | 1.14 to 1.19 / 1.79 to 1.85 ns |
+| flash, DONE (or kill) to the array idle | | 1.30 / 1.77 ns | 1.18 to 1.19 / 1.87 to 1.89 ns |
+| t_BS, CLK pin to idle | 3.6 / 5.1 ns | 5.30 to 5.40 ns (1.33 to 1.35 T) / 8.33 ns | 5.03 to 5.12 ns (1.26 to 1.28 T) / 7.90 ns |
+| t_FL, flash GO to the next GO | 1.7 / 2.6 ns | 2.8 ns / 4.0 ns, set by the kill | 2.5 ns / 3.95 to 4.0 ns |
+| t_BS + t_FL at ss_hot | 8 ns (2 T) | 12.3 ns | 11.9 ns |
+| conversions as flashes in the run | | 5 of 8 / 7 of 8 | 4 of 8 / 7 of 8 |
+
+At tt, t_FL is the sum of its parts, because each flash after a search
+ends before the next edge. At ss_hot it is read from one GO to the next.
+
+What changed, and what each step gave at ss_hot (the steady state after the
+first search, runs vv_ss_hot, var1_ss_hot, var2_ss_hot, var3_ss_hot and
+a4_ss_hot):
+
+- Resolved lines active low (V1_N to V15_N, nor2 on DP and DN), so the
+  search end is nand4 into o21ai and the flash end nor4 into nand4, three
+  stages where the or2 lines needed five. DONE came 50 to 110 ps earlier,
+  but the idle tree (nand4 into nor4) was as slow as before, and the loop
+  stayed in its late state, each flash ending 40 ps after its kill.
+- The fourteen enabled fire gates as nor2_2. In a flash they had fired
+  0.15 ns after comparator 8, because a nor2_1's rise through two PMOS in
+  series into a buf_16's input is slower than comparator 8's inv_1. They
+  now fire with it, and the search step shortened too.
+- The resolved lines as nor2_2, for the four tree inputs each drives.
+- The idle tree as two-input gates (nand2, nor2, nand2, nor2_2), four
+  levels in place of two. The nand4 into nor4 took 0.56 ns from the last
+  resolved line to IDLE at ss_hot, mostly in the nor4's rise. With this
+  step the flashes ended before their kill and the GO of each came 0.24 to
+  0.38 ns after the edge.
+- inv_8 in place of inv_4 on FIREA_N and FIREB_N, whose fourteen nor2_2
+  loads had slowed their edge to 0.29 ns (ready_bench at ss_hot, run
+  rv3_ss_hot). t_FL fell below one period, so a late loop now catches up:
+  the GO of each flash came 0.18 ns after the edge and then earlier, by
+  about 50 ps a cycle.
+
+The DAFS condition is still missed at both corners. What it bought is the
+slow corners' function: the ramp at ss_hot, which in the CI run of commit
+fb5772e lost 28 samples, missed 11 codes and erred by 14 LSB, lost none,
+missed none and erred by 1 LSB on the extracted array (run ramp_v3_ss_hot,
+before the inv_8 step), and adc_wake at ss_hot, which had given no good code
+in the landing run of 599114d, read its first good code after 6 cycles (run
+wake_v3_ss_hot). The level budgets of the idle tree (two levels from the
+resolved lines to idle) are now exceeded by two levels. The four levels
+were faster than the two of four-input gates at every corner where we read
+them: 0.43 against 0.57 ns at ss_hot and 0.18 against 0.23 ns at ff_cold
+from the last resolved line to IDLE in ready_bench (runs rv3_ss_hot and
+rv3_ff_cold against the CI run of fb5772e), and 1.12 against 1.19 ns from a
+search's DONE to idle at tt. ss_cold was not read.

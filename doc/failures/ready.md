@@ -229,8 +229,13 @@ conversion instead started 0.71 ns after its own edge and ended in time
 loop has two steady states, and nothing returns it from the late one to
 the early one.
 
-**Fix.** Not made. The loop must meet the DAFS condition at ss_hot
-(t_BS + t_FL within 2 T): the comparator's step and reset and the return to
-idle must shorten, which is the next comparator unit and the ready logic's
-idle path. The function rows at the slow corners stay on the pending list
-with these figures.
+**Fix.** The flash cycle was brought under one period at ss_hot, so a
+loop that falls behind now catches up instead of being held by the kill:
+resolved lines active low, nor2_2 fire gates with an inv_8 on FIREA_N and
+FIREB_N, and a two-input idle tree (Conversion loop timing, "Resolved lines
+active low, a two-input idle tree and nor2_2 fire gates"). The ramp at
+ss_hot then lost no sample, missed no code and erred by 1 LSB on the
+extracted array (run ramp_v3_ss_hot), and adc_wake at ss_hot read its
+first good code after 6 cycles (run wake_v3_ss_hot). The flash cycle is
+still about one period (3.95 ns at ss_hot), so the margin is small, and the
+DAFS condition itself is still missed.
