@@ -38,6 +38,18 @@ $(SPICE_CELLS:%=$(NETLIST)/%.spice): $(NETLIST)/%.spice: spice/%.spice
 $(NETLIST)/forswap_array.spice: $(NETLIST)/forswap_cmp.spice $(NETLIST)/forswap_ladder.spice spice/forswap_array.spice
 	cat $^ > $@
 
+# ESTIMATED WIRE
+# The comparator's schematic runs carry 8 fF on each latch and drain node,
+# the most the drawn unit may add, in a copy of the array outside the
+# netlists that LVS and sign-off read.
+WIRE_NODES := XNA XPA XNB XPB LNA LPA LNB LPB
+build/wire/forswap_array.spice: $(NETLIST)/forswap_array.spice
+	@mkdir -p build/wire
+	awk -v nodes="$(WIRE_NODES)" '/^\.subckt forswap_cmp / {unit = 1} \
+	     unit && /^\.ends/ {n = split(nodes, node, " "); for (i = 1; i <= n; i++) print "Cwire" node[i], node[i], "VSS 8f"; unit = 0} \
+	     {print}' $< > $@
+	for cell in forswap_th forswap_ready forswap_bank; do cp $(NETLIST)/$$cell.spice build/wire/; done
+
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)

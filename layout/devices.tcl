@@ -43,6 +43,12 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent ${x}um ${y}um
 }
 
+# A copy mirrored left to right, its origin at x
+proc place_flipped {cell x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell h child 0 0 parent ${x}um ${y}um
+}
+
 # Count copies with origins pitch apart, returning their x in order
 proc device_row {cell count x0 y pitch} {
     set centres {}

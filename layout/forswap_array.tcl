@@ -19,9 +19,12 @@ if {[catch {
     source $here/cmp.tcl
     drc off
     ladder
-    set unit_height [comparator forswap_cmp]
+    set unit_height 0
+    foreach group {outer middle centre} {
+        set unit_height [expr {max($unit_height, [comparator forswap_cmp_$group $group])}]
+    }
     set unit_width $cmp_width
-    comparator forswap_cmp_dummy 1
+    comparator forswap_cmp_dummy outer 1
 
     cellname create forswap_array
     load forswap_array
@@ -29,11 +32,26 @@ if {[catch {
     place forswap_ladder 0 0
 
     # COMPARATOR ROW
-    # Cells are placed by their lower left corner at the origin.
+    # Cells are placed by their lower left corner at the origin. Comparators 1 to 7 are
+    # flipped, which swaps their inputs, taps and outputs.
     set right [expr {$row_x + 17 * $unit_width}]
     for {set k 0} {$k <= 16} {incr k} {
         set x($k) [expr {$row_x + $k * $unit_width}]
-        place [expr {$k == 0 || $k == 16 ? "forswap_cmp_dummy" : "forswap_cmp"}] $x($k) 0
+        set distance [expr {abs($k - 8)}]
+        if {$k == 0 || $k == 16} {
+            set unit forswap_cmp_dummy
+        } elseif {$distance == 0} {
+            set unit forswap_cmp_centre
+        } elseif {$distance <= 3} {
+            set unit forswap_cmp_middle
+        } else {
+            set unit forswap_cmp_outer
+        }
+        if {$k >= 1 && $k <= 7} {
+            place_flipped $unit [expr {$x($k) + $unit_width}] 0
+        } else {
+            place $unit $x($k) 0
+        }
     }
 
     # TAP BUS
@@ -67,8 +85,10 @@ if {[catch {
         rect metal5 $left [expr {$y - $supply_width / 2}] $right [expr {$y + $supply_width / 2}]
         for {set k 0} {$k <= 16} {incr k} {
             if {$net eq "VDD" && ($k == 0 || $k == 16)} { continue }
-            for {set step -1} {$step <= 1} {incr step} {
-                patch via4 [expr {$x($k) + [port_x $net]}] [expr {$y + 0.5 * $step}] 0.2 0.2
+            foreach trunk [trunk_x $net] {
+                for {set step -1} {$step <= 1} {incr step} {
+                    patch via4 [expr {$x($k) + $trunk}] [expr {$y + 0.5 * $step}] 0.2 0.2
+                }
             }
         }
         pin $net metal5 [expr {$right - 0.2}] $y

@@ -7,7 +7,7 @@ if {[catch {
     source $here/devices.tcl
     source $here/cmp.tcl
     drc off
-    set height [comparator forswap_cmp]
+    set height [comparator forswap_cmp outer]
     puts "forswap_cmp: [format %.2f $cmp_width] x [format %.2f $height] um"
     file mkdir [file dirname $gds]
     gds write $gds
