@@ -34,6 +34,7 @@ def test_unit_of_nets():
     assert units.unit_of("xcmp12_nck") == 12
     assert units.unit_of("CKB7") == 7
     assert units.unit_of("DN15") == 15
+    assert units.unit_of("valid5") == 5
     assert units.unit_of("t12") is None
     assert units.unit_of("HAP") is None
     assert units.unit_of("xladder_t0") is None

@@ -8,7 +8,7 @@ import sys
 from forswap import meta
 
 UNIT_NET = re.compile(r"xcmp(\d+)_")
-UNIT_PORT = re.compile(r"(CKA|CKB|DP|DN)(\d+)$")
+UNIT_PORT = re.compile(r"(CKA|CKB|DP|DN|(?i:valid))(\d+)$")     # VALIDk is internal and comes out of the extraction in lower case
 GROUND = "VSS"
 OPEN_PORT = "1e9"       # a left-out unit's ports keep a DC path, so the deck's loads on them stay solvable
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\s*$")
