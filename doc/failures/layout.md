@@ -121,15 +121,129 @@ the unit with 33 fF between them, have a supply trunk between them, and the
 second trunk of each spans its channels only. LN fell to 15 fF and XN to
 20 fF, and tdec_ns to 0.730 at tt and 1.199 at ss_hot.
 
-## Reset outlasts the testbench's window at ss_hot (open)
+## Reset outlasts the testbench's window at ss_hot
 
-On the extracted array at ss_hot, no output of benches/cmp_tdec.sp falls
+On the first drawn unit at ss_hot, no output of benches/cmp_tdec.sp fell
 within the 0.43 ns between the fire line's fall and the next read, so tclear
-finds nothing and signoff voids the run. At tt the reset takes 0.410 ns,
+found nothing and signoff voided the run. At tt the reset took 0.410 ns,
 against 0.239 on the schematic.
 
-**Cause.** NCK and CK carry 21 and 24 fF of wiring, and LN and LP 15 fF each,
-which the 1 um reset PMOS MR3 and MR4 must charge.
+**Cause.** NCK and CK carried 21 and 24 fF of wiring, and LN and LP 15 fF each,
+which the 1 um reset PMOS MR3 and MR4 had to charge.
 
-**Fix.** Not made. A denser latch and clock generator would cut the wiring,
-and larger reset devices would change forswap_cmp.
+**Fix.** The comparator was redesigned with one StrongARM latch a channel and
+reset devices on the fire lines, and the unit was redrawn for it. The reset
+of the redrawn unit is measured, 0.398 ns at ss_hot on the extracted array
+(run build/signoff/unit_array).
+
+## Inner trunks that never settled
+
+The first script for the new unit stopped with "the inner trunks do not
+settle" for every group.
+
+**Cause.** Trunks and tracks were placed in turn until the trunks stayed put.
+A track lengthened to its trunk changed the lanes of its channel, the new
+lanes moved the trunk, and the two placements took turns.
+
+**Fix.** Each track keeps room for every place its trunk has taken in earlier
+passes, so the lanes only grow and the trunks settle in two or three passes.
+The tracks are then drawn to the trunks kept, within the room they were given.
+
+## Vias of the 0.3 um NAND PMOS (M1.b, M1.d, M2.b, V1.b, V1.c, V1.c1)
+
+The first DRC of the new array gave several hundred violations of the metal1,
+metal2 and Via1 rules along the NAND PMOS row and the latch equalizers.
+
+**Cause.** The source and drain vias of every device stood 0.125 um inside the
+end of its active area. On the 0.3 um VALID PMOS and the 0.5 um equalizer
+halves that is next to the gate contact, and the metal2 pad of the via stack,
+which runs 0.57 um along the contact column, reached past the device into the
+gate's metal2.
+
+**Fix.** Devices under 1 um take their vias 0.2 um beyond their active area, on
+a metal1 strap as wide as the generator's contact pad (0.26 um), and on a row
+that faces up the pads run away from the device.
+
+## Metal4 corner of a crossing pair's trunk (M4.b)
+
+The next DRC gave 2 violations of M4.b in comparator 8, where the trunk of XPB
+ended 0.2 um diagonally from a terminal's metal4 riser.
+
+**Cause.** The partners of a crossing pair lie on different tracks, but the
+trunk of the second partner was checked over the height of the first one's
+tracks.
+
+**Fix.** Each trunk is checked over its own net's tracks.
+
+## Corner pads under the minimum metal3 area (M3.d)
+
+Spacing the core rows at 1.4 um gave 46 violations of M3.d (0.144 um2).
+
+**Cause.** Some trunks now stood exactly above their only terminal in a
+channel, and the track there shrank to a 0.3 x 0.2 um pad.
+
+**Fix.** A track shorter than 0.42 um is drawn as a pad 0.38 um square, which
+still clears the tracks of the neighbouring lanes by 0.21 um.
+
+## Latch and drain wiring over its 8 fF budget (open)
+
+The redrawn unit carries 14.7 to 18.6 fF of wiring on each latch node and 22
+to 30 fF on each drain node (extracted, run build/signoff/unit_array),
+against 8 fF. At ss_hot the extracted array decides comparator 15 in 0.993 ns
+and takes 1.165 ns for the 14 mV step, against 0.641 and 0.725 ns on the
+schematic with 8 fF a node (run build/signoff/c1c_tdec_ss_hot).
+
+**Cause.** The channel routing. Every terminal climbs a via stack to a metal3
+track, tracks run at 0.5 um pitch beside other nets' tracks, and a net met in
+several channels adds a metal4 trunk over the rows. The drain nodes also
+carry their input fingers' contact columns (a 4 um finger's column has about
+0.4 fF to its source column) and cross each other in the inputs' channel. We
+measured each change on the extracted array (`signoff extract
+signoff/forswap_array.toml forswap_array`, whose build/extracted/ each run
+overwrote), node to everything, in comparator 10:
+
+| change | XNA (fF) | LNA (fF) |
+|---|---|---|
+| first script, NAND NMOS in a row of their own | 26.0 | 20.6 |
+| NAND NMOS beside their own channel's latch | 28.9 | 18.7 |
+| core rows at 1.4 um, trunks near their terminals | 21.5 | 16.0 |
+| every second finger turned | 20.5 | 16.0 |
+| drain nodes change tracks at the centre line (see below) | 27.7 | 15.2 |
+
+Tracks at 0.8 um pitch instead of 0.5 took only 5% off, and 8 um input
+fingers in the outer group took nothing off XNA, so neither was kept.
+
+**Fix.** Not made. The latch and its reset need local metal1 and metal2 wiring
+and fingers that share their diffusion, outside the channel router, and the
+inputs need multi-finger devices with shared drains.
+
+## Drain nodes coupled unequally to their own tails
+
+With the mirrored unit, every coupling from a fire line or the other channel
+matched within 3%, but within a channel the weak pair's tail coupled 1.42 fF
+onto XNA and 2.87 fF onto XPA in comparator 10, and 3.9 against 6.1 fF in
+comparator 15 (extracted). Comparator 8, whose schematic threshold sits within
+1.1 mV of ideal, sat 4 mV low on channel A at every corner (runs
+build/signoff/lay4_offset_tt and build/signoff/lay4_offset_corners).
+
+**Cause.** The cross-quad input pairs make XNx and XPx cross in the inputs'
+source and drain channel, so they lay on two tracks there, and the tail's
+track lay beside only one of them.
+
+**Fix.** The input rows leave an empty place on the centre line, and there
+the two drain nodes change tracks, so each side of either has the same
+neighbours. The tail then coupled 7.20 and 7.19 fF in comparator 10. The
+totals grew, because the wider rows moved the tails' trunks outward and their
+tracks now run beside both drain nodes for the whole width (XNA 27.7 fF
+against 20.5 fF in comparator 10). Comparator 8 then sat within 0.8 mV of
+ideal on channel A at every corner (run build/signoff/lay5_offset), and the
+decision time of comparator 15 stayed within 2 ps. The latch nodes still
+cross on two tracks.
+
+We also tried the same change on the latch nodes, with both equalizers split
+and an empty place on the centre line of both latch rows. Every coupling onto
+LNx and LPx then matched within 4% except the VALID stack's, but each latch
+node grew from 15 to 21 fF, comparator 15 decided in 1.071 ns against 0.993 ns
+at ss_hot (run build/signoff/lay6_tdec_ss_hot), and the largest threshold
+error without mismatch fell only from 12 to 10.4 mV (run
+build/signoff/lay6_offset). We kept the latch on two tracks.
