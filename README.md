@@ -77,10 +77,10 @@ fraction 0.63 on the ramp), which is why the power is 4.7 mW. The sweep of
 power against clock rate (doc/sweep.csv) is still from the schematic array.
 The controller's own power is not in the supply power row: from the activity
 of a 250 MS/s sine replayed on the routed netlist OpenROAD gives 4.34 mW at
-its slow and 6.72 mW at its fast corner (doc/flow.md). The next comparator
-unit, sized by position, is designed and drawn in the history (commits
-1a73ed8 and 2093078) but not yet in the product (doc/comparator.md, Next
-unit).
+its slow and 6.72 mW at its fast corner (doc/flow.md). The comparator
+unit sized by position (commits 1a73ed8 and 2093078) is now the product's
+unit (Comparator), and the whole-converter figures above are still
+those of the previous unit.
 
 ## Blocks
 
