@@ -201,7 +201,7 @@ figures are read from that run's extracted netlist (capacitance only) by
 | DRC | 0 violations in the kit's KLayout decks (main deck front and back end, maximal deck), one thread |
 | LVS | 992 devices and 69 ports match uniquely. The dummy units and dummy resistors are dropped as shorted |
 | fault array_tap_off_by_one | caught by LVS |
-| extracted devices | 1998 MOS, of which 252 are the dummy units' with every terminal on one net |
+| extracted devices | 1998 MOS, each finger a device of its own, 252 of them dummies with every terminal on one net |
 | area | 83875 um2 (985.6 x 85.1 um), forswap_array.area_um2, with units of 50.8 x 85.1 um |
 | wiring | 10625 fF in the array, forswap_array.wiring_fF |
 | cmp_decision_time, ss_hot | 0.993 ns (at most 1.2) |
