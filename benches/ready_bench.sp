@@ -7,11 +7,13 @@ Forswap ready logic and both decision banks alone, DONE swept across the clock e
 * the fall of SEARCH_N in a search and of FLASH_N in a flash. The sweep
 * then sets, for each edge n, the time at which conversion n is to raise
 * DONE (TAB, ns). Its leaf comparators decide lags or lagf before that, as
-* BFL shows the mode. DONE lands 20 ps apart from 40 ps before to 40 ps
-* after the next rising edge, and from 20 ps before to 60 ps after the next
-* falling edge, because a flash's lag at ss_hot runs about 35 ps longer than
-* its calibration and the sweep must still reach past the edge. BF falls 100 ps
-* apart from 20 ps after the next rising edge on, where its latch closes (the
+* BFL shows the mode. DONE is aimed 30 ps apart from 40 ps before to 80 ps
+* after the next rising edge, because at the slow corners it lands 40 to
+* 50 ps ahead of its aim (CI run of commit d415a9a), and from 20 ps before
+* to 60 ps after the next falling edge, because a flash's lag at ss_hot runs
+* about 35 ps longer than its calibration and the sweep must still reach past
+* the edge. BF falls 100 ps apart from 20 ps after the next rising edge on,
+* where its latch closes (the
 * two outcomes of the mode sample). The latch closes about 0.1 ns after the
 * edge at tt and later at the slow corners, so steps of 40 ps found only one
 * outcome at ss_cold. Every other comparator decides tdfast after
@@ -56,9 +58,9 @@ Cen EN 0 10f
 Vtaba TABA 0 PWL(0 {tabone}
 + {tfirst+3*tclk-0.4n} {tabone} {tfirst+3*tclk-0.4n+20p} {(tfirst+4*tclk)*1e9-lagb+0.12}
 + {tfirst+5*tclk-0.4n} {(tfirst+4*tclk)*1e9-lagb+0.12} {tfirst+5*tclk-0.4n+20p} {(tfirst+6*tclk)*1e9-lagb+0.32}
-+ {tfirst+7*tclk-0.4n} {(tfirst+6*tclk)*1e9-lagb+0.32} {tfirst+7*tclk-0.4n+20p} {(tfirst+8*tclk)*1e9-0.02}
-+ {tfirst+9*tclk-0.4n} {(tfirst+8*tclk)*1e9-0.02} {tfirst+9*tclk-0.4n+20p} {(tfirst+10*tclk)*1e9+0.02}
-+ {tfirst+11*tclk-0.4n} {(tfirst+10*tclk)*1e9+0.02} {tfirst+11*tclk-0.4n+20p} {(tfirst+12.5*tclk)*1e9-0.02}
++ {tfirst+7*tclk-0.4n} {(tfirst+6*tclk)*1e9-lagb+0.32} {tfirst+7*tclk-0.4n+20p} {(tfirst+8*tclk)*1e9-0.01}
++ {tfirst+9*tclk-0.4n} {(tfirst+8*tclk)*1e9-0.01} {tfirst+9*tclk-0.4n+20p} {(tfirst+10*tclk)*1e9+0.05}
++ {tfirst+11*tclk-0.4n} {(tfirst+10*tclk)*1e9+0.05} {tfirst+11*tclk-0.4n+20p} {(tfirst+12.5*tclk)*1e9-0.02}
 + {tfirst+13*tclk-0.4n} {(tfirst+12.5*tclk)*1e9-0.02} {tfirst+13*tclk-0.4n+20p} {(tfirst+14.5*tclk)*1e9+0.02}
 + {tfirst+15*tclk-0.4n} {(tfirst+14.5*tclk)*1e9+0.02} {tfirst+15*tclk-0.4n+20p} {(tfirst+16.5*tclk)*1e9+0.06}
 + {tfirst+17*tclk-0.4n} {(tfirst+16.5*tclk)*1e9+0.06} {tfirst+17*tclk-0.4n+20p} {(tfirst+18.45*tclk)*1e9}
@@ -71,9 +73,9 @@ Vtabb TABB 0 PWL(0 {tabzero}
 + {tfirst+2*tclk-0.4n} {tabzero} {tfirst+2*tclk-0.4n+20p} {(tfirst+3*tclk)*1e9-lagb+0.02}
 + {tfirst+4*tclk-0.4n} {(tfirst+3*tclk)*1e9-lagb+0.02} {tfirst+4*tclk-0.4n+20p} {(tfirst+5*tclk)*1e9-lagb+0.22}
 + {tfirst+6*tclk-0.4n} {(tfirst+5*tclk)*1e9-lagb+0.22} {tfirst+6*tclk-0.4n+20p} {(tfirst+7*tclk)*1e9-0.04}
-+ {tfirst+8*tclk-0.4n} {(tfirst+7*tclk)*1e9-0.04} {tfirst+8*tclk-0.4n+20p} {(tfirst+9*tclk)*1e9}
-+ {tfirst+10*tclk-0.4n} {(tfirst+9*tclk)*1e9} {tfirst+10*tclk-0.4n+20p} {(tfirst+11*tclk)*1e9+0.04}
-+ {tfirst+12*tclk-0.4n} {(tfirst+11*tclk)*1e9+0.04} {tfirst+12*tclk-0.4n+20p} {(tfirst+13.5*tclk)*1e9}
++ {tfirst+8*tclk-0.4n} {(tfirst+7*tclk)*1e9-0.04} {tfirst+8*tclk-0.4n+20p} {(tfirst+9*tclk)*1e9+0.02}
++ {tfirst+10*tclk-0.4n} {(tfirst+9*tclk)*1e9+0.02} {tfirst+10*tclk-0.4n+20p} {(tfirst+11*tclk)*1e9+0.08}
++ {tfirst+12*tclk-0.4n} {(tfirst+11*tclk)*1e9+0.08} {tfirst+12*tclk-0.4n+20p} {(tfirst+13.5*tclk)*1e9}
 + {tfirst+14*tclk-0.4n} {(tfirst+13.5*tclk)*1e9} {tfirst+14*tclk-0.4n+20p} {(tfirst+15.5*tclk)*1e9+0.04}
 + {tfirst+16*tclk-0.4n} {(tfirst+15.5*tclk)*1e9+0.04} {tfirst+16*tclk-0.4n+20p} {(tfirst+17.45*tclk)*1e9-0.02}
 + {tfirst+18*tclk-0.4n} {(tfirst+17.45*tclk)*1e9-0.02} {tfirst+18*tclk-0.4n+20p} {(tfirst+19.45*tclk)*1e9+0.02}

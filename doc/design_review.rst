@@ -537,3 +537,53 @@ case is within its limit.
    * - D10
      - adc_meta's trip errors (run meta_tt)
      - fails: 21.97 mV at tt, threshold 1 of channel B
+
+Results of the covering runs, after the ready logic's idle tree and the unit sized by position
+----------------------------------------------------------------------------------------------
+
+The same cases in the CI run of ``.ci/run`` on a clean clone of commit
+d415a9a on this machine (extracted array with the unit sized by position,
+the ready logic with active-low resolved lines and a two-input idle tree),
+and in the scratch runs named in doc/loop_timing.md. The idle tree now has
+four levels of two-input gates where the plan budgets two, because two
+levels of four-input gates were slower at every corner where both were read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 60 30
+
+   * - Case
+     - Covering run
+     - Result
+   * - D1, V4
+     - The segment tables of doc/loop_timing.md (runs a4_*, u_*); adc_ramp
+       at every corner
+     - the DAFS condition fails (t_BS 1.27 to 1.34 T at tt, t_BS + t_FL
+       about 11.8 ns at ss_hot); the ramp passes at every corner (no code
+       missing, no sample lost, 1 LSB at most)
+   * - D2
+     - cmp_tdec at tt and ss_hot
+     - the decision at 5 mV passes (0.993 ns at ss_hot); the step (0.747
+       and 1.165 ns) and the reset (0.398 ns) fail
+   * - D3, V3
+     - cmp_offset rows at every corner, 30 samples
+     - passes: every sigma of comparators 1, 8 and 15 on both channels is
+       within 6 mV at every corner
+   * - D4, V1
+     - cmp_tdec energy_pj; cmp_kick
+     - fails: 0.996 pJ at tt; the flash moves threshold 15 by +32.9 and
+       +35.5 mV at tt and ss_hot, and the 250 MS/s sine reads up to 4 LSB
+       off at tt
+   * - D5
+     - ready_bench segment figures at every corner
+     - ready_failures passed at tt, ss_hot and ff_cold and failed once at
+       ss_cold, where the sweep put no DONE after a rising edge (a coverage
+       check of the bench); with the sweep reaching 80 ps past the edge it
+       passes at every corner (runs rb5_*)
+   * - D8
+     - cmp_systematic rows at every corner
+     - fails at 1B only (-10.4 mV at tt, -12.0 mV at ff_cold)
+   * - D10
+     - adc_meta's trip errors
+     - fails: 12.47, 24.15, 19.44 and 13.38 mV at tt, ss_hot, ss_cold and
+       ff_cold

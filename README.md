@@ -25,69 +25,68 @@ by the deadline rule, which costs at most 1 LSB.
 
 Every figure below is from the drawn array's extracted netlist (capacitance
 only) with the schematics of the other blocks, with every analog block as
-transistors and the controller co-simulated. Rows marked (c14) are from the
-CI run of `.ci/run` on a clean clone of commit c14dccb, whose array and
-comparator benches are those of today, so the same seeds give the same
-figures. The other rows come from the run named in the row: the CI run of
-commit fb5772e (marked fb57), which ran on this machine with the rebuilt
-ready logic and controller and had not finished when these figures were
-taken, or the scratch runs of the same session named in doc/loop_timing.md.
-The offset rows and the model's searches simulate only the comparator units
-that fire, cut out of the extracted array with the ladder and every shared
-net (doc/comparator.md, Offset testbench). Every row not met is in
+transistors and the controller co-simulated. Rows marked d415 are from the
+run of `.ci/run` on a clean clone of commit d415a9a on this machine, with
+the comparator unit sized by position and the ready logic's two-input idle
+tree; the rows of the controller's flow name their own run. The offset rows
+and the model's searches simulate only the comparator units that fire, cut
+out of the extracted array with the ladder and every shared net
+(doc/comparator.md, Offset testbench). Every row not met is in
 signoff/pending with its cause. The array's own configuration signs off
-(SIGNOFF PASS in the CI run of fb5772e). doc/loop_timing.md has the
-conversion loop's segments.
+(SIGNOFF PASS in the same run). doc/loop_timing.md has the conversion
+loop's segments.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | run | status |
 |---|---|---|---|---|---|---|---|
-| missing codes on a slow ramp | 0 | 0 | 11 | 8 | 0 | fb57 | missed at the slow corners |
-| largest code error on the ramp (LSB) | 1 | 1 | 14 | 9 | 1 | fb57 | missed at the slow corners |
-| lost samples on the ramp | 0 | 0 | 28 | 27 | 0 | fb57 | missed at the slow corners |
-| bad cycles within 1 mV of the thresholds | 0 | no figure | | | | meta_tt | missed: bad_cycles is withheld while levels are held off their trip |
-| largest threshold error of the assembled converter (mV) | 10 | 21.97 | | | | meta_tt | missed |
-| cycles from EN to the first good code | 20 | 5 | 6 | 5 | 5 | fb57 | met |
-| comparator 15 offset sigma, channel A, 30 samples (mV) | 6 | 6.03 | 7.74 | 8.25 | 5.21 | c14 | missed |
-| comparator 1 offset sigma, channel A (mV) | 6 | 7.36 | 9.61 | 10.83 | 5.88 | c14 | missed |
-| comparator 8 offset sigma, channel A (mV) | 6 | 3.35 | 4.34 | 3.46 | 2.96 | c14 | met |
-| comparator 15 offset sigma, channel B (mV) | 6 | 6.41 | 8.51 | 9.07 | 5.39 | c14 | missed |
-| comparator 1 offset sigma, channel B (mV) | 6 | 6.25 | 7.69 | 8.97 | 5.44 | c14 | missed |
-| comparator 8 offset sigma, channel B (mV) | 6 | 4.15 | 4.89 | 3.96 | 3.84 | c14 | met |
-| threshold error without mismatch, 1B (mV) | +-10 | -18.4 | -2.4 | -10.4 | -29.6 | off_nom_* | missed (15B and 15A too, 1A, 8A, 8B met) |
-| decision time at 5 mV (ns) | 1.2 | | 1.1998 | | | tdec_ss_hot | met, with 0.2 ps to spare |
-| search step at 14 mV (ns) | 0.45 at tt, 0.7 at ss_hot | 0.885 | 1.411 | | | tdec_* | missed |
-| comparator reset (ns), energy of a firing (pJ) | 0.35 at ss_hot, 0.3 at tt | 1.224 pJ | 0.677 ns | | | tdec_* | missed |
-| flash against search threshold, comparator 15 (mV) | 5 | -21.4 | -8.25 | | | c14 | missed |
-| forswap_ready alone, failed checks | 0 | 0 | 0 | 0 | 0 | r5_ready_* | met |
-| supply power at 250 MS/s (mW) | 2.2 | 4.734 | | | | fb57 | missed |
-| largest code error, 250 MS/s sine (LSB) | 1 | 1 | | | | fb57 | met |
-| power-down current (uA) | 2 | 0.152 | | | | fb57 | met |
-| ENOB, model, 10 samples (bit) | 3.6 | | 0.95 to 1.06 over 7 samples | | | fb57 | missed |
-| controller bench failures, outputs unknown after reset | 0 | 0, 0 | | | | fb57 | met |
-| controller route violations | 0 | 0 | | | | ctrl_flow (5cde6f9) | met |
-| controller setup slack, slow and fast (ns) | 0 | 0.0076 and 0.0702 | | | | ctrl_flow (5cde6f9) | met |
-| controller hold slack, slow and fast (ns) | 0 | 0.2528 and 0.1033 | | | | ctrl_flow (5cde6f9) | met |
+| missing codes on a slow ramp | 0 | 0 | 0 | 0 | 0 | d415 | met |
+| largest code error on the ramp (LSB) | 1 | 1 | 1 | 1 | 0 | d415 | met |
+| lost samples on the ramp | 0 | 0 | 0 | 0 | 0 | d415 | met |
+| bad cycles within 1 mV of the thresholds | 0 | no figure | no figure | no figure | no figure | d415 | missed: bad_cycles is withheld while levels are held off their trip |
+| largest threshold error of the assembled converter (mV) | 10 | 12.47 | 24.15 | 19.44 | 13.38 | d415 | missed |
+| cycles from EN to the first good code | 20 | 8 | 8 | 7 | 7 | d415 | met |
+| comparator 15 offset sigma, channel A, 30 samples (mV) | 6 | 4.27 | 4.83 | 4.46 | 3.99 | d415 | met |
+| comparator 1 offset sigma, channel A (mV) | 6 | 4.72 | 5.59 | 5.10 | 4.32 | d415 | met |
+| comparator 8 offset sigma, channel A (mV) | 6 | 3.56 | 4.75 | 3.50 | 3.10 | d415 | met |
+| comparator 15 offset sigma, channel B (mV) | 6 | 4.18 | 4.76 | 4.30 | 3.83 | d415 | met |
+| comparator 1 offset sigma, channel B (mV) | 6 | 5.08 | 5.63 | 4.78 | 4.59 | d415 | met |
+| comparator 8 offset sigma, channel B (mV) | 6 | 3.37 | 5.20 | 3.33 | 2.93 | d415 | met |
+| threshold error without mismatch, 1B (mV) | +-10 | -10.4 | -0.8 | 7.2 | -12.0 | d415 | missed at tt and ff_cold (15A, 15B, 1A, 8A, 8B met) |
+| decision time at 5 mV (ns) | 1.2 | | 0.993 | | | d415 | met |
+| search step at 14 mV (ns) | 0.45 at tt, 0.7 at ss_hot | 0.747 | 1.165 | | | d415 | missed |
+| comparator reset (ns), energy of a firing (pJ) | 0.35 at ss_hot, 0.3 at tt | 0.996 pJ | 0.398 ns | | | d415 | missed |
+| flash against search threshold, comparator 15 (mV) | 5 | +32.9 | +35.5 | | | d415 | missed |
+| forswap_ready alone, failed checks | 0 | 0 | 0 | 0 | 0 | rb5_* | met (d415 failed once at ss_cold on the sweep's coverage, since widened) |
+| supply power at 250 MS/s (mW) | 2.2 | 3.949 | | | | d415 | missed |
+| largest code error, 250 MS/s sine (LSB) | 1 | 4 | | | | d415 | missed (1 with the previous unit) |
+| power-down current (uA) | 2 | 0.217 | | | | d415 | met |
+| ENOB, model, 10 samples (bit) | 3.6 | | 3.574 to 3.680 | | | d415 | missed by 2 of 10 samples |
+| model against transistors, mean search (%) | 15 | 4.71 | no figure | no figure | 5.52 | d415 | missed at the slow corners: no search paired |
+| controller bench failures, outputs unknown after reset | 0 | 0, 0 | | | | d415 | met |
+| controller route violations | 0 | 0 | | | | d415 | met |
+| controller setup slack, slow and fast (ns) | 0 | 0.0076 and 0.0702 | | | | d415 | met |
+| controller hold slack, slow and fast (ns) | 0 | 0.2528 and 0.1033 | | | | d415 | met |
 
-At ss_hot and ss_cold the loop falls one cycle behind once its first search
-is killed: each conversion then starts about 1 ns after the next edge as a
-flash and is killed before it decides, so its code reads high (Ready logic
-failures, Rebuilt loop one cycle behind at ss_hot). At tt a search is still
-idle 1.34 T after its edge, so two flashes follow each search (flash
-fraction 0.63 on the ramp), which is why the power is 4.7 mW. The sweep of
-power against clock rate (doc/sweep.csv) is still from the schematic array.
-The controller's own power is not in the supply power row: from the activity
-of a 250 MS/s sine replayed on the routed netlist OpenROAD gives 4.34 mW at
-its slow and 6.72 mW at its fast corner (doc/flow.md). The comparator
-unit sized by position (commits 1a73ed8 and 2093078) is now the product's
-unit (Comparator), and the whole-converter figures above are still
-those of the previous unit.
+The ramp converts at every corner. At ss_hot and ss_cold the first search
+of a run still overruns, the conversions after it run as flashes one cycle
+late, and the flash cycle (3.95 ns at ss_hot) is now just short enough for
+the loop to catch up instead of being held by the kill (doc/loop_timing.md).
+At tt a search is idle 1.27 to 1.34 T after its edge, so one flash follows
+each search (flash fraction 0.53 on the sine), which is why the power is
+3.9 mW. The near-Nyquist sine at tt reads up to 4 LSB off: the first
+conversion of each channel after EN and channel A's flashes at negative
+inputs read high, which we take to be the unit's flash kickback onto the
+held inputs (signoff/pending, power_code_error). The sweep of power
+against clock rate (doc/sweep.csv) is still from the schematic array. The
+controller's own power is not in the supply power row: from the activity of
+a 250 MS/s sine replayed on the routed netlist OpenROAD gives 4.34 mW at its
+slow and 6.72 mW at its fast corner (doc/flow.md).
 
 ## Blocks
 
 | block | kind | contents |
 |---|---|---|
 | forswap_th | xschem | ping-pong track-and-hold, bootstrapped CMOS switches onto 3 pF cap_cmim hold capacitors |
-| forswap_cmp | xschem | dynamic comparator with cross-paired differential-difference inputs and one clocked tail a channel, fired by CKA or CKB |
+| forswap_cmp | xschem | a StrongARM latch a channel behind cross-paired NMOS input pairs sized by the tap's position (the strong pair's current limited to the weak pair's), drain-driven firing-charge dummies, one output stage for both channels and a VALID output, fired by CKA or CKB |
 | forswap_ladder | xschem | 16 rppd units, NMOS power-down switch at the VREFN end |
 | forswap_array | SPICE, Magic Tcl | fifteen comparators on the ladder taps, drawn between dummy units beside the ladder |
 | forswap_ready | SPICE, sg13g2 cells | start from the local clock, armed channel (ARM, also to forswap_th), one GO latch a channel, mode sample, fire lines split by channel, done and idle detection, kill at the falling edge |
@@ -168,8 +167,15 @@ The whole sign-off run, every configuration at every corner, is
 of commit c14dccb it took 105 minutes on 8 cores: 64 minutes for the
 converter's spec phase and 41 for its fault phase. The landing run of
 commit 599114d did not finish within CI's 120 minutes: its spec phase alone
-took 6211 s. The specification aims CI at 30 minutes, and its time stands
-on the pending list.
+took 6211 s. On a clean clone of commit d415a9a on this machine the whole
+run took 119 minutes: 4605 s for the converter's spec phase and 2512 s for
+its fault phase, where the bank-gate fault reran ready_bench at all four
+corners two at a time (10 to 20 minutes a corner, with four more
+ready_bench runs of ours sharing the machine for 16 minutes of it). That
+fault now reruns ready_bench at ss_hot only (the row
+ready_failures_ss_hot), which puts the fault phase at about 10 minutes and
+the whole run at about 90. The specification aims CI at 30 minutes, and its
+time stands on the pending list.
 
 ### CI time
 

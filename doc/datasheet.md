@@ -1,6 +1,6 @@
 # Forswap datasheet
 
-Every figure below is from the drawn array's extracted netlist (capacitance only) with the schematics of the other blocks, whose wires carry estimated loads, made by `signoff run signoff/forswap.toml` at commit c14dccb (.ci/run on a clean clone with an empty HOME and CI=true, 105 minutes on 8 cores), unless a row says otherwise. The whole-converter benches run every analog block as transistors with the controller co-simulated through d_cosim. "not run" marks a bench that does not run at that corner, and "no value" one that ran and gave no figure (its run log says why).
+Every figure below is from the drawn array's extracted netlist (capacitance only) with the schematics of the other blocks, whose wires carry estimated loads, made by `signoff run signoff/forswap.toml` at commit d415a9a (.ci/run on a clean clone with an empty HOME and CI=true, 119 minutes on 8 cores on this machine), unless a row says otherwise. The whole-converter benches run every analog block as transistors with the controller co-simulated through d_cosim. "not run" marks a bench that does not run at that corner, and "no value" one that ran and gave no figure (its run log says why).
 
 ## Rows
 
@@ -8,41 +8,52 @@ Each row of the sign-off with its limit, its figure at each corner and its statu
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | margin | status |
 |---|---|---|---|---|---|---|---|
-| cmp_offset_sigma | sigma at most 6 mV over 30 samples |  |  |  |  |  | missed: 8.252565 mV (at most 6) at ss_cold, sigma of 30 samples; 4 values from 5.2055 to 8.2526, 3 outside |
-| cmp_decision_time | at most 1.2 ns |  | 1.2 |  |  | +0.00024 | met: 1.19976 ns (at most 1.2) at ss_hot |
+| cmp_offset_sigma | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 4.826288 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 3.9936 to 4.8263 |
+| cmp_decision_time | at most 1.2 ns |  | 0.9933 |  |  | +0.2067 | met: 0.99334 ns (at most 1.2) at ss_hot |
 | function_typical | at most 0 | 0 |  |  |  | +0 | met: 0 (at most 0) at tt |
-| function_corners | at most 0 | 0 | 1 | 2 | 0 | -2 | missed: 2 (at most 0) at ss_cold; 4 values from 0 to 2, 2 outside |
-| ramp_lost_samples | at most 0 | 0 | 8 | 7 | 0 | -8 | missed: 8 (at most 0) at ss_hot; 4 values from 0 to 8, 2 outside |
-| ramp_code_error | at most 1 LSB | 1 | 15 | 15 | 1 | -14 | missed: 15 LSB (at most 1) at ss_hot; 4 values from 1 to 15, 2 outside |
-| near_threshold | at most 0 |  |  |  |  |  | error: 4 of 4 runs gave no value: at tt, the command of bench adc_meta exited with 2: meta: 25 levels were held more than 0.75 mV from their trip as the comparator fired, so the run did not test what it should; see build/signoff/forswap/spec/adc_meta/tt/command.log |
-| power_250 | at most 2.2 mW | 4.395 |  |  |  | -2.195 | missed: 4.3952 mW (at most 2.2) at tt |
-| wake_cycles | at most 20 cycles | 4 | 7 | 5 | 4 | +13 | met: 7 cycles (at most 20) at ss_hot; 4 values from 4 to 7 |
-| powerdown_current | at most 2 uA | 0.1222 |  |  |  | +1.878 | met: 0.1222 uA (at most 2) at tt |
-| power_scaling | at most 50 % (stretch) | 19.21 |  |  |  | +30.79 | stretch, gates nothing |
-| no_loss_320 | at most 0 (stretch) |  | 23 |  |  | -23 | stretch, gates nothing |
-| enob_model | at least 3.6 bit |  |  |  |  |  | error: 5 of 10 runs gave no value: at ss_hot sample 2, the command of bench model exited with 2: model: the tone leaks into the next bin, so the record is not coherent; see build/signoff/forswap/spec/model/ss_hot_sample_2/command.log |
-| model_agreement | at most 15 % |  |  |  |  |  | error: 2 of 4 runs gave no value: at ss_hot, the command of bench model_agree exited with 2: model: converter run: edge 3 got no GO before the edge after it; see build/signoff/forswap/spec/model_agree/ss_hot/command.log |
+| function_corners | at most 0 | 0 | 0 | 0 | 0 | +0 | met: 0 (at most 0) at tt; 4 values from 0 to 0 |
+| ramp_lost_samples | at most 0 | 0 | 0 | 0 | 0 | +0 | met: 0 (at most 0) at tt; 4 values from 0 to 0 |
+| ramp_code_error | at most 1 LSB | 1 | 1 | 1 | 0 | +0 | met: 1 LSB (at most 1) at tt; 4 values from 0 to 1 |
+| near_threshold | at most 0 |  |  |  |  |  | missed: 4 of 4 runs gave no value: at tt, no line 'bad_cycles = number' was printed (only: deadline_cycles, forced_cycles, flash_fraction, flash_bad_cycles, off_levels, side_misses, cycles, trip_error_max_mv and 1 more); see build/signoff/forswap/spec/adc_meta/tt/command.log |
+| power_250 | at most 2.2 mW | 3.949 |  |  |  | -1.749 | missed: 3.9494 mW (at most 2.2) at tt |
+| wake_cycles | at most 20 cycles | 8 | 8 | 7 | 7 | +12 | met: 8 cycles (at most 20) at tt; 4 values from 7 to 8 |
+| powerdown_current | at most 2 uA | 0.2169 |  |  |  | +1.783 | met: 0.2169 uA (at most 2) at tt |
+| power_scaling | at most 50 % (stretch) | 21.58 |  |  |  | +28.42 | stretch, gates nothing |
+| no_loss_320 | at most 0 (stretch) |  | 18 |  |  | -18 | stretch, gates nothing |
+| enob_model | at least 3.6 bit |  | 10 values, 3.574 to 3.68 |  |  | -0.0258 | missed: 3.5742 bit (at least 3.6) at ss_hot sample 7; 10 values from 3.5742 to 3.6802, 2 outside |
+| model_agreement | at most 15 % |  |  |  |  |  | error: 2 of 4 runs gave no value: at ss_hot, the command of bench model_agree exited with 2: model: no conversion ran as a search to DONE in both the model and the transistors; see build/signoff/forswap/spec/model_agree/ss_hot/command.log |
 | logic_bench | at most 0 | 0 |  |  |  | +0 | met: 0 (at most 0) at tt |
 | logic_reset | at most 0 | 0 |  |  |  | +0 | met: 0 (at most 0) at tt |
 | flow_violations | at most 0 | 0 |  |  |  | +0 | met: 0 (at most 0) at tt |
-| flow_setup_slow | at least 0 ns | -1.62 |  |  |  | -1.62 | missed: -1.6196 ns (at least 0) at tt |
-| flow_hold_slow | at least 0 ns | 0.2491 |  |  |  | +0.2491 | met: 0.2491 ns (at least 0) at tt |
-| flow_setup_fast | at least 0 ns | -0.3462 |  |  |  | -0.3462 | missed: -0.3462 ns (at least 0) at tt |
-| flow_hold_fast | at least 0 ns | 0.0972 |  |  |  | +0.0972 | met: 0.0972 ns (at least 0) at tt |
-| cmp_offset_sigma_c1 | sigma at most 6 mV over 30 samples |  |  |  |  |  | missed: 7.355961 mV (at most 6) at tt, sigma of 30 samples |
-| cmp_offset_sigma_c8 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 3.354873 mV (at most 6) at tt, sigma of 30 samples |
-| cmp_offset_sigma_b15 | sigma at most 6 mV over 30 samples |  |  |  |  |  | missed: 6.409418 mV (at most 6) at tt, sigma of 30 samples |
-| cmp_offset_sigma_b1 | sigma at most 6 mV over 30 samples |  |  |  |  |  | missed: 6.25326 mV (at most 6) at tt, sigma of 30 samples |
-| cmp_offset_sigma_b8 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 4.153912 mV (at most 6) at tt, sigma of 30 samples |
-| cmp_search_step_tt | at most 0.5 ns | 0.885 |  |  |  | -0.385 | missed: 0.88501 ns (at most 0.5) at tt |
-| cmp_search_step_ss_hot | at most 0.75 ns |  | 1.411 |  |  | -0.6612 | missed: 1.4112 ns (at most 0.75) at ss_hot |
-| power_code_error | at most 1 LSB | 1 |  |  |  | +0 | met: 1 LSB (at most 1) at tt |
-| ready_failures | at most 0 | 0 | 0 | 0 | 0 | +0 | met: 0 (at most 0) at tt; 4 values from 0 to 0 |
+| flow_setup_slow | at least 0 ns | 0.0076 |  |  |  | +0.0076 | met: 0.0076 ns (at least 0) at tt |
+| flow_hold_slow | at least 0 ns | 0.2528 |  |  |  | +0.2528 | met: 0.2528 ns (at least 0) at tt |
+| flow_setup_fast | at least 0 ns | 0.0702 |  |  |  | +0.0702 | met: 0.0702 ns (at least 0) at tt |
+| flow_hold_fast | at least 0 ns | 0.1033 |  |  |  | +0.1033 | met: 0.1033 ns (at least 0) at tt |
+| cmp_offset_sigma_c1 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 5.589086 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 4.3209 to 5.5891 |
+| cmp_offset_sigma_c8 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 4.752563 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 3.0977 to 4.7526 |
+| cmp_offset_sigma_b15 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 4.761223 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 3.8265 to 4.7612 |
+| cmp_offset_sigma_b1 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 5.629218 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 4.5852 to 5.6292 |
+| cmp_offset_sigma_b8 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 5.196214 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 2.9257 to 5.1962 |
+| cmp_systematic_15a | at least -10 mV and at most 10 mV | 7.2 | -0.8 | -8.8 | 8.8 | +1.2 | met: -8.8 mV (at least -10, at most 10) at ss_cold; 4 values from -8.8 to 8.8 |
+| cmp_systematic_1a | at least -10 mV and at most 10 mV | -0.8 | 5.6 | 8.8 | -0.8 | +1.2 | met: 8.8 mV (at least -10, at most 10) at ss_cold; 4 values from -0.8 to 8.8 |
+| cmp_systematic_8a | at least -10 mV and at most 10 mV | 0.8 | 0.8 | 0.8 | 0.8 | +9.2 | met: 0.8 mV (at least -10, at most 10) at tt; 4 values from 0.8 to 0.8 |
+| cmp_systematic_15b | at least -10 mV and at most 10 mV | 4 | -2.4 | -5.6 | 5.6 | +4.4 | met: -5.6 mV (at least -10, at most 10) at ss_cold; 4 values from -5.6 to 5.6 |
+| cmp_systematic_1b | at least -10 mV and at most 10 mV | -10.4 | -0.8 | 7.2 | -12 | -2 | missed: -12 mV (at least -10, at most 10) at ff_cold; 4 values from -12 to 7.2, 2 outside |
+| cmp_systematic_8b | at least -10 mV and at most 10 mV | -2.4 | 0.8 | -0.8 | -2.4 | +7.6 | met: -2.4 mV (at least -10, at most 10) at tt; 4 values from -2.4 to 0.8 |
+| cmp_reset_ss_hot | at most 0.35 ns |  | 0.3982 |  |  | -0.04819 | missed: 0.39819 ns (at most 0.35) at ss_hot |
+| cmp_energy_tt | at most 0.3 pJ | 0.9959 |  |  |  | -0.6959 | missed: 0.99593 pJ (at most 0.3) at tt |
+| cmp_search_step_tt | at most 0.45 ns | 0.7469 |  |  |  | -0.2969 | missed: 0.74687 ns (at most 0.45) at tt |
+| cmp_search_step_ss_hot | at most 0.7 ns |  | 1.165 |  |  | -0.4646 | missed: 1.16458 ns (at most 0.7) at ss_hot |
+| power_code_error | at most 1 LSB | 4 |  |  |  | -3 | missed: 4 LSB (at most 1) at tt |
+| ready_failures | at most 0 | 0 | 0 | 1 | 0 | -1 | missed: 1 (at most 0) at ss_cold; 4 values from 0 to 1, 1 outside |
+| ready_failures_ss_hot | at most 0 |  |  |  |  |  | not run |
 | th_pedestal_diff | at most 3 mV | 1.369 |  | 1.678 |  | +1.322 | met: 1.6776 mV (at most 3) at ss_cold; 2 values from 1.3693 to 1.6776 |
 | th_pedestal_cm | at most 10 mV | 4.19 |  | 3.262 |  | +5.81 | met: 4.18975 mV (at most 10) at tt; 2 values from 3.2616 to 4.1898 |
-| cm_shift_c15 | at most 20 mV at vcm [0.58, 0.62] (stretch) | 2 values, 7.2 to 24.8 |  | 2 values, 20 to 20 |  | -4.8 | stretch, gates nothing |
-| cm_shift_c1 | at most 20 mV at vcm [0.58, 0.62] (stretch) | 2 values, 12 to 24.8 |  | 2 values, 18.4 to 28 |  | -8 | stretch, gates nothing |
-| kick_flash_search | at most 5 mV |  |  |  |  |  | missed: kick_shift_mv is -21.375, at most 5 by its sign alone (a source's current, an earlier edge, an offset with no abs?); if it is right, give the [[bench]] as_printed = ["kick_shift_mv"] |
+| cm_shift_c15 | at most 20 mV at vcm [0.58, 0.62] (stretch) | 2 values, 2.4 to 13.6 |  | 2 values, 5.6 to 8.8 |  | +6.4 | stretch, gates nothing |
+| cm_shift_c1 | at most 20 mV at vcm [0.58, 0.62] (stretch) | 2 values, 4 to 7.2 |  | 2 values, 5.6 to 8.8 |  | +11.2 | stretch, gates nothing |
+| kick_flash_search | at most 5 mV | 32.88 | 35.5 |  |  | -30.5 | missed: 35.5 mV (at most 5) at ss_hot; 2 values from 32.875 to 35.5, 2 outside |
+| meta_trip_error | at most 10 mV | 12.46 | 24.15 | 19.44 | 13.38 | -14.15 | missed: 24.149 mV (at most 10) at ss_hot; 4 values from 12.465 to 24.149, 4 outside |
+| model_search_ss_hot | at most 3.95 ns |  |  |  |  |  | missed: 1 of 1 runs gave no value: at ss_hot, no line 'search_mean_ns = number' was printed (only: enob, flash_fraction, dnl_max_lsb, lost_samples, cpu_s); see build/signoff/forswap/spec/model/ss_hot/command.log |
 
 ## Planted faults
 
@@ -50,24 +61,24 @@ Each fault is a patch applied to a copy of the design; it must make its row fail
 
 | fault | result |
 |---|---|
-| ctrl_parity_unreset | pass: caught by spec:logic_reset: 367 (at most 0) at tt |
+| ctrl_parity_unreset | pass: caught by spec:logic_reset: 339 (at most 0) at tt |
 | ctrl_deadline_walk | pass: caught by spec:logic_bench: 18 (at most 0) at tt |
 | th_gate_not_bootstrapped | pass: caught by spec:th_pedestal_diff: 128.635 mV (at most 3) at ss_cold; 2 values from 7.9473 to 128.63, 2 outside |
-| ready_gate_unbuffered | pass: caught by spec:ready_failures: 50 (at most 0) at ff_cold; 4 values from 26 to 50, 4 outside |
-| cmp_tail_weak | fail: spec:enob_model fails without the fault too, so it can catch nothing: list forswap:faults:cmp_tail_weak as pending until it passes |
+| cmp_tail_weak | fail: spec:model_search_ss_hot fails without the fault too, so it can catch nothing: list forswap:faults:cmp_tail_weak as pending until it passes |
+| ready_gate_unbuffered | fail: spec:ready_failures fails without the fault too, so it can catch nothing: list forswap:faults:ready_gate_unbuffered as pending until it passes |
 
 ## Whole converter
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
-| missing codes on the ramp | 0 | 1 | 2 | 0 | adc_ramp |
-| largest code error on the ramp (LSB) | 1 | 15 | 15 | 1 | adc_ramp |
-| lost samples on the ramp | 0 | 8 | 7 | 0 | adc_ramp |
-| flash fraction on the ramp | 0.67 | 0.53 | 0.56 | 0.00 | adc_ramp |
-| bad cycles within 1 mV of the thresholds | 0 | 10 | 7 | 0 | adc_meta |
-| of those, flash cycles | 0 | 7 | 7 | 0 | adc_meta |
-| flash fraction near the thresholds | 0.67 | 0.50 | 0.53 | 0.00 | adc_meta |
-| cycles from EN to the first good code | 4 | 7 | 5 | 4 | adc_wake |
+| missing codes on the ramp | 0 | 0 | 0 | 0 | adc_ramp |
+| largest code error on the ramp (LSB) | 1 | 1 | 1 | 0 | adc_ramp |
+| lost samples on the ramp | 0 | 0 | 0 | 0 | adc_ramp |
+| flash fraction on the ramp | 0.51 | 0.94 | 0.94 | 0.00 | adc_ramp |
+| bad cycles within 1 mV of the thresholds | no value | no value | no value | no value | adc_meta |
+| of those, flash cycles | 0 | 0 | 1 | 0 | adc_meta |
+| flash fraction near the thresholds | 0.50 | 1.00 | 1.00 | 0.00 | adc_meta |
+| cycles from EN to the first good code | 8 | 8 | 7 | 7 | adc_wake |
 
 ## Power
 
@@ -75,18 +86,18 @@ Power counts the ladder current at VDD, as if the reference ran from VDD. The co
 
 | figure | value | bench, corner |
 |---|---|---|
-| power at 250 MS/s, near-Nyquist sine (mW) | 4.395 | adc_power, tt |
-| of which from VDD (mW) | 4.350 | adc_power, tt |
-| of which the ladder (mW) | 0.045 | adc_power, tt |
-| flash fraction, 250 MS/s sine | 0.667 | adc_power, tt |
-| largest code error, 250 MS/s sine (LSB) | 1 | adc_power, tt |
-| power at 250 MS/s in the scaling bench (mW) | 4.395 | adc_scaling, tt |
-| power at 100 MS/s (mW) | 0.844 | adc_scaling, tt |
-| power at 100 MS/s against 250 MS/s (%) | 19.2 | adc_scaling, tt |
-| power-down supply current (uA) | 0.122 | adc_pd, tt |
-| lost samples at 320 MS/s | 23 | adc_320, ss_hot |
-| flash fraction at 320 MS/s | 0.316 | adc_320, ss_hot |
-| largest code error at 320 MS/s (LSB) | 15 | adc_320, ss_hot |
+| power at 250 MS/s, near-Nyquist sine (mW) | 3.949 | adc_power, tt |
+| of which from VDD (mW) | 3.906 | adc_power, tt |
+| of which the ladder (mW) | 0.043 | adc_power, tt |
+| flash fraction, 250 MS/s sine | 0.529 | adc_power, tt |
+| largest code error, 250 MS/s sine (LSB) | 4 | adc_power, tt |
+| power at 250 MS/s in the scaling bench (mW) | 3.949 | adc_scaling, tt |
+| power at 100 MS/s (mW) | 0.852 | adc_scaling, tt |
+| power at 100 MS/s against 250 MS/s (%) | 21.6 | adc_scaling, tt |
+| power-down supply current (uA) | 0.217 | adc_pd, tt |
+| lost samples at 320 MS/s | 18 | adc_320, ss_hot |
+| flash fraction at 320 MS/s | 0.48 | adc_320, ss_hot |
+| largest code error at 320 MS/s (LSB) | 14 | adc_320, ss_hot |
 
 ### Against clock rate
 
@@ -117,20 +128,20 @@ adc_power's sine at each clock rate (written by tools/sweep.py from the adc_powe
 
 ![power and flash fraction against clock rate](sweep.png)
 
-cmp_offset and the model's searches and decision times simulate only the comparator units that they fire, cut out of the extracted array with the ladder and every shared net (Comparator, Offset testbench); the model's flash and every other bench simulate the whole extracted array.
+ready_bench failed once at ss_cold in this run on its sweep's coverage (a DONE after a rising edge); the sweep was widened afterwards and passes at every corner (runs rb5_*).
 
 ## Comparator
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
-| offset sigma, comparator 15, channel A (mV) | 6.03 (30) | 7.74 (30) | 8.25 (30) | 5.21 (30) | cmp_offset, samples in brackets |
-| offset sigma, comparator 1, channel A (mV) | 7.36 (30) | 9.61 (30) | 10.83 (30) | 5.88 (30) | cmp_offset, samples in brackets |
-| offset sigma, comparator 8, channel A (mV) | 3.35 (30) | 4.34 (30) | 3.46 (30) | 2.96 (30) | cmp_offset, samples in brackets |
-| offset sigma, comparator 15, channel B (mV) | 6.41 (30) | 8.51 (30) | 9.07 (30) | 5.39 (30) | cmp_offset, samples in brackets |
-| offset sigma, comparator 1, channel B (mV) | 6.25 (30) | 7.69 (30) | 8.97 (30) | 5.44 (30) | cmp_offset, samples in brackets |
-| offset sigma, comparator 8, channel B (mV) | 4.15 (30) | 4.89 (30) | 3.96 (30) | 3.84 (30) | cmp_offset, samples in brackets |
-| decision time at 5 mV (ns) | 0.73 | 1.2 | not run | not run | cmp_tdec |
-| flash against search threshold (mV) | -21.4 | -8.25 | not run | not run | cmp_kick |
+| offset sigma, comparator 15, channel A (mV) | 4.27 (30) | 4.83 (30) | 4.46 (30) | 3.99 (30) | cmp_offset, samples in brackets |
+| offset sigma, comparator 1, channel A (mV) | 4.72 (30) | 5.59 (30) | 5.10 (30) | 4.32 (30) | cmp_offset, samples in brackets |
+| offset sigma, comparator 8, channel A (mV) | 3.56 (30) | 4.75 (30) | 3.50 (30) | 3.10 (30) | cmp_offset, samples in brackets |
+| offset sigma, comparator 15, channel B (mV) | 4.18 (30) | 4.76 (30) | 4.30 (30) | 3.83 (30) | cmp_offset, samples in brackets |
+| offset sigma, comparator 1, channel B (mV) | 5.08 (30) | 5.63 (30) | 4.78 (30) | 4.59 (30) | cmp_offset, samples in brackets |
+| offset sigma, comparator 8, channel B (mV) | 3.37 (30) | 5.20 (30) | 3.33 (30) | 2.93 (30) | cmp_offset, samples in brackets |
+| decision time at 5 mV (ns) | 0.626 | 0.993 | not run | not run | cmp_tdec |
+| flash against search threshold (mV) | 32.9 | 35.5 | not run | not run | cmp_kick |
 
 ## Track-and-hold
 
@@ -146,20 +157,21 @@ ENOB and DNL come from the model (doc/model.md) with its parameters from block b
 
 | run | ENOB (bit) | DNL, largest (LSB) | flash fraction |
 |---|---|---|---|
-| ss_hot_sample_1 | 0.638 | 0.378 | 0.880 |
-| ss_hot_sample_10 | 0.736 | 0.792 | 0.860 |
-| ss_hot_sample_2 | no value | no value | no value |
-| ss_hot_sample_3 | no value | no value | no value |
-| ss_hot_sample_4 | no value | no value | no value |
-| ss_hot_sample_5 | 0.745 | 0.533 | 0.858 |
-| ss_hot_sample_6 | 0.684 | 0.457 | 0.934 |
-| ss_hot_sample_7 | no value | no value | no value |
-| ss_hot_sample_8 | no value | no value | no value |
-| ss_hot_sample_9 | 0.537 | 0.399 | 0.892 |
+| ss_hot | 3.652 | 0.106 | 0.984 |
+| ss_hot_sample_1 | 3.607 | 0.183 | 0.985 |
+| ss_hot_sample_10 | 3.637 | 0.267 | 0.977 |
+| ss_hot_sample_2 | 3.589 | 0.146 | 0.978 |
+| ss_hot_sample_3 | 3.656 | 0.161 | 0.989 |
+| ss_hot_sample_4 | 3.680 | 0.257 | 0.991 |
+| ss_hot_sample_5 | 3.642 | 0.259 | 0.977 |
+| ss_hot_sample_6 | 3.639 | 0.321 | 0.989 |
+| ss_hot_sample_7 | 3.574 | 0.132 | 0.971 |
+| ss_hot_sample_8 | 3.657 | 0.239 | 0.983 |
+| ss_hot_sample_9 | 3.628 | 0.171 | 0.977 |
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
-| search time, model against transistors (%) | 3.73 | no value | no value | 4.59 | model_agree |
+| search time, model against transistors (%) | 4.71 | no value | no value | 5.52 | model_agree |
 
 ## Controller
 
@@ -168,18 +180,18 @@ forswap_ctrl through the kit's stock OpenROAD flow (doc/flow.md), timed at the k
 | figure | value |
 |---|---|
 | detailed-route violations | 0 |
-| setup slack, slow (ns) | -1.6196 |
-| hold slack, slow (ns) | 0.2491 |
-| setup slack, fast (ns) | -0.3462 |
-| hold slack, fast (ns) | 0.0972 |
-| power, OpenROAD default activity (mW) | 5 |
-| cell area (um2) | 15179 |
+| setup slack, slow (ns) | 0.0076 |
+| hold slack, slow (ns) | 0.2528 |
+| setup slack, fast (ns) | 0.0702 |
+| hold slack, fast (ns) | 0.1033 |
+| power, OpenROAD default activity (mW) | 5.69 |
+| cell area (um2) | 15243 |
 
 ## Area
 
-The drawn array (ladder, fifteen comparators and two dummy units) measures 52952 um2, from the forswap_array configuration's run. The rest of the macro is not drawn.
+The drawn array (ladder, fifteen comparators and two dummy units) measures 83875 um2, from the forswap_array configuration's run. The rest of the macro is not drawn.
 
-A lower bound for the macro: the array, the four 45 x 45 um hold capacitors (8100 um2) and the controller's cells (15179 um2) come to 0.076 mm2, before the track-and-hold's switches, the ready logic, the banks, the controller's placement density and the top-level wiring.
+A lower bound for the macro: the array, the four 45 x 45 um hold capacitors (8100 um2) and the controller's cells (15243 um2) come to 0.107 mm2, before the track-and-hold's switches, the ready logic, the banks, the controller's placement density and the top-level wiring.
 
 ## Plots
 

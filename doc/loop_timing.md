@@ -135,7 +135,7 @@ this stop, which touch no circuit) give:
 | flash, GO to DONE | 0.8 / 1.2 ns | 1.16 / 1.78 ns | 1.32 / 2.12 ns |
 | search, CLK pin to DONE | 2.9 / 4.4 ns | 3.46 / 5.41 ns | 4.24 / 6.79 ns |
 
-The drawn unit adds 15 to 24 fF to each latch and drain node, so the
+The first drawn unit added 15 to 24 fF to each latch and drain node, so the
 comparator decides and resets about a third slower, and every segment that
 holds a decision grows with it. At tt searches and flashes still alternate.
 At ss_hot a search now ends about 6.8 ns after its edge, just before its
@@ -429,3 +429,35 @@ them: 0.43 against 0.57 ns at ss_hot and 0.18 against 0.23 ns at ff_cold
 from the last resolved line to IDLE in ready_bench (runs rv3_ss_hot and
 rv3_ff_cold against the CI run of fb5772e), and 1.12 against 1.19 ns from a
 search's DONE to idle at tt. ss_cold was not read.
+
+## The loop with the unit sized by position
+
+The comparator unit sized by position (Comparator) replaced the first
+drawn unit after the change above. We read the loop again in the same
+9-cycle runs (runs u_tt and u_ss_hot, extracted array) and set it beside
+the runs a4_tt and a4_ss_hot of the first unit with the same ready logic.
+
+| segment | first unit, tt / ss_hot | unit by position, tt / ss_hot |
+|---|---|---|
+| CLK pin to the first firing, search | 0.74 to 0.75 / 1.17 ns | 0.74 to 0.75 / 1.16 ns |
+| search step, fire line 8 to fire line 4 or 12 | 0.76 to 0.83 / 1.29 ns | 0.91 to 1.16 / 1.85 ns |
+| search, CLK pin to DONE | 3.91 to 4.00 / 6.11 ns | 4.08 to 4.36 ns / killed at 6.71 ns |
+| search, DONE to the array idle | 1.12 to 1.13 / 1.79 ns | 1.01 to 1.02 / 1.35 ns from the kill |
+| flash, GO to DONE | 1.14 to 1.19 / 1.79 to 1.85 ns | 1.14 to 1.29 / 1.79 to 2.21 ns |
+| flash, DONE to the array idle | 1.18 to 1.19 / 1.87 to 1.89 ns | 1.03 to 1.04 / 1.57 to 1.68 ns |
+| t_BS, CLK pin to idle | 5.03 to 5.12 ns (1.26 to 1.28 T) / 7.90 ns | 5.09 to 5.37 ns (1.27 to 1.34 T) / 8.06 ns |
+| t_FL, flash GO to the next GO | 2.5 / 3.95 to 4.0 ns | 2.3 / 3.71 to 4.15 ns |
+
+The new unit resets faster, as cmp_tdec says (0.398 against 0.677 ns at
+ss_hot), so every return to idle is 0.1 to 0.3 ns shorter. Its decisions
+in the converter are slower than in cmp_tdec, though: the first firing of
+comparator 8 took 1.30 ns to decide at ss_hot and 0.80 ns at tt, against
+0.80 and 0.51 ns for the first unit on the same sample, and the search step
+grew where cmp_tdec has it shorter (0.747 against 0.885 ns at tt). cmp_tdec
+holds its inputs on ideal sources, while the converter holds them on the
+track-and-hold's capacitors, and a flash moves threshold 15 of the new unit
+by 33 to 36 mV (cmp_kick) against -21 and -8 mV for the first, so we take the
+kickback onto the held inputs as the likely cause; it is not traced yet.
+The slow corners still convert: the ramp at ss_hot and at ss_cold lost no
+sample, missed no code and erred by 1 LSB (runs ramp_u_ss_hot and
+ramp_u_ss_cold).

@@ -266,3 +266,21 @@ but a sample at the centre alone does not, and function_typical would have
 counted it missing.
 
 **Fix.** adc_ramp keeps its 34 samples, two a code.
+
+## ready_bench put no DONE after a rising edge at ss_cold
+
+With the ready logic's two-input idle tree, ready_bench at ss_cold failed
+its own coverage check (DONE not seen on both sides of a rising edge) in the
+CI run of d415a9a, with every functional check passing.
+
+**Cause.** The sweep aims DONE from 40 ps before to 40 ps after the rising
+edge from a calibration with an idle array and an 8 ns clock. In the sweep
+DONE came 40 to 50 ps ahead of its aim at the slow corners (-83 to -5 ps
+from the edge at ss_cold, -79 to +7 ps at ss_hot), so at ss_cold every
+DONE fell before the edge.
+
+**Fix.** The rising-edge conversions are aimed 30 ps apart from 40 ps
+before to 80 ps after the edge. ready_bench then passed with no failure at
+every corner (runs rb5_tt, rb5_ss_hot, rb5_ss_cold and rb5_ff_cold). The
+planted bank-gate fault, whose row had failed with the bench, is aimed at
+the new row ready_failures_ss_hot, which reruns one corner.

@@ -218,3 +218,25 @@ ss_hot) and ideal hold sources changed it by 3 mV (dev runs s_nom_ss_hot,
 s_tapdec_ss_hot and s_hold_ss_hot in build/dev).
 The kick of the comparators that decide first reaches the taps and the held
 inputs during the integration of the ones still deciding. Not fixed.
+
+## The unit sized by position reads the near-Nyquist sine up to 4 LSB off
+
+With the unit sized by position in the product, adc_power's 250 MS/s sine at
+tt read codes up to 4 LSB off (CI run of d415a9a, extracted array), where
+the first drawn unit had read within 1 LSB (CI run of fb5772e). The slow
+ramp still errs by 1 LSB at most at every corner in the same run.
+
+**Cause.** Not traced in full. Two kinds of error show in the sample list.
+The first conversion of each channel after EN reads 2 to 4 LSB high:
+comparator 12 on channel B decided high with the held input about 200 mV
+below its threshold in the first search, and about 50 mV below it in the
+next one (runs u_tt and held_new_tt, and the sample list of adc_power). Channel A's flashes at
+negative inputs read 1 to 2 LSB high, which fits the flash kick of this
+unit (+33 to +36 mV at comparator 15 in cmp_kick, against -21 and -8 mV for
+the first unit): in a 6-cycle run that saves the held inputs, channel A's
+held differential moved by 17 mV during a flash, against 3 mV with the first
+unit (runs held_new_tt and held_old_tt, ready logic of commit 920bc4f).
+
+**Fix.** Not made. The row power_code_error is on the pending list with
+these figures. The unit's wide weak pairs and their firing-charge dummies on
+the held inputs are where we would look first.
