@@ -283,4 +283,6 @@ DONE fell before the edge.
 before to 80 ps after the edge. ready_bench then passed with no failure at
 every corner (runs rb5_tt, rb5_ss_hot, rb5_ss_cold and rb5_ff_cold). The
 planted bank-gate fault, whose row had failed with the bench, is aimed at
-the new row ready_failures_ss_hot, which reruns one corner.
+the new row ready_failures_ss_hot, which reruns one corner. With the fault
+applied to a copy, ready_bench at ss_hot counted 282 failures with the
+widened sweep (run fault_ss_hot).
