@@ -72,10 +72,10 @@ late, and the flash cycle (3.95 ns at ss_hot) is now just short enough for
 the loop to catch up instead of being held by the kill (doc/loop_timing.md).
 At tt a search is idle 1.27 to 1.34 T after its edge, so one flash follows
 each search (flash fraction 0.53 on the sine), which is why the power is
-3.9 mW. The near-Nyquist sine at tt reads up to 4 LSB off: the first
-conversion of each channel after EN and channel A's flashes at negative
-inputs read high, which we take to be the unit's flash kickback onto the
-held inputs (signoff/pending, power_code_error). The sweep of power
+3.9 mW. The near-Nyquist sine at tt reads up to 4 LSB off, because with
+the new unit on its taps the ladder settles for tens of nanoseconds after
+EN and the sine's record starts 3 ns after it (signoff/pending,
+power_code_error). The sweep of power
 against clock rate (doc/sweep.csv) is still from the schematic array. The
 controller's own power is not in the supply power row: from the activity of
 a 250 MS/s sine replayed on the routed netlist OpenROAD gives 4.34 mW at its

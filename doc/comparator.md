@@ -322,8 +322,10 @@ cwg_tdec_ss_hot). The common-mode step of a flash at ss_hot is 25.8 mV against
   adding 15 ports changes every deck that instances the array. The ready logic
   takes it when its level budgets are reworked.
 - In the converter. The 250 MS/s sine of adc_power reads codes up to 4 LSB
-  off at tt with this unit, against 1 LSB with the previous one, and the
-  unit decides slower in the converter than in cmp_tdec (Comparator
+  off at tt with this unit, against 1 LSB with the previous one, because
+  the ladder settles for tens of nanoseconds after EN with this unit's
+  capacitance on its taps, and the unit decides slower in the converter
+  than in cmp_tdec (Comparator
   failures, "The unit sized by position reads the near-Nyquist sine up to 4
   LSB off"; Conversion loop timing, "The loop with the unit sized by
   position"). The slow ramp errs by 1 LSB at most at every corner (CI run of

@@ -454,10 +454,13 @@ in the converter are slower than in cmp_tdec, though: the first firing of
 comparator 8 took 1.30 ns to decide at ss_hot and 0.80 ns at tt, against
 0.80 and 0.51 ns for the first unit on the same sample, and the search step
 grew where cmp_tdec has it shorter (0.747 against 0.885 ns at tt). cmp_tdec
-holds its inputs on ideal sources, while the converter holds them on the
-track-and-hold's capacitors, and a flash moves threshold 15 of the new unit
-by 33 to 36 mV (cmp_kick) against -21 and -8 mV for the first, so we take the
-kickback onto the held inputs as the likely cause; it is not traced yet.
+holds its inputs and taps on ideal sources. In the converter the ladder
+was still settling from power-down in these runs: its taps sat 90 to 200 mV
+above their voltages 5 ns after EN and 30 to 50 mV above 35 ns after it
+(run taps_tt), and a flash moves threshold 15 of the new unit by 33 to
+36 mV (cmp_kick) against -21 and -8 mV for the first. We take these two as
+the likely causes; the decision times were not read again after the ladder
+had settled.
 The slow corners still convert: the ramp at ss_hot and at ss_cold lost no
 sample, missed no code and erred by 1 LSB (runs ramp_u_ss_hot and
 ramp_u_ss_cold).

@@ -226,17 +226,27 @@ tt read codes up to 4 LSB off (CI run of d415a9a, extracted array), where
 the first drawn unit had read within 1 LSB (CI run of fb5772e). The slow
 ramp still errs by 1 LSB at most at every corner in the same run.
 
-**Cause.** Not traced in full. Two kinds of error show in the sample list.
-The first conversion of each channel after EN reads 2 to 4 LSB high:
-comparator 12 on channel B decided high with the held input about 200 mV
-below its threshold in the first search, and about 50 mV below it in the
-next one (runs u_tt and held_new_tt, and the sample list of adc_power). Channel A's flashes at
-negative inputs read 1 to 2 LSB high, which fits the flash kick of this
-unit (+33 to +36 mV at comparator 15 in cmp_kick, against -21 and -8 mV for
-the first unit): in a 6-cycle run that saves the held inputs, channel A's
-held differential moved by 17 mV during a flash, against 3 mV with the first
-unit (runs held_new_tt and held_old_tt, ready logic of commit 920bc4f).
+**Cause.** The ladder settles slowly after EN with this unit on its taps.
+A run of adc_power's stimulus that saves the taps (run taps_tt, 9 cycles at
+tt, extracted array) shows every tap still above its ideal voltage long
+after EN at 1 ns: tap 8 by 199 mV at 6 ns, 116 mV at 16 ns and 53 mV at
+36 ns, tap 4 by 171, 89 and 38 mV, tap 12 by 89, 76 and 30 mV. In power-down
+the ladder's switch at the VREFN end opens and every tap rises to VREFP,
+and after EN the taps' capacitance, several times larger with the new
+unit's reference pairs and their firing-charge dummies, discharges through
+the ladder's kilohm taps. At the first search (run c12_tt) tap 12 sat at
+0.796 V and tap 4 at 0.685 V against 0.70 and 0.50 V, and comparator 12
+decided high with the held input near 0 V. The errors of the later samples
+(channel A's flashes read 1 to 2 LSB high up to 68 ns) fall in the same
+slow tail, and the flash kick of this unit (+33 to +36 mV at comparator
+15 in cmp_kick, against -21 and -8 mV for the first unit) adds to it: in a
+6-cycle run that saves the held inputs, channel A's held differential moved
+by 17 mV during a flash, against 3 mV with the first unit (runs held_new_tt
+and held_old_tt, ready logic of commit 920bc4f). adc_wake also took 7 to 8
+cycles to its first good code, against 5 to 6 with the first unit.
 
 **Fix.** Not made. The row power_code_error is on the pending list with
-these figures. The unit's wide weak pairs and their firing-charge dummies on
-the held inputs are where we would look first.
+these figures. The ladder must settle within a few cycles of EN with this
+unit on its taps: a lower ladder resistance, a power-down that keeps the
+taps near their voltages, or capacitance on the taps, each weighed against
+the power row.
