@@ -418,6 +418,13 @@ limit is at risk or a figure is wrong) or minor.
      - CI aims at 30 minutes and never runs over 60; its time stands on the
        pending list until the aim is met.
      - The CI minutes and CPU seconds a cycle.
+   * - E4
+     - A user who ties EN to VDD never resets the controller or the ready
+       logic, and offset sigmas of 30 samples were read as exact.
+     - minor
+     - The EN port row says to hold EN low until VDD is in range; the
+       sigma tables give their precision.
+     - README and datasheet text.
 
 Results of the covering runs
 ----------------------------

@@ -286,3 +286,49 @@ def test_powerdown_skips_start_up(tmp_path, capsys):
     path = write(tmp_path, {"time": t, "i_vdd": current, "i_vrp": np.zeros_like(t)})
     assert measure.main(["pd", path, "--vdd", "1.2"]) == 0
     assert "idd_ua = 1.0000" in capsys.readouterr().out
+
+
+# RECORD AFTER THE WAKE-UP
+def early_errors():
+    codes = [measure.ideal_code(v) for v in SINE]
+    for j in range(3):
+        codes[j] = codes[j] + 4 if codes[j] <= 11 else codes[j] - 4
+    return codes
+
+
+def test_record_from_skips_the_wake_up(tmp_path, capsys):
+    path = write(tmp_path, waves(SINE, early_errors(), enable_at=0.2e-9))
+    assert measure.main(["sine", path, "--vdd", "1.2"]) == 0
+    out = capsys.readouterr().out
+    assert "max_error_lsb = 4" in out and "lost_samples = 3" in out
+    assert measure.main(["sine", path, "--vdd", "1.2", "--record-from", "4"]) == 0
+    out = capsys.readouterr().out
+    assert "max_error_lsb = 0" in out and "lost_samples = 0" in out and "conversions = 13" in out
+
+
+def test_record_from_still_counts_errors_inside(tmp_path, capsys):
+    codes = early_errors()
+    codes[9] = codes[9] + 3 if codes[9] <= 12 else codes[9] - 3
+    path = write(tmp_path, waves(SINE, codes, drop={4}, enable_at=0.2e-9))
+    assert measure.main(["sine", path, "--vdd", "1.2", "--record-from", "4"]) == 0
+    out = capsys.readouterr().out
+    assert "max_error_lsb = 3" in out and "lost_samples = 2" in out
+
+
+def test_record_from_counts_a_missing_first_code():
+    codes = [measure.ideal_code(v) for v in SINE]
+    table = waves(SINE, codes, drop={3}, enable_at=0.2e-9)
+    edges, period, found = measure.conversions(table, VDD, LATENCY)
+    start = measure.record_start(table, edges, VDD, 4)
+    assert start == pytest.approx(PERIOD / 2 + 3 * PERIOD, abs=STEP)
+    kept = [c for c in found if c.edge >= start]
+    assert measure.lost_samples(edges, kept, LATENCY, period, table["time"][-1], start) == 1
+
+
+def test_record_from_needs_en_and_a_real_edge(tmp_path):
+    codes = [measure.ideal_code(v) for v in SINE]
+    assert measure.main(["sine", write(tmp_path, waves(SINE, codes)), "--vdd", "1.2", "--record-from", "4"]) != 0
+    path = write(tmp_path, waves(SINE, codes, enable_at=0.2e-9), "e.txt")
+    assert measure.main(["sine", path, "--vdd", "1.2", "--record-from", "0"]) != 0
+    assert measure.main(["sine", path, "--vdd", "1.2", "--record-from", "40"]) != 0
+    assert measure.main(["ramp", path, "--vdd", "1.2", "--record-from", "4"]) != 0

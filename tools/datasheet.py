@@ -366,7 +366,9 @@ def main():
         lines.append(f"| {label} | " + " | ".join(cells) + " | cmp_offset, samples in brackets |")
     lines.append(corner_row(table, "decision time at 5 mV (ns)", "cmp_tdec", "tdec_ns"))
     lines.append(corner_row(table, "flash against search threshold (mV)", "cmp_kick", "kick_shift_mv"))
-    lines.append("")
+    lines += ["", "Each offset sigma is that of one draw of the samples in brackets. A sigma of 30 samples is "
+              "known to about +-13% (one standard error), so one above about 5.3 mV does not establish a "
+              "margin against the 6 mV limit.", ""]
 
     lines += ["## Track-and-hold", ""] + CORNER_HEADER
     for label, name in [("signal-dependent differential pedestal (mV)", "ped_diff_mv"),

@@ -114,16 +114,21 @@ def conversions(table, vdd, latency):
     return edges, period, found
 
 
-def lost_samples(edges, found, latency, period, end):
+def lost_samples(edges, found, latency, period, end, start=None):
     """Sampling edges with no VALID code, or with a code more than 1 LSB from the ideal code of
-    their sample, from the first edge that gave a code to the last whose code can show by end."""
+    their sample, from the first edge that gave a code (or from start) to the last whose code
+    can show by end."""
     shown_by_end = edges[edges + (latency + 0.75) * period < end]
+    if start is not None:
+        shown_by_end = shown_by_end[shown_by_end >= start - 1e-13]
     if len(shown_by_end) == 0:
         raise MeasureError("no sampling edge whose code can show in the record")
-    if not found:
+    if start is not None:
+        expected = shown_by_end
+    elif not found:
         return len(shown_by_end)
-    first = np.searchsorted(shown_by_end, found[0].edge - 1e-13)
-    expected = shown_by_end[first:]
+    else:
+        expected = shown_by_end[np.searchsorted(shown_by_end, found[0].edge - 1e-13):]
     # The deadline rule bounds a converted sample to 1 LSB, so a worse code was not converted.
     coded = {round(c.edge * 1e13) for c in found}
     wrong = {round(c.edge * 1e13) for c in found if abs(c.error) > 1}
@@ -194,6 +199,19 @@ def converting_power(table, vdd, sources):
     return power(table, vdd, sources, edges[1], edges[-1])
 
 
+def record_start(table, edges, vdd, cycles):
+    """The sampling edge `cycles` rising edges after EN rises (the first edge after EN is 1)."""
+    if cycles < 1:
+        raise MeasureError("a record starts at the first edge after EN or later")
+    enable = crossings(table["time"], table["en"], vdd / 2)
+    if len(enable) == 0:
+        raise MeasureError("EN never rises")
+    after = edges[edges > enable[0]]
+    if len(after) < cycles:
+        raise MeasureError(f"fewer than {cycles} clock edges after EN")
+    return after[cycles - 1]
+
+
 def first_good_cycle(table, edges, found, vdd):
     """Clock edges from EN rising to the VALID pulse of the first code within 1 LSB."""
     t = table["time"]
@@ -216,6 +234,8 @@ def main(argv=None):
     parser.add_argument("--latency", type=int, default=LATENCY)
     parser.add_argument("--supplies", default="i_vdd,i_vrp")
     parser.add_argument("--prefix", default="")
+    parser.add_argument("--record-from", type=int, metavar="CYCLES",
+                        help="sine: judge only the samples from this rising edge after EN on")
     args = parser.parse_args(argv)
     base = ["time", "clk", "vinp_s", "vinn_s", "valid", "flash"] + [f"code{b}" for b in range(4)]
     supplies = args.supplies.split(",")
@@ -236,15 +256,23 @@ def main(argv=None):
             print(f"power_slow_mw = {sum(slow.values()) * 1e3:.4f}")
             print(f"power_ratio_pct = {100 * sum(slow.values()) / sum(fast.values()):.2f}")
             return 0
-        extra = supplies if args.kind == "power" else (["en"] if args.kind == "wake" else [])
+        if args.record_from is not None and args.kind != "sine":
+            raise MeasureError("--record-from is for a sine")
+        extra = supplies if args.kind == "power" else []
+        if args.kind == "wake" or args.record_from is not None:
+            extra = extra + ["en"]
         table = read_table(args.table, base + extra)
         edges, period, found = conversions(table, args.vdd, args.latency)
+        start = None
+        if args.record_from is not None:
+            start = record_start(table, edges, args.vdd, args.record_from)
+            found = [c for c in found if c.edge >= start - 1e-13]
         p = args.prefix
         if args.kind == "wake":
             print(f"first_code_cycles = {first_good_cycle(table, edges, found, args.vdd)}")
             return 0
         print(f"{p}conversions = {len(found)}")
-        print(f"{p}lost_samples = {lost_samples(edges, found, args.latency, period, table['time'][-1])}")
+        print(f"{p}lost_samples = {lost_samples(edges, found, args.latency, period, table['time'][-1], start)}")
         print(f"{p}max_error_lsb = {max_error_lsb(found)}")
         print(f"{p}flash_fraction = {flash_fraction(found):.4f}")
         if args.kind == "ramp":

@@ -66,6 +66,10 @@ loop's segments.
 | controller setup slack, slow and fast (ns) | 0 | 0.0076 and 0.0702 | | | | d415 | met |
 | controller hold slack, slow and fast (ns) | 0 | 0.2528 and 0.1033 | | | | d415 | met |
 
+Each offset sigma is that of one draw of 30 mismatch samples, which is
+known to about +-13% (one standard error). A sigma above about 5.3 mV
+therefore does not establish a margin against the 6 mV limit.
+
 The ramp converts at every corner. At ss_hot and ss_cold the first search
 of a run still overruns, the conversions after it run as flashes one cycle
 late, and the flash cycle (3.95 ns at ss_hot) is now just short enough for
@@ -113,7 +117,7 @@ model is described in doc/model.md.
 | VINP, VINN | in | 0.8 Vpp differential at 0.6 V common mode |
 | VREFP, VREFN | in | 0.8 V and 0.4 V through the reference's source resistance |
 | CLK | in | sample clock, 50% duty cycle |
-| EN | in | high to convert, low for power-down |
+| EN | in | high to convert, low for power-down. Hold EN low until VDD is within its range, because EN low is the only reset of the controller and the ready logic. |
 | CODE[3:0] | out | binary code, 0 for the lowest input, 4 cycles after the sampling edge |
 | VALID | out | one half-cycle pulse a code of a conversion that ran |
 | FLASH | out | the code came from a flash conversion |

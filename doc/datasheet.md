@@ -143,6 +143,8 @@ ready_bench failed once at ss_cold in this run on its sweep's coverage (a DONE a
 | decision time at 5 mV (ns) | 0.626 | 0.993 | not run | not run | cmp_tdec |
 | flash against search threshold (mV) | 32.9 | 35.5 | not run | not run | cmp_kick |
 
+Each offset sigma is that of one draw of the samples in brackets. A sigma of 30 samples is known to about +-13% (one standard error), so one above about 5.3 mV does not establish a margin against the 6 mV limit.
+
 ## Track-and-hold
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
