@@ -20,8 +20,8 @@ Forswap ready logic and both decision banks alone, DONE swept across the clock e
 * it fires. A conversion that starts late still lands on its target.
 * The parameters below are the calibration's, so its run needs no reset. The
 * sweep sets its own and then resets.
-.param tclk=8n ten=2n tfirst=4n nedges=28 tdfast=0.1 treset=0.1
-.param lags=0 lagf=0 lagb=1.0
+.param tclk=8n ten=2n tfirst=4n nedges=34 tdfast=0.1 treset=0.1
+.param lags=0 lagf=0 lagb=1.0 lagi=1.0
 .param tabzero={tfirst*1e9+8.4} tabone={tfirst*1e9+12.5}
 .csparam vdd={vdd}
 .csparam tclk={tclk}
@@ -34,12 +34,13 @@ Forswap ready logic and both decision banks alone, DONE swept across the clock e
 Vdd VDD 0 {vdd}
 
 * CLOCK AND ENABLE
-* CK is the buffered clock: 50% duty up to edge 16, 45% up to edge 21, then
-* 55%.
+* CK is the buffered clock: 50% duty up to edge 16, 45% up to edge 21, 55%
+* up to edge 26, then 50% again.
 Vck50 ck50 0 PULSE(0 1 {tfirst-25p} 50p 50p {0.50*tclk-50p} {tclk})
 Vck45 ck45 0 PULSE(0 1 {tfirst-25p} 50p 50p {0.45*tclk-50p} {tclk})
 Vck55 ck55 0 PULSE(0 1 {tfirst-25p} 50p 50p {0.55*tclk-50p} {tclk})
-Bck ck_src 0 V = vdd*(time<tfirst+16.8*tclk ? v(ck50) : (time<tfirst+21.8*tclk ? v(ck45) : v(ck55)))
+Bck ck_src 0 V = vdd*(time<tfirst+16.8*tclk ? v(ck50) : (time<tfirst+21.8*tclk ? v(ck45) :
++ (time<tfirst+26.8*tclk ? v(ck55) : v(ck50))))
 Rck ck_src CK 50
 Cck CK 0 20f
 Ven en_src 0 PWL(0 0 {ten} 0 {ten+50p} {vdd})
@@ -68,7 +69,9 @@ Vtaba TABA 0 PWL(0 {tabone}
 + {tfirst+21*tclk-0.4n} {(tfirst+20.45*tclk)*1e9+0.04} {tfirst+21*tclk-0.4n+20p} {(tfirst+22.55*tclk)*1e9-0.02}
 + {tfirst+23*tclk-0.4n} {(tfirst+22.55*tclk)*1e9-0.02} {tfirst+23*tclk-0.4n+20p} {(tfirst+24.55*tclk)*1e9+0.02}
 + {tfirst+25*tclk-0.4n} {(tfirst+24.55*tclk)*1e9+0.02} {tfirst+25*tclk-0.4n+20p} {(tfirst+26.55*tclk)*1e9+0.06}
-+ {tfirst+27*tclk-0.4n} {(tfirst+26.55*tclk)*1e9+0.06} {tfirst+27*tclk-0.4n+20p} 0)
++ {tfirst+27*tclk-0.4n} {(tfirst+26.55*tclk)*1e9+0.06} {tfirst+27*tclk-0.4n+20p} {(tfirst+28.5*tclk)*1e9-lagi+0.09}
++ {tfirst+29*tclk-0.4n} {(tfirst+28.5*tclk)*1e9-lagi+0.09} {tfirst+29*tclk-0.4n+20p} {(tfirst+30.5*tclk)*1e9-lagi-0.03}
++ {tfirst+31*tclk-0.4n} {(tfirst+30.5*tclk)*1e9-lagi-0.03} {tfirst+31*tclk-0.4n+20p} 0)
 Vtabb TABB 0 PWL(0 {tabzero}
 + {tfirst+2*tclk-0.4n} {tabzero} {tfirst+2*tclk-0.4n+20p} {(tfirst+3*tclk)*1e9-lagb+0.02}
 + {tfirst+4*tclk-0.4n} {(tfirst+3*tclk)*1e9-lagb+0.02} {tfirst+4*tclk-0.4n+20p} {(tfirst+5*tclk)*1e9-lagb+0.22}
@@ -82,7 +85,10 @@ Vtabb TABB 0 PWL(0 {tabzero}
 + {tfirst+20*tclk-0.4n} {(tfirst+19.45*tclk)*1e9+0.02} {tfirst+20*tclk-0.4n+20p} {(tfirst+21.45*tclk)*1e9+0.06}
 + {tfirst+22*tclk-0.4n} {(tfirst+21.45*tclk)*1e9+0.06} {tfirst+22*tclk-0.4n+20p} {(tfirst+23.55*tclk)*1e9}
 + {tfirst+24*tclk-0.4n} {(tfirst+23.55*tclk)*1e9} {tfirst+24*tclk-0.4n+20p} {(tfirst+25.55*tclk)*1e9+0.04}
-+ {tfirst+26*tclk-0.4n} {(tfirst+25.55*tclk)*1e9+0.04} {tfirst+26*tclk-0.4n+20p} 0)
++ {tfirst+26*tclk-0.4n} {(tfirst+25.55*tclk)*1e9+0.04} {tfirst+26*tclk-0.4n+20p} 0
++ {tfirst+28*tclk-0.4n} 0 {tfirst+28*tclk-0.4n+20p} {(tfirst+29.5*tclk)*1e9-lagi+0.03}
++ {tfirst+30*tclk-0.4n} {(tfirst+29.5*tclk)*1e9-lagi+0.03} {tfirst+30*tclk-0.4n+20p} {(tfirst+31.5*tclk)*1e9-lagi-0.09}
++ {tfirst+32*tclk-0.4n} {(tfirst+31.5*tclk)*1e9-lagi-0.09} {tfirst+32*tclk-0.4n+20p} 0)
 Vvha VHA 0 PWL(0 0.025 {tfirst+3*tclk-0.4n} 0.025 {tfirst+3*tclk-0.4n+20p} -0.275
 + {tfirst+5*tclk-0.4n} -0.275 {tfirst+5*tclk-0.4n+20p} 0.225
 + {tfirst+7*tclk-0.4n} 0.225 {tfirst+7*tclk-0.4n+20p} -0.075
@@ -95,7 +101,10 @@ Vvha VHA 0 PWL(0 0.025 {tfirst+3*tclk-0.4n} 0.025 {tfirst+3*tclk-0.4n+20p} -0.27
 + {tfirst+21*tclk-0.4n} -0.275 {tfirst+21*tclk-0.4n+20p} 0.225
 + {tfirst+23*tclk-0.4n} 0.225 {tfirst+23*tclk-0.4n+20p} -0.075
 + {tfirst+25*tclk-0.4n} -0.075 {tfirst+25*tclk-0.4n+20p} -0.375
-+ {tfirst+27*tclk-0.4n} -0.375 {tfirst+27*tclk-0.4n+20p} 0.125)
++ {tfirst+27*tclk-0.4n} -0.375 {tfirst+27*tclk-0.4n+20p} 0.125
++ {tfirst+29*tclk-0.4n} 0.125 {tfirst+29*tclk-0.4n+20p} -0.175
++ {tfirst+31*tclk-0.4n} -0.175 {tfirst+31*tclk-0.4n+20p} 0.325
++ {tfirst+33*tclk-0.4n} 0.325 {tfirst+33*tclk-0.4n+20p} 0.025)
 Vvhb VHB 0 PWL(0 -0.225 {tfirst+2*tclk-0.4n} -0.225 {tfirst+2*tclk-0.4n+20p} 0.275
 + {tfirst+4*tclk-0.4n} 0.275 {tfirst+4*tclk-0.4n+20p} -0.025
 + {tfirst+6*tclk-0.4n} -0.025 {tfirst+6*tclk-0.4n+20p} -0.325
@@ -108,7 +117,10 @@ Vvhb VHB 0 PWL(0 -0.225 {tfirst+2*tclk-0.4n} -0.225 {tfirst+2*tclk-0.4n+20p} 0.2
 + {tfirst+20*tclk-0.4n} 0.275 {tfirst+20*tclk-0.4n+20p} -0.025
 + {tfirst+22*tclk-0.4n} -0.025 {tfirst+22*tclk-0.4n+20p} -0.325
 + {tfirst+24*tclk-0.4n} -0.325 {tfirst+24*tclk-0.4n+20p} 0.175
-+ {tfirst+26*tclk-0.4n} 0.175 {tfirst+26*tclk-0.4n+20p} -0.125)
++ {tfirst+26*tclk-0.4n} 0.175 {tfirst+26*tclk-0.4n+20p} -0.125
++ {tfirst+28*tclk-0.4n} -0.125 {tfirst+28*tclk-0.4n+20p} 0.375
++ {tfirst+30*tclk-0.4n} 0.375 {tfirst+30*tclk-0.4n+20p} 0.075
++ {tfirst+32*tclk-0.4n} 0.075 {tfirst+32*tclk-0.4n+20p} -0.225)
 
 * COMPARATOR STAND-IN
 * Fires on either line and decides tdfast after it, a leaf not before the
@@ -242,19 +254,22 @@ tran 10p $&tcal 0 20p
 meas tran doneone when v(xrdy.search_n)=$&half fall=1 td=$&tfirst
 meas tran donetwo when v(xrdy.flash_n)=$&half fall=1 td=$&tfirst
 meas tran busytwo when v(xrdy.bf)=$&half fall=1 td=$&donetwo
+meas tran idletwo when v(xrdy.idle)=$&half rise=1 td=$&donetwo
 let lagsearch = doneone*1e9-tabcal
 let lagflash = donetwo*1e9-tabflash
 let lagbusy = (busytwo-donetwo)*1e9
-echo "calibration: DONE $&lagsearch ns after the leaf in a search, $&lagflash ns in a flash, BF falls $&lagbusy ns after DONE"
+let lagidle = (idletwo-donetwo)*1e9
+echo "calibration: DONE $&lagsearch ns after the leaf in a search, $&lagflash ns in a flash, BF falls $&lagbusy ns after DONE, IDLE rises $&lagidle ns after DONE"
 alterparam tclk = 4e-9
 alterparam tabzero = 0
 alterparam tabone = 0
 alterparam lags = $&lagsearch
 alterparam lagf = $&lagflash
 alterparam lagb = $&lagbusy
+alterparam lagi = $&lagidle
 reset
-* The run ends half a period after edge 27, the last that the checks read.
-* Conversion 25, the last one checked, has settled by then.
+* The run ends half a period after edge 33, the last that the checks read.
+* Conversion 31, the last one checked, has settled by then.
 let tstop = tfirst+(nedges-0.5)*4e-9
 tran 10p $&tstop 0 20p
 wrdata waves.txt all

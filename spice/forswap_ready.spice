@@ -43,9 +43,14 @@ xpend PEND PENDA_N PENDB_N VDD VSS sg13g2_nand2_1
 * BF is transparent while CK is low and holds the sample of the rising edge.
 * A start still pending counts as busy, but only before the edge, so the
 * start of this edge cannot reach BF.
+* BF stays closed until the start of its edge has its GO. A start that gets
+* its GO after the falling edge would otherwise let BF pass BUSY glitching
+* low as the array goes idle, and BFLI carry it after GO into a flash
+* already fired. BF opens five levels after GO, well after BFLI has closed.
 xpold PENDOLD_N PEND CKN VDD VSS sg13g2_nand2_1
 xbusy BUSY IDLE PENDOLD_N VDD VSS sg13g2_nand2_1
-xbf BF BUSY CK EN VDD VSS sg13g2_dllrq_1
+xbfopen BFOPEN CK PEND VDD VSS sg13g2_nor2_1
+xbf BF BUSY BFOPEN EN VDD VSS sg13g2_dlhrq_1
 xbfl BFLI BF GO EN VDD VSS sg13g2_dllrq_1
 * buf_4: fourteen enables, the search end and both banks
 xbflb BFL BFLI VDD VSS sg13g2_buf_4

@@ -173,10 +173,29 @@ def test_flash_from_an_idle_array_fails():
     assert any("idle at its edge and run as a flash" in f for f in found)
 
 
+def test_mode_changing_after_the_first_firing_fails():
+    def turn(kind, n, w):
+        if kind == "waves":
+            start = FIRST + 3 * PERIOD
+            w["bfl"] = pulse(w["time"], start + 1.2e-9, start + 3.5e-9)
+    found, _ = failures(run(HELD, spoil=turn))
+    assert any("BFL changes" in f for f in found)
+
+
+def test_fire_line_falling_before_its_decision_fails():
+    def undecided(kind, n, w):
+        if kind == "waves":
+            w["dp15"] = np.zeros_like(w["time"])
+            w["dn15"] = np.zeros_like(w["time"])
+    found, _ = failures(run(HELD, spoil=undecided))
+    assert any("CKA15 falls before its comparator decides" in f for f in found)
+
+
 def test_run_without_the_sweep_fails_coverage():
     found, _ = failures(run(HELD), coverage=True)
     assert any("falling edge" in f for f in found)
     assert any("mode sample" in f for f in found)
+    assert any("GO after the falling edge" in f for f in found)
 
 
 def write(tmp_path, w):

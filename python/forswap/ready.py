@@ -225,6 +225,7 @@ class Bench:
         if 8 not in c.fired:
             self.fail(f"start {c.index}: comparator 8 did not fire")
         c.killed = c.done is None
+        self.mode_held(c, own)
         if c.flash:
             expected = set(ROWS)
         else:
@@ -331,6 +332,51 @@ class Bench:
             if fire is not None:
                 self.worst("ck_to_fire_ns", (fire - c.start) * 1e9)
 
+    def mode_held(self, c, own):
+        """The mode must hold from the first firing it enables to the bank gate closing, and a conversion that
+        ends must see each fired comparator decide before its fire line falls."""
+        half = self.vdd / 2
+        rises = {k: self.cross(f"ck{own}{k}", half, True, c.go_on - 50e-12, c.go_off) for k in ROWS}
+        shut = self.cross(f"g{own}", half, False, c.go_on, c.go_off + AFTER)
+        enabled = [r for k, r in rises.items() if k != 8 and r is not None]
+        if enabled and shut is not None:
+            first = min(enabled)
+            if self.cross("bfl", half, True, first, shut) is not None or \
+                    self.cross("bfl", half, False, first, shut) is not None:
+                self.fail(f"start {c.index}: BFL changes between its first enabled firing and gate "
+                          f"{own.upper()} closing")
+            if self.high(f"m{own}", shut + 50e-12) != self.high("bfl", first):
+                self.fail(f"start {c.index}: bank {own.upper()} mode differs from the mode it fired with")
+        if c.killed:
+            return
+        for k, rise in rises.items():
+            if rise is None:
+                continue
+            fall = self.cross(f"ck{own}{k}", half, False, rise, c.go_off + AFTER)
+            decided = [self.cross(f"d{side}{k}", half, True, rise, c.go_off + AFTER) for side in "pn"]
+            decided = [d for d in decided if d is not None]
+            if fall is not None and (not decided or min(decided) > fall):
+                self.fail(f"start {c.index}: CK{own.upper()}{k} falls before its comparator decides")
+
+    def late_starts(self, conversions):
+        """Starts whose GO follows the falling edge of their cycle, with the array going idle just before
+        and just after that edge."""
+        half = self.vdd / 2
+        seen = [False, False]
+        for first, second in zip(conversions, conversions[1:]):
+            if first.go_off is None or second.go_on is None:
+                continue
+            fall = self.falls[self.falls > second.start]
+            if not len(fall) or second.go_on < fall[0]:
+                continue
+            idle = self.cross("xrdy.idle", half, True, first.go_off, second.go_on + 10e-12)
+            if idle is not None and abs(idle - fall[0]) <= WINDOW:
+                seen[int(idle >= fall[0])] = True
+        if not seen[0]:
+            self.fail("no start with its GO after the falling edge and the array idle just before that edge")
+        if not seen[1]:
+            self.fail("no start with its GO after the falling edge and the array idle just after that edge")
+
     def restarts(self, conversions):
         """GO rising after IDLE for a start that was already pending when the array went idle."""
         half = self.vdd / 2
@@ -406,6 +452,7 @@ class Bench:
         self.restarts(conversions)
         if coverage:
             self.coverage(conversions)
+            self.late_starts(conversions)
         self.edges()
         self.figures["conversions"] = len(conversions)
         self.figures["flash_conversions"] = sum(1 for c in conversions if c.flash)

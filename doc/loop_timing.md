@@ -164,6 +164,14 @@ while a conversion on channel B is armed: the first conversion after EN runs
 on channel B, and the controller's first ODD, low until that edge, selects
 bank B for it.
 
+The mode is sampled by BF, a latch that is transparent while CK is low and
+no start is pending, so it holds the sample of a rising edge until the start
+of that edge has its GO, even when that GO comes after the falling edge.
+BUSY is the array busy, or a start still pending while CK is low. BFLI takes
+BF while GO is low and holds it for the conversion, and its buffered copy
+BFL enables the fourteen comparators after 8 in a flash and sets the bank's
+mode flag.
+
 A search ends on any of the eight leaves and a flash on all fifteen
 comparators. The two ends reach the latches as separate active-low lines
 (SEARCH_N, FLASH_N), because one DONE node would cost a third level, and

@@ -239,3 +239,47 @@ extracted array (run ramp_v3_ss_hot), and adc_wake at ss_hot read its
 first good code after 6 cycles (run wake_v3_ss_hot). The flash cycle is
 still about one period (3.95 ns at ss_hot), so the margin is small, and the
 DAFS condition itself is still missed.
+
+## Mode lost when a late flash's GO follows the falling edge
+
+At ss_hot (no mismatch, tlogic 1.35 ns, extracted array, 250 MHz,
+near-Nyquist sine of 0.39 V peak) the conversions sampled at cycles 10 and
+25 after EN read 15 with VALID and FLASH high, where the ideal codes are 2
+and 1. A rerun with the ready logic's nodes saved showed the conversion of
+the edge at 56.85 ns:
+
+- The conversion before it was a flash on channel A that ended at 57.63 ns,
+  and the array went idle at 58.73 ns, 0.04 ns before CK fell.
+- BUSY fell with IDLE and rose again at 58.97 ns, because once CK is low a
+  pending start counts as busy (PENDOLD_N).
+- BF, transparent while CK was low, passed the 0.24 ns glitch. GB rose at
+  59.14 ns and GO at 59.25 ns, but BFLI, open until GO, fell at 59.36 ns and
+  BFL at 59.50 ns.
+- The flash had already fired. Its fire lines 1 and 15 lost their enables
+  and fell at 59.90 ns before those comparators decided, while bank B's
+  mode flag had been set to flash between 59.14 and 59.50 ns. The
+  controller decoded a flash with twelve unresolved comparators and gave 15.
+
+**Cause.** The mode sampled at the rising edge was held only until the
+falling edge. A start whose GO comes after the falling edge, which happens
+whenever the loop runs late behind flashes, saw BF open again before its
+GO. ready_bench never had a GO after the falling edge.
+
+**Bench.** ready_bench now ends with a chain of late flashes (conversions
+26 to 30 at 50% duty) whose arrays go idle at steps of 60 ps around the
+next falling edge, so the flashes of 28 to 31 get their GO after that edge.
+It checks that BFL holds from the first enabled firing until the bank gate
+closes, that the bank's mode matches the mode the conversion fired with,
+and that in a conversion that ends no fire line falls before its
+comparator decides. The sweep must place the idle array within 100 ps on
+both sides of the falling edge. On the logic before the fix it gave 5
+failed checks at ss_hot, all for start 31, whose predecessor went idle
+113 ps before the falling edge and whose BFL fell 0.53 ns after its GO (run
+late_old_ss_hot, schematic). Starts 28 to 30 (idle 55 ps after, 0 ps and
+63 ps before the edge) passed.
+
+**Fix.** BF is now a dlhrq latch opened by a nor2 of CK and PEND, so it
+also stays closed from the rising edge until the start of that edge has
+its GO. It opens about five levels after GO rises (through LAST, DUE and
+PEND), while BFLI closes two levels after it. The same run with the fix
+gave 0 failed checks at ss_hot (run late_fix_ss_hot, schematic).
