@@ -282,4 +282,27 @@ late_old_ss_hot, schematic). Starts 28 to 30 (idle 55 ps after, 0 ps and
 also stays closed from the rising edge until the start of that edge has
 its GO. It opens about five levels after GO rises (through LAST, DUE and
 PEND), while BFLI closes two levels after it. The same run with the fix
-gave 0 failed checks at ss_hot (run late_fix_ss_hot, schematic).
+gave 0 failed checks at every corner (runs late_fix_tt, late_fix_ss_hot,
+late_fix_ss_cold and late_fix_ff_cold, schematic). The chain's arrays went
+idle 0.05 to 0.08 ns after and 0.10 to 0.14 ns before the falling edge at
+the four corners. The planted fault ready_gate_unbuffered still applies and
+gives 342 failed checks at ss_hot (run late_fault_ss_hot, patched copy).
+
+The loop itself does not move. In 9-cycle runs of the near-Nyquist sine at
+ss_hot on the extracted array (runs loop_old_ss_hot and loop_new_ss_hot,
+the circuit before and after the fix), the first conversion is a search and
+the eight after it are flashes, each getting its GO 1.65 to 2.5 ns after its
+own falling edge. Every segment agrees within 0.03 ns:
+
+| segment (ss_hot, ns) | before | after |
+|---|---|---|
+| CLK pin to the first firing, search | 1.16 | 1.16 |
+| search step, fire line 8 to fire line 12 | 1.85 | 1.85 |
+| search, DONE to the array idle | 1.20 | 1.21 |
+| flash, GO to DONE | 1.47 to 1.91 | 1.48 to 1.91 |
+| flash, DONE to the array idle | 1.57 to 1.68 | 1.56 to 1.68 |
+| t_BS, CLK pin to idle | 8.06 | 8.06 |
+| t_FL, flash GO to the next GO | 3.69 to 4.15 | 3.70 to 4.14 |
+
+No array in these runs went idle within 1 ns of a falling edge, so neither
+shows the glitch.
