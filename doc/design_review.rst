@@ -418,6 +418,19 @@ limit is at risk or a figure is wrong) or minor.
      - CI aims at 30 minutes and never runs over 60; its time stands on the
        pending list until the aim is met.
      - The CI minutes and CPU seconds a cycle.
+   * - E1
+     - A flash whose GO follows the falling edge took BUSY's glitch through
+       BF and BFLI, turned search halfway and read 15 for code 2 at ss_hot.
+     - blocker
+     - BF is held closed while a start is pending.
+     - ready_bench late-flash case (runs late_old_ss_hot, late_fix_*);
+       adc_sine.
+   * - E3
+     - At the slow corners a full-scale near-Nyquist sine reads 2 LSB off
+       near its peaks: kickback moves the floating held sample.
+     - major
+     - Not made yet.
+     - adc_sine at every corner (runs sine0_*).
    * - E4
      - A user who ties EN to VDD never resets the controller or the ready
        logic, and offset sigmas of 30 samples were read as exact.

@@ -58,6 +58,8 @@ loop's segments.
 | forswap_ready alone, failed checks | 0 | 0 | 0 | 0 | 0 | rb5_* | met (d415 failed once at ss_cold on the sweep's coverage, since widened) |
 | supply power at 250 MS/s (mW) | 2.2 | 3.949 | | | | d415 | missed |
 | largest code error, 250 MS/s sine (LSB) | 1 | 4 | | | | d415 | missed (1 with the previous unit) |
+| largest code error, full-scale 250 MS/s sine from the 20th cycle after EN (LSB) | 1 | 1 | 3 | 2 | 1 | sine0_* | missed at ss_hot and ss_cold |
+| lost samples on the same sine | 0 | 0 | 3 | 8 | 0 | sine0_* | missed at ss_hot and ss_cold |
 | power-down current (uA) | 2 | 0.217 | | | | d415 | met |
 | ENOB, model, 10 samples (bit) | 3.6 | | 3.574 to 3.680 | | | d415 | missed by 2 of 10 samples |
 | model against transistors, mean search (%) | 15 | 4.71 | no figure | no figure | 5.52 | d415 | missed at the slow corners: no search paired |
@@ -76,7 +78,12 @@ late, and the flash cycle (3.95 ns at ss_hot) is now just short enough for
 the loop to catch up instead of being held by the kill (doc/loop_timing.md).
 At tt a search is idle 1.27 to 1.34 T after its edge, so one flash follows
 each search (flash fraction 0.53 on the sine), which is why the power is
-3.9 mW. The near-Nyquist sine at tt reads up to 4 LSB off, because with
+3.9 mW. A full-scale near-Nyquist input reads up to 2 LSB off at the
+slow corners once the converter has woken (adc_sine, runs sine0_* of commit
+948acae with the bench, extracted array): near the peaks the comparators'
+kickback moves the held sample toward mid-scale while the comparators
+nearest the input still decide. The run at ss_hot also had one search 3 LSB
+off. The near-Nyquist sine of adc_power at tt reads up to 4 LSB off, because with
 the new unit on its taps the ladder settles for tens of nanoseconds after
 EN and the sine's record starts 3 ns after it (signoff/pending,
 power_code_error). The sweep of power
@@ -179,7 +186,11 @@ ready_bench runs of ours sharing the machine for 16 minutes of it). That
 fault now reruns ready_bench at ss_hot only (the row
 ready_failures_ss_hot), which puts the fault phase at about 10 minutes and
 the whole run at about 90. The specification aims CI at 30 minutes, and its
-time stands on the pending list.
+time stands on the pending list. Since then adc_sine (41 cycles at every
+corner, 689 to 932 s of CPU a corner for 49 cycles in runs sine0_*),
+cmp_tdec_all and a longer ready_bench (34 edges against 28) were added,
+which we expect to add about 10 minutes to the run; the whole run was not
+timed after them.
 
 ### CI time
 
