@@ -472,3 +472,23 @@ had settled.
 The slow corners still convert: the ramp at ss_hot and at ss_cold lost no
 sample, missed no code and erred by 1 LSB (runs ramp_u_ss_hot and
 ramp_u_ss_cold).
+
+## The mode held until a late GO
+
+Holding BF closed while a start is pending (Ready logic, mode latch) adds a
+nor2 on BF's gate and nothing on the loop's paths. We read the loop at
+ss_hot before and after it in 9-cycle runs of adc_power's sine on the
+extracted array (runs loop_old_ss_hot and loop_new_ss_hot). One search ran,
+then eight flashes.
+
+| segment at ss_hot | budget | before | after |
+|---|---|---|---|
+| CLK pin to the first firing, search | 1.0 ns | 1.16 ns | 1.16 ns |
+| search step, fire line 8 to fire line 12 | 0.7 ns | 1.85 ns | 1.85 ns |
+| search, DONE to the array idle | 1.1 ns | 1.20 ns | 1.21 ns |
+| flash, GO to DONE | 1.3 ns | 1.47 to 1.91 ns | 1.48 to 1.91 ns |
+| flash, DONE to the array idle | | 1.57 to 1.68 ns | 1.56 to 1.68 ns |
+| t_BS, CLK pin to idle | 5.1 ns | 8.06 ns | 8.06 ns |
+| t_FL, flash GO to the next GO | 2.6 ns | 3.69 to 4.15 ns | 3.70 to 4.14 ns |
+
+t_BS + t_FL is about 12 ns against the DAFS condition's 8 ns, as before.
