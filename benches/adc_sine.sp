@@ -13,9 +13,9 @@ Forswap full-scale near-Nyquist sine at 250 MS/s after the wake-up
 Vinp VINP_S 0 SIN({vcm} {amp} {fin} {2*tclk})
 Vinn VINN_S 0 SIN({vcm} {-amp} {fin} {2*tclk})
 
-* The record is the 16 samples from the 20th edge after EN, where the wake
+* The record is the 24 samples from the 20th edge after EN, where the wake
 * row's bound ends, and the run stops once their codes have shown.
-.tran 50p {41*tclk}
+.tran 50p {49*tclk}
 .control
 set num_threads=1
 * XSPICE cuts trtol to 1 for the whole circuit once the controller is in it.
