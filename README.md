@@ -58,8 +58,8 @@ loop's segments.
 | forswap_ready alone, failed checks | 0 | 0 | 0 | 0 | 0 | rb5_* | met (d415 failed once at ss_cold on the sweep's coverage, since widened) |
 | supply power at 250 MS/s (mW) | 2.2 | 3.949 | | | | d415 | missed |
 | largest code error, 250 MS/s sine (LSB) | 1 | 4 | | | | d415 | missed (1 with the previous unit) |
-| largest code error, full-scale 250 MS/s sine from the 20th cycle after EN (LSB) | 1 | 1 | 2 | 2 | 1 | sine0_*, sine1_ss_hot | missed at ss_hot and ss_cold |
-| lost samples on the same sine | 0 | 0 | 2 | 8 | 0 | sine0_* | missed at ss_hot and ss_cold |
+| largest code error, full-scale 250 MS/s sine from the 20th cycle after EN (LSB) | 1 | 1 | 3 | 2 | 1 | sine0_* | missed at ss_hot and ss_cold |
+| lost samples on the same sine | 0 | 0 | 3 | 8 | 0 | sine0_* | missed at ss_hot and ss_cold |
 | power-down current (uA) | 2 | 0.217 | | | | d415 | met |
 | ENOB, model, 10 samples (bit) | 3.6 | | 3.574 to 3.680 | | | d415 | missed by 2 of 10 samples |
 | model against transistors, mean search (%) | 15 | 4.71 | no figure | no figure | 5.52 | d415 | missed at the slow corners: no search paired |
