@@ -58,8 +58,8 @@ loop's segments.
 | forswap_ready alone, failed checks | 0 | 0 | 0 | 0 | 0 | rb5_* | met (d415 failed once at ss_cold on the sweep's coverage, since widened) |
 | supply power at 250 MS/s (mW) | 2.2 | 3.949 | | | | d415 | missed |
 | largest code error, 250 MS/s sine (LSB) | 1 | 4 | | | | d415 | missed (1 with the previous unit) |
-| largest code error, full-scale 250 MS/s sine from the 20th cycle after EN (LSB) | 1 | 1 | 3 | 2 | 1 | sine0_* | missed at ss_hot and ss_cold |
-| lost samples on the same sine | 0 | 0 | 3 | 8 | 0 | sine0_* | missed at ss_hot and ss_cold |
+| largest code error, full-scale 250 MS/s sine from the 20th cycle after EN (LSB) | 1 | 1 | 1 | 2 | 1 | sine0_tt, sine2_ss_hot, sine2_ss_cold, sine0_ff_cold | missed at ss_cold |
+| lost samples on the same sine | 0 | 0 | 0 | 4 | 0 | same runs | missed at ss_cold |
 | power-down current (uA) | 2 | 0.217 | | | | d415 | met |
 | ENOB, model, 10 samples (bit) | 3.6 | | 3.574 to 3.680 | | | d415 | missed by 2 of 10 samples |
 | model against transistors, mean search (%) | 15 | 4.71 | no figure | no figure | 5.52 | d415 | missed at the slow corners: no search paired |
@@ -78,15 +78,13 @@ late, and the flash cycle (3.95 ns at ss_hot) is now just short enough for
 the loop to catch up instead of being held by the kill (doc/loop_timing.md).
 At tt a search is idle 1.27 to 1.34 T after its edge, so one flash follows
 each search (flash fraction 0.53 on the sine), which is why the power is
-3.9 mW. A full-scale near-Nyquist input reads up to 2 LSB off at the
-slow corners once the converter has woken (adc_sine, runs sine0_* of commit
-948acae with the bench, extracted array): near the peaks the comparators'
-kickback moves the held sample toward mid-scale while the comparators
-nearest the input still decide. At ss_hot that run also read one conversion
-3 LSB off, the mode fault of the ready logic since mended: with the mode
-held until a late GO, the first 17 samples of the record at ss_hot are
-within 1 LSB (run sine1_ss_hot), and samples 19 and 20, 2 LSB off in
-sine0_ss_hot, were not rerun. The near-Nyquist sine of adc_power at tt reads up to 4 LSB off, because with
+3.9 mW. A full-scale near-Nyquist input reads up to 2 LSB off at ss_cold
+once the converter has woken (adc_sine, run sine2_ss_cold, extracted
+array): near the peaks the comparators' kickback moves the held sample
+toward mid-scale while the comparators nearest the input still decide.
+The same record at ss_hot stays within 1 LSB (run sine2_ss_hot). Before the
+ready logic held the mode until a late GO, it read one conversion 3 LSB off
+and two 2 LSB off at ss_hot (run sine0_ss_hot). The near-Nyquist sine of adc_power at tt reads up to 4 LSB off, because with
 the new unit on its taps the ladder settles for tens of nanoseconds after
 EN and the sine's record starts 3 ns after it (signoff/pending,
 power_code_error). The sweep of power
