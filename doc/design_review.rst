@@ -426,8 +426,8 @@ limit is at risk or a figure is wrong) or minor.
      - ready_bench late-flash case (runs late_old_ss_hot, late_fix_*);
        adc_sine.
    * - E3
-     - At the slow corners a full-scale near-Nyquist sine reads 2 LSB off
-       near its peaks: kickback moves the floating held sample.
+     - At ss_cold a full-scale near-Nyquist sine reads 2 LSB off near
+       its peaks: kickback moves the floating held sample.
      - major
      - Not made yet.
      - adc_sine at every corner (runs sine0_*).

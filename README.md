@@ -59,7 +59,7 @@ loop's segments.
 | supply power at 250 MS/s (mW) | 2.2 | 3.949 | | | | d415 | missed |
 | largest code error, 250 MS/s sine (LSB) | 1 | 4 | | | | d415 | missed (1 with the previous unit) |
 | largest code error, full-scale 250 MS/s sine from the 20th cycle after EN (LSB) | 1 | 1 | 1 | 2 | 1 | sine0_tt, sine2_ss_hot, sine2_ss_cold, sine0_ff_cold | missed at ss_cold |
-| lost samples on the same sine | 0 | 0 | 0 | 4 | 0 | same runs | missed at ss_cold |
+| lost samples on the same sine | 0 | 0 | 0 | 4 | 0 | same runs; tt and ff_cold over the first 17 samples only | missed at ss_cold |
 | power-down current (uA) | 2 | 0.217 | | | | d415 | met |
 | ENOB, model, 10 samples (bit) | 3.6 | | 3.574 to 3.680 | | | d415 | missed by 2 of 10 samples |
 | model against transistors, mean search (%) | 15 | 4.71 | no figure | no figure | 5.52 | d415 | missed at the slow corners: no search paired |
