@@ -82,3 +82,67 @@ def test_figures_from_a_log():
     log = "Circuit: x\noffset_mv = 12\noffset1_mv = -0.8\nnote = text\nvalue = 1e-3 V\n  tdec_ns=1.25e+0\n"
     assert units.figures(log) == [("offset_mv", "12"), ("offset1_mv", "-0.8"), ("tdec_ns", "1.25e+0")]
     assert units.figures("offset search failed\n") == []
+
+
+CASE_LOG = """Circuit: Forswap comparator 8 decision time, channel B
+tout = 3.136884e-08
+tdec_pos_ns = 1.21684
+tdec_neg_ns = 1.20921
+trip_mv = -3.625
+complete = 1
+"""
+
+
+def every_case(time=1.0):
+    return {(unit, channel): time for unit in units.COMPARATORS for channel in units.CHANNELS}
+
+
+def test_case_takes_the_slower_sign():
+    assert units.case_figures(CASE_LOG) == pytest.approx(1.21684)
+    swapped = CASE_LOG.replace("1.21684", "1.10000").replace("1.20921", "1.21684")
+    assert units.case_figures(swapped) == pytest.approx(1.21684)
+
+
+def test_slowest_case_in_either_order():
+    times = every_case()
+    times[(8, "B")] = 1.2168
+    times[(5, "B")] = 1.1924
+    assert units.slowest(times) == (8, "B", 1.2168)
+    times[(8, "B")], times[(5, "B")] = 1.1924, 1.2168
+    assert units.slowest(times) == (5, "B", 1.2168)
+    times = every_case()
+    times[(1, "A")] = 0.99
+    times[(15, "B")] = 1.01
+    assert units.slowest(times) == (15, "B", 1.01)
+
+
+def test_missing_or_garbled_case_fails():
+    with pytest.raises(units.UnitsError):
+        units.case_figures(CASE_LOG.replace("tdec_neg_ns = 1.20921\n", ""))
+    with pytest.raises(units.UnitsError):
+        units.case_figures(CASE_LOG.replace("1.20921", "1.2O921"))
+    with pytest.raises(units.UnitsError):
+        units.case_figures(CASE_LOG.replace("complete = 1", "complete = 0"))
+    with pytest.raises(units.UnitsError):
+        units.case_figures(CASE_LOG.replace("1.21684", "99"))
+    with pytest.raises(units.UnitsError):
+        units.case_figures(CASE_LOG.replace("-3.625", "-31.875"))
+    with pytest.raises(units.UnitsError):
+        units.case_figures("")
+    times = every_case()
+    del times[(8, "B")]
+    with pytest.raises(units.UnitsError):
+        units.slowest(times)
+    with pytest.raises(units.UnitsError):
+        units.slowest({})
+
+
+def test_deck_fires_its_own_unit_through_its_own_gate():
+    deck = units.tdec_deck("h.spice", "u.spice", "k.spice", ["* BODY"], 8, "B")
+    assert "Xgate GATE FIRE_N VDD VSS sg13g2_inv_1" in deck
+    assert "Xarray 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0\n+ 0 0 0 0 0 0 0 CK 0 0 0 0 0 0 0\n+ HOP HON HSP HSN" in deck
+    assert " DP DP9 " in deck and " DN DN9 " in deck
+    deck = units.tdec_deck("h.spice", "u.spice", "k.spice", ["* BODY"], 3, "A")
+    assert "Xgate GATE FIRE_N VSS VDD VSS sg13g2_nor2_2" in deck
+    assert "Xarray 0 0 CK 0" in deck and "+ HSP HSN HOP HON" in deck
+    assert "{-5*(vrefp - vrefn)/8}" in deck and ".param other={vrefp - vrefn}" in deck

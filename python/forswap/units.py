@@ -13,6 +13,11 @@ GROUND = "VSS"
 OPEN_PORT = "1e9"       # a left-out unit's ports keep a DC path, so the deck's loads on them stay solvable
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\s*$")
 OFFSET_UNITS = (1, 8, 15)
+COMPARATORS = range(1, 16)
+CHANNELS = ("A", "B")
+CENTRE = 8
+TDEC_FIGURES = ("tdec_pos_ns", "tdec_neg_ns", "trip_mv", "complete")
+TRIP_RANGE_MV = 31      # the deck searches +-32 mV; a trip at its edge means the search ran off
 
 
 class UnitsError(Exception):
@@ -143,9 +148,92 @@ def offset_bench(root, folder, header, netlist):
     return found
 
 
+def array_instance(unit, channel):
+    """forswap_array with one unit's fire line on CK and its outputs on DP and DN. The firing
+    channel's held inputs are HSP and HSN, the idle channel's HOP and HON."""
+    fire = {name: ["0"] * 15 for name in CHANNELS}
+    fire[channel][unit - 1] = "CK"
+    held = "HSP HSN HOP HON" if channel == "A" else "HOP HON HSP HSN"
+    dp = " ".join("DP" if k == unit else f"DP{k}" for k in COMPARATORS)
+    dn = " ".join("DN" if k == unit else f"DN{k}" for k in COMPARATORS)
+    return [f"Xarray {' '.join(fire['A'])}", f"+ {' '.join(fire['B'])}", f"+ {held} VREFP VREFN EN",
+            f"+ {dp}", f"+ {dn}", "+ VDD VSS forswap_array"]
+
+
+def tdec_deck(header, cells, kit, body, unit, channel):
+    """cmp_tdec_unit on one comparator and channel, fired through the gate that forswap_ready gives it."""
+    if unit == CENTRE:
+        gate = "Xgate GATE FIRE_N VDD VSS sg13g2_inv_1"
+    else:
+        gate = "Xgate GATE FIRE_N VSS VDD VSS sg13g2_nor2_2"
+    # The idle channel holds full scale of the sign opposite to the threshold.
+    other = "-(vrefp - vrefn)" if unit >= CENTRE else "vrefp - vrefn"
+    lines = [f"Forswap comparator {unit} decision time, channel {channel}",
+             f'.include "{header}"', f'.include "{cells}"', f'.include "{kit}"', "",
+             "* COMPARATOR",
+             f".param other={{{other}}}",
+             f"Vthreshold threshold 0 {{{unit - CENTRE}*(vrefp - vrefn)/8}}",
+             gate] + array_instance(unit, channel)
+    return "\n".join(lines + body) + "\n"
+
+
+def case_figures(text):
+    """The decision time of one case, the slower sign's, from its deck's log."""
+    found = dict(figures(text))
+    missing = [name for name in TDEC_FIGURES if name not in found]
+    if missing:
+        raise UnitsError(f"no {', '.join(missing)} in the log")
+    values = {name: float(found[name]) for name in TDEC_FIGURES}
+    if values["complete"] != 1:
+        raise UnitsError("the transient stopped early")
+    if abs(values["trip_mv"]) > TRIP_RANGE_MV:
+        raise UnitsError(f"trip point {values['trip_mv']:.2f} mV off the threshold, at the edge of the search")
+    times = (values["tdec_pos_ns"], values["tdec_neg_ns"])
+    if not all(0 < time < 99 for time in times):
+        raise UnitsError("a decision at 5 mV did not come")
+    return max(times)
+
+
+def slowest(times):
+    """The comparator, channel and time of the slowest case; every case must have its time."""
+    if not times:
+        raise UnitsError("no decision times")
+    expected = {(unit, channel) for unit in COMPARATORS for channel in CHANNELS}
+    if set(times) != expected:
+        raise UnitsError(f"cases missing: {sorted(expected - set(times))}")
+    unit, channel = max(times, key=lambda case: times[case])
+    return unit, channel, times[(unit, channel)]
+
+
+def tdec_bench(root, folder, header, netlist):
+    """The decision time at 5 mV of every comparator on both channels, each unit cut out alone."""
+    try:
+        kit = meta.kit_file(folder, netlist)
+    except meta.MetaError as err:
+        raise UnitsError(str(err))
+    body = deck_body(os.path.join(root, "benches", "cmp_tdec_unit.sp"))
+    times = {}
+    for unit in COMPARATORS:
+        cells = write_carved(netlist, folder, (unit,), f"unit{unit}.spice")
+        for channel in CHANNELS:
+            name = f"tdec{unit}{channel.lower()}"
+            deck = os.path.join(folder, f"{name}.sp")
+            with open(deck, "w") as f:
+                f.write(tdec_deck(header, cells, kit, body, unit, channel))
+            text = run_deck(deck, folder, os.path.join(folder, f"{name}.log"))
+            try:
+                times[(unit, channel)] = case_figures(text)
+            except UnitsError as err:
+                raise UnitsError(f"comparator {unit}, channel {channel}: {err}; see {name}.log")
+            print(f"comparator {unit} channel {channel}: {times[(unit, channel)]:.4f} ns", flush=True)
+    unit, channel, time = slowest(times)
+    print(f"slowest: comparator {unit} channel {channel}")
+    return [("tdec_ns", f"{time:.4f}")]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="block benches on comparator units cut out of the extracted array")
-    parser.add_argument("bench", choices=["offset"])
+    parser.add_argument("bench", choices=["offset", "tdec"])
     args = parser.parse_args(argv)
     try:
         names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
@@ -153,7 +241,8 @@ def main(argv=None):
         if missing:
             raise UnitsError(f"{', '.join(missing)} not set")
         folder, header, netlist = (os.environ[name] for name in names)
-        for name, value in offset_bench(os.getcwd(), folder, header, netlist):
+        bench = offset_bench if args.bench == "offset" else tdec_bench
+        for name, value in bench(os.getcwd(), folder, header, netlist):
             print(f"{name} = {value}")
     except (UnitsError, OSError) as err:
         print(f"units: {err}", file=sys.stderr)
