@@ -425,6 +425,12 @@ limit is at risk or a figure is wrong) or minor.
      - BF is held closed while a start is pending.
      - ready_bench late-flash case (runs late_old_ss_hot, late_fix_*);
        adc_sine.
+   * - E2
+     - The decision-time row read comparator 15, channel A only;
+       comparator 8, channel B takes 1.217 ns at ss_hot through its own gate.
+     - major
+     - Not made yet.
+     - cmp_tdec_all at ss_hot (run tall0_ss_hot).
    * - E3
      - At ss_cold a full-scale near-Nyquist sine reads 2 LSB off near
        its peaks: kickback moves the floating held sample.

@@ -51,7 +51,8 @@ loop's segments.
 | comparator 1 offset sigma, channel B (mV) | 6 | 5.08 | 5.63 | 4.78 | 4.59 | d415 | met |
 | comparator 8 offset sigma, channel B (mV) | 6 | 3.37 | 5.20 | 3.33 | 2.93 | d415 | met |
 | threshold error without mismatch, 1B (mV) | +-10 | -10.4 | -0.8 | 7.2 | -12.0 | d415 | missed at tt and ff_cold (15A, 15B, 1A, 8A, 8B met) |
-| decision time at 5 mV (ns) | 1.2 | | 0.993 | | | d415 | met |
+| decision time at 5 mV, comparator 15, channel A (ns) | 1.2 | | 0.993 | | | d415 | met |
+| decision time at 5 mV, slowest comparator and channel, each through its own firing gate (ns) | 1.2 | | 1.2168 (8B) | | | tall0_ss_hot | missed |
 | search step at 14 mV (ns) | 0.45 at tt, 0.7 at ss_hot | 0.747 | 1.165 | | | d415 | missed |
 | comparator reset (ns), energy of a firing (pJ) | 0.35 at ss_hot, 0.3 at tt | 0.996 pJ | 0.398 ns | | | d415 | missed |
 | flash against search threshold, comparator 15 (mV) | 5 | +32.9 | +35.5 | | | d415 | missed |
