@@ -40,13 +40,12 @@ xpendb PENDB PENDB_N VDD VSS sg13g2_inv_1
 xpend PEND PENDA_N PENDB_N VDD VSS sg13g2_nand2_1
 
 * MODE
-* BF is transparent while CK is low and holds the sample of the rising edge.
-* A start still pending counts as busy, but only before the edge, so the
+* BF samples BUSY at the rising edge and stays closed until that edge's start
+* has its GO, even when the GO follows the falling edge: BUSY can glitch low
+* there as the array goes idle, and BFLI would carry the glitch into a flash
+* already fired. BF reopens five levels after GO, well after BFLI has closed.
+* A start still pending counts as busy, but only while CK is low, so the
 * start of this edge cannot reach BF.
-* BF stays closed until the start of its edge has its GO. A start that gets
-* its GO after the falling edge would otherwise let BF pass BUSY glitching
-* low as the array goes idle, and BFLI carry it after GO into a flash
-* already fired. BF opens five levels after GO, well after BFLI has closed.
 xpold PENDOLD_N PEND CKN VDD VSS sg13g2_nand2_1
 xbusy BUSY IDLE PENDOLD_N VDD VSS sg13g2_nand2_1
 xbfopen BFOPEN CK PEND VDD VSS sg13g2_nor2_1

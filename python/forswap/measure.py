@@ -199,14 +199,18 @@ def converting_power(table, vdd, sources):
     return power(table, vdd, sources, edges[1], edges[-1])
 
 
+def enable_time(table, vdd):
+    enable = crossings(table["time"], table["en"], vdd / 2)
+    if len(enable) == 0:
+        raise MeasureError("EN never rises")
+    return enable[0]
+
+
 def record_start(table, edges, vdd, cycles):
     """The sampling edge `cycles` rising edges after EN rises (the first edge after EN is 1)."""
     if cycles < 1:
         raise MeasureError("a record starts at the first edge after EN or later")
-    enable = crossings(table["time"], table["en"], vdd / 2)
-    if len(enable) == 0:
-        raise MeasureError("EN never rises")
-    after = edges[edges > enable[0]]
+    after = edges[edges > enable_time(table, vdd)]
     if len(after) < cycles:
         raise MeasureError(f"fewer than {cycles} clock edges after EN")
     return after[cycles - 1]
@@ -214,11 +218,7 @@ def record_start(table, edges, vdd, cycles):
 
 def first_good_cycle(table, edges, found, vdd):
     """Clock edges from EN rising to the VALID pulse of the first code within 1 LSB."""
-    t = table["time"]
-    enable = crossings(t, table["en"], vdd / 2)
-    if len(enable) == 0:
-        raise MeasureError("EN never rises")
-    t0 = enable[0]
+    t0 = enable_time(table, vdd)
     for conversion in found:
         if abs(conversion.error) <= 1:
             return int(np.sum((edges > t0) & (edges <= conversion.shown)))
