@@ -35,36 +35,36 @@ C {lab_pin.sym} -80 330 0 0 {name=l9 sig_type=std_logic lab=NOR_A}
 C {lab_pin.sym} -120 300 0 0 {name=l10 sig_type=std_logic lab=CK}
 C {lab_pin.sym} -80 270 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -80 300 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {10u/0.13u: series pair, 3 times the NMOS} -60 290 0 0 0.2 0.2 {}
+T {10u/0.13u: series pair, left small to spare the CK load} -60 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 200 0 0 {name=MNOR2A l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -80 230 0 0 {name=l13 sig_type=std_logic lab=TRACK_A}
 C {lab_pin.sym} -120 200 0 0 {name=l14 sig_type=std_logic lab=ARM_BAR}
 C {lab_pin.sym} -80 170 0 0 {name=l15 sig_type=std_logic lab=NOR_A}
 C {lab_pin.sym} -80 200 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {10u/0.13u: series pair, 3 times the NMOS} -60 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 400 0 0 {name=MNOR3A l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {10u/0.13u: series pair, left small to spare the CK load} -60 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 400 0 0 {name=MNOR3A l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -80 370 0 0 {name=l17 sig_type=std_logic lab=TRACK_A}
 C {lab_pin.sym} -120 400 0 0 {name=l18 sig_type=std_logic lab=CK}
 C {lab_pin.sym} -80 430 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 400 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {3u/0.13u: track phase from CK and ARM} -60 390 0 0 0.2 0.2 {}
+T {6u/0.13u: sampling edge into the doubled drivers} -60 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 50 400 0 0 {name=MNOR4A l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 70 370 0 0 {name=l21 sig_type=std_logic lab=TRACK_A}
 C {lab_pin.sym} 30 400 0 0 {name=l22 sig_type=std_logic lab=ARM_BAR}
 C {lab_pin.sym} 70 430 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 70 400 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 550 0 0 {name=MDRV1A l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 550 0 0 {name=MDRV1A l=0.13u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=10.88p ad=10.88p ps=64.68u pd=64.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -80 580 0 0 {name=l25 sig_type=std_logic lab=HOLD_A}
 C {lab_pin.sym} -120 550 0 0 {name=l26 sig_type=std_logic lab=TRACK_A}
 C {lab_pin.sym} -80 520 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -80 550 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {16u/0.13u: twice the NMOS, drives 48 um of switch PMOS} -60 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 650 0 0 {name=MDRV2A l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {32u/0.13u: twice the NMOS, drives 96 um of switch PMOS} -60 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 650 0 0 {name=MDRV2A l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -80 620 0 0 {name=l29 sig_type=std_logic lab=HOLD_A}
 C {lab_pin.sym} -120 650 0 0 {name=l30 sig_type=std_logic lab=TRACK_A}
 C {lab_pin.sym} -80 680 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 650 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {8u/0.13u: drives the PMOS switch gates and the discharge} -60 640 0 0 0.2 0.2 {}
+T {16u/0.13u: drives the PMOS switch gates and the discharge} -60 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 800 0 0 {name=MLATE1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -80 830 0 0 {name=l33 sig_type=std_logic lab=LATE_A}
 C {lab_pin.sym} -120 800 0 0 {name=l34 sig_type=std_logic lab=HOLD_A}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 220 230 0 0 {name=l53 sig_type=std_logic lab=TRACK_B}
 C {lab_pin.sym} 180 200 0 0 {name=l54 sig_type=std_logic lab=ARM}
 C {lab_pin.sym} 220 170 0 0 {name=l55 sig_type=std_logic lab=NOR_B}
 C {lab_pin.sym} 220 200 0 0 {name=l56 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MNOR3B l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MNOR3B l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 370 0 0 {name=l57 sig_type=std_logic lab=TRACK_B}
 C {lab_pin.sym} 180 400 0 0 {name=l58 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 220 430 0 0 {name=l59 sig_type=std_logic lab=VSS}
@@ -109,12 +109,12 @@ C {lab_pin.sym} 370 370 0 0 {name=l61 sig_type=std_logic lab=TRACK_B}
 C {lab_pin.sym} 330 400 0 0 {name=l62 sig_type=std_logic lab=ARM}
 C {lab_pin.sym} 370 430 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 370 400 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 550 0 0 {name=MDRV1B l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 550 0 0 {name=MDRV1B l=0.13u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=10.88p ad=10.88p ps=64.68u pd=64.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 580 0 0 {name=l65 sig_type=std_logic lab=HOLD_B}
 C {lab_pin.sym} 180 550 0 0 {name=l66 sig_type=std_logic lab=TRACK_B}
 C {lab_pin.sym} 220 520 0 0 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 550 0 0 {name=l68 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 650 0 0 {name=MDRV2B l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 650 0 0 {name=MDRV2B l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 620 0 0 {name=l69 sig_type=std_logic lab=HOLD_B}
 C {lab_pin.sym} 180 650 0 0 {name=l70 sig_type=std_logic lab=TRACK_B}
 C {lab_pin.sym} 220 680 0 0 {name=l71 sig_type=std_logic lab=VSS}
@@ -139,26 +139,26 @@ C {lab_pin.sym} 220 1070 0 0 {name=l85 sig_type=std_logic lab=GROUND_B}
 C {lab_pin.sym} 180 1100 0 0 {name=l86 sig_type=std_logic lab=LATE_B}
 C {lab_pin.sym} 220 1130 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1100 0 0 {name=l88 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MSNAP l=0.13u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=8.16p ad=8.16p ps=48.68u pd=48.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MSNAP l=0.13u w=48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=16.32p ad=16.32p ps=96.68u pd=96.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1570 0 0 {name=l89 sig_type=std_logic lab=HAP}
 C {lab_pin.sym} -20 1600 0 0 {name=l90 sig_type=std_logic lab=GATE_AP}
 C {lab_pin.sym} 20 1630 0 0 {name=l91 sig_type=std_logic lab=VINP}
 C {lab_pin.sym} 20 1600 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {24u/0.13u: bootstrapped, with the PMOS 40 ohm at ss_cold for settling at 320 MS/s} 40 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MSPAP l=0.13u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=8.16p ad=8.16p ps=48.68u pd=48.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {48u/0.13u: bootstrapped, with the PMOS 29 ohm at ss_cold, twice the width for twice the hold capacitance} 40 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MSPAP l=0.13u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=16.32p ad=16.32p ps=96.68u pd=96.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1830 0 0 {name=l93 sig_type=std_logic lab=HAP}
 C {lab_pin.sym} -20 1800 0 0 {name=l94 sig_type=std_logic lab=HOLD_A}
 C {lab_pin.sym} 20 1770 0 0 {name=l95 sig_type=std_logic lab=VINP}
 C {lab_pin.sym} 20 1800 0 0 {name=l96 sig_type=std_logic lab=VDD}
-T {24u/0.13u: PMOS half of the gate, carries the upper inputs} 40 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CHAP model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+T {48u/0.13u: PMOS half of the gate, carries the upper inputs} 40 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CHAP model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1570 0 0 {name=l97 sig_type=std_logic lab=HAP}
 C {lab_pin.sym} 800 1630 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {45u x 45u: 3 pF, set by the comparator kickback} 820 1590 0 0 0.2 0.2 {}
+T {63u x 63u: 6 pF against the kick of a flash on the floating hold node} 820 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=CBAP model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1570 0 0 {name=l99 sig_type=std_logic lab=TOP_AP}
 C {lab_pin.sym} 1200 1630 0 0 {name=l100 sig_type=std_logic lab=BOTTOM_AP}
-T {26u x 26u: about 1 pF, keeps the boosted Vgs near VDD} 1220 1590 0 0 0.2 0.2 {}
+T {26u x 26u: about 1 pF, boosted Vgs 0.9 V at ss_cold. A larger one draws more charge from the input at the sampling edge and raised the differential pedestal.} 1220 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=MB1AP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 1570 0 0 {name=l101 sig_type=std_logic lab=BOTTOM_AP}
 C {lab_pin.sym} 1580 1600 0 0 {name=l102 sig_type=std_logic lab=GROUND_A}
@@ -207,29 +207,29 @@ C {lab_pin.sym} 2780 1800 0 0 {name=l130 sig_type=std_logic lab=TRACK_A}
 C {lab_pin.sym} 2820 1770 0 0 {name=l131 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2820 1800 0 0 {name=l132 sig_type=std_logic lab=TOP_AP}
 T {1.5u/0.13u: weakens the connect device one gate before the edge} 2840 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1600 0 0 {name=MB9AP l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1600 0 0 {name=MB9AP l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3220 1570 0 0 {name=l133 sig_type=std_logic lab=GATE_AP}
 C {lab_pin.sym} 3180 1600 0 0 {name=l134 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3220 1630 0 0 {name=l135 sig_type=std_logic lab=STACK_AP}
 C {lab_pin.sym} 3220 1600 0 0 {name=l136 sig_type=std_logic lab=VSS}
-T {8u/0.13u: gate at VDD keeps the lower device under 1.2 V} 3240 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1800 0 0 {name=MB10AP l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {16u/0.13u: gate at VDD keeps the lower device under 1.2 V} 3240 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1800 0 0 {name=MB10AP l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3220 1770 0 0 {name=l137 sig_type=std_logic lab=STACK_AP}
 C {lab_pin.sym} 3180 1800 0 0 {name=l138 sig_type=std_logic lab=HOLD_A}
 C {lab_pin.sym} 3220 1830 0 0 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3220 1800 0 0 {name=l140 sig_type=std_logic lab=VSS}
-T {8u/0.13u: sampling edge, outdrives the connect device} 3240 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2300 0 0 {name=MSNAN l=0.13u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=8.16p ad=8.16p ps=48.68u pd=48.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {16u/0.13u: sampling edge, discharges the wide switch gate past the connect device} 3240 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2300 0 0 {name=MSNAN l=0.13u w=48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=16.32p ad=16.32p ps=96.68u pd=96.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 2270 0 0 {name=l141 sig_type=std_logic lab=HAN}
 C {lab_pin.sym} -20 2300 0 0 {name=l142 sig_type=std_logic lab=GATE_AN}
 C {lab_pin.sym} 20 2330 0 0 {name=l143 sig_type=std_logic lab=VINN}
 C {lab_pin.sym} 20 2300 0 0 {name=l144 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2500 0 0 {name=MSPAN l=0.13u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=8.16p ad=8.16p ps=48.68u pd=48.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2500 0 0 {name=MSPAN l=0.13u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=16.32p ad=16.32p ps=96.68u pd=96.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 2530 0 0 {name=l145 sig_type=std_logic lab=HAN}
 C {lab_pin.sym} -20 2500 0 0 {name=l146 sig_type=std_logic lab=HOLD_A}
 C {lab_pin.sym} 20 2470 0 0 {name=l147 sig_type=std_logic lab=VINN}
 C {lab_pin.sym} 20 2500 0 0 {name=l148 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 800 2300 0 0 {name=CHAN model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 2300 0 0 {name=CHAN model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 2270 0 0 {name=l149 sig_type=std_logic lab=HAN}
 C {lab_pin.sym} 800 2330 0 0 {name=l150 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1200 2300 0 0 {name=CBAN model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
@@ -275,27 +275,27 @@ C {lab_pin.sym} 2820 2530 0 0 {name=l181 sig_type=std_logic lab=PULL_AN}
 C {lab_pin.sym} 2780 2500 0 0 {name=l182 sig_type=std_logic lab=TRACK_A}
 C {lab_pin.sym} 2820 2470 0 0 {name=l183 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2820 2500 0 0 {name=l184 sig_type=std_logic lab=TOP_AN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 2300 0 0 {name=MB9AN l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 2300 0 0 {name=MB9AN l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3220 2270 0 0 {name=l185 sig_type=std_logic lab=GATE_AN}
 C {lab_pin.sym} 3180 2300 0 0 {name=l186 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3220 2330 0 0 {name=l187 sig_type=std_logic lab=STACK_AN}
 C {lab_pin.sym} 3220 2300 0 0 {name=l188 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 2500 0 0 {name=MB10AN l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 2500 0 0 {name=MB10AN l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3220 2470 0 0 {name=l189 sig_type=std_logic lab=STACK_AN}
 C {lab_pin.sym} 3180 2500 0 0 {name=l190 sig_type=std_logic lab=HOLD_A}
 C {lab_pin.sym} 3220 2530 0 0 {name=l191 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3220 2500 0 0 {name=l192 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MSNBP l=0.13u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=8.16p ad=8.16p ps=48.68u pd=48.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MSNBP l=0.13u w=48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=16.32p ad=16.32p ps=96.68u pd=96.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 2970 0 0 {name=l193 sig_type=std_logic lab=HBP}
 C {lab_pin.sym} -20 3000 0 0 {name=l194 sig_type=std_logic lab=GATE_BP}
 C {lab_pin.sym} 20 3030 0 0 {name=l195 sig_type=std_logic lab=VINP}
 C {lab_pin.sym} 20 3000 0 0 {name=l196 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MSPBP l=0.13u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=8.16p ad=8.16p ps=48.68u pd=48.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MSPBP l=0.13u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=16.32p ad=16.32p ps=96.68u pd=96.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 3230 0 0 {name=l197 sig_type=std_logic lab=HBP}
 C {lab_pin.sym} -20 3200 0 0 {name=l198 sig_type=std_logic lab=HOLD_B}
 C {lab_pin.sym} 20 3170 0 0 {name=l199 sig_type=std_logic lab=VINP}
 C {lab_pin.sym} 20 3200 0 0 {name=l200 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 800 3000 0 0 {name=CHBP model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 3000 0 0 {name=CHBP model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 2970 0 0 {name=l201 sig_type=std_logic lab=HBP}
 C {lab_pin.sym} 800 3030 0 0 {name=l202 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1200 3000 0 0 {name=CBBP model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
@@ -341,27 +341,27 @@ C {lab_pin.sym} 2820 3230 0 0 {name=l233 sig_type=std_logic lab=PULL_BP}
 C {lab_pin.sym} 2780 3200 0 0 {name=l234 sig_type=std_logic lab=TRACK_B}
 C {lab_pin.sym} 2820 3170 0 0 {name=l235 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2820 3200 0 0 {name=l236 sig_type=std_logic lab=TOP_BP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 3000 0 0 {name=MB9BP l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 3000 0 0 {name=MB9BP l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3220 2970 0 0 {name=l237 sig_type=std_logic lab=GATE_BP}
 C {lab_pin.sym} 3180 3000 0 0 {name=l238 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3220 3030 0 0 {name=l239 sig_type=std_logic lab=STACK_BP}
 C {lab_pin.sym} 3220 3000 0 0 {name=l240 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 3200 0 0 {name=MB10BP l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 3200 0 0 {name=MB10BP l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3220 3170 0 0 {name=l241 sig_type=std_logic lab=STACK_BP}
 C {lab_pin.sym} 3180 3200 0 0 {name=l242 sig_type=std_logic lab=HOLD_B}
 C {lab_pin.sym} 3220 3230 0 0 {name=l243 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3220 3200 0 0 {name=l244 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3700 0 0 {name=MSNBN l=0.13u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=8.16p ad=8.16p ps=48.68u pd=48.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3700 0 0 {name=MSNBN l=0.13u w=48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=16.32p ad=16.32p ps=96.68u pd=96.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 3670 0 0 {name=l245 sig_type=std_logic lab=HBN}
 C {lab_pin.sym} -20 3700 0 0 {name=l246 sig_type=std_logic lab=GATE_BN}
 C {lab_pin.sym} 20 3730 0 0 {name=l247 sig_type=std_logic lab=VINN}
 C {lab_pin.sym} 20 3700 0 0 {name=l248 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MSPBN l=0.13u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=8.16p ad=8.16p ps=48.68u pd=48.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MSPBN l=0.13u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=16.32p ad=16.32p ps=96.68u pd=96.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 3930 0 0 {name=l249 sig_type=std_logic lab=HBN}
 C {lab_pin.sym} -20 3900 0 0 {name=l250 sig_type=std_logic lab=HOLD_B}
 C {lab_pin.sym} 20 3870 0 0 {name=l251 sig_type=std_logic lab=VINN}
 C {lab_pin.sym} 20 3900 0 0 {name=l252 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 800 3700 0 0 {name=CHBN model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 3700 0 0 {name=CHBN model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 3670 0 0 {name=l253 sig_type=std_logic lab=HBN}
 C {lab_pin.sym} 800 3730 0 0 {name=l254 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1200 3700 0 0 {name=CBBN model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
@@ -407,12 +407,12 @@ C {lab_pin.sym} 2820 3930 0 0 {name=l285 sig_type=std_logic lab=PULL_BN}
 C {lab_pin.sym} 2780 3900 0 0 {name=l286 sig_type=std_logic lab=TRACK_B}
 C {lab_pin.sym} 2820 3870 0 0 {name=l287 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2820 3900 0 0 {name=l288 sig_type=std_logic lab=TOP_BN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 3700 0 0 {name=MB9BN l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 3700 0 0 {name=MB9BN l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3220 3670 0 0 {name=l289 sig_type=std_logic lab=GATE_BN}
 C {lab_pin.sym} 3180 3700 0 0 {name=l290 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3220 3730 0 0 {name=l291 sig_type=std_logic lab=STACK_BN}
 C {lab_pin.sym} 3220 3700 0 0 {name=l292 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 3900 0 0 {name=MB10BN l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 3900 0 0 {name=MB10BN l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3220 3870 0 0 {name=l293 sig_type=std_logic lab=STACK_BN}
 C {lab_pin.sym} 3180 3900 0 0 {name=l294 sig_type=std_logic lab=HOLD_B}
 C {lab_pin.sym} 3220 3930 0 0 {name=l295 sig_type=std_logic lab=VSS}
