@@ -17,16 +17,17 @@ Ren en_src EN 100
 Vtrack track 0 PULSE(1 0 1.0n 20p 20p 1.68n 3n)
 Vhp hp_src 0 {vcm}
 Shp hp_src HAP track 0 hold
-Xchp HAP VSS cap_cmim w=44.72e-6 l=44.72e-6
+* The track-and-hold's own hold capacitors
+Xchp HAP VSS cap_cmim w=63e-6 l=63e-6
 Vhn hn_src 0 {vcm}
 Shn hn_src HAN track 0 hold
-Xchn HAN VSS cap_cmim w=44.72e-6 l=44.72e-6
+Xchn HAN VSS cap_cmim w=63e-6 l=63e-6
 Vhbp hbp_src 0 {vcm - 0.2}
 Rhbp hbp_src HBP 25
-Xchbp HBP VSS cap_cmim w=44.72e-6 l=44.72e-6
+Xchbp HBP VSS cap_cmim w=63e-6 l=63e-6
 Vhbn hbn_src 0 {vcm + 0.2}
 Rhbn hbn_src HBN 25
-Xchbn HBN VSS cap_cmim w=44.72e-6 l=44.72e-6
+Xchbn HBN VSS cap_cmim w=63e-6 l=63e-6
 
 * FIRING GATES
 * An inverter pair stands in for each firing gate: inner stage and output stage as in sg13g2_and2_2.

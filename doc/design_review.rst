@@ -429,14 +429,16 @@ limit is at risk or a figure is wrong) or minor.
      - The decision-time row read comparator 15, channel A only;
        comparator 8, channel B takes 1.217 ns at ss_hot through its own gate.
      - major
-     - Not made yet.
-     - cmp_tdec_all at ss_hot (run tall0_ss_hot).
+     - Not made: three NAND variants failed on thresholds, speed or the
+       sine at ss_cold.
+     - cmp_tdec_all at ss_hot (runs tall0_ss_hot to tall4_ss_hot).
    * - E3
      - At ss_cold a full-scale near-Nyquist sine reads 2 LSB off near
        its peaks: kickback moves the floating held sample.
      - major
-     - Not made yet.
-     - adc_sine at every corner (runs sine0_*).
+     - Hold capacitors of about 6 pF a side a channel, with the switches and
+       their drivers doubled.
+     - adc_sine at every corner (runs sine0_*, sineb1_*, sine7_*).
    * - E4
      - A user who ties EN to VDD never resets the controller or the ready
        logic, and offset sigmas of 30 samples were read as exact.

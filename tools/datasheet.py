@@ -220,9 +220,9 @@ def area_lines(array_area, spec):
              f"The drawn array (ladder, fifteen comparators and two dummy units) measures {array_area:.0f} um2, "
              "from the forswap_array configuration's run. The rest of the macro is not drawn."]
     if controller is not None:
-        hold = 4 * 45 * 45
+        hold = 4 * 63 * 63
         estimate = array_area + hold + controller
-        lines += ["", f"A lower bound for the macro: the array, the four 45 x 45 um hold capacitors "
+        lines += ["", f"A lower bound for the macro: the array, the four 63 x 63 um hold capacitors "
                   f"({hold} um2) and the controller's cells ({controller:.0f} um2) come to "
                   f"{estimate / 1e6:.3f} mm2, before the track-and-hold's switches, the ready logic, the "
                   "banks, the controller's placement density and the top-level wiring."]

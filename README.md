@@ -55,12 +55,12 @@ loop's segments.
 | decision time at 5 mV, slowest comparator and channel, each through its own firing gate (ns) | 1.2 | | 1.2168 (8B) | | | tall0_ss_hot | missed |
 | search step at 14 mV (ns) | 0.45 at tt, 0.7 at ss_hot | 0.747 | 1.165 | | | d415 | missed |
 | comparator reset (ns), energy of a firing (pJ) | 0.35 at ss_hot, 0.3 at tt | 0.996 pJ | 0.398 ns | | | d415 | missed |
-| flash against search threshold, comparator 15 (mV) | 5 | +32.9 | +35.5 | | | d415 | missed |
+| flash against search threshold, comparator 15 (mV) | 5 | +31.9 | +34.1 | | | kick7_tt, kick7_ss_hot | missed |
 | forswap_ready alone, failed checks | 0 | 0 | 0 | 0 | 0 | rb5_* | met (d415 failed once at ss_cold on the sweep's coverage, since widened) |
 | supply power at 250 MS/s (mW) | 2.2 | 3.949 | | | | d415 | missed |
 | largest code error, 250 MS/s sine (LSB) | 1 | 4 | | | | d415 | missed (1 with the previous unit) |
-| largest code error, full-scale 250 MS/s sine from the 20th cycle after EN (LSB) | 1 | 1 | 1 | 2 | 1 | sine0_tt, sine2_ss_hot, sine2_ss_cold, sine0_ff_cold | missed at ss_cold |
-| lost samples on the same sine | 0 | 0 | 0 | 4 | 0 | same runs; tt and ff_cold over the first 17 samples only | missed at ss_cold |
+| largest code error, full-scale 250 MS/s sine from the 20th cycle after EN (LSB) | 1 | 1 | 1 | 1 | 1 | sine7_tt, sineb1_ss_hot, sineb1_ss_cold, sine7_ff_cold | met |
+| lost samples on the same sine | 0 | 0 | 0 | 0 | 0 | same runs | met |
 | power-down current (uA) | 2 | 0.217 | | | | d415 | met |
 | ENOB, model, 10 samples (bit) | 3.6 | | 3.574 to 3.680 | | | d415 | missed by 2 of 10 samples |
 | model against transistors, mean search (%) | 15 | 4.71 | no figure | no figure | 5.52 | d415 | missed at the slow corners: no search paired |
@@ -79,13 +79,13 @@ late, and the flash cycle (3.95 ns at ss_hot) is now just short enough for
 the loop to catch up instead of being held by the kill (doc/loop_timing.md).
 At tt a search is idle 1.27 to 1.34 T after its edge, so one flash follows
 each search (flash fraction 0.53 on the sine), which is why the power is
-3.9 mW. A full-scale near-Nyquist input reads up to 2 LSB off at ss_cold
-once the converter has woken (adc_sine, run sine2_ss_cold, extracted
-array): near the peaks the comparators' kickback moves the held sample
-toward mid-scale while the comparators nearest the input still decide.
-The same record at ss_hot stays within 1 LSB (run sine2_ss_hot). Before the
-ready logic held the mode until a late GO, it read one conversion 3 LSB off
-and two 2 LSB off at ss_hot (run sine0_ss_hot). The near-Nyquist sine of adc_power at tt reads up to 4 LSB off, because with
+3.9 mW. A full-scale near-Nyquist input reads within 1 LSB at every corner
+once the converter has woken (adc_sine, runs sine7_tt, sineb1_ss_hot,
+sineb1_ss_cold and sine7_ff_cold, extracted array), with the 6 pF hold
+capacitors. With 3 pF it read up to 2 LSB off at ss_cold (run
+sine2_ss_cold), because the comparators' kickback moves the held sample
+toward mid-scale while those nearest the input still decide. The kick is not
+removed, and most peak samples still read 1 LSB toward mid-scale. The near-Nyquist sine of adc_power at tt reads up to 4 LSB off, because with
 the new unit on its taps the ladder settles for tens of nanoseconds after
 EN and the sine's record starts 3 ns after it (signoff/pending,
 power_code_error). The sweep of power
@@ -98,7 +98,7 @@ slow and 6.72 mW at its fast corner (doc/flow.md).
 
 | block | kind | contents |
 |---|---|---|
-| forswap_th | xschem | ping-pong track-and-hold, bootstrapped CMOS switches onto 3 pF cap_cmim hold capacitors |
+| forswap_th | xschem | ping-pong track-and-hold, bootstrapped CMOS switches onto 6 pF cap_cmim hold capacitors |
 | forswap_cmp | xschem | a StrongARM latch a channel behind cross-paired NMOS input pairs sized by the tap's position (the strong pair's current limited to the weak pair's), drain-driven firing-charge dummies, one output stage for both channels and a VALID output, fired by CKA or CKB |
 | forswap_ladder | xschem | 16 rppd units, NMOS power-down switch at the VREFN end |
 | forswap_array | SPICE, Magic Tcl | fifteen comparators on the ladder taps, drawn between dummy units beside the ladder |

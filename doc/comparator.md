@@ -260,8 +260,8 @@ threshold error of the runs at 0.58 and 0.62 V.
 | tstep14_ns | 0.747 | 1.165 | 1.143 | 0.502 | 0.45 at tt, 0.7 at ss_hot | unit_tdec_C |
 | treset_ns | 0.242 | 0.398 | 0.372 | 0.156 | 0.35 at ss_hot | unit_tdec_C |
 | energy_pj | 0.996 | 0.813 | 0.755 | 1.193 | 0.3 at tt | unit_tdec_C |
-| kick_shift_mv | 32.9 | 35.5 | not run | not run | 5 | unit_kick_C |
-| kick_cm_mv | 5.5 | 25.8 | not run | not run | | unit_kick_C |
+| kick_shift_mv | 31.9 | 34.1 | not run | not run | 5 | kick7_C |
+| kick_cm_mv | 3.6 | 17.4 | not run | not run | | kick7_C |
 
 Every offset sigma is within its 6 mV limit at every corner, the largest being
 comparator 1 at ss_hot (5.59 and 5.63 mV on channels A and B). The decision
@@ -269,10 +269,12 @@ time at ss_hot (0.993 ns) meets its 1.2 ns limit. Without mismatch every
 threshold is within 10 mV except channel B of comparator 1 at tt (-10.4 mV)
 and ff_cold (-12.0 mV), so cmp_systematic_1b misses at those two corners. The
 search step misses at tt and ss_hot, the reset at ss_hot and the energy at tt,
-and the flash moves threshold 15 by 33 to 36 mV against 5 mV. The drawn wire
+and the flash moves threshold 15 by 32 to 34 mV against 5 mV, with cmp_kick's
+hold capacitors at the track-and-hold's 6 pF. The drawn wire
 adds 0.22 ns to the decision at 5 mV at ss_hot (0.773 ns on the schematic, run
-cwg_tdec_ss_hot). The common-mode step of a flash at ss_hot is 25.8 mV against
-7.9 mV on the schematic (run c1e_kick_ss_hot), which is not traced yet.
+cwg_tdec_ss_hot). The common-mode step of a flash at ss_hot is 17.4 mV with
+6 pF (25.8 mV with 3 pF) against 7.9 mV on the schematic with 3 pF (run
+c1e_kick_ss_hot), which is not traced yet.
 
 ## Open items
 
@@ -294,11 +296,14 @@ cwg_tdec_ss_hot). The common-mode step of a flash at ss_hot is 25.8 mV against
   ct_final_tt and ct_nodummy_tt on comparator 15 alone), and the drain nodes
   of the 32u weak pair and the recharge of its tail most of the rest. A 24u
   weak pair saved 0.06 pJ and cost 25 ps at tt.
-- Flash against search. A flash moves threshold 15 by 32.9 mV at tt and
-  35.5 mV at ss_hot on the extracted array (runs unit_kick_tt,
-  unit_kick_ss_hot) against 5 mV, as on the schematic (33 to 34 mV, runs
-  c1e_kick_tt, c1e_kick_ss_hot). The held common mode moves by 25.8 mV in a
-  flash at ss_hot on the extracted array. The held differential after a full
+- Flash against search. A flash moves threshold 15 by 31.9 mV at tt and
+  34.1 mV at ss_hot on the extracted array with 6 pF hold capacitors (runs
+  kick7_tt, kick7_ss_hot) against 5 mV, as on the schematic with 3 pF (33 to
+  34 mV, runs c1e_kick_tt, c1e_kick_ss_hot). The held common mode moves by
+  17.4 mV in a flash at ss_hot on the extracted array. The charge is drawn as
+  the tails turn on and returned late by the drain-driven dummies. A
+  schematic variant with fire-line-driven dummies reaches 8 to 10 mV and is
+  not drawn yet (Comparator failures, "Flash kick from the tails' turn-on"). The held differential after a full
   flash at +-350 mV is not measured by cmp_kick, and comparator 1 was not
   run in it.
 - Systematic threshold. Without mismatch, channel B of comparator 1 sits

@@ -492,3 +492,31 @@ then eight flashes.
 | t_FL, flash GO to the next GO | 2.6 ns | 3.69 to 4.15 ns | 3.70 to 4.14 ns |
 
 t_BS + t_FL is about 12 ns against the DAFS condition's 8 ns, as before.
+
+## The loop with 6 pF hold capacitors
+
+The track-and-hold's hold capacitors and switches doubled, which adds gate
+load on CK and ARM and nothing else on the loop's paths. We read the loop at
+ss_hot in 10-cycle runs of adc_power's sine on the extracted array, saving
+the local CK, both GO latches, SEARCH_N, FLASH_N, IDLE and the fire lines and
+outputs of comparators 4, 8 and 12, before (run loop0_ss_hot, commit
+9b5bbf4) and after (run loop7_ss_hot). One search ran, then eight flashes.
+The same script read both runs, so its flash figures differ a little from
+the table above, which read other nodes. A third run has the 6 pF hold
+capacitors and the comparator variant with 1.5u NAND PMOS, which did not
+land (run loop5_ss_hot;
+Comparator failures, "Channel B of the middle units decides too slowly at
+ss_hot").
+
+| segment at ss_hot | budget | before | after | 1.5u NAND PMOS |
+|---|---|---|---|---|
+| CLK pin to the first firing, search | 1.0 ns | 1.16 ns | 1.17 ns | 1.17 ns |
+| search step, fire line 8 to fire line 12 | 0.7 ns | 1.85 ns | 1.84 ns | 1.68 ns |
+| search, DONE to the array idle | 1.1 ns | 1.21 ns | 1.14 ns | 1.62 ns |
+| flash, GO to DONE | 1.3 ns | 1.79 to 2.19 ns | 1.77 to 2.57 ns | 1.66 to 2.29 ns |
+| flash, DONE to the array idle | | 1.56 to 1.68 ns | 1.33 to 1.69 ns | 1.64 to 1.69 ns |
+| t_BS, CLK pin to idle | 5.1 ns | 8.06 ns | 8.06 ns | 7.85 ns |
+| t_FL, flash GO to the next GO | 2.6 ns | 3.71 to 4.13 ns | 3.71 to 4.19 ns | 3.59 to 4.27 ns |
+
+The hold capacitors leave the loop where it was, and t_BS + t_FL stays near
+12 ns against the DAFS condition's 8 ns.

@@ -250,3 +250,82 @@ these figures. The ladder must settle within a few cycles of EN with this
 unit on its taps: a lower ladder resistance, a power-down that keeps the
 taps near their voltages, or capacitance on the taps, each weighed against
 the power row.
+
+## Channel B of the middle units decides too slowly at ss_hot (open)
+
+cmp_decision_time reads comparator 15 on channel A through the bench's own
+firing gate and meets its 1.2 ns limit at 0.993 ns. Fired through its own
+gate and buf_16, every unit of the extracted array on both channels takes up
+to 1.2168 ns at ss_hot, on comparator 8, channel B (run tall0_ss_hot).
+Channel B is 0.12 to 0.14 ns slower than channel A on every unit, and
+comparators 5 to 11 about 0.18 ns slower than the outer eight.
+
+**Cause.** DP and DN are NANDs of the two channels' latch nodes, with
+channel A's node on the upper NMOS and channel B's on the lower one. When
+channel B decides, the 1u PMOS must charge the stack's inner node through
+the upper device besides DP's own load, and the middle units' wider input
+devices already make their latches slower.
+
+**Attempts** (extracted array, cmp_tdec_all at ss_hot; the other figures
+from cmp_tdec, cmp_offset, cmp_kick and adc_sine at the corners named):
+
+| attempt | slowest decision (ns) | outcome | runs |
+|---|---|---|---|
+| each NMOS stack split in two 2u stacks with the gate order swapped | 1.2507 (8A) | the wiring of the doubled stacks slowed both channels | tall2_ss_hot |
+| channel B's node on the upper NMOS | 1.1829 (8A) | thresholds 15A and 1A moved to -10.4 and +10.4 mV at ss_cold (-8.8 and +8.8 before), past their limits, and 15A's 14 mV step grew by 9.5% | tall3_ss_hot, off3_ss_cold, tdec3_ss_hot |
+| NAND PMOS 1.5u instead of 1u | 1.1082 (8B) | every comparator row held, but adc_sine at ss_cold lost 8 samples with the 3 pF hold capacitors (4 before) and read one conversion 7 LSB off with the 6 pF ones | tall4_ss_hot, tdec5_C, off5_C, sine53_ss_cold, sine5_ss_cold |
+
+None landed. The third attempt decided faster on every unit and left every
+threshold without mismatch where it was at all four corners. Comparator 15A
+took the 14 mV step in 1.097 ns at ss_hot and 0.702 ns at tt (1.165 and
+0.747 before), reset in 0.402 ns and fired for 1.001 pJ. With a latch held
+metastable its NAND read 0.04 to 0.12 V over the corners against 0.02 to
+0.06 V with 1u (operating points of the schematic unit with its latch nodes
+tied, scratch decks). It was left out on the sine. The 7 LSB conversion is a
+mode race in the ready logic that the faster loop reached (Ready logic
+failures, "Mode latch resolved after GO"), and the 8 lost samples with 3 pF
+are the flash kick at the peaks. The drawn layout also changes the
+extracted device numbering and so the mismatch draws: comparator 1A read a
+sigma of 6.07 mV at ss_hot in that draw (run off5_ss_hot) against 5.59 mV in
+the draw of the unchanged unit (run off0m_ss_hot), with the same input stage.
+
+## Flash kick from the tails' turn-on (open)
+
+A flash moves threshold 15 by about 33 mV against a search (kick_flash_search).
+We split each unit's gate currents with 0 V sources in a flash at tt on the
+schematic array, input at threshold 15. The charge is drawn as the tails turn
+on, before any drain moves. The weak inputs of comparators 1 to 7 sit on HAP
+at 0.775 V and each draws about 14 fC in the first 0.2 ns, against about 1.5
+fC from HAN, so 0.1 ns after the fire line's mid-crossing the array has drawn
+111 fC more from HAP than from HAN (37 mV on 3 pF). The dummies' 2u/1u drivers
+lift CNx and CPx only about 0.25 ns after the drain has fallen, so the charge
+comes back late. The tails float to about 0.22 V below the higher gate before
+the firing, not a threshold below the lower one.
+
+Schematic variants, cmp_kick and cmp_tdec on the array with 8 fF of estimated
+wire (runs kN_C and tN_C; costs against the unchanged unit at the same corner):
+
+| variant | kick tt / ss_hot (mV) | cost |
+|---|---|---|
+| unchanged | 33.0 / 33.9 | |
+| neutralising MOS capacitors, gate on one held input, source and drain on the other side's drain node | threshold 15 at about -81 / -91 mV | reset +21%, energy +12% |
+| dummies driven from the fire line, one node for all four | 34.9 / 29.8 | energy +2.7% |
+| the same with stronger drivers | 24.5 / 22.1 | energy +5% |
+| tap dummies on their own node, 10u/1u driver for the held-input dummies | 14.0 / 18.0 | energy +7% |
+| the same with an NMOS follower from the fire line | 15.0 / 17.5 | energy +5% |
+| the same with a quarter of both held-input dummies on the fire line | 5.9 / 7.5 | step +10.5%, reset +14.7% at ss_hot |
+| a quarter of the weak input's dummy only on the fire line, latch reset 3u | 8.4 / 9.9 | step +8.5%, energy +8.6% |
+
+The neutralisers form a channel on the drain node at the other input's gate
+voltage, an input-dependent load that moves the threshold far more than the
+kick. The last variant, 70 MOS a unit, also gave 5.75 and 6.75 mV at ss_cold
+and ff_cold and kept every threshold of cmp_offset without mismatch within one
+1.6 mV step. It is not drawn: its first inverter (1u PMOS, 3u NMOS) runs from
+the fire line, its second drives the held-input dummies (10u PMOS, 1u NMOS)
+and a third the tap dummies (2u, 1u), and the weak dummy's fire-line quarter
+is 6u at the outer comparators, which the drawn 4u fingers cannot split.
+The 6 pF hold capacitors of the track-and-hold moved the bench's shift only
+from 32.9 to 31.9 mV at tt and from 35.5 to 34.1 mV at ss_hot on the extracted
+array (CI run of d415a9a with 3 pF, runs kick7_C with 6 pF), while the
+common-mode step of a flash fell from 25.8 to 17.4 mV at ss_hot. Why the
+shift hardly follows the hold capacitance is not traced.

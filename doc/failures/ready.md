@@ -306,3 +306,38 @@ own falling edge. Every segment agrees within 0.03 ns:
 
 No array in these runs went idle within 1 ns of a falling edge, so neither
 shows the glitch.
+
+## Mode latch resolved after GO (open)
+
+With the comparator's NAND PMOS widened to 1.5u (a variant that did not
+land, Comparator failures) and the 6 pF hold capacitors, adc_sine at
+ss_cold read its last conversion as code 7 for -363 mV, where 0 is ideal.
+A copy of the deck that saves the ready logic's nodes (run diag5_ss_cold,
+extracted array, schematic ready logic) shows the cycle of that sample, in
+ns after its CLK edge at the pin:
+
+| event | ns |
+|---|---|
+| the previous flash's array idle (IDLE rises) | 0.13 |
+| local CK rises | 0.22 |
+| PENDA rises | 0.46 |
+| GOA rises | 0.76 |
+| BF falls | 0.86 |
+| bank gate GA rises | 0.96 |
+| CKA8 fires | 1.17 |
+| BFLI falls | 1.20 |
+| BFL falls | 1.35 |
+| SEARCH_N falls (DONE as a search) | 1.90 |
+
+**Cause.** The array went idle within a tenth of a nanosecond of the rising
+edge, so BUSY fell while BF was closing, and BF resolved late, after GOA.
+BFLI stays open until GO, the or2 of the two bank gates, three stages after
+the GO latch, so it took the late BF and turned the flash into a search
+0.6 ns after GO, while the flash's fire lines were rising. The bank's mode
+flag and decisions then disagreed. The landed design's sine runs did not
+reach this window (runs sineb1_ss_cold, sineb1_ss_hot, sine7_tt,
+sine7_ff_cold), but nothing in the design keeps the idle away from the edge.
+
+**Fix.** Not made. BFLI must close before BF can move, or GO must wait for a
+settled BF. ready_bench has no case with the array going idle within a few
+tenths of a nanosecond of the rising edge, which should show the race first.
