@@ -25,10 +25,10 @@ by the deadline rule, which costs at most 1 LSB.
 
 Every figure below is from the drawn array's extracted netlist (capacitance
 only) with the schematics of the other blocks, with every analog block as
-transistors and the controller co-simulated. Rows marked d415 are from the
-run of `.ci/run` on a clean clone of commit d415a9a on this machine, with
-the comparator unit sized by position and the ready logic's two-input idle
-tree; the rows of the controller's flow name their own run. The offset rows
+transistors and the controller co-simulated. Rows marked bdf1 are from the
+run of `.ci/run` on a clean clone of commit bdf12f6 on this machine, with
+the comparator unit sized by position, the ready logic's two-input idle
+tree and the 6 pF hold capacitors; other rows name their own run. The offset rows
 and the model's searches simulate only the comparator units that fire, cut
 out of the extracted array with the ladder and every shared net
 (doc/comparator.md, Offset testbench). Every row not met is in
@@ -38,36 +38,36 @@ loop's segments.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | run | status |
 |---|---|---|---|---|---|---|---|
-| missing codes on a slow ramp | 0 | 0 | 0 | 0 | 0 | d415 | met |
-| largest code error on the ramp (LSB) | 1 | 1 | 1 | 1 | 0 | d415 | met |
-| lost samples on the ramp | 0 | 0 | 0 | 0 | 0 | d415 | met |
-| bad cycles within 1 mV of the thresholds | 0 | no figure | no figure | no figure | no figure | d415 | missed: bad_cycles is withheld while levels are held off their trip |
-| largest threshold error of the assembled converter (mV) | 10 | 12.47 | 24.15 | 19.44 | 13.38 | d415 | missed |
-| cycles from EN to the first good code | 20 | 8 | 8 | 7 | 7 | d415 | met |
-| comparator 15 offset sigma, channel A, 30 samples (mV) | 6 | 4.27 | 4.83 | 4.46 | 3.99 | d415 | met |
-| comparator 1 offset sigma, channel A (mV) | 6 | 4.72 | 5.59 | 5.10 | 4.32 | d415 | met |
-| comparator 8 offset sigma, channel A (mV) | 6 | 3.56 | 4.75 | 3.50 | 3.10 | d415 | met |
-| comparator 15 offset sigma, channel B (mV) | 6 | 4.18 | 4.76 | 4.30 | 3.83 | d415 | met |
-| comparator 1 offset sigma, channel B (mV) | 6 | 5.08 | 5.63 | 4.78 | 4.59 | d415 | met |
-| comparator 8 offset sigma, channel B (mV) | 6 | 3.37 | 5.20 | 3.33 | 2.93 | d415 | met |
-| threshold error without mismatch, 1B (mV) | +-10 | -10.4 | -0.8 | 7.2 | -12.0 | d415 | missed at tt and ff_cold (15A, 15B, 1A, 8A, 8B met) |
-| decision time at 5 mV, comparator 15, channel A (ns) | 1.2 | | 0.993 | | | d415 | met |
+| missing codes on a slow ramp | 0 | 0 | 0 | 0 | 0 | bdf1 | met |
+| largest code error on the ramp (LSB) | 1 | 1 | 0 | 1 | 0 | bdf1 | met |
+| lost samples on the ramp | 0 | 0 | 0 | 0 | 0 | bdf1 | met |
+| bad cycles within 1 mV of the thresholds | 0 | no figure | no figure | no figure | no figure | bdf1 | missed: bad_cycles is withheld while levels are held off their trip |
+| largest threshold error of the assembled converter (mV) | 10 | 10.96 | 14.04 | 14.17 | 12.96 | bdf1 | missed |
+| cycles from EN to the first good code | 20 | 8 | 7 | 7 | 7 | bdf1 | met |
+| comparator 15 offset sigma, channel A, 30 samples (mV) | 6 | 4.27 | 4.83 | 4.46 | 3.99 | bdf1 | met |
+| comparator 1 offset sigma, channel A (mV) | 6 | 4.72 | 5.59 | 5.10 | 4.32 | bdf1 | met |
+| comparator 8 offset sigma, channel A (mV) | 6 | 3.56 | 4.75 | 3.50 | 3.10 | bdf1 | met |
+| comparator 15 offset sigma, channel B (mV) | 6 | 4.18 | 4.76 | 4.30 | 3.83 | bdf1 | met |
+| comparator 1 offset sigma, channel B (mV) | 6 | 5.08 | 5.63 | 4.78 | 4.59 | bdf1 | met |
+| comparator 8 offset sigma, channel B (mV) | 6 | 3.37 | 5.20 | 3.33 | 2.93 | bdf1 | met |
+| threshold error without mismatch, 1B (mV) | +-10 | -10.4 | -0.8 | 7.2 | -12.0 | bdf1 | missed at tt and ff_cold (15A, 15B, 1A, 8A, 8B met) |
+| decision time at 5 mV, comparator 15, channel A (ns) | 1.2 | | 0.993 | | | bdf1 | met |
 | decision time at 5 mV, slowest comparator and channel, each through its own firing gate (ns) | 1.2 | | 1.2168 (8B) | | | tall0_ss_hot | missed |
-| search step at 14 mV (ns) | 0.45 at tt, 0.7 at ss_hot | 0.747 | 1.165 | | | d415 | missed |
-| comparator reset (ns), energy of a firing (pJ) | 0.35 at ss_hot, 0.3 at tt | 0.996 pJ | 0.398 ns | | | d415 | missed |
+| search step at 14 mV (ns) | 0.45 at tt, 0.7 at ss_hot | 0.747 | 1.165 | | | bdf1 | missed |
+| comparator reset (ns), energy of a firing (pJ) | 0.35 at ss_hot, 0.3 at tt | 0.996 pJ | 0.398 ns | | | bdf1 | missed |
 | flash against search threshold, comparator 15 (mV) | 5 | +31.9 | +34.1 | | | kick7_tt, kick7_ss_hot | missed |
-| forswap_ready alone, failed checks | 0 | 0 | 0 | 0 | 0 | rb5_* | met (d415 failed once at ss_cold on the sweep's coverage, since widened) |
-| supply power at 250 MS/s (mW) | 2.2 | 3.949 | | | | d415 | missed |
-| largest code error, 250 MS/s sine (LSB) | 1 | 4 | | | | d415 | missed (1 with the previous unit) |
+| forswap_ready alone, failed checks | 0 | 0 | 0 | 0 | 0 | bdf1 | met |
+| supply power at 250 MS/s (mW) | 2.2 | 4.058 | | | | bdf1 | missed |
+| largest code error, 250 MS/s sine (LSB) | 1 | 4 | | | | bdf1 | missed (1 with the previous unit) |
 | largest code error, full-scale 250 MS/s sine from the 20th cycle after EN (LSB) | 1 | 1 | 1 | 1 | 1 | sine7_tt, sineb1_ss_hot, sineb1_ss_cold, sine7_ff_cold | met |
 | lost samples on the same sine | 0 | 0 | 0 | 0 | 0 | same runs | met |
-| power-down current (uA) | 2 | 0.217 | | | | d415 | met |
-| ENOB, model, 10 samples (bit) | 3.6 | | 3.574 to 3.680 | | | d415 | missed by 2 of 10 samples |
-| model against transistors, mean search (%) | 15 | 4.71 | no figure | no figure | 5.52 | d415 | missed at the slow corners: no search paired |
-| controller bench failures, outputs unknown after reset | 0 | 0, 0 | | | | d415 | met |
-| controller route violations | 0 | 0 | | | | d415 | met |
-| controller setup slack, slow and fast (ns) | 0 | 0.0076 and 0.0702 | | | | d415 | met |
-| controller hold slack, slow and fast (ns) | 0 | 0.2528 and 0.1033 | | | | d415 | met |
+| power-down current (uA) | 2 | 0.221 | | | | bdf1 | met |
+| ENOB, model, 10 samples (bit) | 3.6 | | 3.599 to 3.662 | | | bdf1 | missed by 1 of 10 samples |
+| model against transistors, mean search (%) | 15 | 4.33 | no figure | no figure | 5.54 | bdf1 | missed at the slow corners: no search paired |
+| controller bench failures, outputs unknown after reset | 0 | 0, 0 | | | | bdf1 | met |
+| controller route violations | 0 | 0 | | | | bdf1 | met |
+| controller setup slack, slow and fast (ns) | 0 | 0.0076 and 0.0702 | | | | bdf1 | met |
+| controller hold slack, slow and fast (ns) | 0 | 0.2528 and 0.1033 | | | | bdf1 | met |
 
 Each offset sigma is that of one draw of 30 mismatch samples, which is
 known to about +-13% (one standard error). A sigma above about 5.3 mV
@@ -177,22 +177,13 @@ run misses a row:
 
 The whole sign-off run, every configuration at every corner, is
 `bash .ci/run`, which also installs what the project uses. On a clean clone
-of commit c14dccb it took 105 minutes on 8 cores: 64 minutes for the
-converter's spec phase and 41 for its fault phase. The landing run of
-commit 599114d did not finish within CI's 120 minutes: its spec phase alone
-took 6211 s. On a clean clone of commit d415a9a on this machine the whole
-run took 119 minutes: 4605 s for the converter's spec phase and 2512 s for
-its fault phase, where the bank-gate fault reran ready_bench at all four
-corners two at a time (10 to 20 minutes a corner, with four more
-ready_bench runs of ours sharing the machine for 16 minutes of it). That
-fault now reruns ready_bench at ss_hot only (the row
-ready_failures_ss_hot), which puts the fault phase at about 10 minutes and
-the whole run at about 90. The specification aims CI at 30 minutes, and its
-time stands on the pending list. Since then adc_sine (49 cycles at every
-corner, 689 to 932 s of CPU a corner in runs sine0_*),
-cmp_tdec_all and a longer ready_bench (34 edges against 28) were added,
-which we expect to add about 10 minutes to the run; the whole run was not
-timed after them.
+of commit bdf12f6 with an empty HOME, alone on this machine's 8 cores, it
+took 53 minutes: 2850 s for the converter's spec phase and 348 s for its
+fault phase, with 355 minutes of CPU. The landing run of commit 9b5bbf4 took
+64 minutes. Earlier runs took 105 minutes (commit c14dccb) and 119 minutes
+(commit d415a9a), before every whole-converter deck ran at trtol 7 and the
+bank-gate fault reran ready_bench at ss_hot only. The specification aims CI
+at 30 minutes, and its time stands on the pending list.
 
 ### CI time
 

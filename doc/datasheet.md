@@ -1,6 +1,6 @@
 # Forswap datasheet
 
-Every figure below is from the drawn array's extracted netlist (capacitance only) with the schematics of the other blocks, whose wires carry estimated loads, made by `signoff run signoff/forswap.toml` at commit d415a9a (.ci/run on a clean clone with an empty HOME and CI=true, 119 minutes on 8 cores on this machine), unless a row says otherwise. The whole-converter benches run every analog block as transistors with the controller co-simulated through d_cosim. "not run" marks a bench that does not run at that corner, and "no value" one that ran and gave no figure (its run log says why).
+Every figure below is from the drawn array's extracted netlist (capacitance only) with the schematics of the other blocks, whose wires carry estimated loads, made by `signoff run signoff/forswap.toml` at commit bdf12f6 (.ci/run on a clean clone with an empty HOME and CI=true, 53 minutes on 8 cores on this machine), unless a row says otherwise. The whole-converter benches run every analog block as transistors with the controller co-simulated through d_cosim. "not run" marks a bench that does not run at that corner, and "no value" one that ran and gave no figure (its run log says why).
 
 ## Rows
 
@@ -13,14 +13,14 @@ Each row of the sign-off with its limit, its figure at each corner and its statu
 | function_typical | at most 0 | 0 |  |  |  | +0 | met: 0 (at most 0) at tt |
 | function_corners | at most 0 | 0 | 0 | 0 | 0 | +0 | met: 0 (at most 0) at tt; 4 values from 0 to 0 |
 | ramp_lost_samples | at most 0 | 0 | 0 | 0 | 0 | +0 | met: 0 (at most 0) at tt; 4 values from 0 to 0 |
-| ramp_code_error | at most 1 LSB | 1 | 1 | 1 | 0 | +0 | met: 1 LSB (at most 1) at tt; 4 values from 0 to 1 |
+| ramp_code_error | at most 1 LSB | 1 | 0 | 1 | 0 | +0 | met: 1 LSB (at most 1) at tt; 4 values from 0 to 1 |
 | near_threshold | at most 0 |  |  |  |  |  | missed: 4 of 4 runs gave no value: at tt, no line 'bad_cycles = number' was printed (only: deadline_cycles, forced_cycles, flash_fraction, flash_bad_cycles, off_levels, side_misses, cycles, trip_error_max_mv and 1 more); see build/signoff/forswap/spec/adc_meta/tt/command.log |
-| power_250 | at most 2.2 mW | 3.949 |  |  |  | -1.749 | missed: 3.9494 mW (at most 2.2) at tt |
-| wake_cycles | at most 20 cycles | 8 | 8 | 7 | 7 | +12 | met: 8 cycles (at most 20) at tt; 4 values from 7 to 8 |
-| powerdown_current | at most 2 uA | 0.2169 |  |  |  | +1.783 | met: 0.2169 uA (at most 2) at tt |
-| power_scaling | at most 50 % (stretch) | 21.58 |  |  |  | +28.42 | stretch, gates nothing |
+| power_250 | at most 2.2 mW | 4.058 |  |  |  | -1.858 | missed: 4.0576 mW (at most 2.2) at tt |
+| wake_cycles | at most 20 cycles | 8 | 7 | 7 | 7 | +12 | met: 8 cycles (at most 20) at tt; 4 values from 7 to 8 |
+| powerdown_current | at most 2 uA | 0.2209 |  |  |  | +1.779 | met: 0.2209 uA (at most 2) at tt |
+| power_scaling | at most 50 % (stretch) | 22.02 |  |  |  | +27.98 | stretch, gates nothing |
 | no_loss_320 | at most 0 (stretch) |  | 18 |  |  | -18 | stretch, gates nothing |
-| enob_model | at least 3.6 bit |  | 10 values, 3.574 to 3.68 |  |  | -0.0258 | missed: 3.5742 bit (at least 3.6) at ss_hot sample 7; 10 values from 3.5742 to 3.6802, 2 outside |
+| enob_model | at least 3.6 bit |  | 10 values, 3.599 to 3.662 |  |  | -0.0008 | missed: 3.5992 bit (at least 3.6) at ss_hot sample 2; 10 values from 3.5992 to 3.6621, 1 outside |
 | model_agreement | at most 15 % |  |  |  |  |  | error: 2 of 4 runs gave no value: at ss_hot, the command of bench model_agree exited with 2: model: no conversion ran as a search to DONE in both the model and the transistors; see build/signoff/forswap/spec/model_agree/ss_hot/command.log |
 | logic_bench | at most 0 | 0 |  |  |  | +0 | met: 0 (at most 0) at tt |
 | logic_reset | at most 0 | 0 |  |  |  | +0 | met: 0 (at most 0) at tt |
@@ -40,19 +40,22 @@ Each row of the sign-off with its limit, its figure at each corner and its statu
 | cmp_systematic_15b | at least -10 mV and at most 10 mV | 4 | -2.4 | -5.6 | 5.6 | +4.4 | met: -5.6 mV (at least -10, at most 10) at ss_cold; 4 values from -5.6 to 5.6 |
 | cmp_systematic_1b | at least -10 mV and at most 10 mV | -10.4 | -0.8 | 7.2 | -12 | -2 | missed: -12 mV (at least -10, at most 10) at ff_cold; 4 values from -12 to 7.2, 2 outside |
 | cmp_systematic_8b | at least -10 mV and at most 10 mV | -2.4 | 0.8 | -0.8 | -2.4 | +7.6 | met: -2.4 mV (at least -10, at most 10) at tt; 4 values from -2.4 to 0.8 |
+| cmp_decision_time_all | at most 1.2 ns |  | 1.217 |  |  | -0.0168 | missed: 1.2168 ns (at most 1.2) at ss_hot |
 | cmp_reset_ss_hot | at most 0.35 ns |  | 0.3982 |  |  | -0.04819 | missed: 0.39819 ns (at most 0.35) at ss_hot |
 | cmp_energy_tt | at most 0.3 pJ | 0.9959 |  |  |  | -0.6959 | missed: 0.99593 pJ (at most 0.3) at tt |
 | cmp_search_step_tt | at most 0.45 ns | 0.7469 |  |  |  | -0.2969 | missed: 0.74687 ns (at most 0.45) at tt |
 | cmp_search_step_ss_hot | at most 0.7 ns |  | 1.165 |  |  | -0.4646 | missed: 1.16458 ns (at most 0.7) at ss_hot |
 | power_code_error | at most 1 LSB | 4 |  |  |  | -3 | missed: 4 LSB (at most 1) at tt |
-| ready_failures | at most 0 | 0 | 0 | 1 | 0 | -1 | missed: 1 (at most 0) at ss_cold; 4 values from 0 to 1, 1 outside |
-| ready_failures_ss_hot | at most 0 |  |  |  |  |  | not run |
-| th_pedestal_diff | at most 3 mV | 1.369 |  | 1.678 |  | +1.322 | met: 1.6776 mV (at most 3) at ss_cold; 2 values from 1.3693 to 1.6776 |
-| th_pedestal_cm | at most 10 mV | 4.19 |  | 3.262 |  | +5.81 | met: 4.18975 mV (at most 10) at tt; 2 values from 3.2616 to 4.1898 |
+| sine_code_error | at most 1 LSB | 1 | 1 | 1 | 1 | +0 | met: 1 LSB (at most 1) at tt; 4 values from 1 to 1 |
+| sine_lost_samples | at most 0 | 0 | 0 | 0 | 0 | +0 | met: 0 (at most 0) at tt; 4 values from 0 to 0 |
+| ready_failures | at most 0 | 0 | 0 | 0 | 0 | +0 | met: 0 (at most 0) at tt; 4 values from 0 to 0 |
+| ready_failures_ss_hot | at most 0 |  | 0 |  |  | +0 | met: 0 (at most 0) at ss_hot |
+| th_pedestal_diff | at most 3 mV | 1.92 |  | 2.172 |  | +0.8275 | met: 2.1725 mV (at most 3) at ss_cold; 2 values from 1.9196 to 2.1725 |
+| th_pedestal_cm | at most 10 mV | 3.715 |  | 3.14 |  | +6.285 | met: 3.7154 mV (at most 10) at tt; 2 values from 3.1402 to 3.7154 |
 | cm_shift_c15 | at most 20 mV at vcm [0.58, 0.62] (stretch) | 2 values, 2.4 to 13.6 |  | 2 values, 5.6 to 8.8 |  | +6.4 | stretch, gates nothing |
 | cm_shift_c1 | at most 20 mV at vcm [0.58, 0.62] (stretch) | 2 values, 4 to 7.2 |  | 2 values, 5.6 to 8.8 |  | +11.2 | stretch, gates nothing |
-| kick_flash_search | at most 5 mV | 32.88 | 35.5 |  |  | -30.5 | missed: 35.5 mV (at most 5) at ss_hot; 2 values from 32.875 to 35.5, 2 outside |
-| meta_trip_error | at most 10 mV | 12.46 | 24.15 | 19.44 | 13.38 | -14.15 | missed: 24.149 mV (at most 10) at ss_hot; 4 values from 12.465 to 24.149, 4 outside |
+| kick_flash_search | at most 5 mV | 31.88 | 34.12 |  |  | -29.12 | missed: 34.125 mV (at most 5) at ss_hot; 2 values from 31.875 to 34.125, 2 outside |
+| meta_trip_error | at most 10 mV | 10.96 | 14.04 | 14.17 | 12.96 | -4.167 | missed: 14.167 mV (at most 10) at ss_cold; 4 values from 10.957 to 14.167, 4 outside |
 | model_search_ss_hot | at most 3.95 ns |  |  |  |  |  | missed: 1 of 1 runs gave no value: at ss_hot, no line 'search_mean_ns = number' was printed (only: enob, flash_fraction, dnl_max_lsb, lost_samples, cpu_s); see build/signoff/forswap/spec/model/ss_hot/command.log |
 
 ## Planted faults
@@ -63,22 +66,22 @@ Each fault is a patch applied to a copy of the design; it must make its row fail
 |---|---|
 | ctrl_parity_unreset | pass: caught by spec:logic_reset: 339 (at most 0) at tt |
 | ctrl_deadline_walk | pass: caught by spec:logic_bench: 18 (at most 0) at tt |
-| th_gate_not_bootstrapped | pass: caught by spec:th_pedestal_diff: 128.635 mV (at most 3) at ss_cold; 2 values from 7.9473 to 128.63, 2 outside |
+| th_gate_not_bootstrapped | pass: caught by spec:th_pedestal_diff: 190.483 mV (at most 3) at ss_cold; 2 values from 27.907 to 190.48, 2 outside |
 | cmp_tail_weak | fail: spec:model_search_ss_hot fails without the fault too, so it can catch nothing: list forswap:faults:cmp_tail_weak as pending until it passes |
-| ready_gate_unbuffered | fail: spec:ready_failures fails without the fault too, so it can catch nothing: list forswap:faults:ready_gate_unbuffered as pending until it passes |
+| ready_gate_unbuffered | pass: caught by spec:ready_failures_ss_hot: 342 (at most 0) at ss_hot |
 
 ## Whole converter
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
 | missing codes on the ramp | 0 | 0 | 0 | 0 | adc_ramp |
-| largest code error on the ramp (LSB) | 1 | 1 | 1 | 0 | adc_ramp |
+| largest code error on the ramp (LSB) | 1 | 0 | 1 | 0 | adc_ramp |
 | lost samples on the ramp | 0 | 0 | 0 | 0 | adc_ramp |
-| flash fraction on the ramp | 0.51 | 0.94 | 0.94 | 0.00 | adc_ramp |
+| flash fraction on the ramp | 0.51 | 0.97 | 0.94 | 0.00 | adc_ramp |
 | bad cycles within 1 mV of the thresholds | no value | no value | no value | no value | adc_meta |
-| of those, flash cycles | 0 | 0 | 1 | 0 | adc_meta |
-| flash fraction near the thresholds | 0.50 | 1.00 | 1.00 | 0.00 | adc_meta |
-| cycles from EN to the first good code | 8 | 8 | 7 | 7 | adc_wake |
+| of those, flash cycles | 0 | 0 | 0 | 0 | adc_meta |
+| flash fraction near the thresholds | 0.53 | 1.00 | 1.00 | 0.00 | adc_meta |
+| cycles from EN to the first good code | 8 | 7 | 7 | 7 | adc_wake |
 
 ## Power
 
@@ -86,15 +89,15 @@ Power counts the ladder current at VDD, as if the reference ran from VDD. The co
 
 | figure | value | bench, corner |
 |---|---|---|
-| power at 250 MS/s, near-Nyquist sine (mW) | 3.949 | adc_power, tt |
-| of which from VDD (mW) | 3.906 | adc_power, tt |
+| power at 250 MS/s, near-Nyquist sine (mW) | 4.058 | adc_power, tt |
+| of which from VDD (mW) | 4.015 | adc_power, tt |
 | of which the ladder (mW) | 0.043 | adc_power, tt |
 | flash fraction, 250 MS/s sine | 0.529 | adc_power, tt |
 | largest code error, 250 MS/s sine (LSB) | 4 | adc_power, tt |
-| power at 250 MS/s in the scaling bench (mW) | 3.949 | adc_scaling, tt |
-| power at 100 MS/s (mW) | 0.852 | adc_scaling, tt |
-| power at 100 MS/s against 250 MS/s (%) | 21.6 | adc_scaling, tt |
-| power-down supply current (uA) | 0.217 | adc_pd, tt |
+| power at 250 MS/s in the scaling bench (mW) | 4.058 | adc_scaling, tt |
+| power at 100 MS/s (mW) | 0.893 | adc_scaling, tt |
+| power at 100 MS/s against 250 MS/s (%) | 22 | adc_scaling, tt |
+| power-down supply current (uA) | 0.221 | adc_pd, tt |
 | lost samples at 320 MS/s | 18 | adc_320, ss_hot |
 | flash fraction at 320 MS/s | 0.48 | adc_320, ss_hot |
 | largest code error at 320 MS/s (LSB) | 14 | adc_320, ss_hot |
@@ -128,8 +131,6 @@ adc_power's sine at each clock rate (written by tools/sweep.py from the adc_powe
 
 ![power and flash fraction against clock rate](sweep.png)
 
-ready_bench failed once at ss_cold in this run on its sweep's coverage (a DONE after a rising edge); the sweep was widened afterwards and passes at every corner (runs rb5_*).
-
 ## Comparator
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
@@ -141,7 +142,7 @@ ready_bench failed once at ss_cold in this run on its sweep's coverage (a DONE a
 | offset sigma, comparator 1, channel B (mV) | 5.08 (30) | 5.63 (30) | 4.78 (30) | 4.59 (30) | cmp_offset, samples in brackets |
 | offset sigma, comparator 8, channel B (mV) | 3.37 (30) | 5.20 (30) | 3.33 (30) | 2.93 (30) | cmp_offset, samples in brackets |
 | decision time at 5 mV (ns) | 0.626 | 0.993 | not run | not run | cmp_tdec |
-| flash against search threshold (mV) | 32.9 | 35.5 | not run | not run | cmp_kick |
+| flash against search threshold (mV) | 31.9 | 34.1 | not run | not run | cmp_kick |
 
 Each offset sigma is that of one draw of the samples in brackets. A sigma of 30 samples is known to about +-13% (one standard error), so one above about 5.3 mV does not establish a margin against the 6 mV limit.
 
@@ -149,9 +150,9 @@ Each offset sigma is that of one draw of the samples in brackets. A sigma of 30 
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
-| signal-dependent differential pedestal (mV) | 1.37 | not run | 1.68 | not run | th_pedestal |
-| common-mode pedestal (mV) | 4.19 | not run | 3.26 | not run | th_pedestal |
-| switch resistance (ohm) | 30.8 | not run | 40 | not run | th_pedestal |
+| signal-dependent differential pedestal (mV) | 1.92 | not run | 2.17 | not run | th_pedestal |
+| common-mode pedestal (mV) | 3.72 | not run | 3.14 | not run | th_pedestal |
+| switch resistance (ohm) | 17.9 | not run | 29.3 | not run | th_pedestal |
 
 ## Real-number model
 
@@ -159,21 +160,21 @@ ENOB and DNL come from the model (doc/model.md) with its parameters from block b
 
 | run | ENOB (bit) | DNL, largest (LSB) | flash fraction |
 |---|---|---|---|
-| ss_hot | 3.652 | 0.106 | 0.984 |
-| ss_hot_sample_1 | 3.607 | 0.183 | 0.985 |
-| ss_hot_sample_10 | 3.637 | 0.267 | 0.977 |
-| ss_hot_sample_2 | 3.589 | 0.146 | 0.978 |
-| ss_hot_sample_3 | 3.656 | 0.161 | 0.989 |
-| ss_hot_sample_4 | 3.680 | 0.257 | 0.991 |
-| ss_hot_sample_5 | 3.642 | 0.259 | 0.977 |
-| ss_hot_sample_6 | 3.639 | 0.321 | 0.989 |
-| ss_hot_sample_7 | 3.574 | 0.132 | 0.971 |
-| ss_hot_sample_8 | 3.657 | 0.239 | 0.983 |
-| ss_hot_sample_9 | 3.628 | 0.171 | 0.977 |
+| ss_hot | 3.665 | 0.136 | 0.985 |
+| ss_hot_sample_1 | 3.626 | 0.118 | 0.981 |
+| ss_hot_sample_10 | 3.613 | 0.262 | 0.987 |
+| ss_hot_sample_2 | 3.599 | 0.141 | 0.976 |
+| ss_hot_sample_3 | 3.640 | 0.197 | 0.987 |
+| ss_hot_sample_4 | 3.662 | 0.240 | 0.980 |
+| ss_hot_sample_5 | 3.606 | 0.227 | 0.979 |
+| ss_hot_sample_6 | 3.639 | 0.306 | 0.982 |
+| ss_hot_sample_7 | 3.612 | 0.135 | 0.981 |
+| ss_hot_sample_8 | 3.610 | 0.219 | 0.977 |
+| ss_hot_sample_9 | 3.626 | 0.153 | 0.988 |
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
-| search time, model against transistors (%) | 4.71 | no value | no value | 5.52 | model_agree |
+| search time, model against transistors (%) | 4.33 | no value | no value | 5.54 | model_agree |
 
 ## Controller
 
@@ -193,7 +194,7 @@ forswap_ctrl through the kit's stock OpenROAD flow (doc/flow.md), timed at the k
 
 The drawn array (ladder, fifteen comparators and two dummy units) measures 83875 um2, from the forswap_array configuration's run. The rest of the macro is not drawn.
 
-A lower bound for the macro: the array, the four 45 x 45 um hold capacitors (8100 um2) and the controller's cells (15243 um2) come to 0.107 mm2, before the track-and-hold's switches, the ready logic, the banks, the controller's placement density and the top-level wiring.
+A lower bound for the macro: the array, the four 63 x 63 um hold capacitors (15876 um2) and the controller's cells (15243 um2) come to 0.115 mm2, before the track-and-hold's switches, the ready logic, the banks, the controller's placement density and the top-level wiring.
 
 ## Plots
 

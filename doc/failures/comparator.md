@@ -324,6 +324,13 @@ and ff_cold and kept every threshold of cmp_offset without mismatch within one
 the fire line, its second drives the held-input dummies (10u PMOS, 1u NMOS)
 and a third the tap dummies (2u, 1u), and the weak dummy's fire-line quarter
 is 6u at the outer comparators, which the drawn 4u fingers cannot split.
+Its dummies by position group, each at the group's input length:
+
+| group | on HxP, driven | on RP, tap node | on HxN, driven | on RN, tap node | on HxN, fire line |
+|---|---|---|---|---|---|
+| 1 to 4, 12 to 15 | 8u, 2 fingers | 8u, 2 fingers | 18u, 4 fingers | 24u, 4 fingers | 6u, 1 finger |
+| 5 to 7, 9 to 11 | 8u, 2 fingers | 8u, 2 fingers | 12u, 4 fingers | 16u, 4 fingers | 4u, 1 finger |
+| 8 | 16u, 4 fingers | 16u, 4 fingers | 12u, 4 fingers | 16u, 4 fingers | 4u, 1 finger |
 The 6 pF hold capacitors of the track-and-hold moved the bench's shift only
 from 32.9 to 31.9 mV at tt and from 35.5 to 34.1 mV at ss_hot on the extracted
 array (CI run of d415a9a with 3 pF, runs kick7_C with 6 pF), while the
