@@ -283,8 +283,8 @@ metastable its NAND read 0.04 to 0.12 V over the corners against 0.02 to
 0.06 V with 1u (operating points of the schematic unit with its latch nodes
 tied, scratch decks). It was left out on the sine. The 7 LSB conversion is a
 mode race in the ready logic that the faster loop reached (Ready logic
-failures, "Mode latch resolved after GO"), and the 8 lost samples with 3 pF
-are the flash kick at the peaks. The drawn layout also changes the
+failures, "Mode latch resolved after GO"). The 8 lost samples with 3 pF,
+at most 2 LSB off, were not traced. The drawn layout also changes the
 extracted device numbering and so the mismatch draws: comparator 1A read a
 sigma of 6.07 mV at ss_hot in that draw (run off5_ss_hot) against 5.59 mV in
 the draw of the unchanged unit (run off0m_ss_hot), with the same input stage.
