@@ -213,17 +213,30 @@ def controller_lines(spec):
     return lines + [""]
 
 
-def area_lines(array_area, spec):
+HOLD_CAPACITOR = re.compile(r"name=CH[AB][PN] model=cap_cmim w=([0-9.eE+-]+) l=([0-9.eE+-]+) m=(\d+)")
+
+
+def hold_capacitors(schematic):
+    """Sides in um of the four hold capacitors, as drawn in the track-and-hold's schematic."""
+    sizes = [(float(w) * 1e6, float(l) * 1e6, int(m))
+             for w, l, m in HOLD_CAPACITOR.findall(pathlib.Path(schematic).read_text())]
+    if len(sizes) != 4 or len(set(sizes)) != 1 or sizes[0][2] != 1:
+        raise SystemExit(f"{schematic}: expected four equal single hold capacitors, found {sizes}")
+    return sizes[0][:2]
+
+
+def area_lines(array_area, spec, schematic):
     flow = next(iter(runs(spec, "ctrl_flow").values()), {})
     controller = flow.get("area_um2")
     lines = ["## Area", "",
              f"The drawn array (ladder, fifteen comparators and two dummy units) measures {array_area:.0f} um2, "
              "from the forswap_array configuration's run. The rest of the macro is not drawn."]
     if controller is not None:
-        hold = 4 * 63 * 63
+        width, length = hold_capacitors(schematic)
+        hold = 4 * width * length
         estimate = array_area + hold + controller
-        lines += ["", f"A lower bound for the macro: the array, the four 63 x 63 um hold capacitors "
-                  f"({hold} um2) and the controller's cells ({controller:.0f} um2) come to "
+        lines += ["", f"A lower bound for the macro: the array, the four {width:g} x {length:g} um hold capacitors "
+                  f"({hold:.0f} um2) and the controller's cells ({controller:.0f} um2) come to "
                   f"{estimate / 1e6:.3f} mm2, before the track-and-hold's switches, the ready logic, the "
                   "banks, the controller's placement density and the top-level wiring."]
     return lines + [""]
@@ -285,6 +298,7 @@ def main():
     parser.add_argument("--note", default="", help="a sentence on what the run did not give")
     parser.add_argument("--config", default="signoff/forswap.toml")
     parser.add_argument("--sweep", default="doc/sweep.csv")
+    parser.add_argument("--hold-schematic", default="xschem/forswap_th.sch")
     parser.add_argument("--array-report", default="build/signoff/forswap_array/report.json",
                         help="the drawn array's sign-off report, for its area")
     args = parser.parse_args()
@@ -377,7 +391,7 @@ def main():
         lines.append(corner_row(table, label, "th_pedestal", name))
     array = json.loads(pathlib.Path(args.array_report).read_text())
     area = array["figures"]["forswap_array.area_um2"]
-    lines += [""] + model_lines(spec) + controller_lines(spec) + area_lines(area, spec)
+    lines += [""] + model_lines(spec) + controller_lines(spec) + area_lines(area, spec, args.hold_schematic)
 
     if transfer_plot(spec, out / "ramp_tt.png"):
         lines += ["## Plots", "", "![ramp at tt](ramp_tt.png)", ""]
