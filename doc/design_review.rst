@@ -429,8 +429,8 @@ limit is at risk or a figure is wrong) or minor.
      - The decision-time row read comparator 15, channel A only;
        comparator 8, channel B takes 1.217 ns at ss_hot through its own gate.
      - major
-     - Not made: three NAND variants failed on thresholds, speed or the
-       sine at ss_cold.
+     - Not made: three NAND variants failed on thresholds, offset, speed
+       or the sine at ss_cold.
      - cmp_tdec_all at ss_hot (runs tall0_ss_hot to tall4_ss_hot).
    * - E3
      - At ss_cold a full-scale near-Nyquist sine reads 2 LSB off near
@@ -446,6 +446,14 @@ limit is at risk or a figure is wrong) or minor.
      - The EN port row says to hold EN low until VDD is in range; the
        sigma tables give their precision.
      - README and datasheet text.
+   * - E5
+     - The mode latch BFLI stayed open until GO, three stages after the GO
+       latch, so a mode sample that decided late reached a flash already
+       fired and read code 7 for 0 at ss_cold.
+     - blocker
+     - BFLI closes once a start is pending on an idle array; 1 of 23
+       late-sample cases still fails (7 before).
+     - ready_mode at ss_cold; ready_bench at every corner.
 
 Results of the covering runs
 ----------------------------

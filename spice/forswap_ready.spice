@@ -50,7 +50,14 @@ xpold PENDOLD_N PEND CKN VDD VSS sg13g2_nand2_1
 xbusy BUSY IDLE PENDOLD_N VDD VSS sg13g2_nand2_1
 xbfopen BFOPEN CK PEND VDD VSS sg13g2_nor2_1
 xbf BF BUSY BFOPEN EN VDD VSS sg13g2_dlhrq_1
-xbfl BFLI BF GO EN VDD VSS sg13g2_dllrq_1
+* BFLI closes once a start is pending on an idle array, just before GOA
+* rises, and stays closed until GO has fallen. An array going idle at the
+* edge can leave BF resolving late, and with BFLI held open until GO a late
+* BF reached the enables after the flash had fired. The hold is made from
+* IDLE and PEND rather than from the set terms, which are on the start
+* path. A BF that resolves just before the hold still reaches BFL after GO.
+xmodehold MODEHOLD IDLE PEND GO VDD VSS sg13g2_a21o_1
+xbfl BFLI BF MODEHOLD EN VDD VSS sg13g2_dllrq_1
 * buf_4: fourteen enables, the search end and both banks
 xbflb BFL BFLI VDD VSS sg13g2_buf_4
 xbfln BFL_N BFLI VDD VSS sg13g2_inv_1

@@ -46,6 +46,15 @@ def runs(spec, bench):
     return {run.name: figures(run) for run in sorted(folder.iterdir()) if run.is_dir()}
 
 
+def slowest_unit(spec, corner):
+    """The comparator and channel that cmp_tdec_all names as slowest, or None."""
+    log = spec / "cmp_tdec_all" / corner / "command.log"
+    if not log.exists():
+        return None
+    found = re.search(r"^slowest: comparator (\d+) channel ([AB])$", log.read_text(), re.M)
+    return f"{found.group(1)}{found.group(2)}" if found else None
+
+
 def value(table, bench, run, name, fmt="{:.3g}"):
     if run not in table.get(bench, {}):
         return "not run"
@@ -306,7 +315,7 @@ def main():
     folder = spec.parent
     out = pathlib.Path(args.out)
     benches = ["adc_ramp", "adc_meta", "adc_power", "adc_wake", "adc_pd", "adc_scaling", "adc_320",
-               "cmp_offset", "cmp_tdec", "cmp_kick", "th_pedestal"]
+               "cmp_offset", "cmp_tdec", "cmp_tdec_all", "cmp_kick", "th_pedestal"]
     table = {b: runs(spec, b) for b in benches}
     run_name = f"`signoff run signoff/forswap.toml` at commit {args.commit}" + (f" ({args.run})" if args.run else "")
 
@@ -378,7 +387,12 @@ def main():
             sigma, count = offset_sigma(table, corner, name)
             cells.append(sigma if count == 0 else f"{sigma} ({count})")
         lines.append(f"| {label} | " + " | ".join(cells) + " | cmp_offset, samples in brackets |")
-    lines.append(corner_row(table, "decision time at 5 mV (ns)", "cmp_tdec", "tdec_ns"))
+    lines.append(corner_row(table, "decision time at 5 mV, comparator 15, channel A, the bench's gate (ns)",
+                            "cmp_tdec", "tdec_ns"))
+    slowest = slowest_unit(spec, "ss_hot")
+    lines.append(corner_row(table, "decision time at 5 mV, slowest comparator and channel, its own gate (ns)",
+                            "cmp_tdec_all", "tdec_ns", fmt="{:.4f}",
+                            where=f"cmp_tdec_all, slowest {slowest} at ss_hot" if slowest else "cmp_tdec_all"))
     lines.append(corner_row(table, "flash against search threshold (mV)", "cmp_kick", "kick_shift_mv"))
     lines += ["", "Each offset sigma is that of one draw of the samples in brackets. A sigma of 30 samples is "
               "known to about +-13% (one standard error), so one above about 5.3 mV does not establish a "

@@ -1,0 +1,123 @@
+Forswap mode sample taken as the array goes idle at the edge
+
+* Conversion 0 is a channel B search for +375 mV (comparators 8, 12, 14 and
+* 15). It ends when DP15 rises at tend, and DP15 falls tstay later, after
+* the rest of the search has reset, so the array goes idle a fixed time
+* after tend. Conversion 1 starts on channel A at edge 1 for -375 mV and
+* takes its mode from BF as the array goes idle. tend is tbase plus shift
+* ps. A bisection finds the shift at which BF turns from idle (a search) to
+* busy (a flash), and the cases below it on the search side leave BF
+* deciding later and later after edge 1. Every case writes its waves to
+* caseN.txt for forswap.mode.
+.param tclk=5n ten=0.5n tfirst=1.5n tdfast=0.1 treset=0.1 lags=0 lagf=0
+.param tbase=4.5n shift=0 tstay=1.2n
+.param tend={tbase+shift*1p}
+.csparam vdd={vdd}
+.csparam tread={tfirst+tclk+2.2n}
+.func st(x, w) = 0.5*(1+tanh(x/w))
+
+* SUPPLY, CLOCK AND ENABLE
+Vdd VDD 0 {vdd}
+Vck ck_src 0 PULSE(0 {vdd} {tfirst-25p} 50p 50p {0.5*tclk-50p} {tclk})
+Rck ck_src CK 50
+Cck CK 0 20f
+Ven en_src 0 PWL(0 0 {ten} 0 {ten+50p} {vdd})
+Ren en_src EN 200
+Cen EN 0 10f
+
+* HELD INPUTS AND THE END OF CONVERSION 0
+Vtaba TABA 0 0
+Vtabb TABB 0 100
+Vvha VHA 0 -0.375
+Vvhb VHB 0 0.375
+Vend END15 0 PWL(0 0 {tend} 0 {tend+30p} {vdd} {tend+tstay} {vdd} {tend+tstay+30p} 0)
+
+* COMPARATOR STAND-IN, READY LOGIC, BANKS AND LOADS
+.include $ROOT/benches/ready_fixture.spi
+
+xc1 CKA1 CKB1 DP1 DN1 VHA VHB TABA TABB BFL standin thr=-0.35 leaf=1
+xc2 CKA2 CKB2 DP2 DN2 VHA VHB TABA TABB BFL standin thr=-0.30
+xc3 CKA3 CKB3 DP3 DN3 VHA VHB TABA TABB BFL standin thr=-0.25 leaf=1
+xc4 CKA4 CKB4 DP4 DN4 VHA VHB TABA TABB BFL standin thr=-0.20
+xc5 CKA5 CKB5 DP5 DN5 VHA VHB TABA TABB BFL standin thr=-0.15 leaf=1
+xc6 CKA6 CKB6 DP6 DN6 VHA VHB TABA TABB BFL standin thr=-0.10
+xc7 CKA7 CKB7 DP7 DN7 VHA VHB TABA TABB BFL standin thr=-0.05 leaf=1
+xc8 CKA8 CKB8 DP8 DN8 VHA VHB TABA TABB BFL standin thr=0
+xc9 CKA9 CKB9 DP9 DN9 VHA VHB TABA TABB BFL standin thr=0.05 leaf=1
+xc10 CKA10 CKB10 DP10 DN10 VHA VHB TABA TABB BFL standin thr=0.10
+xc11 CKA11 CKB11 DP11 DN11 VHA VHB TABA TABB BFL standin thr=0.15 leaf=1
+xc12 CKA12 CKB12 DP12 DN12 VHA VHB TABA TABB BFL standin thr=0.20
+xc13 CKA13 CKB13 DP13 DN13 VHA VHB TABA TABB BFL standin thr=0.25 leaf=1
+xc14 CKA14 CKB14 DP14 DN14 VHA VHB TABA TABB BFL standin thr=0.30
+xc15 CKA15 CKB15 DP15S DN15 VHA VHB TABA TABB BFL standin thr=0.35 leaf=1
+Bdp15 DP15 0 V = max(v(DP15S), v(END15))
+
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let half = vdd/2
+set n = 0
+let count = 0
+
+* BISECTION
+* Shifts in ps from tbase. The two ends must give a search and a flash,
+* which forswap.mode checks from their waves. BF is read before CK falls
+* and the latch reopens.
+set lo = 0
+set hi = 500
+let step = 0
+while step < 13
+  if step = 0
+    set shiftv = "$lo"
+  else
+    if step = 1
+      set shiftv = "$hi"
+    else
+      let mid = ($lo + $hi)/2
+      set shiftv = "$&mid"
+    end
+  end
+  alterparam shift = $shiftv
+  reset
+  tran 10p 9.8n 0 20p
+  meas tran bfread find v(xrdy.bf) at=$&tread
+  echo "case $n shift $shiftv ps BF $&bfread"
+  wrdata case{$n}.txt v(CK) v(xrdy.bf) v(BFL) v(xrdy.idle) v(xrdy.goa) v(MA) v(xrdy.search_n) v(xrdy.flash_n) v(DP8) v(DN8) v(CKA1) v(CKA2) v(CKA3) v(CKA4) v(CKA5) v(CKA6) v(CKA7) v(CKA8) v(CKA9) v(CKA10) v(CKA11) v(CKA12) v(CKA13) v(CKA14) v(CKA15)
+  if step > 1
+    if bfread > half
+      set hi = "$shiftv"
+    else
+      set lo = "$shiftv"
+    end
+  end
+  setplot const
+  destroy all
+  let step = step + 1
+  let count = count + 1
+  set n = "$&count"
+end
+
+* SCAN
+* Below the search side of the bisection, a factor of sqrt(2) apart from
+* 0.5 to 11 ps, BF decides about 60 ps later from one case to the next at
+* the slow corners.
+let k = 0
+while k < 10
+  let below = $lo - 0.5*exp(0.5*k*ln(2))
+  set shiftv = "$&below"
+  alterparam shift = $shiftv
+  reset
+  tran 10p 9.8n 0 20p
+  echo "case $n shift $shiftv ps"
+  wrdata case{$n}.txt v(CK) v(xrdy.bf) v(BFL) v(xrdy.idle) v(xrdy.goa) v(MA) v(xrdy.search_n) v(xrdy.flash_n) v(DP8) v(DN8) v(CKA1) v(CKA2) v(CKA3) v(CKA4) v(CKA5) v(CKA6) v(CKA7) v(CKA8) v(CKA9) v(CKA10) v(CKA11) v(CKA12) v(CKA13) v(CKA14) v(CKA15)
+  setplot const
+  destroy all
+  let k = k + 1
+  let count = count + 1
+  set n = "$&count"
+end
+echo "cases written: $n"
+.endc
+.end

@@ -57,6 +57,7 @@ loop's segments.
 | comparator reset (ns), energy of a firing (pJ) | 0.35 at ss_hot, 0.3 at tt | 0.996 pJ | 0.398 ns | | | bdf1 | missed |
 | flash against search threshold, comparator 15 (mV) | 5 | +31.9 | +34.1 | | | kick7_tt, kick7_ss_hot | missed |
 | forswap_ready alone, failed checks | 0 | 0 | 0 | 0 | 0 | bdf1 | met |
+| forswap_ready alone, the array going idle as the mode is sampled, failed cases of 23 | 0 | | | 1 | | rmode_ss_cold | missed |
 | supply power at 250 MS/s (mW) | 2.2 | 4.058 | | | | bdf1 | missed |
 | largest code error, 250 MS/s sine (LSB) | 1 | 4 | | | | bdf1 | missed (1 with the previous unit) |
 | largest code error, full-scale 250 MS/s sine from the 20th cycle after EN (LSB) | 1 | 1 | 1 | 1 | 1 | sine7_tt, sineb1_ss_hot, sineb1_ss_cold, sine7_ff_cold | met |

@@ -256,7 +256,8 @@ threshold error of the runs at 0.58 and 0.62 V.
 | threshold error, 8 B (mV) | -2.4 | 0.8 | -0.8 | -2.4 | -10 to 10 | unit_offset_C |
 | common-mode shift, 15 (mV) | 13.6 | 7.2 | 8.8 | 13.6 | 20 at tt and ss_cold | unit_offset_C |
 | common-mode shift, 1 (mV) | 7.2 | 10.4 | 8.8 | 5.6 | 20 at tt and ss_cold | unit_offset_C |
-| tdec_ns | 0.626 | 0.993 | 0.996 | 0.417 | 1.2 at ss_hot | unit_tdec_C |
+| tdec_ns, comparator 15 A, the bench's gate | 0.626 | 0.993 | 0.996 | 0.417 | 1.2 at ss_hot | unit_tdec_C |
+| tdec_ns, slowest unit and channel (8 B), its own gate and buf_16 | not run | 1.2168 | not run | not run | 1.2 at ss_hot | tall0_ss_hot |
 | tstep14_ns | 0.747 | 1.165 | 1.143 | 0.502 | 0.45 at tt, 0.7 at ss_hot | unit_tdec_C |
 | treset_ns | 0.242 | 0.398 | 0.372 | 0.156 | 0.35 at ss_hot | unit_tdec_C |
 | energy_pj | 0.996 | 0.813 | 0.755 | 1.193 | 0.3 at tt | unit_tdec_C |
@@ -264,8 +265,13 @@ threshold error of the runs at 0.58 and 0.62 V.
 | kick_cm_mv | 3.6 | 17.4 | not run | not run | | kick7_C |
 
 Every offset sigma is within its 6 mV limit at every corner, the largest being
-comparator 1 at ss_hot (5.59 and 5.63 mV on channels A and B). The decision
-time at ss_hot (0.993 ns) meets its 1.2 ns limit. Without mismatch every
+comparator 1 at ss_hot (5.59 and 5.63 mV on channels A and B). Comparator 15 on
+channel A decides at 5 mV in 0.993 ns at ss_hot through the bench's firing
+gate, but the slowest unit and channel, comparator 8 on channel B fired
+through its own gate and buf_16, takes 1.2168 ns (run tall0_ss_hot, every
+unit on both channels cut out of the extracted array), past the 1.2 ns
+limit (Comparator failures, "Channel B of the middle units decides too
+slowly at ss_hot"). Without mismatch every
 threshold is within 10 mV except channel B of comparator 1 at tt (-10.4 mV)
 and ff_cold (-12.0 mV), so cmp_systematic_1b misses at those two corners. The
 search step misses at tt and ss_hot, the reset at ss_hot and the energy at tt,

@@ -141,7 +141,8 @@ adc_power's sine at each clock rate (written by tools/sweep.py from the adc_powe
 | offset sigma, comparator 15, channel B (mV) | 4.18 (30) | 4.76 (30) | 4.30 (30) | 3.83 (30) | cmp_offset, samples in brackets |
 | offset sigma, comparator 1, channel B (mV) | 5.08 (30) | 5.63 (30) | 4.78 (30) | 4.59 (30) | cmp_offset, samples in brackets |
 | offset sigma, comparator 8, channel B (mV) | 3.37 (30) | 5.20 (30) | 3.33 (30) | 2.93 (30) | cmp_offset, samples in brackets |
-| decision time at 5 mV (ns) | 0.626 | 0.993 | not run | not run | cmp_tdec |
+| decision time at 5 mV, comparator 15, channel A, the bench's gate (ns) | 0.626 | 0.993 | not run | not run | cmp_tdec |
+| decision time at 5 mV, slowest comparator and channel, its own gate (ns) | not run | 1.2168 | not run | not run | cmp_tdec_all, slowest 8B at ss_hot |
 | flash against search threshold (mV) | 31.9 | 34.1 | not run | not run | cmp_kick |
 
 Each offset sigma is that of one draw of the samples in brackets. A sigma of 30 samples is known to about +-13% (one standard error), so one above about 5.3 mV does not establish a margin against the 6 mV limit.

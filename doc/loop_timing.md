@@ -168,7 +168,8 @@ The mode is sampled by BF, a latch that is transparent while CK is low and
 no start is pending, so it holds the sample of a rising edge until the start
 of that edge has its GO, even when that GO comes after the falling edge.
 BUSY is the array busy, or a start still pending while CK is low. BFLI takes
-BF while GO is low and holds it for the conversion, and its buffered copy
+BF until a start is pending on an idle array and holds it until the
+conversion's GO falls, and its buffered copy
 BFL enables the fourteen comparators after 8 in a flash and sets the bank's
 mode flag.
 
@@ -520,3 +521,45 @@ ss_hot").
 
 The hold capacitors leave the loop where it was, and t_BS + t_FL stays near
 12 ns against the DAFS condition's 8 ns.
+
+## Mode latch held from the pending start
+
+BFLI, the latch that holds a conversion's mode, now closes on an a21o of
+IDLE and PEND with GO instead of on GO alone (Ready logic failures, "Mode
+latch resolved after GO"). The change adds one cell and a load on IDLE and
+PEND, neither of which is on the path from CK to GO. ready_bench before and
+after it (runs rdy0_* on commit 9f39de1 and rdy_* on this change,
+schematic, stand-in comparators):
+
+| figure (ns) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| local CK to the first firing | 0.587 / 0.588 | 0.915 / 0.917 | 0.914 / 0.917 | 0.402 / 0.403 |
+| GO to a fire line | 0.278 / 0.278 | 0.436 / 0.436 | 0.445 / 0.445 | 0.185 / 0.185 |
+| DONE to idle | 0.936 / 0.944 | 1.405 / 1.412 | 1.419 / 1.431 | 0.674 / 0.680 |
+| idle to GO | 0.230 / 0.241 | 0.453 / 0.445 | 0.419 / 0.409 | 0.192 / 0.191 |
+| flash cycle, sum of the slowest segments | 1.922 / 1.940 | 2.962 / 2.971 | 2.969 / 2.971 | 1.411 / 1.408 |
+| failed checks | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+
+The loop of the whole converter, read as in the sections above from
+10-cycle runs of adc_power's sine on the extracted array (runs loop7_tt and
+loop7_ss_hot on commit 9f39de1, loopr_tt and loopr_ss_hot on this change).
+A range is over the conversions of the run of that kind. At tt the run has
+four searches and four flashes, and at ss_hot one search and seven flashes.
+
+| segment | budget tt / ss_hot | before, tt / ss_hot | after, tt / ss_hot |
+|---|---|---|---|
+| CLK pin to the first firing, search | 0.65 / 1.0 ns | 0.75 / 1.17 ns | 0.75 / 1.17 ns |
+| search step, fire line 8 to fire line 4 or 12 | 0.45 / 0.7 ns | 0.91 to 1.15 / 1.84 ns | 0.90 to 1.15 / 1.85 ns |
+| search, DONE to the array idle | 0.7 / 1.1 ns | 1.01 to 1.02 / 1.14 ns | 1.01 to 1.03 / 1.15 ns |
+| flash, GO to DONE | 0.8 / 1.3 ns | 1.13 to 1.30 / 1.77 to 2.57 ns | 1.13 to 1.33 / 1.78 to 2.30 ns |
+| flash, DONE to the array idle | | 1.04 to 1.05 / 1.33 to 1.69 ns | 1.04 to 1.06 / 1.56 to 1.70 ns |
+| t_BS, CLK pin to idle | 3.6 / 5.1 ns | 5.09 to 5.42 / 8.06 ns | 5.10 to 5.42 / 8.07 ns |
+| t_FL, flash GO to the next GO at ss_hot | 2.6 ns at ss_hot | 3.69 to 4.19 ns | 3.71 to 4.16 ns |
+
+At tt and in the search at ss_hot no segment moves by more than the 10 ps
+that ready_bench shows. The flash segments at ss_hot spread differently in
+the two runs: the shortest flash DONE to idle was 1.33 ns before and is
+1.56 ns after, and the longest flash GO to DONE 2.57 ns before and 2.30 ns
+after. Which conversions differ between the runs was not traced. The DAFS
+condition is missed as before: a search at tt is idle 1.27 to 1.36 T after
+its edge, and t_BS + t_FL at ss_hot is about 12 ns against 8 ns.

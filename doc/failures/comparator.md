@@ -273,21 +273,27 @@ from cmp_tdec, cmp_offset, cmp_kick and adc_sine at the corners named):
 |---|---|---|---|
 | each NMOS stack split in two 2u stacks with the gate order swapped | 1.2507 (8A) | the wiring of the doubled stacks slowed both channels | tall2_ss_hot |
 | channel B's node on the upper NMOS | 1.1829 (8A) | thresholds 15A and 1A moved to -10.4 and +10.4 mV at ss_cold (-8.8 and +8.8 before), past their limits, and 15A's 14 mV step grew by 9.5% | tall3_ss_hot, off3_ss_cold, tdec3_ss_hot |
-| NAND PMOS 1.5u instead of 1u | 1.1082 (8B) | every comparator row held, but adc_sine at ss_cold lost 8 samples with the 3 pF hold capacitors (4 before) and read one conversion 7 LSB off with the 6 pF ones | tall4_ss_hot, tdec5_C, off5_C, sine53_ss_cold, sine5_ss_cold |
+| NAND PMOS 1.5u instead of 1u | 1.1082 (8B) | comparator 1A's offset sigma read 6.07 mV at ss_hot in the redrawn mismatch samples, past its 6 mV limit, and adc_sine at ss_cold lost 8 samples with the 3 pF hold capacitors (4 before) and read one conversion 7 LSB off with the 6 pF ones | tall4_ss_hot, tdec5_C, off5_C, sine53_ss_cold, sine5_ss_cold |
 
 None landed. The third attempt decided faster on every unit and left every
-threshold without mismatch where it was at all four corners. Comparator 15A
+threshold without mismatch where it was at all four corners, but it did not
+hold every comparator row, which an earlier version of this note claimed:
+the offset sigma of comparator 1A missed its limit at ss_hot (below). Comparator 15A
 took the 14 mV step in 1.097 ns at ss_hot and 0.702 ns at tt (1.165 and
 0.747 before), reset in 0.402 ns and fired for 1.001 pJ. With a latch held
 metastable its NAND read 0.04 to 0.12 V over the corners against 0.02 to
 0.06 V with 1u (operating points of the schematic unit with its latch nodes
 tied, scratch decks). It was left out on the sine. The 7 LSB conversion is a
 mode race in the ready logic that the faster loop reached (Ready logic
-failures, "Mode latch resolved after GO"). The 8 lost samples with 3 pF,
+failures, "Mode latch resolved after GO"), since mended in the ready logic. The 8 lost samples with 3 pF,
 at most 2 LSB off, were not traced. The drawn layout also changes the
 extracted device numbering and so the mismatch draws: comparator 1A read a
 sigma of 6.07 mV at ss_hot in that draw (run off5_ss_hot) against 5.59 mV in
 the draw of the unchanged unit (run off0m_ss_hot), with the same input stage.
+That is past the 6 mV limit, so the attempt would have failed cmp_offset_sigma
+for comparator 1 at ss_hot even without the sine. A sigma of 30 samples is
+known to about 13%, so the two draws do not differ in the design, but the row
+is judged on the draw.
 
 ## Flash kick from the tails' turn-on (open)
 

@@ -307,7 +307,7 @@ own falling edge. Every segment agrees within 0.03 ns:
 No array in these runs went idle within 1 ns of a falling edge, so neither
 shows the glitch.
 
-## Mode latch resolved after GO (open)
+## Mode latch resolved after GO (partly mended)
 
 With the comparator's NAND PMOS widened to 1.5u (a variant that did not
 land, Comparator failures) and the 6 pF hold capacitors, adc_sine at
@@ -338,6 +338,46 @@ flag and decisions then disagreed. The landed design's sine runs did not
 reach this window (runs sineb1_ss_cold, sineb1_ss_hot, sine7_tt,
 sine7_ff_cold), but nothing in the design keeps the idle away from the edge.
 
-**Fix.** Not made. BFLI must close before BF can move, or GO must wait for a
-settled BF. ready_bench has no case with the array going idle within a few
-tenths of a nanosecond of the rising edge, which should show the race first.
+**Fix.** BFLI now closes on an a21o of IDLE and PEND with GO, which rises
+as soon as a start is pending on an idle array, about 0.12 ns before GOA at
+ss_cold, and holds until GO has fallen. A BF that decides after the hold
+no longer reaches the conversion, and BF has from its own closing to the
+hold to decide. The hold is taken from IDLE and PEND rather than from the set
+terms SETA_N and SETB_N: a first version on those terms (a nand3 of both
+set terms and GO_N) added a load to the nand3_1 of each set and made CK to
+GO 50 ps slower at ss_cold in every conversion (ready_bench, run
+rdyset_ss_cold against rdy0_ss_cold).
+
+**Bench.** ready_mode puts forswap_ready and both banks with the stand-in
+comparators of ready_bench through two conversions. The first, a channel B
+search, ends at a time that a bisection moves until the array goes idle just
+as BF closes at the next edge, and ten more cases below the bisection's
+search side, a factor of sqrt(2) apart from 0.5 to 11 ps, leave BF deciding
+from about 0.25 to 1.5 ns after that edge. A case fails if BFL changes after the first
+firing that it enabled, if a conversion that ends as a search drives a fire
+line other than 8 past 0.2 VDD before comparator 8 decides, if bank A keeps
+another mode than the conversion ended in, or if both done lines fall. At
+ss_cold (schematic, 23 cases each):
+
+| ready logic | failed cases | BF decisions of the failed cases | run |
+|---|---|---|---|
+| before, BFLI held by GO (commit 9f39de1 with the bench added) | 7 | 0.32 to 0.63 ns after the edge | rmode1_ss_cold |
+| after, BFLI held from a pending start on an idle array | 1 | 0.254 ns after the edge | rmode_ss_cold |
+
+Before the change, a BF that decided 0.50 to 0.63 ns after the edge turned a
+fired flash into a search: BFL fell 0.03 to 0.19 ns after the fourteen had
+fired and bank A kept the flash's mode. One that decided 0.32 to 0.45 ns
+after the edge let the fourteen fire lines of a search rise past 0.2 VDD
+before BFL fell. After the change every BF that decides later than 0.26 ns
+is shut out and the conversion stays a flash, but one that decides at
+0.254 ns still passes BFLI just as it closes, and BFL falls after GO, so the
+fourteen lines start to rise in what ends as a search.
+
+**Still open.** The mode reaches the enables through BFLI (0.39 ns from
+its gate to its output at ss_cold) and the buf_4 of BFL (0.2 ns), while GO
+follows the edge by only about 0.5 ns when the array is idle. A BF that
+decides within about 0.15 ns of its own closing therefore reaches BFL after
+the fire gates open, wherever BFLI closes. The plan has the fourteen wait
+for a resolved mode, so that a metastable sample has comparator 8's decision
+to resolve (Forswap architecture, Timing); the ready logic does not build
+that. The row ready_mode_changes stays in signoff/pending.
