@@ -28,7 +28,9 @@ only) with the schematics of the other blocks, with every analog block as
 transistors and the controller co-simulated. Rows marked bdf1 are from the
 run of `.ci/run` on a clean clone of commit bdf12f6 on this machine, with
 the comparator unit sized by position, the ready logic's two-input idle
-tree and the 6 pF hold capacitors; other rows name their own run. The offset rows
+tree and the 6 pF hold capacitors, and rows marked 3f22 from the same run
+on commit 3f22105, whose ready logic holds the mode from a pending start on
+an idle array; other rows name their own run. The offset rows
 and the model's searches simulate only the comparator units that fire, cut
 out of the extracted array with the ladder and every shared net
 (doc/comparator.md, Offset testbench). Every row not met is in
@@ -42,7 +44,7 @@ loop's segments.
 | largest code error on the ramp (LSB) | 1 | 1 | 0 | 1 | 0 | bdf1 | met |
 | lost samples on the ramp | 0 | 0 | 0 | 0 | 0 | bdf1 | met |
 | bad cycles within 1 mV of the thresholds | 0 | no figure | no figure | no figure | no figure | bdf1 | missed: bad_cycles is withheld while levels are held off their trip |
-| largest threshold error of the assembled converter (mV) | 10 | 10.96 | 14.04 | 14.17 | 12.96 | bdf1 | missed |
+| largest threshold error of the assembled converter (mV) | 10 | 10.93 | 14.89 | 13.56 | 13.05 | 3f22 | missed |
 | cycles from EN to the first good code | 20 | 8 | 7 | 7 | 7 | bdf1 | met |
 | comparator 15 offset sigma, channel A, 30 samples (mV) | 6 | 4.27 | 4.83 | 4.46 | 3.99 | bdf1 | met |
 | comparator 1 offset sigma, channel A (mV) | 6 | 4.72 | 5.59 | 5.10 | 4.32 | bdf1 | met |
@@ -57,13 +59,13 @@ loop's segments.
 | comparator reset (ns), energy of a firing (pJ) | 0.35 at ss_hot, 0.3 at tt | 0.996 pJ | 0.398 ns | | | bdf1 | missed |
 | flash against search threshold, comparator 15 (mV) | 5 | +31.9 | +34.1 | | | kick7_tt, kick7_ss_hot | missed |
 | forswap_ready alone, failed checks | 0 | 0 | 0 | 0 | 0 | bdf1 | met |
-| forswap_ready alone, the array going idle as the mode is sampled, failed cases of 23 | 0 | | | 1 | | rmode_ss_cold | missed |
-| supply power at 250 MS/s (mW) | 2.2 | 4.058 | | | | bdf1 | missed |
+| forswap_ready alone, the array going idle as the mode is sampled, failed cases of 23 | 0 | | | 1 | | 3f22 | missed |
+| supply power at 250 MS/s (mW) | 2.2 | 4.068 | | | | 3f22 | missed |
 | largest code error, 250 MS/s sine (LSB) | 1 | 4 | | | | bdf1 | missed (1 with the previous unit) |
 | largest code error, full-scale 250 MS/s sine from the 20th cycle after EN (LSB) | 1 | 1 | 1 | 1 | 1 | sine7_tt, sineb1_ss_hot, sineb1_ss_cold, sine7_ff_cold | met |
 | lost samples on the same sine | 0 | 0 | 0 | 0 | 0 | same runs | met |
 | power-down current (uA) | 2 | 0.221 | | | | bdf1 | met |
-| ENOB, model, 10 samples (bit) | 3.6 | | 3.599 to 3.662 | | | bdf1 | missed by 1 of 10 samples |
+| ENOB, model, 10 samples (bit) | 3.6 | | 3.612 to 3.666 | | | 3f22 | met by 0.012 bit (3.599 to 3.662 in bdf1; the cause of the shift was not traced) |
 | model against transistors, mean search (%) | 15 | 4.33 | no figure | no figure | 5.54 | bdf1 | missed at the slow corners: no search paired |
 | controller bench failures, outputs unknown after reset | 0 | 0, 0 | | | | bdf1 | met |
 | controller route violations | 0 | 0 | | | | bdf1 | met |
@@ -178,10 +180,12 @@ run misses a row:
 
 The whole sign-off run, every configuration at every corner, is
 `bash .ci/run`, which also installs what the project uses. On a clean clone
-of commit bdf12f6 with an empty HOME, alone on this machine's 8 cores, it
-took 53 minutes: 2850 s for the converter's spec phase and 348 s for its
-fault phase, with 355 minutes of CPU. The landing run of commit 9b5bbf4 took
-64 minutes. Earlier runs took 105 minutes (commit c14dccb) and 119 minutes
+of commit 3f22105 with an empty HOME, alone on this machine's 8 cores, it
+took 68.5 minutes: 3703 s for the converter's spec phase and 395 s for its
+fault phase, with 410 minutes of CPU. ready_mode, new in that commit, ran
+its 23 cases in one ngspice process for 20 minutes, started 42 minutes into
+the run and finished last. The run of commit bdf12f6 took 53 minutes and the
+landing run of commit 9b5bbf4 64 minutes. Earlier runs took 105 minutes (commit c14dccb) and 119 minutes
 (commit d415a9a), before every whole-converter deck ran at trtol 7 and the
 bank-gate fault reran ready_bench at ss_hot only. The specification aims CI
 at 30 minutes, and its time stands on the pending list.

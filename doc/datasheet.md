@@ -1,6 +1,6 @@
 # Forswap datasheet
 
-Every figure below is from the drawn array's extracted netlist (capacitance only) with the schematics of the other blocks, whose wires carry estimated loads, made by `signoff run signoff/forswap.toml` at commit bdf12f6 (.ci/run on a clean clone with an empty HOME and CI=true, 53 minutes on 8 cores on this machine), unless a row says otherwise. The whole-converter benches run every analog block as transistors with the controller co-simulated through d_cosim. "not run" marks a bench that does not run at that corner, and "no value" one that ran and gave no figure (its run log says why).
+Every figure below is from the drawn array's extracted netlist (capacitance only) with the schematics of the other blocks, whose wires carry estimated loads, made by `signoff run signoff/forswap.toml` at commit 3f22105 (.ci/run on a clean clone with an empty HOME and CI=true, 68.5 minutes on 8 cores on this machine), unless a row says otherwise. The whole-converter benches run every analog block as transistors with the controller co-simulated through d_cosim. "not run" marks a bench that does not run at that corner, and "no value" one that ran and gave no figure (its run log says why).
 
 ## Rows
 
@@ -13,15 +13,15 @@ Each row of the sign-off with its limit, its figure at each corner and its statu
 | function_typical | at most 0 | 0 |  |  |  | +0 | met: 0 (at most 0) at tt |
 | function_corners | at most 0 | 0 | 0 | 0 | 0 | +0 | met: 0 (at most 0) at tt; 4 values from 0 to 0 |
 | ramp_lost_samples | at most 0 | 0 | 0 | 0 | 0 | +0 | met: 0 (at most 0) at tt; 4 values from 0 to 0 |
-| ramp_code_error | at most 1 LSB | 1 | 0 | 1 | 0 | +0 | met: 1 LSB (at most 1) at tt; 4 values from 0 to 1 |
+| ramp_code_error | at most 1 LSB | 1 | 1 | 1 | 0 | +0 | met: 1 LSB (at most 1) at tt; 4 values from 0 to 1 |
 | near_threshold | at most 0 |  |  |  |  |  | missed: 4 of 4 runs gave no value: at tt, no line 'bad_cycles = number' was printed (only: deadline_cycles, forced_cycles, flash_fraction, flash_bad_cycles, off_levels, side_misses, cycles, trip_error_max_mv and 1 more); see build/signoff/forswap/spec/adc_meta/tt/command.log |
-| power_250 | at most 2.2 mW | 4.058 |  |  |  | -1.858 | missed: 4.0576 mW (at most 2.2) at tt |
+| power_250 | at most 2.2 mW | 4.068 |  |  |  | -1.868 | missed: 4.0682 mW (at most 2.2) at tt |
 | wake_cycles | at most 20 cycles | 8 | 7 | 7 | 7 | +12 | met: 8 cycles (at most 20) at tt; 4 values from 7 to 8 |
-| powerdown_current | at most 2 uA | 0.2209 |  |  |  | +1.779 | met: 0.2209 uA (at most 2) at tt |
-| power_scaling | at most 50 % (stretch) | 22.02 |  |  |  | +27.98 | stretch, gates nothing |
+| powerdown_current | at most 2 uA | 0.221 |  |  |  | +1.779 | met: 0.221 uA (at most 2) at tt |
+| power_scaling | at most 50 % (stretch) | 22.09 |  |  |  | +27.91 | stretch, gates nothing |
 | no_loss_320 | at most 0 (stretch) |  | 18 |  |  | -18 | stretch, gates nothing |
-| enob_model | at least 3.6 bit |  | 10 values, 3.599 to 3.662 |  |  | -0.0008 | missed: 3.5992 bit (at least 3.6) at ss_hot sample 2; 10 values from 3.5992 to 3.6621, 1 outside |
-| model_agreement | at most 15 % |  |  |  |  |  | error: 2 of 4 runs gave no value: at ss_hot, the command of bench model_agree exited with 2: model: no conversion ran as a search to DONE in both the model and the transistors; see build/signoff/forswap/spec/model_agree/ss_hot/command.log |
+| enob_model | at least 3.6 bit |  | 10 values, 3.612 to 3.666 |  |  | +0.012 | met: 3.612 bit (at least 3.6) at ss_hot sample 5; 10 values from 3.612 to 3.6664 |
+| model_agreement | at most 15 % |  |  |  |  |  | error: 2 of 4 runs gave no value: at ss_hot, the command of bench model_agree exited with 2: mean flash, CLK pin to DONE, over 7 conversions: model 5.784 ns, transistors 5.995 ns (-3.52%); see build/signoff/forswap/spec/model_agree/ss_hot/command.log |
 | logic_bench | at most 0 | 0 |  |  |  | +0 | met: 0 (at most 0) at tt |
 | logic_reset | at most 0 | 0 |  |  |  | +0 | met: 0 (at most 0) at tt |
 | flow_violations | at most 0 | 0 |  |  |  | +0 | met: 0 (at most 0) at tt |
@@ -49,13 +49,14 @@ Each row of the sign-off with its limit, its figure at each corner and its statu
 | sine_code_error | at most 1 LSB | 1 | 1 | 1 | 1 | +0 | met: 1 LSB (at most 1) at tt; 4 values from 1 to 1 |
 | sine_lost_samples | at most 0 | 0 | 0 | 0 | 0 | +0 | met: 0 (at most 0) at tt; 4 values from 0 to 0 |
 | ready_failures | at most 0 | 0 | 0 | 0 | 0 | +0 | met: 0 (at most 0) at tt; 4 values from 0 to 0 |
+| ready_mode_changes | at most 0 |  |  | 1 |  | -1 | missed: 1 (at most 0) at ss_cold |
 | ready_failures_ss_hot | at most 0 |  | 0 |  |  | +0 | met: 0 (at most 0) at ss_hot |
 | th_pedestal_diff | at most 3 mV | 1.92 |  | 2.172 |  | +0.8275 | met: 2.1725 mV (at most 3) at ss_cold; 2 values from 1.9196 to 2.1725 |
 | th_pedestal_cm | at most 10 mV | 3.715 |  | 3.14 |  | +6.285 | met: 3.7154 mV (at most 10) at tt; 2 values from 3.1402 to 3.7154 |
 | cm_shift_c15 | at most 20 mV at vcm [0.58, 0.62] (stretch) | 2 values, 2.4 to 13.6 |  | 2 values, 5.6 to 8.8 |  | +6.4 | stretch, gates nothing |
 | cm_shift_c1 | at most 20 mV at vcm [0.58, 0.62] (stretch) | 2 values, 4 to 7.2 |  | 2 values, 5.6 to 8.8 |  | +11.2 | stretch, gates nothing |
 | kick_flash_search | at most 5 mV | 31.88 | 34.12 |  |  | -29.12 | missed: 34.125 mV (at most 5) at ss_hot; 2 values from 31.875 to 34.125, 2 outside |
-| meta_trip_error | at most 10 mV | 10.96 | 14.04 | 14.17 | 12.96 | -4.167 | missed: 14.167 mV (at most 10) at ss_cold; 4 values from 10.957 to 14.167, 4 outside |
+| meta_trip_error | at most 10 mV | 10.93 | 14.89 | 13.56 | 13.05 | -4.892 | missed: 14.892 mV (at most 10) at ss_hot; 4 values from 10.934 to 14.892, 4 outside |
 | model_search_ss_hot | at most 3.95 ns |  |  |  |  |  | missed: 1 of 1 runs gave no value: at ss_hot, no line 'search_mean_ns = number' was printed (only: enob, flash_fraction, dnl_max_lsb, lost_samples, cpu_s); see build/signoff/forswap/spec/model/ss_hot/command.log |
 
 ## Planted faults
@@ -75,9 +76,9 @@ Each fault is a patch applied to a copy of the design; it must make its row fail
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
 | missing codes on the ramp | 0 | 0 | 0 | 0 | adc_ramp |
-| largest code error on the ramp (LSB) | 1 | 0 | 1 | 0 | adc_ramp |
+| largest code error on the ramp (LSB) | 1 | 1 | 1 | 0 | adc_ramp |
 | lost samples on the ramp | 0 | 0 | 0 | 0 | adc_ramp |
-| flash fraction on the ramp | 0.51 | 0.97 | 0.94 | 0.00 | adc_ramp |
+| flash fraction on the ramp | 0.51 | 0.97 | 0.97 | 0.00 | adc_ramp |
 | bad cycles within 1 mV of the thresholds | no value | no value | no value | no value | adc_meta |
 | of those, flash cycles | 0 | 0 | 0 | 0 | adc_meta |
 | flash fraction near the thresholds | 0.53 | 1.00 | 1.00 | 0.00 | adc_meta |
@@ -89,14 +90,14 @@ Power counts the ladder current at VDD, as if the reference ran from VDD. The co
 
 | figure | value | bench, corner |
 |---|---|---|
-| power at 250 MS/s, near-Nyquist sine (mW) | 4.058 | adc_power, tt |
-| of which from VDD (mW) | 4.015 | adc_power, tt |
+| power at 250 MS/s, near-Nyquist sine (mW) | 4.068 | adc_power, tt |
+| of which from VDD (mW) | 4.025 | adc_power, tt |
 | of which the ladder (mW) | 0.043 | adc_power, tt |
 | flash fraction, 250 MS/s sine | 0.529 | adc_power, tt |
 | largest code error, 250 MS/s sine (LSB) | 4 | adc_power, tt |
-| power at 250 MS/s in the scaling bench (mW) | 4.058 | adc_scaling, tt |
-| power at 100 MS/s (mW) | 0.893 | adc_scaling, tt |
-| power at 100 MS/s against 250 MS/s (%) | 22 | adc_scaling, tt |
+| power at 250 MS/s in the scaling bench (mW) | 4.068 | adc_scaling, tt |
+| power at 100 MS/s (mW) | 0.899 | adc_scaling, tt |
+| power at 100 MS/s against 250 MS/s (%) | 22.1 | adc_scaling, tt |
 | power-down supply current (uA) | 0.221 | adc_pd, tt |
 | lost samples at 320 MS/s | 18 | adc_320, ss_hot |
 | flash fraction at 320 MS/s | 0.48 | adc_320, ss_hot |
@@ -161,21 +162,21 @@ ENOB and DNL come from the model (doc/model.md) with its parameters from block b
 
 | run | ENOB (bit) | DNL, largest (LSB) | flash fraction |
 |---|---|---|---|
-| ss_hot | 3.665 | 0.136 | 0.985 |
-| ss_hot_sample_1 | 3.626 | 0.118 | 0.981 |
-| ss_hot_sample_10 | 3.613 | 0.262 | 0.987 |
-| ss_hot_sample_2 | 3.599 | 0.141 | 0.976 |
-| ss_hot_sample_3 | 3.640 | 0.197 | 0.987 |
-| ss_hot_sample_4 | 3.662 | 0.240 | 0.980 |
-| ss_hot_sample_5 | 3.606 | 0.227 | 0.979 |
-| ss_hot_sample_6 | 3.639 | 0.306 | 0.982 |
-| ss_hot_sample_7 | 3.612 | 0.135 | 0.981 |
-| ss_hot_sample_8 | 3.610 | 0.219 | 0.977 |
-| ss_hot_sample_9 | 3.626 | 0.153 | 0.988 |
+| ss_hot | 3.676 | 0.136 | 0.989 |
+| ss_hot_sample_1 | 3.646 | 0.118 | 0.985 |
+| ss_hot_sample_10 | 3.627 | 0.264 | 0.989 |
+| ss_hot_sample_2 | 3.617 | 0.149 | 0.987 |
+| ss_hot_sample_3 | 3.645 | 0.198 | 0.991 |
+| ss_hot_sample_4 | 3.666 | 0.239 | 0.990 |
+| ss_hot_sample_5 | 3.612 | 0.248 | 0.987 |
+| ss_hot_sample_6 | 3.645 | 0.307 | 0.984 |
+| ss_hot_sample_7 | 3.615 | 0.132 | 0.986 |
+| ss_hot_sample_8 | 3.613 | 0.220 | 0.976 |
+| ss_hot_sample_9 | 3.661 | 0.132 | 0.999 |
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
-| search time, model against transistors (%) | 4.33 | no value | no value | 5.54 | model_agree |
+| search time, model against transistors (%) | 4.31 | no value | no value | 5.74 | model_agree |
 
 ## Controller
 
