@@ -59,24 +59,30 @@ set wr_singlescale
 set wr_vecnames
 let half = vdd/2
 set n = 0
-let count = 0
 
-* BISECTION
-* Shifts in ps from tbase. The two ends must give a search and a flash,
-* which forswap.mode checks from their waves. BF is read before CK falls
-* and the latch reopens.
+* CASES
+* Shifts in ps from tbase. Cases 0 and 1 are the ends of the bisection and
+* must give a search and a flash, which forswap.mode checks from their
+* waves. Cases 2 to 12 bisect on BF, read before CK falls and the latch
+* reopens. Cases 13 to 22 lie below the bisection's search side, a factor
+* of sqrt(2) apart from 0.5 to 11 ps, so BF decides about 60 ps later from
+* one case to the next at the slow corners.
 set lo = 0
 set hi = 500
 let step = 0
-while step < 13
+while step < 23
   if step = 0
     set shiftv = "$lo"
   else
     if step = 1
       set shiftv = "$hi"
     else
-      let mid = ($lo + $hi)/2
-      set shiftv = "$&mid"
+      if step < 13
+        let next = ($lo + $hi)/2
+      else
+        let next = $lo - 0.5*exp(0.5*(step - 13)*ln(2))
+      end
+      set shiftv = "$&next"
     end
   end
   alterparam shift = $shiftv
@@ -86,37 +92,18 @@ while step < 13
   echo "case $n shift $shiftv ps BF $&bfread"
   wrdata case{$n}.txt v(CK) v(xrdy.bf) v(BFL) v(xrdy.idle) v(xrdy.goa) v(MA) v(xrdy.search_n) v(xrdy.flash_n) v(DP8) v(DN8) v(CKA1) v(CKA2) v(CKA3) v(CKA4) v(CKA5) v(CKA6) v(CKA7) v(CKA8) v(CKA9) v(CKA10) v(CKA11) v(CKA12) v(CKA13) v(CKA14) v(CKA15)
   if step > 1
-    if bfread > half
-      set hi = "$shiftv"
-    else
-      set lo = "$shiftv"
+    if step < 13
+      if bfread > half
+        set hi = "$shiftv"
+      else
+        set lo = "$shiftv"
+      end
     end
   end
   setplot const
   destroy all
   let step = step + 1
-  let count = count + 1
-  set n = "$&count"
-end
-
-* SCAN
-* Below the search side of the bisection, a factor of sqrt(2) apart from
-* 0.5 to 11 ps, BF decides about 60 ps later from one case to the next at
-* the slow corners.
-let k = 0
-while k < 10
-  let below = $lo - 0.5*exp(0.5*k*ln(2))
-  set shiftv = "$&below"
-  alterparam shift = $shiftv
-  reset
-  tran 10p 9.8n 0 20p
-  echo "case $n shift $shiftv ps"
-  wrdata case{$n}.txt v(CK) v(xrdy.bf) v(BFL) v(xrdy.idle) v(xrdy.goa) v(MA) v(xrdy.search_n) v(xrdy.flash_n) v(DP8) v(DN8) v(CKA1) v(CKA2) v(CKA3) v(CKA4) v(CKA5) v(CKA6) v(CKA7) v(CKA8) v(CKA9) v(CKA10) v(CKA11) v(CKA12) v(CKA13) v(CKA14) v(CKA15)
-  setplot const
-  destroy all
-  let k = k + 1
-  let count = count + 1
-  set n = "$&count"
+  set n = "$&step"
 end
 echo "cases written: $n"
 .endc

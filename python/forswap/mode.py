@@ -15,8 +15,8 @@ RUNT = 0.2            # a fire line past this fraction of VDD has begun to fire 
 
 
 def columns():
-    return ["time", "ck", "xrdy.bf", "bfl", "xrdy.idle", "xrdy.goa", "ma", "xrdy.search_n", "xrdy.flash_n",
-            "dp8", "dn8"] + [f"cka{k}" for k in ROWS]
+    return ["time", "ck", "xrdy.bf", "bfl", "xrdy.goa", "ma", "xrdy.search_n", "xrdy.flash_n", "dp8", "dn8"] + \
+        [f"cka{k}" for k in ROWS]
 
 
 def first(times, after, before=np.inf):
