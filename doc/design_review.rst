@@ -618,7 +618,10 @@ levels of four-input gates were slower at every corner where both were read.
        passes at every corner (runs rb5_*)
    * - D8
      - cmp_systematic rows at every corner
-     - fails at 1B only (-10.4 mV at tt, -12.0 mV at ff_cold)
+     - fails at 1B only (-10.4 mV at tt, -12.0 mV at ff_cold); with three
+       capacitors on taps t1 and t15 every threshold is within 8.8 mV at
+       every corner and within 7.2 mV at ff, 1.08 V and 85 C (runs
+       cap_offset_C and cap_rows_ff_cold, Crossed corners)
    * - D10
      - adc_meta's trip errors
      - fails: 12.47, 24.15, 19.44 and 13.38 mV at tt, ss_hot, ss_cold and

@@ -12,18 +12,31 @@ set plate 19.2                  ;# cap_cmim 18 um and 0.6 um of metal5 each side
 set cap_pitch_x 23.6            ;# plate and a gap for three top-plate stacks
 set cap_pitch_y 19.4            ;# top plates 1.64 um apart
 set cap_columns 5
-set cap_rows 3
+set cap_rows 3                  ;# one capacitor a tap
+set extra_row 3                 ;# two more each on t1 and t15
+
+# Column and row of tap k's own capacitor. Column 0 runs downward, so t1, like
+# t15, sits right under the extra row.
+proc cap_slot {k} {
+    global cap_rows
+    set column [expr {($k - 1) / $cap_rows}]
+    set row [expr {($k - 1) % $cap_rows}]
+    if {$column == 0} {
+        set row [expr {$cap_rows - 1 - $row}]
+    }
+    return [list $column $row]
+}
 
 proc ladder {} {
     global ladder_y unit_pitch first_unit pad_offset switch_x finger_pitch track_y track_pitch
-    global plate cap_pitch_x cap_pitch_y cap_columns cap_rows
+    global plate cap_pitch_x cap_pitch_y cap_columns cap_rows extra_row
 
     cellname create forswap_ladder
     load forswap_ladder
     box values 0 0 0 0
     set y $ladder_y
     set right [expr {$cap_columns * $cap_pitch_x}]
-    set top [expr {$cap_rows * $cap_pitch_y}]
+    set top [expr {($extra_row + 1) * $cap_pitch_y}]
 
     # DEVICES
     # Magic's bar contacts break CntB.h1, so the units get rows of contacts.
@@ -36,9 +49,14 @@ proc ladder {} {
     set xs [row_with_dummies $unit 16 $first_unit $y $unit_pitch]
     place $switch $switch_x $y
     for {set k 1} {$k <= 15} {incr k} {
-        set column [expr {($k - 1) / $cap_rows}]
-        set row [expr {($k - 1) % $cap_rows}]
+        lassign [cap_slot $k] column row
         place $capacitor [expr {$column * $cap_pitch_x + $plate / 2}] [expr {$row * $cap_pitch_y + $plate / 2}]
+    }
+
+    # The outer taps carry three capacitors each, because comparators 1 and 15
+    # fire on both of them at once and their kicks moved each other's threshold.
+    foreach column {0 1 3 4} {
+        place $capacitor [expr {$column * $cap_pitch_x + $plate / 2}] [expr {$extra_row * $cap_pitch_y + $plate / 2}]
     }
 
     # STRING
@@ -90,7 +108,7 @@ proc ladder {} {
         set left [expr {$column * $cap_pitch_x}]
         rect metal5 $left 0 [expr {$left + $plate}] $top
         if {$column < $cap_columns - 1} {
-            for {set row 1} {$row < $cap_rows} {incr row} {
+            for {set row 1} {$row <= $extra_row} {incr row} {
                 rect metal5 [expr {$left + $plate - 0.2}] [expr {$row * $cap_pitch_y - 0.5}] \
                     [expr {$left + $cap_pitch_x + 0.2}] [expr {$row * $cap_pitch_y + 0.5}]
             }
@@ -109,8 +127,7 @@ proc ladder {} {
         patch via2 $x $track 0.4 0.4
         rect metal3 [expr {$x - 0.2}] [expr {$track - 0.2}] $right [expr {$track + 0.2}]
 
-        set column [expr {($k - 1) / $cap_rows}]
-        set row [expr {($k - 1) % $cap_rows}]
+        lassign [cap_slot $k] column row
         set riser [expr {$column * $cap_pitch_x + $plate + 1.2 + 0.7 * $row}]
         set centre [expr {$row * $cap_pitch_y + $plate / 2}]
         patch via3 $riser $track 0.4 0.4
@@ -119,6 +136,19 @@ proc ladder {} {
         patch via5 $riser $centre 1.26 1.26
         rect metal6 [expr {$column * $cap_pitch_x + $plate - 2.2}] [expr {$centre - 0.82}] [expr {$riser + 0.82}] [expr {$centre + 0.82}]
         pin T$k metal3 [expr {$right - 0.2}] $track
+    }
+
+    # EXTRA CAPACITORS
+    # Top plates joined on metal6, across the gap to the neighbour in the row
+    # and down to the tap's own capacitor.
+    set extra_centre [expr {$extra_row * $cap_pitch_y + $plate / 2}]
+    set own_centre [expr {($cap_rows - 1) * $cap_pitch_y + $plate / 2}]
+    foreach {own other} {0 1 4 3} {
+        set x_own [expr {$own * $cap_pitch_x + $plate / 2}]
+        set x_other [expr {$other * $cap_pitch_x + $plate / 2}]
+        rect metal6 [expr {min($x_own, $x_other)}] [expr {$extra_centre - 2.0}] \
+            [expr {max($x_own, $x_other)}] [expr {$extra_centre + 2.0}]
+        rect metal6 [expr {$x_own - 2.0}] $own_centre [expr {$x_own + 2.0}] $extra_centre
     }
 
     # PORTS

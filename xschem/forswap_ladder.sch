@@ -78,10 +78,11 @@ C {lab_pin.sym} 280 0 0 0 {name=l34 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 320 30 0 1 {name=l35 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 320 0 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {40u/0.13u: about 1% of the string at ss_cold} 350 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -800 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -800 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 600 -830 0 1 {name=l37 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 600 -770 0 1 {name=l38 sig_type=std_logic lab=VSS}
 T {18u square: against kickback, still settles in 40 ns} 640 -810 0 0 0.2 0.2 {}
+T {m=3 on t1 and t15: comparators 1 and 15 fire on both at once} 640 -880 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -800 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -830 0 1 {name=l39 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 800 -770 0 1 {name=l40 sig_type=std_logic lab=VSS}
@@ -121,6 +122,6 @@ C {lab_pin.sym} 3000 -770 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 3200 -800 0 0 {name=C14 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3200 -830 0 1 {name=l63 sig_type=std_logic lab=T14}
 C {lab_pin.sym} 3200 -770 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 3400 -800 0 0 {name=C15 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3400 -800 0 0 {name=C15 model=cap_cmim w=18e-6 l=18e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 3400 -830 0 1 {name=l65 sig_type=std_logic lab=T15}
 C {lab_pin.sym} 3400 -770 0 1 {name=l66 sig_type=std_logic lab=VSS}

@@ -36,7 +36,12 @@ out of the extracted array with the ladder and every shared net
 (doc/comparator.md, Offset testbench). Every row not met is in
 signoff/pending with its cause. The array's own configuration signs off
 (SIGNOFF PASS in the same run). doc/loop_timing.md has the conversion
-loop's segments.
+loop's segments. doc/crossed_corners.md has each block's shortest bench at
+crossings of process, supply, temperature and passives that the locked
+corners leave out, run once outside CI. At ff, 1.08 V and 85 C two outer
+thresholds sat 15 and 18 mV from ideal and one offset sigma read 6.56 mV.
+Taps t1 and t15 now carry three capacitors each, and three rows of the
+sign-off hold that crossing.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | run | status |
 |---|---|---|---|---|---|---|---|

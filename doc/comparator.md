@@ -233,7 +233,9 @@ comparators 7 and 11 (dev runs o_b12_ss_hot and o_b9_ss_hot), so it was given
 
 The unit as drawn (Layout) carries 14.7 to 30 fF of wire on each latch and
 drain node, against the 8 fF of the schematic figures above. The figures
-below are extracted. Each comes from `signoff sim signoff/forswap.toml BENCH
+below are extracted. The offset and kick rows are from the array with three
+capacitors on taps t1 and t15 (runs cap_*), and the timing rows from the array before it, whose units and taps t2 to t14 are the
+same. Each comes from `signoff sim signoff/forswap.toml BENCH
 --corner C --out build/signoff/RUN` on the array that the sign-off benches
 simulate, with cmp_offset over the configuration's 30 mismatch samples. The
 sigma is over those samples, and the threshold error is the run without
@@ -242,45 +244,85 @@ threshold error of the runs at 0.58 and 0.62 V.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | run |
 |---|---|---|---|---|---|---|
-| offset sigma, 15 A (mV) | 4.27 | 4.83 | 4.46 | 3.99 | 6 | unit_offset_C |
-| offset sigma, 1 A (mV) | 4.72 | 5.59 | 5.10 | 4.32 | 6 | unit_offset_C |
-| offset sigma, 8 A (mV) | 3.56 | 4.75 | 3.50 | 3.10 | 6 | unit_offset_C |
-| offset sigma, 15 B (mV) | 4.18 | 4.76 | 4.30 | 3.83 | 6 | unit_offset_C |
-| offset sigma, 1 B (mV) | 5.08 | 5.63 | 4.78 | 4.59 | 6 | unit_offset_C |
-| offset sigma, 8 B (mV) | 3.37 | 5.20 | 3.33 | 2.93 | 6 | unit_offset_C |
-| threshold error, 15 A (mV) | 7.2 | -0.8 | -8.8 | 8.8 | -10 to 10 | unit_offset_C |
-| threshold error, 1 A (mV) | -0.8 | 5.6 | 8.8 | -0.8 | -10 to 10 | unit_offset_C |
-| threshold error, 8 A (mV) | 0.8 | 0.8 | 0.8 | 0.8 | -10 to 10 | unit_offset_C |
-| threshold error, 15 B (mV) | 4.0 | -2.4 | -5.6 | 5.6 | -10 to 10 | unit_offset_C |
-| threshold error, 1 B (mV) | -10.4 | -0.8 | 7.2 | -12.0 | -10 to 10 | unit_offset_C |
-| threshold error, 8 B (mV) | -2.4 | 0.8 | -0.8 | -2.4 | -10 to 10 | unit_offset_C |
-| common-mode shift, 15 (mV) | 13.6 | 7.2 | 8.8 | 13.6 | 20 at tt and ss_cold | unit_offset_C |
-| common-mode shift, 1 (mV) | 7.2 | 10.4 | 8.8 | 5.6 | 20 at tt and ss_cold | unit_offset_C |
+| offset sigma, 15 A (mV) | 4.11 | 4.72 | 4.02 | 3.94 | 6 | cap_sigma_C |
+| offset sigma, 1 A (mV) | 3.80 | 4.48 | 3.91 | 3.50 | 6 | cap_sigma_C |
+| offset sigma, 8 A (mV) | 3.60 | 5.00 | 3.66 | 3.02 | 6 | cap_sigma_C |
+| offset sigma, 15 B (mV) | 3.87 | 4.35 | 4.11 | 3.84 | 6 | cap_sigma_C |
+| offset sigma, 1 B (mV) | 4.43 | 5.25 | 4.80 | 4.29 | 6 | cap_sigma_C |
+| offset sigma, 8 B (mV) | 3.84 | 5.13 | 3.94 | 3.25 | 6 | cap_sigma_C |
+| threshold error, 15 A (mV) | 2.4 | -4.0 | -8.8 | 4.0 | -10 to 10 | cap_offset_C |
+| threshold error, 1 A (mV) | 2.4 | 7.2 | 8.8 | 2.4 | -10 to 10 | cap_offset_C |
+| threshold error, 8 A (mV) | 0.8 | 0.8 | 0.8 | 0.8 | -10 to 10 | cap_offset_C |
+| threshold error, 15 B (mV) | 0.8 | -5.6 | -7.2 | 0.8 | -10 to 10 | cap_offset_C |
+| threshold error, 1 B (mV) | -4.0 | 4.0 | 7.2 | -5.6 | -10 to 10 | cap_offset_C |
+| threshold error, 8 B (mV) | -2.4 | 0.8 | -0.8 | -2.4 | -10 to 10 | cap_offset_C |
+| common-mode shift, 15 (mV) | 8.8 | 10.4 | 8.8 | 8.8 | 20 at tt and ss_cold | cap_offset_C |
+| common-mode shift, 1 (mV) | 7.2 | 13.6 | 8.8 | 5.6 | 20 at tt and ss_cold | cap_offset_C |
 | tdec_ns, comparator 15 A, the bench's gate | 0.626 | 0.993 | 0.996 | 0.417 | 1.2 at ss_hot | unit_tdec_C |
 | tdec_ns, slowest unit and channel (8 B), its own gate and buf_16 | not run | 1.2168 | not run | not run | 1.2 at ss_hot | tall0_ss_hot |
 | tstep14_ns | 0.747 | 1.165 | 1.143 | 0.502 | 0.45 at tt, 0.7 at ss_hot | unit_tdec_C |
 | treset_ns | 0.242 | 0.398 | 0.372 | 0.156 | 0.35 at ss_hot | unit_tdec_C |
 | energy_pj | 0.996 | 0.813 | 0.755 | 1.193 | 0.3 at tt | unit_tdec_C |
-| kick_shift_mv | 31.9 | 34.1 | not run | not run | 5 | kick7_C |
-| kick_cm_mv | 3.6 | 17.4 | not run | not run | | kick7_C |
+| kick_shift_mv | 34.1 | 36.9 | not run | not run | 5 | cap_kick_C |
+| kick_cm_mv | 3.6 | 17.4 | not run | not run |  | cap_kick_C |
 
 Every offset sigma is within its 6 mV limit at every corner, the largest being
-comparator 1 at ss_hot (5.59 and 5.63 mV on channels A and B). Comparator 15 on
+comparator 1 on channel B at ss_hot (5.25 mV). The mismatch draws follow the
+extracted netlist, so the four new capacitors gave every sample a fresh draw,
+and comparator 8, whose taps did not change, moved by up to 0.25 mV. Comparator 15 on
 channel A decides at 5 mV in 0.993 ns at ss_hot through the bench's firing
 gate, but the slowest unit and channel, comparator 8 on channel B fired
 through its own gate and buf_16, takes 1.2168 ns (run tall0_ss_hot, every
 unit on both channels cut out of the extracted array), past the 1.2 ns
 limit (Comparator failures, "Channel B of the middle units decides too
-slowly at ss_hot"). Without mismatch every
-threshold is within 10 mV except channel B of comparator 1 at tt (-10.4 mV)
-and ff_cold (-12.0 mV), so cmp_systematic_1b misses at those two corners. The
+slowly at ss_hot"). Without mismatch every threshold is within 8.8 mV at
+every corner. Before the outer taps had three capacitors, channel B of
+comparator 1 sat at -10.4 mV at tt and -12.0 mV at ff_cold (Outer taps).The
 search step misses at tt and ss_hot, the reset at ss_hot and the energy at tt,
-and the flash moves threshold 15 by 32 to 34 mV against 5 mV, with cmp_kick's
+and the flash moves threshold 15 by 34 to 37 mV against 5 mV, with cmp_kick's
 hold capacitors at the track-and-hold's 6 pF. The drawn wire
 adds 0.22 ns to the decision at 5 mV at ss_hot (0.773 ns on the schematic, run
 cwg_tdec_ss_hot). The common-mode step of a flash at ss_hot is 17.4 mV with
 6 pF (25.8 mV with 3 pF) against 7.9 mV on the schematic with 3 pF (run
 c1e_kick_ss_hot), which is not traced yet.
+
+## Outer taps
+
+cmp_offset searches comparator 15 on channel A beside comparator 1 on channel
+B, both on taps t1 and t15, as a flash fires them. With one 18 um capacitor
+(0.49 pF) on every tap, each of the two moved the other's threshold outward,
+more so when hot. At tt the pair read +7.2 and -10.4 mV beside each other and
++0.8 and -4.0 mV searched alone, and at ff, 1.08 V and 85 C +15.2 and
+-18.4 mV against +2.4 and -5.6 mV (Crossed corners). Their held inputs
+belong to different channels, so the kick reaches the other comparator
+through the two shared taps.
+
+Ideal capacitors added to t1 and t15 in a copy of cmp_offset's deck, without
+mismatch, gave these thresholds (mV) for 15 A and 1 B (ngspice runs in
+/tmp/tapexp, not kept):
+
+| added to t1 and t15 | tt | ff_cold | ss_hot | ss_cold | ff, 1.08 V, 85 C |
+|---|---|---|---|---|---|
+| none | 7.2, -10.4 | 8.8, -12.0 | -0.8, -0.8 | -8.8, 7.2 | 15.2, -18.4 |
+| 0.5 pF | 4.0, -7.2 | 5.6, -7.2 | -4.0, 0.8 | -8.8, 7.2 | 7.2, -10.4 |
+| 1 pF | 2.4, -4.0 | 2.4, -5.6 | -4.0, 2.4 | -8.8, 7.2 | 4.0, -7.2 |
+| 2 pF | -0.8, -0.8 | 0.8, -2.4 | -7.2, 4.0 | -8.8, 7.2 | -0.8, -0.8 |
+| 100 pF | | | | | -8.8, 8.8 |
+
+A stiff tap takes away each comparator's own kick on its tap as well, which
+moves its threshold inward, so the capacitance is a balance and not a bound.
+With 1 pF every threshold of comparators 1, 8 and 15 stays within 8.8 mV at
+these corners, and comparator 1 on channel A reaches 8.8 mV at ss_hot with
+2 pF. We gave t1 and t15 two more 18 um capacitors each (about 0.98 pF), in a
+fourth row of the ladder's capacitor grid (Layout). The drawn array's
+thresholds are in the table above (runs cap_offset_C) and at the crossed
+corners within 8.8 mV. The means of the mismatch samples at ss_cold are
+-7.4 mV for comparator 15 and +7.4 mV for comparator 1 on channel A, against
+-9.8 and +10.1 mV before. The flash shift of comparator 15 grew from 31.9 to
+34.1 mV at tt and from 34.1 to 36.9 mV at ss_hot (runs cap_kick_C), because
+its threshold in a search moved inward while the flash's did not. The
+first good code after EN still comes 8 cycles after it at tt and 7 at
+ss_cold (runs cap_wake_C), as before.
 
 ## Open items
 
@@ -302,30 +344,30 @@ c1e_kick_ss_hot), which is not traced yet.
   ct_final_tt and ct_nodummy_tt on comparator 15 alone), and the drain nodes
   of the 32u weak pair and the recharge of its tail most of the rest. A 24u
   weak pair saved 0.06 pJ and cost 25 ps at tt.
-- Flash against search. A flash moves threshold 15 by 31.9 mV at tt and
-  34.1 mV at ss_hot on the extracted array with 6 pF hold capacitors (runs
-  kick7_tt, kick7_ss_hot) against 5 mV, as on the schematic with 3 pF (33 to
-  34 mV, runs c1e_kick_tt, c1e_kick_ss_hot). The held common mode moves by
+- Flash against search. A flash moves threshold 15 by 34.1 mV at tt and
+  36.9 mV at ss_hot on the extracted array with 6 pF hold capacitors (runs
+  cap_kick_tt, cap_kick_ss_hot) against 5 mV, and by 33 to 34 mV on the
+  schematic with 3 pF (runs c1e_kick_tt, c1e_kick_ss_hot). The held common mode moves by
   17.4 mV in a flash at ss_hot on the extracted array. The charge is drawn as
   the tails turn on and returned late by the drain-driven dummies. A
   schematic variant with fire-line-driven dummies reaches 8 to 10 mV and is
   not drawn yet (Comparator failures, "Flash kick from the tails' turn-on"). The held differential after a full
   flash at +-350 mV is not measured by cmp_kick, and comparator 1 was not
   run in it.
-- Systematic threshold. Without mismatch, channel B of comparator 1 sits
-  10.4 mV off at tt and 12.0 mV at ff_cold on the extracted array (runs
-  unit_offset_tt, unit_offset_ff_cold), against 10 mV. The cause is not
-  traced. The drawn unit still couples its latch nodes unequally (Layout,
-  Open items). At ss_cold the
-  means of the samples of comparator 15 and 1 on channel A are -9.8 and
-  +10.1 mV.
+- Systematic threshold. Without mismatch every threshold of comparators 1,
+  8 and 15 is within 8.8 mV at every corner (runs cap_offset_C), with
+  comparators 15 and 1 on channel A at ss_cold the largest. The drawn unit
+  still couples its latch nodes unequally (Layout, Open items).
 - Offset. On the extracted array every measured sigma is within 6 mV, and
-  comparator 1 is the largest at 5.6 mV at ss_hot (run unit_offset_ss_hot).
+  comparator 1 on channel B is the largest at 5.25 mV at ss_hot (run
+  cap_sigma_ss_hot).
   On the schematic comparators 4, 7 and 11 had 4.7 to 5.7 mV at ss_hot. Only
   comparators 1, 8 and 15 were searched on the extracted array, and the
   boundary checks ran on the schematic at ss_hot only. Two comparators that
   fire together on the same taps sit up to 20 mV from ideal in opposite
-  directions (Flash against search).
+  directions (Flash against search). Only t1 and t15 got more capacitance
+  (Outer taps), and the pairs on the inner taps are not searched on the
+  extracted array.
 - Layout. The drawn unit carries 14.7 to 30 fF of wire on each latch and
   drain node against the 8 fF that the schematic figures carry, and the
   dummy drivers' nodes (CNx, CPx) and the NAND inputs carry their own.

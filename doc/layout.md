@@ -160,8 +160,8 @@ every tap on VSS, NWell included. LVS drops its devices as shorted.
 ## Ladder floorplan
 
 The devices are the schematic's: sixteen rppd units of 2 x 3.59 um (500 ohm
-each), the power-down switch of 40/0.13 um, and fifteen cap_cmim of 18 x 18 um
-from T1 to T15 to VSS.
+each), the power-down switch of 40/0.13 um, and cap_cmim of 18 x 18 um from
+each tap to VSS, one on T2 to T14 and three on T1 and T15.
 
 - The sixteen units and two dummies stand in one row at 2.48 um pitch (the
   generator's 0.48 um spacing), in tap order from the switch at the VREFN end
@@ -183,6 +183,12 @@ from T1 to T15 to VSS.
 - The capacitors stand in 5 columns and 3 rows over the row and the tap
   routing, since they use only metal5, MIM and TopMetal1. The bottom plates
   are one metal5 net at VSS, which also screens the taps from wiring above.
+- A fourth row holds the two extra capacitors of T1 (columns 1 and 2) and of
+  T15 (columns 4 and 5). Their top plates are joined on TopMetal1 to each
+  other and to the tap's own capacitor below it. The first column runs
+  downward, with T1 at its top, so that T1 lies under its extra row. The
+  fourth row stays within the height of the comparator row, so the array's
+  area does not change.
 - Each tap rises on metal2 to its own metal3 track (0.4 um wide, 0.8 um
   pitch), and the fifteen tracks run to the right edge, where the tap bus
   starts. A metal4 riser takes each track to a Via4 and TopVia1 stack in the
@@ -312,6 +318,20 @@ each trip point within 1.6 mV and prints the centre.
 | ss_cold | -8.8 | 8.8 | 0.8 | -5.6 | 7.2 | -0.8 |
 | ff_cold | 8.8 | -0.8 | 0.8 | 5.6 | -12.0 | -2.4 |
 
+With three capacitors on t1 and t15 (runs build/signoff/cap_offset_C, same
+command with no samples):
+
+| corner | A 15 (mV) | A 1 (mV) | A 8 (mV) | B 15 (mV) | B 1 (mV) | B 8 (mV) |
+|---|---|---|---|---|---|---|
+| tt | 2.4 | 2.4 | 0.8 | 0.8 | -4.0 | -2.4 |
+| ss_hot | -4.0 | 7.2 | 0.8 | -5.6 | 4.0 | 0.8 |
+| ss_cold | -8.8 | 8.8 | 0.8 | -7.2 | 7.2 | -0.8 |
+| ff_cold | 4.0 | 2.4 | 0.8 | 0.8 | -5.6 | -2.4 |
+
+The array's own sign-off passed with the extra capacitors (DRC, LVS and
+cmp_tdec at ss_hot, `signoff run signoff/forswap_array.toml`), and its area
+did not change (83875 um2).
+
 On the schematic the means of the mismatch samples were within 7 mV at every
 corner (runs build/signoff/c1c_offset_C, in the comparator's notes, over 10
 samples each). The extracted thresholds of comparator 8 stay within 2 mV of
@@ -331,9 +351,6 @@ benches on this array.
   over the 0.7 ns limit of cmp_search_step_ss_hot, and the decision takes
   0.993 ns, over the 0.8 ns budget of the design review (third round, D2).
   The failure notes give what was measured and what the next unit needs.
-- Without mismatch, channel B of comparator 1 sits 10.4 mV off at tt and
-  12 mV at ff_cold, over the 10 mV that the design review (third round, D8)
-  allows.
 - The latch nodes cross on two tracks in the latch rows' source and drain
   channel, so the nets on the neighbouring tracks couple to one side more
   than the other: TB2 1.10 against 0.14 fF and VS2 1.28 against 0.12 fF onto

@@ -219,6 +219,17 @@ s_tapdec_ss_hot and s_hold_ss_hot in build/dev).
 The kick of the comparators that decide first reaches the taps and the held
 inputs during the integration of the ones still deciding. Not fixed.
 
+The error grows with temperature. On the extracted array at tt with bcs
+passives the pair reads +2.4 and -5.6 mV at -40 C and +12.0 and -15.2 mV at
+85 C, and at the crossing of fast devices, 1.08 V and 85 C it reads +15.2 and
+-18.4 mV. Searched with the other's fire line held low, each stays within
+6 mV of ideal at that crossing, at tt and at slow, cold and 1.32 V (Crossed
+corners). **Cause.** The two share taps t1 and t15, which had one 0.49 pF
+capacitor each, and each one's kick on the taps moved the other's threshold.
+**Fix.** Three capacitors on t1 and t15 (Comparator, Outer taps). The pair
+now reads +4.0 and -7.2 mV at that crossing and within 8.8 mV at every
+locked corner. The flash shift itself is not fixed.
+
 ## The unit sized by position reads the near-Nyquist sine up to 4 LSB off
 
 With the unit sized by position in the product, adc_power's 250 MS/s sine at
