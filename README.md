@@ -30,7 +30,9 @@ run of `.ci/run` on a clean clone of commit bdf12f6 on this machine, with
 the comparator unit sized by position, the ready logic's two-input idle
 tree and the 6 pF hold capacitors, and rows marked 3f22 from the same run
 on commit 3f22105, whose ready logic holds the mode from a pending start on
-an idle array; other rows name their own run. The offset rows
+an idle array, and rows marked 93d4 from the same run on commit 93d48c4,
+whose taps t1 and t15 carry three capacitors each; other rows name their
+own run. The offset rows
 and the model's searches simulate only the comparator units that fire, cut
 out of the extracted array with the ladder and every shared net
 (doc/comparator.md, Offset testbench). Every row not met is in
@@ -49,15 +51,15 @@ sign-off hold that crossing.
 | largest code error on the ramp (LSB) | 1 | 1 | 0 | 1 | 0 | bdf1 | met |
 | lost samples on the ramp | 0 | 0 | 0 | 0 | 0 | bdf1 | met |
 | bad cycles within 1 mV of the thresholds | 0 | no figure | no figure | no figure | no figure | bdf1 | missed: bad_cycles is withheld while levels are held off their trip |
-| largest threshold error of the assembled converter (mV) | 10 | 10.93 | 14.89 | 13.56 | 13.05 | 3f22 | missed |
+| largest threshold error of the assembled converter (mV) | 10 | 11.00 | 12.52 | 13.53 | 13.05 | 93d4 | missed |
 | cycles from EN to the first good code | 20 | 8 | 7 | 7 | 7 | bdf1 | met |
-| comparator 15 offset sigma, channel A, 30 samples (mV) | 6 | 4.27 | 4.83 | 4.46 | 3.99 | bdf1 | met |
-| comparator 1 offset sigma, channel A (mV) | 6 | 4.72 | 5.59 | 5.10 | 4.32 | bdf1 | met |
-| comparator 8 offset sigma, channel A (mV) | 6 | 3.56 | 4.75 | 3.50 | 3.10 | bdf1 | met |
-| comparator 15 offset sigma, channel B (mV) | 6 | 4.18 | 4.76 | 4.30 | 3.83 | bdf1 | met |
-| comparator 1 offset sigma, channel B (mV) | 6 | 5.08 | 5.63 | 4.78 | 4.59 | bdf1 | met |
-| comparator 8 offset sigma, channel B (mV) | 6 | 3.37 | 5.20 | 3.33 | 2.93 | bdf1 | met |
-| threshold error without mismatch, 1B (mV) | +-10 | -10.4 | -0.8 | 7.2 | -12.0 | bdf1 | missed at tt and ff_cold (15A, 15B, 1A, 8A, 8B met) |
+| comparator 15 offset sigma, channel A, 30 samples (mV) | 6 | 4.11 | 4.72 | 4.02 | 3.94 | 93d4 | met |
+| comparator 1 offset sigma, channel A (mV) | 6 | 3.80 | 4.48 | 3.91 | 3.50 | 93d4 | met |
+| comparator 8 offset sigma, channel A (mV) | 6 | 3.60 | 5.00 | 3.66 | 3.02 | 93d4 | met |
+| comparator 15 offset sigma, channel B (mV) | 6 | 3.87 | 4.35 | 4.11 | 3.84 | 93d4 | met |
+| comparator 1 offset sigma, channel B (mV) | 6 | 4.43 | 5.25 | 4.80 | 4.29 | 93d4 | met (5.68 at ff, 1.08 V, 85 C) |
+| comparator 8 offset sigma, channel B (mV) | 6 | 3.84 | 5.13 | 3.94 | 3.25 | 93d4 | met |
+| threshold error without mismatch, 1B (mV) | +-10 | -4.0 | 4.0 | 7.2 | -5.6 | 93d4 | met (-7.2 at ff, 1.08 V, 85 C; 15A, 15B, 1A, 8A, 8B met) |
 | decision time at 5 mV, comparator 15, channel A (ns) | 1.2 | | 0.993 | | | bdf1 | met |
 | decision time at 5 mV, slowest comparator and channel, each through its own firing gate (ns) | 1.2 | | 1.2168 (8B) | | | tall0_ss_hot | missed |
 | search step at 14 mV (ns) | 0.45 at tt, 0.7 at ss_hot | 0.747 | 1.165 | | | bdf1 | missed |
@@ -65,7 +67,7 @@ sign-off hold that crossing.
 | flash against search threshold, comparator 15 (mV) | 5 | +31.9 | +34.1 | | | kick7_tt, kick7_ss_hot | missed |
 | forswap_ready alone, failed checks | 0 | 0 | 0 | 0 | 0 | bdf1 | met |
 | forswap_ready alone, the array going idle as the mode is sampled, failed cases of 23 | 0 | | | 1 | | 3f22 | missed |
-| supply power at 250 MS/s (mW) | 2.2 | 4.068 | | | | 3f22 | missed |
+| supply power at 250 MS/s (mW) | 2.2 | 4.065 | | | | 93d4 | missed |
 | largest code error, 250 MS/s sine (LSB) | 1 | 4 | | | | bdf1 | missed (1 with the previous unit) |
 | largest code error, full-scale 250 MS/s sine from the 20th cycle after EN (LSB) | 1 | 1 | 1 | 1 | 1 | sine7_tt, sineb1_ss_hot, sineb1_ss_cold, sine7_ff_cold | met |
 | lost samples on the same sine | 0 | 0 | 0 | 0 | 0 | same runs | met |
@@ -185,9 +187,11 @@ run misses a row:
 
 The whole sign-off run, every configuration at every corner, is
 `bash .ci/run`, which also installs what the project uses. On a clean clone
-of commit 3f22105 with an empty HOME, alone on this machine's 8 cores, it
-took 68.5 minutes: 3703 s for the converter's spec phase and 395 s for its
-fault phase, with 410 minutes of CPU. ready_mode, new in that commit, ran
+of commit 93d48c4 with an empty HOME, alone on this machine's 8 cores, it
+took 58 minutes: 3222 s for the converter's spec phase and 271 s for its
+fault phase, with 362 minutes of CPU. The cause of the drop from the run of
+commit 3f22105 was not traced. That run took 68.5 minutes (3703 s and 395 s,
+410 minutes of CPU). ready_mode, new in that commit, ran
 its 23 cases in one ngspice process for 20 minutes, started 42 minutes into
 the run and finished last. The run of commit bdf12f6 took 53 minutes and the
 landing run of commit 9b5bbf4 64 minutes. Earlier runs took 105 minutes (commit c14dccb) and 119 minutes

@@ -1,6 +1,6 @@
 # Forswap datasheet
 
-Every figure below is from the drawn array's extracted netlist (capacitance only) with the schematics of the other blocks, whose wires carry estimated loads, made by `signoff run signoff/forswap.toml` at commit 3f22105 (.ci/run on a clean clone with an empty HOME and CI=true, 68.5 minutes on 8 cores on this machine), unless a row says otherwise. The whole-converter benches run every analog block as transistors with the controller co-simulated through d_cosim. "not run" marks a bench that does not run at that corner, and "no value" one that ran and gave no figure (its run log says why).
+Every figure below is from the drawn array's extracted netlist (capacitance only) with the schematics of the other blocks, whose wires carry estimated loads, made by `signoff run signoff/forswap.toml` at commit 93d48c4 (.ci/run on a clean clone with an empty HOME and CI=true, 58 minutes on 8 cores on this machine), unless a row says otherwise. The whole-converter benches run every analog block as transistors with the controller co-simulated through d_cosim. "not run" marks a bench that does not run at that corner, and "no value" one that ran and gave no figure (its run log says why).
 
 ## Rows
 
@@ -8,20 +8,20 @@ Each row of the sign-off with its limit, its figure at each corner and its statu
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | margin | status |
 |---|---|---|---|---|---|---|---|
-| cmp_offset_sigma | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 4.826288 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 3.9936 to 4.8263 |
-| cmp_decision_time | at most 1.2 ns |  | 0.9933 |  |  | +0.2067 | met: 0.99334 ns (at most 1.2) at ss_hot |
+| cmp_offset_sigma | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 4.719322 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 3.9401 to 4.7193 |
+| cmp_decision_time | at most 1.2 ns |  | 0.991 |  |  | +0.209 | met: 0.99103 ns (at most 1.2) at ss_hot |
 | function_typical | at most 0 | 0 |  |  |  | +0 | met: 0 (at most 0) at tt |
 | function_corners | at most 0 | 0 | 0 | 0 | 0 | +0 | met: 0 (at most 0) at tt; 4 values from 0 to 0 |
 | ramp_lost_samples | at most 0 | 0 | 0 | 0 | 0 | +0 | met: 0 (at most 0) at tt; 4 values from 0 to 0 |
 | ramp_code_error | at most 1 LSB | 1 | 1 | 1 | 0 | +0 | met: 1 LSB (at most 1) at tt; 4 values from 0 to 1 |
 | near_threshold | at most 0 |  |  |  |  |  | missed: 4 of 4 runs gave no value: at tt, no line 'bad_cycles = number' was printed (only: deadline_cycles, forced_cycles, flash_fraction, flash_bad_cycles, off_levels, side_misses, cycles, trip_error_max_mv and 1 more); see build/signoff/forswap/spec/adc_meta/tt/command.log |
-| power_250 | at most 2.2 mW | 4.068 |  |  |  | -1.868 | missed: 4.0682 mW (at most 2.2) at tt |
+| power_250 | at most 2.2 mW | 4.065 |  |  |  | -1.865 | missed: 4.0654 mW (at most 2.2) at tt |
 | wake_cycles | at most 20 cycles | 8 | 7 | 7 | 7 | +12 | met: 8 cycles (at most 20) at tt; 4 values from 7 to 8 |
 | powerdown_current | at most 2 uA | 0.221 |  |  |  | +1.779 | met: 0.221 uA (at most 2) at tt |
-| power_scaling | at most 50 % (stretch) | 22.09 |  |  |  | +27.91 | stretch, gates nothing |
+| power_scaling | at most 50 % (stretch) | 22.12 |  |  |  | +27.88 | stretch, gates nothing |
 | no_loss_320 | at most 0 (stretch) |  | 18 |  |  | -18 | stretch, gates nothing |
-| enob_model | at least 3.6 bit |  | 10 values, 3.612 to 3.666 |  |  | +0.012 | met: 3.612 bit (at least 3.6) at ss_hot sample 5; 10 values from 3.612 to 3.6664 |
-| model_agreement | at most 15 % |  |  |  |  |  | error: 2 of 4 runs gave no value: at ss_hot, the command of bench model_agree exited with 2: mean flash, CLK pin to DONE, over 7 conversions: model 5.784 ns, transistors 5.995 ns (-3.52%); see build/signoff/forswap/spec/model_agree/ss_hot/command.log |
+| enob_model | at least 3.6 bit |  | 10 values, 3.605 to 3.708 |  |  | +0.0052 | met: 3.6052 bit (at least 3.6) at ss_hot sample 6; 10 values from 3.6052 to 3.708 |
+| model_agreement | at most 15 % |  |  |  |  |  | error: 2 of 4 runs gave no value: at ss_hot, the command of bench model_agree exited with 2: mean flash, CLK pin to DONE, over 7 conversions: model 5.683 ns, transistors 5.982 ns (-5.01%); see build/signoff/forswap/spec/model_agree/ss_hot/command.log |
 | logic_bench | at most 0 | 0 |  |  |  | +0 | met: 0 (at most 0) at tt |
 | logic_reset | at most 0 | 0 |  |  |  | +0 | met: 0 (at most 0) at tt |
 | flow_violations | at most 0 | 0 |  |  |  | +0 | met: 0 (at most 0) at tt |
@@ -29,22 +29,25 @@ Each row of the sign-off with its limit, its figure at each corner and its statu
 | flow_hold_slow | at least 0 ns | 0.2528 |  |  |  | +0.2528 | met: 0.2528 ns (at least 0) at tt |
 | flow_setup_fast | at least 0 ns | 0.0702 |  |  |  | +0.0702 | met: 0.0702 ns (at least 0) at tt |
 | flow_hold_fast | at least 0 ns | 0.1033 |  |  |  | +0.1033 | met: 0.1033 ns (at least 0) at tt |
-| cmp_offset_sigma_c1 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 5.589086 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 4.3209 to 5.5891 |
-| cmp_offset_sigma_c8 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 4.752563 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 3.0977 to 4.7526 |
-| cmp_offset_sigma_b15 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 4.761223 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 3.8265 to 4.7612 |
-| cmp_offset_sigma_b1 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 5.629218 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 4.5852 to 5.6292 |
-| cmp_offset_sigma_b8 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 5.196214 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 2.9257 to 5.1962 |
-| cmp_systematic_15a | at least -10 mV and at most 10 mV | 7.2 | -0.8 | -8.8 | 8.8 | +1.2 | met: -8.8 mV (at least -10, at most 10) at ss_cold; 4 values from -8.8 to 8.8 |
-| cmp_systematic_1a | at least -10 mV and at most 10 mV | -0.8 | 5.6 | 8.8 | -0.8 | +1.2 | met: 8.8 mV (at least -10, at most 10) at ss_cold; 4 values from -0.8 to 8.8 |
+| cmp_offset_sigma_c1 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 4.484989 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 3.4991 to 4.485 |
+| cmp_offset_sigma_c8 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 5.001443 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 3.0222 to 5.0014 |
+| cmp_offset_sigma_b15 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 4.353147 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 3.8357 to 4.3531 |
+| cmp_offset_sigma_b1 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 5.249455 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 4.2881 to 5.2495 |
+| cmp_offset_sigma_b8 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 5.134692 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 3.2461 to 5.1347 |
+| cmp_systematic_15a | at least -10 mV and at most 10 mV | 2.4 | -4 | -8.8 | 4 | +1.2 | met: -8.8 mV (at least -10, at most 10) at ss_cold; 4 values from -8.8 to 4 |
+| cmp_systematic_1a | at least -10 mV and at most 10 mV | 2.4 | 7.2 | 8.8 | 2.4 | +1.2 | met: 8.8 mV (at least -10, at most 10) at ss_cold; 4 values from 2.4 to 8.8 |
 | cmp_systematic_8a | at least -10 mV and at most 10 mV | 0.8 | 0.8 | 0.8 | 0.8 | +9.2 | met: 0.8 mV (at least -10, at most 10) at tt; 4 values from 0.8 to 0.8 |
-| cmp_systematic_15b | at least -10 mV and at most 10 mV | 4 | -2.4 | -5.6 | 5.6 | +4.4 | met: -5.6 mV (at least -10, at most 10) at ss_cold; 4 values from -5.6 to 5.6 |
-| cmp_systematic_1b | at least -10 mV and at most 10 mV | -10.4 | -0.8 | 7.2 | -12 | -2 | missed: -12 mV (at least -10, at most 10) at ff_cold; 4 values from -12 to 7.2, 2 outside |
+| cmp_systematic_15b | at least -10 mV and at most 10 mV | 0.8 | -5.6 | -7.2 | 0.8 | +2.8 | met: -7.2 mV (at least -10, at most 10) at ss_cold; 4 values from -7.2 to 0.8 |
+| cmp_systematic_1b | at least -10 mV and at most 10 mV | -4 | 4 | 7.2 | -5.6 | +2.8 | met: 7.2 mV (at least -10, at most 10) at ss_cold; 4 values from -5.6 to 7.2 |
 | cmp_systematic_8b | at least -10 mV and at most 10 mV | -2.4 | 0.8 | -0.8 | -2.4 | +7.6 | met: -2.4 mV (at least -10, at most 10) at tt; 4 values from -2.4 to 0.8 |
+| cmp_systematic_15a_ff_hot | at least -10 mV and at most 10 mV at vdd 1.08, temp 85 |  |  |  | 4 | +6 | met: 4 mV (at least -10, at most 10) at ff_cold temp=85 vdd=1.08 |
+| cmp_systematic_1b_ff_hot | at least -10 mV and at most 10 mV at vdd 1.08, temp 85 |  |  |  | -7.2 | +2.8 | met: -7.2 mV (at least -10, at most 10) at ff_cold temp=85 vdd=1.08 |
+| cmp_offset_sigma_b1_ff_hot | sigma at most 6 mV over 30 samples at vdd 1.08, temp 85 |  |  |  | 5.679 |  | met: 5.679178 mV (at most 6) at ff_cold temp=85 vdd=1.08, sigma of 30 samples |
 | cmp_decision_time_all | at most 1.2 ns |  | 1.217 |  |  | -0.0168 | missed: 1.2168 ns (at most 1.2) at ss_hot |
-| cmp_reset_ss_hot | at most 0.35 ns |  | 0.3982 |  |  | -0.04819 | missed: 0.39819 ns (at most 0.35) at ss_hot |
-| cmp_energy_tt | at most 0.3 pJ | 0.9959 |  |  |  | -0.6959 | missed: 0.99593 pJ (at most 0.3) at tt |
-| cmp_search_step_tt | at most 0.45 ns | 0.7469 |  |  |  | -0.2969 | missed: 0.74687 ns (at most 0.45) at tt |
-| cmp_search_step_ss_hot | at most 0.7 ns |  | 1.165 |  |  | -0.4646 | missed: 1.16458 ns (at most 0.7) at ss_hot |
+| cmp_reset_ss_hot | at most 0.35 ns |  | 0.3987 |  |  | -0.04871 | missed: 0.39871 ns (at most 0.35) at ss_hot |
+| cmp_energy_tt | at most 0.3 pJ | 0.9967 |  |  |  | -0.6967 | missed: 0.996699 pJ (at most 0.3) at tt |
+| cmp_search_step_tt | at most 0.45 ns | 0.7451 |  |  |  | -0.2951 | missed: 0.74512 ns (at most 0.45) at tt |
+| cmp_search_step_ss_hot | at most 0.7 ns |  | 1.162 |  |  | -0.4618 | missed: 1.16176 ns (at most 0.7) at ss_hot |
 | power_code_error | at most 1 LSB | 4 |  |  |  | -3 | missed: 4 LSB (at most 1) at tt |
 | sine_code_error | at most 1 LSB | 1 | 1 | 1 | 1 | +0 | met: 1 LSB (at most 1) at tt; 4 values from 1 to 1 |
 | sine_lost_samples | at most 0 | 0 | 0 | 0 | 0 | +0 | met: 0 (at most 0) at tt; 4 values from 0 to 0 |
@@ -53,10 +56,10 @@ Each row of the sign-off with its limit, its figure at each corner and its statu
 | ready_failures_ss_hot | at most 0 |  | 0 |  |  | +0 | met: 0 (at most 0) at ss_hot |
 | th_pedestal_diff | at most 3 mV | 1.92 |  | 2.172 |  | +0.8275 | met: 2.1725 mV (at most 3) at ss_cold; 2 values from 1.9196 to 2.1725 |
 | th_pedestal_cm | at most 10 mV | 3.715 |  | 3.14 |  | +6.285 | met: 3.7154 mV (at most 10) at tt; 2 values from 3.1402 to 3.7154 |
-| cm_shift_c15 | at most 20 mV at vcm [0.58, 0.62] (stretch) | 2 values, 2.4 to 13.6 |  | 2 values, 5.6 to 8.8 |  | +6.4 | stretch, gates nothing |
-| cm_shift_c1 | at most 20 mV at vcm [0.58, 0.62] (stretch) | 2 values, 4 to 7.2 |  | 2 values, 5.6 to 8.8 |  | +11.2 | stretch, gates nothing |
-| kick_flash_search | at most 5 mV | 31.88 | 34.12 |  |  | -29.12 | missed: 34.125 mV (at most 5) at ss_hot; 2 values from 31.875 to 34.125, 2 outside |
-| meta_trip_error | at most 10 mV | 10.93 | 14.89 | 13.56 | 13.05 | -4.892 | missed: 14.892 mV (at most 10) at ss_hot; 4 values from 10.934 to 14.892, 4 outside |
+| cm_shift_c15 | at most 20 mV at vcm [0.58, 0.62] (stretch) | 2 values, 2.4 to 8.8 |  | 2 values, 4 to 8.8 |  | +11.2 | stretch, gates nothing |
+| cm_shift_c1 | at most 20 mV at vcm [0.58, 0.62] (stretch) | 2 values, 4 to 7.2 |  | 2 values, 4 to 8.8 |  | +11.2 | stretch, gates nothing |
+| kick_flash_search | at most 5 mV | 34.12 | 36.88 |  |  | -31.88 | missed: 36.875 mV (at most 5) at ss_hot; 2 values from 34.125 to 36.875, 2 outside |
+| meta_trip_error | at most 10 mV | 11 | 12.52 | 13.53 | 13.05 | -3.525 | missed: 13.525 mV (at most 10) at ss_cold; 4 values from 10.996 to 13.525, 4 outside |
 | model_search_ss_hot | at most 3.95 ns |  |  |  |  |  | missed: 1 of 1 runs gave no value: at ss_hot, no line 'search_mean_ns = number' was printed (only: enob, flash_fraction, dnl_max_lsb, lost_samples, cpu_s); see build/signoff/forswap/spec/model/ss_hot/command.log |
 
 ## Planted faults
@@ -90,12 +93,12 @@ Power counts the ladder current at VDD, as if the reference ran from VDD. The co
 
 | figure | value | bench, corner |
 |---|---|---|
-| power at 250 MS/s, near-Nyquist sine (mW) | 4.068 | adc_power, tt |
-| of which from VDD (mW) | 4.025 | adc_power, tt |
-| of which the ladder (mW) | 0.043 | adc_power, tt |
+| power at 250 MS/s, near-Nyquist sine (mW) | 4.065 | adc_power, tt |
+| of which from VDD (mW) | 4.023 | adc_power, tt |
+| of which the ladder (mW) | 0.042 | adc_power, tt |
 | flash fraction, 250 MS/s sine | 0.529 | adc_power, tt |
 | largest code error, 250 MS/s sine (LSB) | 4 | adc_power, tt |
-| power at 250 MS/s in the scaling bench (mW) | 4.068 | adc_scaling, tt |
+| power at 250 MS/s in the scaling bench (mW) | 4.065 | adc_scaling, tt |
 | power at 100 MS/s (mW) | 0.899 | adc_scaling, tt |
 | power at 100 MS/s against 250 MS/s (%) | 22.1 | adc_scaling, tt |
 | power-down supply current (uA) | 0.221 | adc_pd, tt |
@@ -136,15 +139,15 @@ adc_power's sine at each clock rate (written by tools/sweep.py from the adc_powe
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
-| offset sigma, comparator 15, channel A (mV) | 4.27 (30) | 4.83 (30) | 4.46 (30) | 3.99 (30) | cmp_offset, samples in brackets |
-| offset sigma, comparator 1, channel A (mV) | 4.72 (30) | 5.59 (30) | 5.10 (30) | 4.32 (30) | cmp_offset, samples in brackets |
-| offset sigma, comparator 8, channel A (mV) | 3.56 (30) | 4.75 (30) | 3.50 (30) | 3.10 (30) | cmp_offset, samples in brackets |
-| offset sigma, comparator 15, channel B (mV) | 4.18 (30) | 4.76 (30) | 4.30 (30) | 3.83 (30) | cmp_offset, samples in brackets |
-| offset sigma, comparator 1, channel B (mV) | 5.08 (30) | 5.63 (30) | 4.78 (30) | 4.59 (30) | cmp_offset, samples in brackets |
-| offset sigma, comparator 8, channel B (mV) | 3.37 (30) | 5.20 (30) | 3.33 (30) | 2.93 (30) | cmp_offset, samples in brackets |
-| decision time at 5 mV, comparator 15, channel A, the bench's gate (ns) | 0.626 | 0.993 | not run | not run | cmp_tdec |
+| offset sigma, comparator 15, channel A (mV) | 4.11 (30) | 4.72 (30) | 4.02 (30) | 3.94 (30) | cmp_offset, samples in brackets |
+| offset sigma, comparator 1, channel A (mV) | 3.80 (30) | 4.48 (30) | 3.91 (30) | 3.50 (30) | cmp_offset, samples in brackets |
+| offset sigma, comparator 8, channel A (mV) | 3.60 (30) | 5.00 (30) | 3.66 (30) | 3.02 (30) | cmp_offset, samples in brackets |
+| offset sigma, comparator 15, channel B (mV) | 3.87 (30) | 4.35 (30) | 4.11 (30) | 3.84 (30) | cmp_offset, samples in brackets |
+| offset sigma, comparator 1, channel B (mV) | 4.43 (30) | 5.25 (30) | 4.80 (30) | 4.29 (30) | cmp_offset, samples in brackets |
+| offset sigma, comparator 8, channel B (mV) | 3.84 (30) | 5.13 (30) | 3.94 (30) | 3.25 (30) | cmp_offset, samples in brackets |
+| decision time at 5 mV, comparator 15, channel A, the bench's gate (ns) | 0.624 | 0.991 | not run | not run | cmp_tdec |
 | decision time at 5 mV, slowest comparator and channel, its own gate (ns) | not run | 1.2168 | not run | not run | cmp_tdec_all, slowest 8B at ss_hot |
-| flash against search threshold (mV) | 31.9 | 34.1 | not run | not run | cmp_kick |
+| flash against search threshold (mV) | 34.1 | 36.9 | not run | not run | cmp_kick |
 
 Each offset sigma is that of one draw of the samples in brackets. A sigma of 30 samples is known to about +-13% (one standard error), so one above about 5.3 mV does not establish a margin against the 6 mV limit.
 
@@ -162,21 +165,21 @@ ENOB and DNL come from the model (doc/model.md) with its parameters from block b
 
 | run | ENOB (bit) | DNL, largest (LSB) | flash fraction |
 |---|---|---|---|
-| ss_hot | 3.676 | 0.136 | 0.989 |
-| ss_hot_sample_1 | 3.646 | 0.118 | 0.985 |
-| ss_hot_sample_10 | 3.627 | 0.264 | 0.989 |
-| ss_hot_sample_2 | 3.617 | 0.149 | 0.987 |
-| ss_hot_sample_3 | 3.645 | 0.198 | 0.991 |
-| ss_hot_sample_4 | 3.666 | 0.239 | 0.990 |
-| ss_hot_sample_5 | 3.612 | 0.248 | 0.987 |
-| ss_hot_sample_6 | 3.645 | 0.307 | 0.984 |
-| ss_hot_sample_7 | 3.615 | 0.132 | 0.986 |
-| ss_hot_sample_8 | 3.613 | 0.220 | 0.976 |
-| ss_hot_sample_9 | 3.661 | 0.132 | 0.999 |
+| ss_hot | 3.712 | 0.177 | 0.986 |
+| ss_hot_sample_1 | 3.708 | 0.334 | 0.987 |
+| ss_hot_sample_10 | 3.700 | 0.189 | 0.991 |
+| ss_hot_sample_2 | 3.648 | 0.145 | 0.982 |
+| ss_hot_sample_3 | 3.619 | 0.183 | 0.983 |
+| ss_hot_sample_4 | 3.650 | 0.143 | 0.979 |
+| ss_hot_sample_5 | 3.694 | 0.232 | 0.983 |
+| ss_hot_sample_6 | 3.605 | 0.201 | 0.988 |
+| ss_hot_sample_7 | 3.621 | 0.187 | 0.988 |
+| ss_hot_sample_8 | 3.689 | 0.229 | 0.986 |
+| ss_hot_sample_9 | 3.637 | 0.145 | 0.986 |
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
-| search time, model against transistors (%) | 4.31 | no value | no value | 5.74 | model_agree |
+| search time, model against transistors (%) | 4.19 | no value | no value | 5.61 | model_agree |
 
 ## Controller
 
