@@ -14,6 +14,7 @@ set cap_pitch_y 19.4            ;# top plates 1.64 um apart
 set cap_columns 5
 set cap_rows 3                  ;# one capacitor a tap
 set extra_row 3                 ;# two more each on t1 and t15
+set extra_columns {0 1 4 3}     ;# t1's column and its neighbour, then t15's
 
 # Column and row of tap k's own capacitor. Column 0 runs downward, so t1, like
 # t15, sits right under the extra row.
@@ -29,7 +30,7 @@ proc cap_slot {k} {
 
 proc ladder {} {
     global ladder_y unit_pitch first_unit pad_offset switch_x finger_pitch track_y track_pitch
-    global plate cap_pitch_x cap_pitch_y cap_columns cap_rows extra_row
+    global plate cap_pitch_x cap_pitch_y cap_columns cap_rows extra_row extra_columns
 
     cellname create forswap_ladder
     load forswap_ladder
@@ -55,7 +56,7 @@ proc ladder {} {
 
     # The outer taps carry three capacitors each, because comparators 1 and 15
     # fire on both of them at once and their kicks moved each other's threshold.
-    foreach column {0 1 3 4} {
+    foreach column $extra_columns {
         place $capacitor [expr {$column * $cap_pitch_x + $plate / 2}] [expr {$extra_row * $cap_pitch_y + $plate / 2}]
     }
 
@@ -143,7 +144,7 @@ proc ladder {} {
     # and down to the tap's own capacitor.
     set extra_centre [expr {$extra_row * $cap_pitch_y + $plate / 2}]
     set own_centre [expr {($cap_rows - 1) * $cap_pitch_y + $plate / 2}]
-    foreach {own other} {0 1 4 3} {
+    foreach {own other} $extra_columns {
         set x_own [expr {$own * $cap_pitch_x + $plate / 2}]
         set x_other [expr {$other * $cap_pitch_x + $plate / 2}]
         rect metal6 [expr {min($x_own, $x_other)}] [expr {$extra_centre - 2.0}] \
