@@ -14,9 +14,10 @@ BANK_READ = 0.3e-9    # bank mode read this long after GOA falls
 RUNT = 0.2            # a fire line past this fraction of VDD has begun to fire its comparator
 
 
-def columns():
-    return ["time", "ck", "xrdy.bf", "bfl", "xrdy.goa", "ma", "xrdy.search_n", "xrdy.flash_n", "dp8", "dn8"] + \
+def columns(prefix=""):
+    names = ["ck", "xrdy.bf", "bfl", "xrdy.goa", "ma", "xrdy.search_n", "xrdy.flash_n", "dp8", "dn8"] + \
         [f"cka{k}" for k in ROWS]
+    return ["time"] + [prefix + name for name in names]
 
 
 def first(times, after, before=np.inf):
@@ -24,15 +25,18 @@ def first(times, after, before=np.inf):
     return float(times[0]) if len(times) else None
 
 
-def judge(table, vdd):
-    """Conversion 1 of one case: when BF decided, the mode the array fired with and ended in, and what
-    went wrong."""
+def judge(table, vdd, edge=None, prefix=""):
+    """The channel A conversion of one case, that of the second CK edge unless an edge is given: when
+    BF decided, the mode the array fired with and ended in, and what went wrong. Columns are named
+    as in ready_mode, after the prefix of the converter instance."""
     half = vdd / 2
     t = table["time"]
-    rises = crossings(t, table["ck"], half, True)
-    if len(rises) < 2:
-        raise MeasureError("fewer than two clock edges")
-    edge = float(rises[1])
+    table = {name[len(prefix):]: values for name, values in table.items() if name.startswith(prefix)}
+    if edge is None:
+        rises = crossings(t, table["ck"], half, True)
+        if len(rises) < 2:
+            raise MeasureError("fewer than two clock edges")
+        edge = float(rises[1])
     case = {"busy": bool(np.interp(edge + SAMPLE, t, table["xrdy.bf"]) > half), "faults": []}
     decided = first(crossings(t, table["xrdy.bf"], half, False), edge - 0.3e-9, edge + SAMPLE)
     case["resolve_ns"] = None if decided is None else (decided - edge) * 1e9
@@ -40,6 +44,7 @@ def judge(table, vdd):
     if go is None:
         case["faults"].append("GOA does not rise after edge 1")
         return case
+    case["go_ns"] = (go - edge) * 1e9
     stop = first(crossings(t, table["xrdy.goa"], half, False), go)
     if stop is None:
         case["faults"].append("GOA does not fall")

@@ -1,0 +1,60 @@
+import numpy as np
+import pytest
+
+from forswap import race
+from forswap.measure import MeasureError
+from test_ready import level
+
+VDD = 1.08
+PERIOD = 10e-9
+EDGES = race.WAKE + 2 * race.TRIALS + race.TAIL
+
+
+def outputs(codes, skip=()):
+    """Pin clock edges every PERIOD and, four edges after each, a VALID pulse with its code, except for
+    the edges in skip."""
+    t = np.arange(0, (EDGES + 1) * PERIOD, 20e-12)
+    edges = [(k + 1) * PERIOD for k in range(EDGES)]
+    clock = []
+    for e in edges:
+        clock += [(e, VDD), (e + PERIOD / 2, 0)]
+    w = {"time": t, "clk": level(t, clock), "vinp_s": np.full_like(t, -0.1625), "vinn_s": np.full_like(t, 0.1625),
+         "flash": np.zeros_like(t)}
+    pulses, bits = [], {b: [] for b in range(4)}
+    for k, e in enumerate(edges[:-race.TAIL + 1]):
+        if k in skip:
+            continue
+        shown = e + 4 * PERIOD + 0.5e-9
+        pulses += [(shown, VDD), (shown + PERIOD / 2, 0)]
+        for b in range(4):
+            bits[b] += [(shown - 0.2e-9, VDD if codes.get(k, 1) >> b & 1 else 0)]
+    w["valid"] = level(t, pulses)
+    for b in range(4):
+        w[f"code{b}"] = level(t, bits[b])
+    return w
+
+
+def test_clean_trials_give_no_loss_and_no_error():
+    found, lost = race.codes(outputs({}), VDD)
+    assert lost == 0 and len(found) == 2 * race.TRIALS + 1
+    assert max(abs(c.error) for c in found) == 0
+
+
+def test_a_missing_code_and_a_wrong_code_are_counted():
+    found, lost = race.codes(outputs({race.WAKE + 5: 15}, skip=(race.WAKE + 2,)), VDD)
+    assert lost == 1
+    assert max(abs(c.error) for c in found) == 14
+
+
+def test_wrong_number_of_edges_fails():
+    w = outputs({})
+    w["clk"] = level(w["time"], [(PERIOD, VDD), (1.5 * PERIOD, 0)])
+    with pytest.raises(MeasureError):
+        race.codes(w, VDD)
+
+
+def test_trials_that_never_leave_the_mode_open_at_go_fail():
+    early = [{"resolve_ns": 0.2, "go_ns": 0.55}, {"resolve_ns": None, "go_ns": 0.55}]
+    with pytest.raises(MeasureError):
+        race.reached(early)
+    assert race.reached(early + [{"resolve_ns": 0.6, "go_ns": 0.55}]) == pytest.approx(0.6)

@@ -381,3 +381,27 @@ the fire gates open, wherever BFLI closes. The plan has the fourteen wait
 for a resolved mode, so that a metastable sample has comparator 8's decision
 to resolve (Forswap architecture, Timing); the ready logic does not build
 that. The row ready_mode_changes stays in signoff/pending.
+
+## Mode latch resolved after GO, in the whole converter
+
+A slow ramp at ss_cold (commit bf1cec4, extracted array, a session's own
+deck) read 15 for code 1 with VALID and FLASH high. Channel B's conversion
+of one edge started as a flash, because the array went idle 0.1 ns before
+the edge and BF decided 0.28 ns after it. BFL fell 0.27 ns after GO, so
+fire lines 1 and 15 dropped before their comparators decided and the
+conversion ended as a search with twelve comparators unresolved. No bench
+of the project placed a conversion in that window.
+
+**Bench.** adc_race runs the whole converter at ss_cold with -325 mV on the
+input. Each trial is a channel B search from an idle array and a channel A
+conversion whose edge is placed from the end of that search, so that the
+array goes idle at a chosen time s before the CK edge. A bisection on the
+measured s finds where the mode turns from flash to search, and five trials
+aim 2 to 16 ps into the search side, where BF decides late. The trials are
+judged as in ready_mode, and every code is read at the outputs. The bench
+fails if no trial has BF deciding after its own GO. On commit bf1cec4 (run
+race2_ss_cold) trial 16, with the array idle 107 ps before CK, had BF
+deciding 0.301 ns after the edge and BFL falling 0.889 ns after it, so a
+search drove the fourteen fire lines before comparator 8 decided. That
+trial read code 1, and every code of the run was within 1 LSB.
+
