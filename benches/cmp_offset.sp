@@ -26,37 +26,48 @@ Vhbn hbn_src 0 {vcm + 0.2}
 Rhbn hbn_src HBN 25
 Chbn HBN 0 3p
 
-* FIRING GATES
-* An inverter pair stands in for each firing gate: inner stage and output stage as in sg13g2_and2_2.
-.subckt firing IN CK VDD VSS
-Xp1 mid IN VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1 as=0.2856p ad=0.2856p ps=2.36u pd=2.36u
-Xn1 mid IN VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
-Xp2 CK mid VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1 as=0.7616p ad=0.4256p ps=5.84u pd=3u
-Xn2 CK mid VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1 as=0.5032p ad=0.2812p ps=4.32u pd=2.24u
+* FIRE LINES
+* Each line is fired as in forswap_ready. GO drives an inv_8 onto FIRE_N,
+* which carries fourteen more firing gates and its wire, and the line's own
+* firing gate drives its buf_16. Comparators 1 and 15 take the nor2_2 of a
+* search child with its enable low, comparator 8 the inv_1.
+.subckt fire_outer GO CK VDD VSS
+Xfire FIRE_N GO VDD VSS sg13g2_inv_8
+Cfire FIRE_N VSS 75f
+Xgate GATE FIRE_N VSS VDD VSS sg13g2_nor2_2
+Xdrive CK GATE VDD VSS sg13g2_buf_16
 Cwire CK VSS 8f
-.ends firing
+.ends fire_outer
+
+.subckt fire_centre GO CK VDD VSS
+Xfire FIRE_N GO VDD VSS sg13g2_inv_8
+Cfire FIRE_N VSS 75f
+Xgate GATE FIRE_N VDD VSS sg13g2_inv_1
+Xdrive CK GATE VDD VSS sg13g2_buf_16
+Cwire CK VSS 8f
+.ends fire_centre
 
 * Firing for 2.1 ns leaves the drawn comparator time to decide at the last
 * steps of the bisection at ss_cold, and the 0.85 ns after it time to reset.
-Vfire fire 0 PULSE(0 1 0.1n 50p 50p 2.1n 3n)
+Vgo go 0 PULSE(0 {vdd} 0.1n 50p 50p 2.1n 3n)
 Vsela15 sela15 0 0
 Vsela1 sela1 0 0
 Vsela8 sela8 0 0
 Vselb15 selb15 0 0
 Vselb1 selb1 0 0
 Vselb8 selb8 0 0
-Bfirea15 fa15 0 V = v(fire)*v(sela15)*v(VDD)
-Bfirea1 fa1 0 V = v(fire)*v(sela1)*v(VDD)
-Bfirea8 fa8 0 V = v(fire)*v(sela8)*v(VDD)
-Bfireb15 fb15 0 V = v(fire)*v(selb15)*v(VDD)
-Bfireb1 fb1 0 V = v(fire)*v(selb1)*v(VDD)
-Bfireb8 fb8 0 V = v(fire)*v(selb8)*v(VDD)
-Xfa15 fa15 CKA15 VDD VSS firing
-Xfa1 fa1 CKA1 VDD VSS firing
-Xfa8 fa8 CKA8 VDD VSS firing
-Xfb15 fb15 CKB15 VDD VSS firing
-Xfb1 fb1 CKB1 VDD VSS firing
-Xfb8 fb8 CKB8 VDD VSS firing
+Bgoa15 goa15 0 V = v(go)*v(sela15)
+Bgoa1 goa1 0 V = v(go)*v(sela1)
+Bgoa8 goa8 0 V = v(go)*v(sela8)
+Bgob15 gob15 0 V = v(go)*v(selb15)
+Bgob1 gob1 0 V = v(go)*v(selb1)
+Bgob8 gob8 0 V = v(go)*v(selb8)
+Xfa15 goa15 CKA15 VDD VSS fire_outer
+Xfa1 goa1 CKA1 VDD VSS fire_outer
+Xfa8 goa8 CKA8 VDD VSS fire_centre
+Xfb15 gob15 CKB15 VDD VSS fire_outer
+Xfb1 gob1 CKB1 VDD VSS fire_outer
+Xfb8 gob8 CKB8 VDD VSS fire_centre
 
 * ARRAY
 Xarray CKA1 0 0 0 0 0 0 CKA8 0 0 0 0 0 0 CKA15
@@ -66,14 +77,34 @@ Xarray CKA1 0 0 0 0 0 0 CKA8 0 0 0 0 0 0 CKA15
 + DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 DN15
 + VDD VSS forswap_array
 
-* OUTPUT LOADS
-* Two sg13g2 gate inputs and 10 fF of wire on every decision output.
-Cdp1 DP1 0 16f
-Cdp8 DP8 0 16f
-Cdp15 DP15 0 16f
-Cdn1 DN1 0 16f
-Cdn8 DN8 0 16f
-Cdn15 DN15 0 16f
+* DECISION LOADS
+* The gates of forswap_ready and both banks on each output, and its wire.
+* A bank's gate input follows the GO of its own channel's line, and its bit
+* stays clear. The enables of comparators 4 and 12 are in search mode (BFL
+* low), where they follow comparator 8.
+Xvalid1 V1_N DP1 DN1 VDD VSS sg13g2_nor2_2
+Xvalid8 V8_N DP8 DN8 VDD VSS sg13g2_nor2_2
+Xvalid15 V15_N DP15 DN15 VDD VSS sg13g2_nor2_2
+Xenable4 ENABLE4_N DN8 VSS VDD VSS sg13g2_nor2_1
+Xenable12 ENABLE12_N DP8 VSS VDD VSS sg13g2_nor2_1
+Xsetap1 SETAP1 DP1 goa1 VSS VDD VSS sg13g2_a21oi_1
+Xsetan1 SETAN1 DN1 goa1 VSS VDD VSS sg13g2_a21oi_1
+Xsetbp1 SETBP1 DP1 gob1 VSS VDD VSS sg13g2_a21oi_1
+Xsetbn1 SETBN1 DN1 gob1 VSS VDD VSS sg13g2_a21oi_1
+Xsetap8 SETAP8 DP8 goa8 VSS VDD VSS sg13g2_a21oi_1
+Xsetan8 SETAN8 DN8 goa8 VSS VDD VSS sg13g2_a21oi_1
+Xsetbp8 SETBP8 DP8 gob8 VSS VDD VSS sg13g2_a21oi_1
+Xsetbn8 SETBN8 DN8 gob8 VSS VDD VSS sg13g2_a21oi_1
+Xsetap15 SETAP15 DP15 goa15 VSS VDD VSS sg13g2_a21oi_1
+Xsetan15 SETAN15 DN15 goa15 VSS VDD VSS sg13g2_a21oi_1
+Xsetbp15 SETBP15 DP15 gob15 VSS VDD VSS sg13g2_a21oi_1
+Xsetbn15 SETBN15 DN15 gob15 VSS VDD VSS sg13g2_a21oi_1
+Cdp1 DP1 VSS 8f
+Cdn1 DN1 VSS 8f
+Cdp8 DP8 VSS 8f
+Cdn8 DN8 VSS 8f
+Cdp15 DP15 VSS 8f
+Cdn15 DN15 VSS 8f
 
 .control
 set num_threads=1

@@ -1,6 +1,10 @@
+import os
+
 import pytest
 
 from forswap import units
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 NETLIST = """* extracted
 .subckt forswap_array CKA1 CKA2 HAP HAN DP1 DP2 DN1 DN2 VDD VSS
@@ -146,3 +150,39 @@ def test_deck_fires_its_own_unit_through_its_own_gate():
     assert "Xgate GATE FIRE_N VSS VDD VSS sg13g2_nor2_2" in deck
     assert "Xarray 0 0 CK 0" in deck and "+ HSP HSN HOP HON" in deck
     assert "{-5*(vrefp - vrefn)/8}" in deck and ".param other={vrefp - vrefn}" in deck
+
+
+def test_offset_deck_includes_the_kit_cells():
+    deck = units.offset_deck("h.spice", "u.spice", "k.spice", ["* BODY"])
+    lines = deck.split("\n")
+    assert lines[0].startswith("Forswap comparator offset")
+    assert lines[1:5] == ['.include "h.spice"', '.include "u.spice"', '.include "k.spice"', "* BODY"]
+
+
+def test_offset_bench_fires_each_line_as_the_product_does():
+    with open(os.path.join(ROOT, "benches", "cmp_offset.sp")) as f:
+        text = f.read()
+    lines = units.logical_lines(text)
+    assert not any(".subckt firing" in line for line in lines)
+    gates = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower().startswith("xf") and words[-1].startswith("fire_"):
+            gates[words[2]] = words[-1]
+    assert gates == {"CKA15": "fire_outer", "CKA1": "fire_outer", "CKA8": "fire_centre",
+                     "CKB15": "fire_outer", "CKB1": "fire_outer", "CKB8": "fire_centre"}
+    for cell, gate in (("fire_outer", "Xgate GATE FIRE_N VSS VDD VSS sg13g2_nor2_2"),
+                       ("fire_centre", "Xgate GATE FIRE_N VDD VSS sg13g2_inv_1")):
+        start = lines.index(f".subckt {cell} GO CK VDD VSS")
+        body = lines[start + 1:lines.index(f".ends {cell}")]
+        assert body == ["Xfire FIRE_N GO VDD VSS sg13g2_inv_8", "Cfire FIRE_N VSS 75f", gate,
+                        "Xdrive CK GATE VDD VSS sg13g2_buf_16", "Cwire CK VSS 8f"]
+    for unit in units.OFFSET_UNITS:
+        for output in (f"DP{unit}", f"DN{unit}"):
+            loads = [line.split() for line in lines if line.split()[:1] and line.split()[0][0] in "XC"
+                     and output in line.split()[1:-1] and not line.startswith("Xarray")]
+            cells = sorted(words[-1] for words in loads)
+            wanted = ["8f", "sg13g2_a21oi_1", "sg13g2_a21oi_1", "sg13g2_nor2_2"]
+            if unit == units.CENTRE:
+                wanted.append("sg13g2_nor2_1")
+            assert cells == sorted(wanted), output

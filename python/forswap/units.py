@@ -133,14 +133,23 @@ def figures(text):
     return [(m.group(1), m.group(2)) for m in map(FIGURE.match, text.split("\n")) if m]
 
 
+def offset_deck(header, cells, kit, body):
+    """cmp_offset on the cut array, with the kit's cells for its fire lines and decision loads."""
+    lines = [f"Forswap comparator offset, array cut down to units {', '.join(map(str, OFFSET_UNITS))}",
+             f'.include "{header}"', f'.include "{cells}"', f'.include "{kit}"']
+    return "\n".join(lines + body) + "\n"
+
+
 def offset_bench(root, folder, header, netlist):
     """cmp_offset on comparators 1, 8 and 15 of both channels, the other twelve units left out."""
+    try:
+        kit = meta.kit_file(folder, netlist)
+    except meta.MetaError as err:
+        raise UnitsError(str(err))
     cells = write_carved(netlist, folder, OFFSET_UNITS, "units.spice")
     deck = os.path.join(folder, "run.sp")
-    lines = [f"Forswap comparator offset, array cut down to units {', '.join(map(str, OFFSET_UNITS))}",
-             f'.include "{header}"', f'.include "{cells}"'] + deck_body(os.path.join(root, "benches", "cmp_offset.sp"))
     with open(deck, "w") as f:
-        f.write("\n".join(lines) + "\n")
+        f.write(offset_deck(header, cells, kit, deck_body(os.path.join(root, "benches", "cmp_offset.sp"))))
     text = run_deck(deck, folder, os.path.join(folder, "run.log"))
     found = figures(text)
     if "offset search failed" in text or not found:

@@ -42,8 +42,9 @@ loop's segments. doc/crossed_corners.md has each block's shortest bench at
 crossings of process, supply, temperature and passives that the locked
 corners leave out, run once outside CI. At ff, 1.08 V and 85 C two outer
 thresholds sat 15 and 18 mV from ideal and one offset sigma read 6.56 mV.
-Taps t1 and t15 now carry three capacitors each, and three rows of the
-sign-off hold that crossing.
+Taps t1 and t15 now carry three capacitors each, and eight rows of the
+sign-off hold that crossing: two thresholds, and the offset sigma of every
+measured comparator over 150 samples.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | run | status |
 |---|---|---|---|---|---|---|---|
@@ -53,13 +54,13 @@ sign-off hold that crossing.
 | bad cycles within 1 mV of the thresholds | 0 | no figure | no figure | no figure | no figure | bdf1 | missed: bad_cycles is withheld while levels are held off their trip |
 | largest threshold error of the assembled converter (mV) | 10 | 11.00 | 12.52 | 13.53 | 13.05 | 93d4 | missed |
 | cycles from EN to the first good code | 20 | 8 | 7 | 7 | 7 | bdf1 | met |
-| comparator 15 offset sigma, channel A, 30 samples (mV) | 6 | 4.11 | 4.72 | 4.02 | 3.94 | 93d4 | met |
-| comparator 1 offset sigma, channel A (mV) | 6 | 3.80 | 4.48 | 3.91 | 3.50 | 93d4 | met |
-| comparator 8 offset sigma, channel A (mV) | 6 | 3.60 | 5.00 | 3.66 | 3.02 | 93d4 | met |
-| comparator 15 offset sigma, channel B (mV) | 6 | 3.87 | 4.35 | 4.11 | 3.84 | 93d4 | met |
-| comparator 1 offset sigma, channel B (mV) | 6 | 4.43 | 5.25 | 4.80 | 4.29 | 93d4 | met (5.68 at ff, 1.08 V, 85 C) |
-| comparator 8 offset sigma, channel B (mV) | 6 | 3.84 | 5.13 | 3.94 | 3.25 | 93d4 | met |
-| threshold error without mismatch, 1B (mV) | +-10 | -4.0 | 4.0 | 7.2 | -5.6 | 93d4 | met (-7.2 at ff, 1.08 V, 85 C; 15A, 15B, 1A, 8A, 8B met) |
+| comparator 15 offset sigma, channel A, 30 samples (mV) | 6 | 4.44 | 5.51 | 4.69 | 3.94 | po_offset | met (5.85 over 150 samples at ff, 1.08 V, 85 C) |
+| comparator 1 offset sigma, channel A (mV) | 6 | 5.43 | 5.997 | 5.19 | 5.03 | po_offset | missed at ff, 1.08 V, 85 C: 6.20 over 150 samples |
+| comparator 8 offset sigma, channel A (mV) | 6 | 4.17 | 5.18 | 3.95 | 3.67 | po_offset | met (5.09 at ff, 1.08 V, 85 C) |
+| comparator 15 offset sigma, channel B (mV) | 6 | 4.60 | 5.52 | 4.67 | 4.30 | po_offset | met (5.66 at ff, 1.08 V, 85 C) |
+| comparator 1 offset sigma, channel B (mV) | 6 | 3.41 | 4.05 | 3.61 | 2.96 | po_offset | met (5.45 at ff, 1.08 V, 85 C) |
+| comparator 8 offset sigma, channel B (mV) | 6 | 3.91 | 5.30 | 3.84 | 3.46 | po_offset | met (5.42 at ff, 1.08 V, 85 C) |
+| threshold error without mismatch, 1B (mV) | +-10 | -4.0 | 2.4 | 7.2 | -5.6 | po_offset | met (-5.6 at ff, 1.08 V, 85 C; 15A, 15B, 1A, 8A, 8B met) |
 | decision time at 5 mV, comparator 15, channel A (ns) | 1.2 | | 0.993 | | | bdf1 | met |
 | decision time at 5 mV, slowest comparator and channel, each through its own firing gate (ns) | 1.2 | | 1.2168 (8B) | | | tall0_ss_hot | missed |
 | search step at 14 mV (ns) | 0.45 at tt, 0.7 at ss_hot | 0.747 | 1.165 | | | bdf1 | missed |
@@ -80,9 +81,17 @@ sign-off hold that crossing.
 | controller setup slack, slow and fast (ns) | 0 | 0.0076 and 0.0702 | | | | bdf1 | met |
 | controller hold slack, slow and fast (ns) | 0 | 0.2528 and 0.1033 | | | | bdf1 | met |
 
-Each offset sigma is that of one draw of 30 mismatch samples, which is
-known to about +-13% (one standard error). A sigma above about 5.3 mV
-therefore does not establish a margin against the 6 mV limit.
+The offset rows come from cmp_offset with each fire line driven as
+forswap_ready drives it, through an inv_8, the line's own firing gate and a
+buf_16, and with the product's gates on every decision output (run
+po_offset). The inverter pair that stood in for the firing gate before read
+every sigma 6 to 11% lower on the same mismatch draws at ff, 1.08 V and
+85 C (run po_pair_ff_hot). With the product's drive comparator 1 on channel
+A misses at that corner with 6.20 mV over 150 samples, and it sits at
+5.997 mV at ss_hot over 30. Every other offset row is met. A sigma over 30
+mismatch samples is known to about +-13% (one standard error) and one over
+150 to about +-6%, so a sigma above about 5.3 mV over 30 samples does not
+establish a margin against the 6 mV limit.
 
 At ss_cold a conversion whose array goes idle as the mode latch closes can read 15 for code 1 with VALID high: BFL can fall after the fire gates have opened, and a slow ramp at ss_cold read one such code (adc_race, signoff/pending). The ramp converts at every corner. At ss_hot and ss_cold the first search
 of a run still overruns, the conversions after it run as flashes one cycle

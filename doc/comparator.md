@@ -233,44 +233,49 @@ comparators 7 and 11 (dev runs o_b12_ss_hot and o_b9_ss_hot), so it was given
 
 The unit as drawn (Layout) carries 14.7 to 30 fF of wire on each latch and
 drain node, against the 8 fF of the schematic figures above. The figures
-below are extracted. The offset and kick rows are from the array with three
-capacitors on taps t1 and t15 (runs cap_*), and the timing rows from the array before it, whose units and taps t2 to t14 are the
-same. Each comes from `signoff sim signoff/forswap.toml BENCH
---corner C --out build/signoff/RUN` on the array that the sign-off benches
-simulate, with cmp_offset over the configuration's 30 mismatch samples. The
-sigma is over those samples, and the threshold error is the run without
-mismatch at a held common mode of 0.6 V. The common-mode shift is the larger
-threshold error of the runs at 0.58 and 0.62 V.
+below are extracted. The offset rows are from the array with three
+capacitors on taps t1 and t15 and the fire lines driven as in forswap_ready
+(run po_offset, `signoff sim signoff/forswap.toml cmp_offset --out
+build/signoff/po_offset`, every row at its own corners and samples). The
+kick rows are from the same array (runs cap_kick_C), and the timing rows
+from the array before it, whose units and taps t2 to t14 are the same, each
+from `signoff sim signoff/forswap.toml BENCH --corner C --out
+build/signoff/RUN`. The sigma is over the configuration's 30 mismatch
+samples at the locked corners and over 150 at ff, 1.08 V and 85 C, and the
+threshold error is the run without mismatch at a held common mode of 0.6 V.
+The common-mode shift is the larger threshold error of the runs at 0.58 and
+0.62 V.
 
-| figure | tt | ss_hot | ss_cold | ff_cold | limit | run |
-|---|---|---|---|---|---|---|
-| offset sigma, 15 A (mV) | 4.11 | 4.72 | 4.02 | 3.94 | 6 | cap_sigma_C |
-| offset sigma, 1 A (mV) | 3.80 | 4.48 | 3.91 | 3.50 | 6 | cap_sigma_C |
-| offset sigma, 8 A (mV) | 3.60 | 5.00 | 3.66 | 3.02 | 6 | cap_sigma_C |
-| offset sigma, 15 B (mV) | 3.87 | 4.35 | 4.11 | 3.84 | 6 | cap_sigma_C |
-| offset sigma, 1 B (mV) | 4.43 | 5.25 | 4.80 | 4.29 | 6 | cap_sigma_C |
-| offset sigma, 8 B (mV) | 3.84 | 5.13 | 3.94 | 3.25 | 6 | cap_sigma_C |
-| threshold error, 15 A (mV) | 2.4 | -4.0 | -8.8 | 4.0 | -10 to 10 | cap_offset_C |
-| threshold error, 1 A (mV) | 2.4 | 7.2 | 8.8 | 2.4 | -10 to 10 | cap_offset_C |
-| threshold error, 8 A (mV) | 0.8 | 0.8 | 0.8 | 0.8 | -10 to 10 | cap_offset_C |
-| threshold error, 15 B (mV) | 0.8 | -5.6 | -7.2 | 0.8 | -10 to 10 | cap_offset_C |
-| threshold error, 1 B (mV) | -4.0 | 4.0 | 7.2 | -5.6 | -10 to 10 | cap_offset_C |
-| threshold error, 8 B (mV) | -2.4 | 0.8 | -0.8 | -2.4 | -10 to 10 | cap_offset_C |
-| common-mode shift, 15 (mV) | 8.8 | 10.4 | 8.8 | 8.8 | 20 at tt and ss_cold | cap_offset_C |
-| common-mode shift, 1 (mV) | 7.2 | 13.6 | 8.8 | 5.6 | 20 at tt and ss_cold | cap_offset_C |
-| tdec_ns, comparator 15 A, the bench's gate | 0.626 | 0.993 | 0.996 | 0.417 | 1.2 at ss_hot | unit_tdec_C |
-| tdec_ns, slowest unit and channel (8 B), its own gate and buf_16 | not run | 1.2168 | not run | not run | 1.2 at ss_hot | tall0_ss_hot |
-| tstep14_ns | 0.747 | 1.165 | 1.143 | 0.502 | 0.45 at tt, 0.7 at ss_hot | unit_tdec_C |
-| treset_ns | 0.242 | 0.398 | 0.372 | 0.156 | 0.35 at ss_hot | unit_tdec_C |
-| energy_pj | 0.996 | 0.813 | 0.755 | 1.193 | 0.3 at tt | unit_tdec_C |
-| kick_shift_mv | 34.1 | 36.9 | not run | not run | 5 | cap_kick_C |
-| kick_cm_mv | 3.6 | 17.4 | not run | not run |  | cap_kick_C |
+| figure | tt | ss_hot | ss_cold | ff_cold | ff, 1.08 V, 85 C | limit | run |
+|---|---|---|---|---|---|---|---|
+| offset sigma, 15 A (mV) | 4.44 | 5.51 | 4.69 | 3.94 | 5.85 | 6 | po_offset |
+| offset sigma, 1 A (mV) | 5.43 | 5.997 | 5.19 | 5.03 | **6.20** | 6 | po_offset |
+| offset sigma, 8 A (mV) | 4.17 | 5.18 | 3.95 | 3.67 | 5.09 | 6 | po_offset |
+| offset sigma, 15 B (mV) | 4.60 | 5.52 | 4.67 | 4.30 | 5.66 | 6 | po_offset |
+| offset sigma, 1 B (mV) | 3.41 | 4.05 | 3.61 | 2.96 | 5.45 | 6 | po_offset |
+| offset sigma, 8 B (mV) | 3.91 | 5.30 | 3.84 | 3.46 | 5.42 | 6 | po_offset |
+| threshold error, 15 A (mV) | 2.4 | -4.0 | -8.8 | 2.4 | 5.6 | -10 to 10 | po_offset |
+| threshold error, 1 A (mV) | 2.4 | 7.2 | 8.8 | 2.4 | 2.4 | -10 to 10 | po_offset |
+| threshold error, 8 A (mV) | 0.8 | 0.8 | 0.8 | -0.8 | 0.8 | -10 to 10 | po_offset |
+| threshold error, 15 B (mV) | 0.8 | -4.0 | -5.6 | 0.8 | -0.8 | -10 to 10 | po_offset |
+| threshold error, 1 B (mV) | -4.0 | 2.4 | 7.2 | -5.6 | -5.6 | -10 to 10 | po_offset |
+| threshold error, 8 B (mV) | -2.4 | -2.4 | -2.4 | -2.4 | -4.0 | -10 to 10 | po_offset |
+| common-mode shift, 15 (mV) | 7.2 | not run | 10.4 | not run | not run | 20 at tt and ss_cold | po_offset |
+| common-mode shift, 1 (mV) | 7.2 | not run | 10.4 | not run | not run | 20 at tt and ss_cold | po_offset |
+| tdec_ns, comparator 15 A, the bench's gate | 0.626 | 0.993 | 0.996 | 0.417 | not run | 1.2 at ss_hot | unit_tdec_C |
+| tdec_ns, slowest unit and channel (8 B), its own gate and buf_16 | not run | 1.2168 | not run | not run | not run | 1.2 at ss_hot | tall0_ss_hot |
+| tstep14_ns | 0.747 | 1.165 | 1.143 | 0.502 | not run | 0.45 at tt, 0.7 at ss_hot | unit_tdec_C |
+| treset_ns | 0.242 | 0.398 | 0.372 | 0.156 | not run | 0.35 at ss_hot | unit_tdec_C |
+| energy_pj | 0.996 | 0.813 | 0.755 | 1.193 | not run | 0.3 at tt | unit_tdec_C |
+| kick_shift_mv | 34.1 | 36.9 | not run | not run | not run | 5 | cap_kick_C |
+| kick_cm_mv | 3.6 | 17.4 | not run | not run | not run |  | cap_kick_C |
 
-Every offset sigma is within its 6 mV limit at every corner, the largest being
-comparator 1 on channel B at ss_hot (5.25 mV). The mismatch draws follow the
-extracted netlist, so the four new capacitors gave every sample a fresh draw,
-and comparator 8, whose taps did not change, moved by up to 0.25 mV. Comparator 15 on
-channel A decides at 5 mV in 0.993 ns at ss_hot through the bench's firing
+At the locked corners every offset sigma is within its 6 mV limit, the
+largest being comparator 1 on channel A at ss_hot (5.997 mV). At ff, 1.08 V
+and 85 C the same comparator misses with 6.20 mV over 150 samples, and the
+other five read 5.09 to 5.85 mV. The mismatch draws follow the order of the
+devices in the deck, and the fire lines come before the array, so a change
+to them gives every sample a fresh draw. Comparator 15 on channel A decides at 5 mV in 0.993 ns at ss_hot through the bench's firing
 gate, but the slowest unit and channel, comparator 8 on channel B fired
 through its own gate and buf_16, takes 1.2168 ns (run tall0_ss_hot, every
 unit on both channels cut out of the extracted array), past the 1.2 ns
@@ -355,12 +360,13 @@ ss_cold (runs cap_wake_C), as before.
   flash at +-350 mV is not measured by cmp_kick, and comparator 1 was not
   run in it.
 - Systematic threshold. Without mismatch every threshold of comparators 1,
-  8 and 15 is within 8.8 mV at every corner (runs cap_offset_C), with
+  8 and 15 is within 8.8 mV at every corner (run po_offset), with
   comparators 15 and 1 on channel A at ss_cold the largest. The drawn unit
   still couples its latch nodes unequally (Layout, Open items).
-- Offset. On the extracted array every measured sigma is within 6 mV, and
-  comparator 1 on channel B is the largest at 5.25 mV at ss_hot (run
-  cap_sigma_ss_hot).
+- Offset. With the product's drive comparator 1 on channel A reads 6.20 mV
+  over 150 samples at ff, 1.08 V and 85 C against 6 mV, and 5.997 mV over 30
+  at ss_hot (run po_offset). Every other measured sigma is within 6 mV, up to
+  5.85 mV at ff, 1.08 V and 85 C.
   On the schematic comparators 4, 7 and 11 had 4.7 to 5.7 mV at ss_hot. Only
   comparators 1, 8 and 15 were searched on the extracted array, and the
   boundary checks ran on the schematic at ss_hot only. Two comparators that
@@ -470,22 +476,23 @@ threshold while the other's is searched, so the idle channel holds a full-scale
 sample in four of the six searches and a near-zero one in the other two.
 Comparators 15 and 1 use the same two taps, so in the first phase each takes
 the other's kickback, as in a flash. Each phase starts with one unread firing,
-then six bisection steps over +-51.2 mV (1.6 mV). A firing lasts 3 ns, of
-which 2.1 ns are fired and the read comes 0.1 ns before the fire line falls.
-The first bench fired for 1.3 ns in 2 ns, and at ss_cold every sample had
-more than two reads still open and printed no figure. A 2.4 ns cycle (1.7 ns
-fired) was enough for the schematic, but on the extracted array 8 of the 30
-samples at ss_cold failed the same way again, because the drawn comparator
-decided about a third slower. On the present unit's extracted array every
-sample printed its figures at every corner (runs unit_offset_C). A trip at the edge
+then six bisection steps over +-51.2 mV (1.6 mV). A cycle lasts 3 ns. GO is
+high for 2.1 ns of it, and the read comes 0.05 ns before GO falls, while the
+fire line is still high. The first bench fired for 1.3 ns in 2 ns, and at
+ss_cold every sample had more than two reads still open and printed no
+figure. A 2.4 ns cycle (1.7 ns fired) was enough for the schematic, but on
+the extracted array 8 of the 30 samples at ss_cold failed the same way
+again, because the drawn comparator decided about a third slower. With the
+product's drive every run printed its figures at every corner (run
+po_offset, 279 runs). A trip at the edge
 of the range, or more than two decisions still open at their read in one
 search, fails the run and prints no figure. The channel A rows keep their names
 (offset_mv, offset1_mv, offset8_mv), and channel B prints offsetb_mv,
-offsetb1_mv and offsetb8_mv. With the 2 ns firing a sample cost 59 s of CPU at
-tt, 54 s at ss_hot and 67 s at ff_cold, and with the 2.4 ns firing of the
-scratch copy 67 s at ss_cold (user time of the whole run over its samples, with other runs on the
-machine), above the aim of about 45 s. Six steps are the fewest that keep the
-range and a resolution well below the target sigma.
+offsetb1_mv and offsetb8_mv. A run costs about 23 s of CPU: 22.6 s for one
+sample at ff, 1.08 V and 85 C on its own, and 6388 s of user time for the
+279 runs of po_offset with the sign-off's own work, on three cores in 37
+minutes with other runs on the machine. Six steps are the fewest that keep
+the range and a resolution well below the target sigma.
 
 The bench runs as a command (`python3 -m forswap.units offset`) on comparators
 1, 8 and 15 cut out of the extracted array. forswap.units keeps every device
@@ -496,7 +503,8 @@ ground, because a unit that never fires sits in reset with its nodes held to
 a rail. A unit's VALID net counts as the unit's own. The left-out units'
 ports get 1 Gohm to ground, and the 252 dummies whose terminals all sit on one
 net are dropped, since they carry nothing. The deck is benches/cmp_offset.sp
-unchanged, on 378 transistors instead of the array's 1998.
+with the kit's cells included, on 378 transistors of the array instead of
+its 1998, and 148 more in the fire lines and decision loads.
 What is lost is the gate load of the left-out units' input pairs and
 compensation devices on the held inputs and the taps (twelve units, about 30
 devices of 4 um by 1 um each), against the bench's 3 pF hold capacitors.
@@ -514,6 +522,49 @@ forswap.units keeps comparators 1, 8 and 15 without a change.
 
 The bench also prints shift15_mv and shift1_mv, the magnitudes of the
 threshold errors of comparators 15 and 1, for the common-mode rows.
+
+### Fire lines and decision loads
+
+Each of the six fire lines is driven as forswap_ready drives it. GO, a
+source gated by the phase's selection, drives an sg13g2_inv_8 onto the
+line's own FIRE_N, which carries 75 fF for the other fourteen firing gates
+and the wire, as in cmp_tdec_unit. Comparators 1 and 15 then fire through
+the nor2_2 of a search child with its enable input on VSS, and comparator 8
+through its inv_1, each into an sg13g2_buf_16 with 8 fF of wire on the line.
+The fire line follows GO by 0.36 ns at ss_cold as it rises and by 0.29 ns as
+it falls, and rises in 0.09 ns (10 to 90%), so the comparator has about
+1.7 ns to decide before the read there (run po_edges_ss_cold, without
+mismatch).
+
+Each decision output carries the gates that it drives in forswap_adc and
+8 fF of wire:
+
+| output | gates |
+|---|---|
+| DP1, DN1, DP15, DN15 | the nor2_2 of the resolved line, one a21oi_1 in each bank |
+| DP8 | the same, and the nor2_1 enable of comparator 12 |
+| DN8 | the same, and the nor2_1 enable of comparator 4 |
+
+A bank's gate input follows the GO of its own channel's line, so on each
+output only the bank of the channel that fires that comparator is open, and
+its bit stays clear. The
+enables have BFL low, as in a search. The kit's cells come in through the
+same kit_cells.spice as the decision-time benches.
+
+Before, an inverter pair sized as the output stage of sg13g2_and2_2 (2.24 and
+1.48 um) stood in for each firing gate, and each output carried 16 fF. On the
+same 60 mismatch draws at ff, 1.08 V and 85 C, with the array placed first in
+copies of both decks, the product's drive raised the six sigmas by 6 to 13%
+(run po_pair_ff_hot):
+
+| comparator | 15 A | 1 A | 8 A | 15 B | 1 B | 8 B |
+|---|---|---|---|---|---|---|
+| stand-in (mV) | 4.73 | 5.41 | 5.39 | 4.67 | 5.23 | 5.17 |
+| product's drive (mV) | 5.12 | 5.82 | 5.71 | 5.25 | 5.89 | 5.66 |
+
+The means moved by 0.2 to 1.2 mV, and each sample's offset by 0.7 to 1.0 mV
+rms. The cause is taken to be the faster fire edge of the buf_16, which
+has not been traced further.
 
 ## Flash against search threshold
 

@@ -19,7 +19,9 @@ Every figure is from `signoff sim` of the named bench at the named corner, on
 the extracted array (capacitance only) and the schematics of the other
 blocks, without mismatch unless a row says otherwise. The first runs
 (build/signoff/x_BENCH_CORNER) were made at commit 0012b65, before the mend
-described below. The controller is logic. Its bench has no
+described below. Outside the section "With the product's drive",
+cmp_offset fired its comparators through an inverter pair that stood in for
+forswap_ready's firing gates. The controller is logic. Its bench has no
 corner and its flow is timed against the kit's slow and fast Liberty only, so
 its own benches were not run at the crossings. The whole-converter runs at the
 end co-simulate it.
@@ -107,10 +109,11 @@ Taps t1 and t15 now carry three 18 um capacitors each (Comparator, Outer
 taps, which also has the sweep of added capacitance that chose it). The
 extra four sit in a fourth row of the ladder's capacitor grid within the
 height of the comparator row, so the array's area did not change, and the
-array's own sign-off passed with them. The case is kept as three rows of the
-sign-off, held at ff_cold's process and passives with the supply at 1.08 V
-and 85 C: cmp_systematic_15a_ff_hot, cmp_systematic_1b_ff_hot and
-cmp_offset_sigma_b1_ff_hot.
+array's own sign-off passed with them. The case is kept in the sign-off at
+ff_cold's process and passives with the supply at 1.08 V and 85 C, by
+cmp_systematic_15a_ff_hot and cmp_systematic_1b_ff_hot and by the offset
+sigma of all six measured comparators over 150 samples
+(cmp_offset_sigma_c15_ff_hot to cmp_offset_sigma_b8_ff_hot).
 
 Thresholds without mismatch on the drawn array with the extra capacitors
 (runs build/signoff/capx_offset and capx_offset_tt):
@@ -131,6 +134,25 @@ so these are fresh draws, and 5.68 mV leaves less margin than the 13%
 uncertainty of a 30-sample sigma. The flash shift of comparator 15 grew by
 about 2.5 mV at tt and ss_hot, because its threshold in a search moved
 inward while the flash's did not (Comparator, Outer taps).
+
+## With the product's drive
+
+cmp_offset now fires each line as forswap_ready does, through an inv_8, the
+line's own firing gate and a buf_16, with the product's gates on every
+decision output (Comparator, Offset testbench). At ff_hot_lv it was rerun
+over samples 1 to 150 (run build/signoff/po_offset, extracted array):
+
+| ff_hot_lv | 15 A | 1 A | 8 A | 15 B | 1 B | 8 B |
+|---|---|---|---|---|---|---|
+| offset sigma, 150 samples (mV) | 5.85 | **6.20** | 5.09 | 5.66 | 5.45 | 5.42 |
+| mean of the samples (mV) | +5.9 | +2.7 | +0.1 | -1.1 | -6.0 | -3.2 |
+| threshold without mismatch (mV) | 5.6 | 2.4 | 0.8 | -0.8 | -5.6 | -4.0 |
+
+Comparator 1 on channel A misses the specification's 6 mV with 6.20 mV
+(cmp_offset_sigma_c1_ff_hot), and every other row of the crossing is met.
+On the same 60 mismatch draws the stand-in gate read every sigma 6 to 11%
+lower (run build/signoff/po_pair_ff_hot). The other crossings were not
+rerun with the product's drive.
 
 ## Whole converter
 
