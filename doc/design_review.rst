@@ -454,6 +454,19 @@ limit is at risk or a figure is wrong) or minor.
      - BFLI closes once a start is pending on an idle array; 1 of 23
        late-sample cases still fails (7 before).
      - ready_mode at ss_cold; ready_bench at every corner.
+   * - E6
+     - A mode sample resolving late still drops BFL after the fire gates
+       open; a slow ramp read 15 for code 1 at ss_cold.
+     - blocker
+     - Not made: two mends failed on adc_race or ready_bench coverage.
+     - adc_race at ss_cold.
+   * - E7
+     - cmp_offset fired through a slower stand-in gate and held one
+       comparator at ff, 1.08 V, 85 C over 30 samples.
+     - major
+     - Product gates and loads in the bench; six 150-sample rows there; 1A
+       reads 6.20 mV.
+     - cmp_offset, run po_offset.
 
 Results of the covering runs
 ----------------------------

@@ -405,3 +405,23 @@ deciding 0.301 ns after the edge and BFL falling 0.889 ns after it, so a
 search drove the fourteen fire lines before comparator 8 decided. That
 trial read code 1, and every code of the run was within 1 LSB.
 
+**Attempts, not landed.** Both were run at ss_cold on the extracted array.
+- A hold of a fired flash: a latch BFH took BFLI while no GO was up, and
+  BFL was the or2 of BFLI and BFH. Every fall of BFLI then waited for the
+  latch, so BFL fell up to 0.45 ns later than before. 4 of 17 trials failed,
+  and two trials read 12 and 14 for code 1 (run race2m_ss_cold). A first
+  form as an a21o holding its own output left ready_mode with no operating
+  point.
+- BFLI closed by CK: an a21o of IDLE and CK with GO in place of IDLE and
+  PEND, so BFLI takes BF as it was about 0.3 ns before the edge and a late
+  BF never reaches the enables. adc_race gave 0 of 17 failed trials (run
+  race3m_ss_cold) and ready_mode 0 of 23 (run m29d_mode_ss_cold), with a
+  1 Tohm shunt on every node of ready_fixture, without which ready_mode
+  found no operating point. The loop at tt moved by at most 24 ps
+  (runs loopb_tt and loopa_tt). But every case of both benches then ended as
+  a flash, and ready_bench failed 5 coverage checks at ss_cold and 1 at
+  ss_hot (the two outcomes of the mode sample, DONE across the edges; runs
+  m29d_ready_ss_cold and m29_ready_ss_hot), because its sweep is placed
+  for a mode taken at the edge. The bench's sweep was not reworked in this
+  session. The change is kept on branch w29 (commit 81c9909).
+
