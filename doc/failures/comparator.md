@@ -353,3 +353,30 @@ from 32.9 to 31.9 mV at tt and from 35.5 to 34.1 mV at ss_hot on the extracted
 array (CI run of d415a9a with 3 pF, runs kick7_C with 6 pF), while the
 common-mode step of a flash fell from 25.8 to 17.4 mV at ss_hot. Why the
 shift hardly follows the hold capacitance is not traced.
+
+## Offset sigma over 6 mV at ff, 1.08 V and 85 C with the product's drive (open)
+
+With each fire line driven through an inv_8, its firing gate and a buf_16,
+as forswap_ready drives it, comparator 1 on channel A reads 6.196 mV over
+150 samples at ff, 1.08 V and 85 C (run po_offset, extracted array). The
+inverter pair that stood in for the firing gate before read every sigma 6
+to 11% lower on the same draws (run po_pair_ff_hot).
+
+**Cause.** A design study on copies of the cut-out netlist kept the mismatch
+of one device group at a time on the same 40 draws at that corner (runs
+only_* in a helper's scratch folder, product's gates). The latch devices
+alone gave 4.6 to 5.5 mV, the input pairs 2.0 to 3.2 mV, the tails under
+0.8 mV and everything else about 1 mV. The latch's share dominates, and
+the faster fire edge leaves it less divided by the input pairs' gain.
+
+**Attempt, not landed.** The latch NMOS widened from 4u/0.2u to 8u/0.2u,
+drawn as two 4 um fingers in the same row, with the PMOS kept at 4u. The
+array gave SIGNOFF PASS with its area unchanged (run lat8_array). Every
+sigma at ss_hot and at ff, 1.08 V, 85 C fell to 4.65 mV or less over 30
+samples (runs lat8_sigma_ss_hot and lat8_sigma_ff_hot, stand-in gate), and
+the slowest decision at 5 mV at ss_hot fell from 1.2168 to 1.1748 ns on 8B
+(run lat8_tdec_ss_hot). But the thresholds without mismatch moved by about
+3 mV, and 1A read +10.4 mV at ss_hot and ss_cold and 15A -10.4 mV at
+ss_cold, past +-10 mV (run lat8_offset_corners), so rows that hold now would
+fail. The cause of the shift was not traced. The change is kept on branch
+h30c (commit 50391bf).
