@@ -197,13 +197,14 @@ run misses a row:
 
 The whole sign-off run, every configuration at every corner, is
 `bash .ci/run`, which also installs what the project uses. On a clean clone
-of commit 93d48c4 with an empty HOME, alone on this machine's 8 cores, it
-took 58 minutes: 3222 s for the converter's spec phase and 271 s for its
-fault phase, with 362 minutes of CPU. The cause of the drop from the run of
-commit 3f22105 was not traced. That run took 68.5 minutes (3703 s and 395 s,
-410 minutes of CPU). ready_mode, new in that commit, ran
-its 23 cases in one ngspice process for 20 minutes, started 42 minutes into
-the run and finished last. The run of commit bdf12f6 took 53 minutes and the
+of commit 54859c1 with an empty HOME, alone on this machine's 8 cores, it
+took 69 minutes: 3900 s for the converter's spec phase and 284 s for its
+fault phase, with 447 minutes of CPU. That commit added adc_race (about
+12 minutes of CPU at ss_cold) and the 120 offset runs at ff, 1.08 V and
+85 C (about 46 minutes of CPU). The run of commit 93d48c4 took 58 minutes
+(3222 s and 271 s, 362 minutes of CPU), and that of commit 3f22105
+68.5 minutes. ready_mode runs its 23 cases in one ngspice process for about
+20 minutes. The run of commit bdf12f6 took 53 minutes and the
 landing run of commit 9b5bbf4 64 minutes. Earlier runs took 105 minutes (commit c14dccb) and 119 minutes
 (commit d415a9a), before every whole-converter deck ran at trtol 7 and the
 bank-gate fault reran ready_bench at ss_hot only. The specification aims CI

@@ -1,6 +1,6 @@
 # Forswap datasheet
 
-Every figure below is from the drawn array's extracted netlist (capacitance only) with the schematics of the other blocks, whose wires carry estimated loads, made by `signoff run signoff/forswap.toml` at commit 93d48c4 (.ci/run on a clean clone with an empty HOME and CI=true, 58 minutes on 8 cores on this machine), unless a row says otherwise. The whole-converter benches run every analog block as transistors with the controller co-simulated through d_cosim. "not run" marks a bench that does not run at that corner, and "no value" one that ran and gave no figure (its run log says why).
+Every figure below is from the drawn array's extracted netlist (capacitance only) with the schematics of the other blocks, whose wires carry estimated loads, made by `signoff run signoff/forswap.toml` at commit 54859c1 (.ci/run on a clean clone with an empty HOME and CI=true, 69 minutes on 8 cores on this machine), unless a row says otherwise. The whole-converter benches run every analog block as transistors with the controller co-simulated through d_cosim. "not run" marks a bench that does not run at that corner, and "no value" one that ran and gave no figure (its run log says why).
 
 ## Rows
 
@@ -8,7 +8,7 @@ Each row of the sign-off with its limit, its figure at each corner and its statu
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | margin | status |
 |---|---|---|---|---|---|---|---|
-| cmp_offset_sigma | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 4.719322 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 3.9401 to 4.7193 |
+| cmp_offset_sigma | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 5.505542 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 3.9435 to 5.5055 |
 | cmp_decision_time | at most 1.2 ns |  | 0.991 |  |  | +0.209 | met: 0.99103 ns (at most 1.2) at ss_hot |
 | function_typical | at most 0 | 0 |  |  |  | +0 | met: 0 (at most 0) at tt |
 | function_corners | at most 0 | 0 | 0 | 0 | 0 | +0 | met: 0 (at most 0) at tt; 4 values from 0 to 0 |
@@ -29,20 +29,25 @@ Each row of the sign-off with its limit, its figure at each corner and its statu
 | flow_hold_slow | at least 0 ns | 0.2528 |  |  |  | +0.2528 | met: 0.2528 ns (at least 0) at tt |
 | flow_setup_fast | at least 0 ns | 0.0702 |  |  |  | +0.0702 | met: 0.0702 ns (at least 0) at tt |
 | flow_hold_fast | at least 0 ns | 0.1033 |  |  |  | +0.1033 | met: 0.1033 ns (at least 0) at tt |
-| cmp_offset_sigma_c1 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 4.484989 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 3.4991 to 4.485 |
-| cmp_offset_sigma_c8 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 5.001443 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 3.0222 to 5.0014 |
-| cmp_offset_sigma_b15 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 4.353147 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 3.8357 to 4.3531 |
-| cmp_offset_sigma_b1 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 5.249455 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 4.2881 to 5.2495 |
-| cmp_offset_sigma_b8 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 5.134692 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 3.2461 to 5.1347 |
-| cmp_systematic_15a | at least -10 mV and at most 10 mV | 2.4 | -4 | -8.8 | 4 | +1.2 | met: -8.8 mV (at least -10, at most 10) at ss_cold; 4 values from -8.8 to 4 |
+| cmp_offset_sigma_c1 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 5.996719 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 5.0317 to 5.9967 |
+| cmp_offset_sigma_c8 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 5.175788 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 3.6747 to 5.1758 |
+| cmp_offset_sigma_b15 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 5.521552 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 4.3001 to 5.5216 |
+| cmp_offset_sigma_b1 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 4.04517 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 2.9617 to 4.0452 |
+| cmp_offset_sigma_b8 | sigma at most 6 mV over 30 samples |  |  |  |  |  | met: 5.300774 mV (at most 6) at ss_hot, sigma of 30 samples; 4 values from 3.4581 to 5.3008 |
+| cmp_systematic_15a | at least -10 mV and at most 10 mV | 2.4 | -4 | -8.8 | 2.4 | +1.2 | met: -8.8 mV (at least -10, at most 10) at ss_cold; 4 values from -8.8 to 2.4 |
 | cmp_systematic_1a | at least -10 mV and at most 10 mV | 2.4 | 7.2 | 8.8 | 2.4 | +1.2 | met: 8.8 mV (at least -10, at most 10) at ss_cold; 4 values from 2.4 to 8.8 |
-| cmp_systematic_8a | at least -10 mV and at most 10 mV | 0.8 | 0.8 | 0.8 | 0.8 | +9.2 | met: 0.8 mV (at least -10, at most 10) at tt; 4 values from 0.8 to 0.8 |
-| cmp_systematic_15b | at least -10 mV and at most 10 mV | 0.8 | -5.6 | -7.2 | 0.8 | +2.8 | met: -7.2 mV (at least -10, at most 10) at ss_cold; 4 values from -7.2 to 0.8 |
-| cmp_systematic_1b | at least -10 mV and at most 10 mV | -4 | 4 | 7.2 | -5.6 | +2.8 | met: 7.2 mV (at least -10, at most 10) at ss_cold; 4 values from -5.6 to 7.2 |
-| cmp_systematic_8b | at least -10 mV and at most 10 mV | -2.4 | 0.8 | -0.8 | -2.4 | +7.6 | met: -2.4 mV (at least -10, at most 10) at tt; 4 values from -2.4 to 0.8 |
-| cmp_systematic_15a_ff_hot | at least -10 mV and at most 10 mV at vdd 1.08, temp 85 |  |  |  | 4 | +6 | met: 4 mV (at least -10, at most 10) at ff_cold temp=85 vdd=1.08 |
-| cmp_systematic_1b_ff_hot | at least -10 mV and at most 10 mV at vdd 1.08, temp 85 |  |  |  | -7.2 | +2.8 | met: -7.2 mV (at least -10, at most 10) at ff_cold temp=85 vdd=1.08 |
-| cmp_offset_sigma_b1_ff_hot | sigma at most 6 mV over 30 samples at vdd 1.08, temp 85 |  |  |  | 5.679 |  | met: 5.679178 mV (at most 6) at ff_cold temp=85 vdd=1.08, sigma of 30 samples |
+| cmp_systematic_8a | at least -10 mV and at most 10 mV | 0.8 | 0.8 | 0.8 | -0.8 | +9.2 | met: 0.8 mV (at least -10, at most 10) at tt; 4 values from -0.8 to 0.8 |
+| cmp_systematic_15b | at least -10 mV and at most 10 mV | 0.8 | -4 | -5.6 | 0.8 | +4.4 | met: -5.6 mV (at least -10, at most 10) at ss_cold; 4 values from -5.6 to 0.8 |
+| cmp_systematic_1b | at least -10 mV and at most 10 mV | -4 | 2.4 | 7.2 | -5.6 | +2.8 | met: 7.2 mV (at least -10, at most 10) at ss_cold; 4 values from -5.6 to 7.2 |
+| cmp_systematic_8b | at least -10 mV and at most 10 mV | -2.4 | -2.4 | -2.4 | -2.4 | +7.6 | met: -2.4 mV (at least -10, at most 10) at tt; 4 values from -2.4 to -2.4 |
+| cmp_systematic_15a_ff_hot | at least -10 mV and at most 10 mV at vdd 1.08, temp 85 |  |  |  | 5.6 | +4.4 | met: 5.6 mV (at least -10, at most 10) at ff_cold temp=85 vdd=1.08 |
+| cmp_systematic_1b_ff_hot | at least -10 mV and at most 10 mV at vdd 1.08, temp 85 |  |  |  | -5.6 | +4.4 | met: -5.6 mV (at least -10, at most 10) at ff_cold temp=85 vdd=1.08 |
+| cmp_offset_sigma_c15_ff_hot | sigma at most 6 mV over 150 samples at vdd 1.08, temp 85 |  |  |  | 5.846 |  | met: 5.846382 mV (at most 6) at ff_cold temp=85 vdd=1.08, sigma of 150 samples |
+| cmp_offset_sigma_c1_ff_hot | sigma at most 6 mV over 150 samples at vdd 1.08, temp 85 |  |  |  | 6.196 |  | missed: 6.19621 mV (at most 6) at ff_cold temp=85 vdd=1.08, sigma of 150 samples |
+| cmp_offset_sigma_c8_ff_hot | sigma at most 6 mV over 150 samples at vdd 1.08, temp 85 |  |  |  | 5.085 |  | met: 5.085341 mV (at most 6) at ff_cold temp=85 vdd=1.08, sigma of 150 samples |
+| cmp_offset_sigma_b15_ff_hot | sigma at most 6 mV over 150 samples at vdd 1.08, temp 85 |  |  |  | 5.663 |  | met: 5.663431 mV (at most 6) at ff_cold temp=85 vdd=1.08, sigma of 150 samples |
+| cmp_offset_sigma_b1_ff_hot | sigma at most 6 mV over 150 samples at vdd 1.08, temp 85 |  |  |  | 5.449 |  | met: 5.449151 mV (at most 6) at ff_cold temp=85 vdd=1.08, sigma of 150 samples |
+| cmp_offset_sigma_b8_ff_hot | sigma at most 6 mV over 150 samples at vdd 1.08, temp 85 |  |  |  | 5.416 |  | met: 5.416356 mV (at most 6) at ff_cold temp=85 vdd=1.08, sigma of 150 samples |
 | cmp_decision_time_all | at most 1.2 ns |  | 1.217 |  |  | -0.0168 | missed: 1.2168 ns (at most 1.2) at ss_hot |
 | cmp_reset_ss_hot | at most 0.35 ns |  | 0.3987 |  |  | -0.04871 | missed: 0.39871 ns (at most 0.35) at ss_hot |
 | cmp_energy_tt | at most 0.3 pJ | 0.9967 |  |  |  | -0.6967 | missed: 0.996699 pJ (at most 0.3) at tt |
@@ -53,11 +58,14 @@ Each row of the sign-off with its limit, its figure at each corner and its statu
 | sine_lost_samples | at most 0 | 0 | 0 | 0 | 0 | +0 | met: 0 (at most 0) at tt; 4 values from 0 to 0 |
 | ready_failures | at most 0 | 0 | 0 | 0 | 0 | +0 | met: 0 (at most 0) at tt; 4 values from 0 to 0 |
 | ready_mode_changes | at most 0 |  |  | 1 |  | -1 | missed: 1 (at most 0) at ss_cold |
+| race_mode_faults | at most 0 |  |  | 1 |  | -1 | missed: 1 (at most 0) at ss_cold |
+| race_code_error | at most 1 LSB |  |  | 1 |  | +0 | met: 1 LSB (at most 1) at ss_cold |
+| race_lost_samples | at most 0 |  |  | 0 |  | +0 | met: 0 (at most 0) at ss_cold |
 | ready_failures_ss_hot | at most 0 |  | 0 |  |  | +0 | met: 0 (at most 0) at ss_hot |
 | th_pedestal_diff | at most 3 mV | 1.92 |  | 2.172 |  | +0.8275 | met: 2.1725 mV (at most 3) at ss_cold; 2 values from 1.9196 to 2.1725 |
 | th_pedestal_cm | at most 10 mV | 3.715 |  | 3.14 |  | +6.285 | met: 3.7154 mV (at most 10) at tt; 2 values from 3.1402 to 3.7154 |
-| cm_shift_c15 | at most 20 mV at vcm [0.58, 0.62] (stretch) | 2 values, 2.4 to 8.8 |  | 2 values, 4 to 8.8 |  | +11.2 | stretch, gates nothing |
-| cm_shift_c1 | at most 20 mV at vcm [0.58, 0.62] (stretch) | 2 values, 4 to 7.2 |  | 2 values, 4 to 8.8 |  | +11.2 | stretch, gates nothing |
+| cm_shift_c15 | at most 20 mV at vcm [0.58, 0.62] (stretch) | 2 values, 2.4 to 7.2 |  | 2 values, 2.4 to 10.4 |  | +9.6 | stretch, gates nothing |
+| cm_shift_c1 | at most 20 mV at vcm [0.58, 0.62] (stretch) | 2 values, 2.4 to 7.2 |  | 2 values, 4 to 10.4 |  | +9.6 | stretch, gates nothing |
 | kick_flash_search | at most 5 mV | 34.12 | 36.88 |  |  | -31.88 | missed: 36.875 mV (at most 5) at ss_hot; 2 values from 34.125 to 36.875, 2 outside |
 | meta_trip_error | at most 10 mV | 11 | 12.52 | 13.53 | 13.05 | -3.525 | missed: 13.525 mV (at most 10) at ss_cold; 4 values from 10.996 to 13.525, 4 outside |
 | model_search_ss_hot | at most 3.95 ns |  |  |  |  |  | missed: 1 of 1 runs gave no value: at ss_hot, no line 'search_mean_ns = number' was printed (only: enob, flash_fraction, dnl_max_lsb, lost_samples, cpu_s); see build/signoff/forswap/spec/model/ss_hot/command.log |
@@ -135,16 +143,18 @@ adc_power's sine at each clock rate (written by tools/sweep.py from the adc_powe
 
 ![power and flash fraction against clock rate](sweep.png)
 
+At ss_cold a conversion whose array goes idle as the mode latch closes can read 15 for code 1 with VALID high: a late mode sample can drop BFL after the fire gates have opened (race_mode_faults, signoff/pending).
+
 ## Comparator
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
-| offset sigma, comparator 15, channel A (mV) | 4.11 (30) | 4.72 (30) | 4.02 (30) | 3.94 (30) | cmp_offset, samples in brackets |
-| offset sigma, comparator 1, channel A (mV) | 3.80 (30) | 4.48 (30) | 3.91 (30) | 3.50 (30) | cmp_offset, samples in brackets |
-| offset sigma, comparator 8, channel A (mV) | 3.60 (30) | 5.00 (30) | 3.66 (30) | 3.02 (30) | cmp_offset, samples in brackets |
-| offset sigma, comparator 15, channel B (mV) | 3.87 (30) | 4.35 (30) | 4.11 (30) | 3.84 (30) | cmp_offset, samples in brackets |
-| offset sigma, comparator 1, channel B (mV) | 4.43 (30) | 5.25 (30) | 4.80 (30) | 4.29 (30) | cmp_offset, samples in brackets |
-| offset sigma, comparator 8, channel B (mV) | 3.84 (30) | 5.13 (30) | 3.94 (30) | 3.25 (30) | cmp_offset, samples in brackets |
+| offset sigma, comparator 15, channel A (mV) | 4.44 (30) | 5.51 (30) | 4.69 (30) | 3.94 (30) | cmp_offset, samples in brackets |
+| offset sigma, comparator 1, channel A (mV) | 5.43 (30) | 6.00 (30) | 5.19 (30) | 5.03 (30) | cmp_offset, samples in brackets |
+| offset sigma, comparator 8, channel A (mV) | 4.17 (30) | 5.18 (30) | 3.95 (30) | 3.67 (30) | cmp_offset, samples in brackets |
+| offset sigma, comparator 15, channel B (mV) | 4.60 (30) | 5.52 (30) | 4.67 (30) | 4.30 (30) | cmp_offset, samples in brackets |
+| offset sigma, comparator 1, channel B (mV) | 3.41 (30) | 4.05 (30) | 3.61 (30) | 2.96 (30) | cmp_offset, samples in brackets |
+| offset sigma, comparator 8, channel B (mV) | 3.91 (30) | 5.30 (30) | 3.84 (30) | 3.46 (30) | cmp_offset, samples in brackets |
 | decision time at 5 mV, comparator 15, channel A, the bench's gate (ns) | 0.624 | 0.991 | not run | not run | cmp_tdec |
 | decision time at 5 mV, slowest comparator and channel, its own gate (ns) | not run | 1.2168 | not run | not run | cmp_tdec_all, slowest 8B at ss_hot |
 | flash against search threshold (mV) | 34.1 | 36.9 | not run | not run | cmp_kick |
