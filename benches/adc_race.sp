@@ -167,7 +167,8 @@ while trial < 17
 end
 
 * CODES
-* Four more edges bring out the last trial's codes.
+* Five more edges bring out the last trial's codes, which show four edges
+* after their own.
 let cycle = 0
 while cycle < 5
   let until = (rise + high + 0.5)*1e-9

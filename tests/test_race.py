@@ -7,7 +7,7 @@ from test_ready import level
 
 VDD = 1.08
 PERIOD = 10e-9
-EDGES = race.WAKE + 2 * race.TRIALS + race.TAIL
+EDGES = race.EDGES
 
 
 def outputs(codes, skip=()):

@@ -2,8 +2,6 @@
 import argparse
 import sys
 
-import numpy as np
-
 from forswap import measure, mode
 from forswap.measure import MeasureError, crossings, read_table
 
@@ -11,6 +9,7 @@ PREFIX = "xadc."
 WAKE = 4              # edges before the first trial
 TRIALS = 17
 TAIL = 5              # edges after the last trial that bring out its codes
+EDGES = WAKE + 2 * TRIALS + TAIL
 IDLE_AFTER = 1e-9     # conversion 0 is running this long after its edge
 
 
@@ -25,8 +24,8 @@ def trials(table, vdd):
     half = vdd / 2
     t = table["time"]
     edges = crossings(t, table[PREFIX + "ck"], half, True)
-    if len(edges) != WAKE + 2 * TRIALS + TAIL:
-        raise MeasureError(f"{len(edges)} CK edges, {WAKE + 2 * TRIALS + TAIL} expected")
+    if len(edges) != EDGES:
+        raise MeasureError(f"{len(edges)} CK edges, {EDGES} expected")
     idles = crossings(t, table[PREFIX + "xrdy.idle"], half, True)
     cases = []
     for n in range(TRIALS):
@@ -53,8 +52,8 @@ def reached(cases):
 def codes(table, vdd):
     """Conversions of every trial edge, and the trial edges that gave no code."""
     edges, _, found = measure.conversions(table, vdd, measure.LATENCY)
-    if len(edges) != WAKE + 2 * TRIALS + TAIL:
-        raise MeasureError(f"{len(edges)} CLK edges, {WAKE + 2 * TRIALS + TAIL} expected")
+    if len(edges) != EDGES:
+        raise MeasureError(f"{len(edges)} CLK edges, {EDGES} expected")
     judged = edges[WAKE:WAKE + 2 * TRIALS]
     found = [c for c in found if c.edge >= judged[0] - 1e-13]
     coded = {round(c.edge * 1e13) for c in found}

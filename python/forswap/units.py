@@ -140,12 +140,17 @@ def offset_deck(header, cells, kit, body):
     return "\n".join(lines + body) + "\n"
 
 
-def offset_bench(root, folder, header, netlist):
-    """cmp_offset on comparators 1, 8 and 15 of both channels, the other twelve units left out."""
+def kit_cells(folder, netlist):
+    """The kit's standard-cell SPICE, for the firing gates and loads that the decks place."""
     try:
-        kit = meta.kit_file(folder, netlist)
+        return meta.kit_file(folder, netlist)
     except meta.MetaError as err:
         raise UnitsError(str(err))
+
+
+def offset_bench(root, folder, header, netlist):
+    """cmp_offset on comparators 1, 8 and 15 of both channels, the other twelve units left out."""
+    kit = kit_cells(folder, netlist)
     cells = write_carved(netlist, folder, OFFSET_UNITS, "units.spice")
     deck = os.path.join(folder, "run.sp")
     with open(deck, "w") as f:
@@ -216,10 +221,7 @@ def slowest(times):
 
 def tdec_bench(root, folder, header, netlist):
     """The decision time at 5 mV of every comparator on both channels, each unit cut out alone."""
-    try:
-        kit = meta.kit_file(folder, netlist)
-    except meta.MetaError as err:
-        raise UnitsError(str(err))
+    kit = kit_cells(folder, netlist)
     body = deck_body(os.path.join(root, "benches", "cmp_tdec_unit.sp"))
     times = {}
     for unit in COMPARATORS:
