@@ -56,7 +56,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vinp_s) v(vinn_s) v(en) v(valid) v(flash) v(code0) v(code1) v(code2) v(code3)
-save v(xadc.ck) v(xadc.xrdy.idle) v(xadc.xrdy.bf) v(xadc.bfl) v(xadc.xrdy.goa) v(xadc.ma)
+save v(xadc.ck) v(xadc.xrdy.idle) v(xadc.xrdy.busy) v(xadc.xrdy.modeopen) v(xadc.bfl) v(xadc.xrdy.goa) v(xadc.ma)
 save v(xadc.xrdy.search_n) v(xadc.xrdy.flash_n) v(xadc.dp8) v(xadc.dn8)
 save v(xadc.cka1) v(xadc.cka2) v(xadc.cka3) v(xadc.cka4) v(xadc.cka5) v(xadc.cka6) v(xadc.cka7) v(xadc.cka8)
 save v(xadc.cka9) v(xadc.cka10) v(xadc.cka11) v(xadc.cka12) v(xadc.cka13) v(xadc.cka14) v(xadc.cka15)
@@ -91,11 +91,11 @@ end
 * from the end of conversion 0 (SEARCH_N falling), because the search's own
 * length moves by tens of ps from one trial to the next while the time from
 * its end to IDLE does not. Trial 0 places edge 1 well after the idle;
-* trials 1 and 2 aim 0.3 ns after and 0.2 ns before it. Trials 3 to 11
-* bisect on the s measured, between the busy side (lo) and the idle side
-* (hi). Trials 12 to 16 aim 2, 4, 7, 11 and 16 ps above the idle side, where
-* BUSY falls just before the latch closes and BF decides later the nearer
-* it falls. The s reached scatters by a few ps about its aim.
+* trials 1 and 2 aim 0.6 ns after and 0.2 ns before it. Trials 3 to 11
+* bisect on the s measured, between the flash side (lo) and the search side
+* (hi), reading the mode from BFL while GOA is high. Trials 12 to 16 aim 2,
+* 4, 7, 11 and 16 ps above the search side, where BUSY falls just before BFLI
+* closes. The s reached scatters by a few ps about its aim.
 let lo = -1
 let hi = 1
 let quiet = 1.2
@@ -104,7 +104,7 @@ let trial = 0
 while trial < 17
   let aim = 2
   if trial = 1
-    let aim = 0.3
+    let aim = 0.6
   end
   if trial = 2
     let aim = -0.2
@@ -143,21 +143,21 @@ while trial < 17
   meas tran tidle when v(xadc.xrdy.idle)=$&half rise=1 td=$&tdone
   let from = (rise - 0.5)*1e-9
   meas tran tck when v(xadc.ck)=$&half rise=1 td=$&from
-  let tread = tck + 2.2e-9
-  meas tran bfread find v(xadc.xrdy.bf) at=$&tread
+  let tread = tck + 1e-9
+  meas tran bflread find v(xadc.bfl) at=$&tread
   let s = (tck - tidle)*1e9
   let quiet = (tidle - tdone)*1e9
   let ck = tck*1e9 - rise
   if trial > 0
     if trial < 12
-      if bfread > half
+      if bflread > half
         let lo = s
       else
         let hi = s
       end
     end
   end
-  echo "trial $&trial: s $&s ns, BF $&bfread V, lo $&lo hi $&hi, done to idle $&quiet ns"
+  echo "trial $&trial: s $&s ns, BFL $&bflread V, lo $&lo hi $&hi, done to idle $&quiet ns"
 
   let rise = rise + rest
   let fall = rise + high
@@ -182,6 +182,6 @@ while cycle < 5
   let cycle = cycle + 1
 end
 rusage time
-wrdata waves.txt v(clk) v(vinp_s) v(vinn_s) v(en) v(valid) v(flash) v(code0) v(code1) v(code2) v(code3) v(xadc.ck) v(xadc.xrdy.idle) v(xadc.xrdy.bf) v(xadc.bfl) v(xadc.xrdy.goa) v(xadc.ma) v(xadc.xrdy.search_n) v(xadc.xrdy.flash_n) v(xadc.dp8) v(xadc.dn8) v(xadc.cka1) v(xadc.cka2) v(xadc.cka3) v(xadc.cka4) v(xadc.cka5) v(xadc.cka6) v(xadc.cka7) v(xadc.cka8) v(xadc.cka9) v(xadc.cka10) v(xadc.cka11) v(xadc.cka12) v(xadc.cka13) v(xadc.cka14) v(xadc.cka15)
+wrdata waves.txt v(clk) v(vinp_s) v(vinn_s) v(en) v(valid) v(flash) v(code0) v(code1) v(code2) v(code3) v(xadc.ck) v(xadc.xrdy.idle) v(xadc.xrdy.busy) v(xadc.xrdy.modeopen) v(xadc.bfl) v(xadc.xrdy.goa) v(xadc.ma) v(xadc.xrdy.search_n) v(xadc.xrdy.flash_n) v(xadc.dp8) v(xadc.dn8) v(xadc.cka1) v(xadc.cka2) v(xadc.cka3) v(xadc.cka4) v(xadc.cka5) v(xadc.cka6) v(xadc.cka7) v(xadc.cka8) v(xadc.cka9) v(xadc.cka10) v(xadc.cka11) v(xadc.cka12) v(xadc.cka13) v(xadc.cka14) v(xadc.cka15)
 .endc
 .end

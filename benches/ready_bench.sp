@@ -3,21 +3,21 @@ Forswap ready logic and both decision banks alone, DONE swept across the clock e
 * Calibration runs with an 8 ns clock: a search from an idle array that
 * overruns the next edge, then the flash that follows it. It measures how
 * long DONE follows the leaf decision in a search (lags, ns) and in a flash
-* (lagf), and how long after DONE the mode sample BF falls (lagb). DONE is
+* (lagf), and how long after DONE the mode input BUSY falls (lagb). DONE is
 * the fall of SEARCH_N in a search and of FLASH_N in a flash. The sweep
 * then sets, for each edge n, the time at which conversion n is to raise
 * DONE (TAB, ns). Its leaf comparators decide lags or lagf before that, as
-* BFL shows the mode. DONE is aimed 30 ps apart from 40 ps before to 80 ps
-* after the next rising edge, because at the slow corners it lands 40 to
-* 50 ps ahead of its aim (CI run of commit d415a9a), and from 20 ps before
-* to 60 ps after the next falling edge, because a flash's lag at ss_hot runs
-* about 35 ps longer than its calibration and the sweep must still reach past
-* the edge. BF falls 100 ps apart from 20 ps after the next rising edge on,
-* where its latch closes (the
-* two outcomes of the mode sample). The latch closes about 0.1 ns after the
-* edge at tt and later at the slow corners, so steps of 40 ps found only one
-* outcome at ss_cold. Every other comparator decides tdfast after
-* it fires. A conversion that starts late still lands on its target.
+* BFL shows the mode. DONE is aimed 40 ps apart from 50 ps before to 110 ps
+* after the next rising edge, and the same across the next falling edge,
+* because a flash lands up to 100 ps ahead of its aim at ss_cold and about
+* 35 ps behind it at ss_hot, and each side of an edge must still be reached.
+* BUSY is aimed 180 and 170 ps before and 20 and 150 ps after the next rising
+* edge, across the closing of BFLI (the two outcomes of the mode sample). It
+* falls up to 100 ps ahead of its aim at ss_cold, and only after a flash
+* does it land near its aim at the slow corners, because a search there ends
+* later than the early aims.
+* Every other comparator decides tdfast after it fires. A conversion that
+* starts late still lands on its target.
 * The parameters below are the calibration's, so its run needs no reset. The
 * sweep sets its own and then resets.
 .param tclk=8n ten=2n tfirst=4n nedges=34 tdfast=0.1 treset=0.1
@@ -51,41 +51,41 @@ Cen EN 0 10f
 * Edge n of CK is at tfirst + n tclk, and channel A converts on odd edges.
 * Each channel's leaf time (TAB, ns, 0 for none) and held input (V) change
 * 0.4 ns before its edges, long after its previous conversion has reset.
-* Edges 2 to 5 place BF across the next rising edge, 6 to 10 DONE across
+* Edges 2 to 5 place BUSY across the next rising edge, 6 to 10 DONE across
 * the next rising edge, 11 to 25 DONE across the next falling edge at 50, 45
 * and 55% duty, five steps each. Held inputs sit at code centres, code
 * (5n + 3) mod 16.
 .func st(x, w) = 0.5*(1+tanh(x/w))
 Vtaba TABA 0 PWL(0 {tabone}
-+ {tfirst+3*tclk-0.4n} {tabone} {tfirst+3*tclk-0.4n+20p} {(tfirst+4*tclk)*1e9-lagb+0.12}
-+ {tfirst+5*tclk-0.4n} {(tfirst+4*tclk)*1e9-lagb+0.12} {tfirst+5*tclk-0.4n+20p} {(tfirst+6*tclk)*1e9-lagb+0.32}
-+ {tfirst+7*tclk-0.4n} {(tfirst+6*tclk)*1e9-lagb+0.32} {tfirst+7*tclk-0.4n+20p} {(tfirst+8*tclk)*1e9-0.01}
-+ {tfirst+9*tclk-0.4n} {(tfirst+8*tclk)*1e9-0.01} {tfirst+9*tclk-0.4n+20p} {(tfirst+10*tclk)*1e9+0.05}
-+ {tfirst+11*tclk-0.4n} {(tfirst+10*tclk)*1e9+0.05} {tfirst+11*tclk-0.4n+20p} {(tfirst+12.5*tclk)*1e9-0.02}
-+ {tfirst+13*tclk-0.4n} {(tfirst+12.5*tclk)*1e9-0.02} {tfirst+13*tclk-0.4n+20p} {(tfirst+14.5*tclk)*1e9+0.02}
-+ {tfirst+15*tclk-0.4n} {(tfirst+14.5*tclk)*1e9+0.02} {tfirst+15*tclk-0.4n+20p} {(tfirst+16.5*tclk)*1e9+0.06}
-+ {tfirst+17*tclk-0.4n} {(tfirst+16.5*tclk)*1e9+0.06} {tfirst+17*tclk-0.4n+20p} {(tfirst+18.45*tclk)*1e9}
-+ {tfirst+19*tclk-0.4n} {(tfirst+18.45*tclk)*1e9} {tfirst+19*tclk-0.4n+20p} {(tfirst+20.45*tclk)*1e9+0.04}
-+ {tfirst+21*tclk-0.4n} {(tfirst+20.45*tclk)*1e9+0.04} {tfirst+21*tclk-0.4n+20p} {(tfirst+22.55*tclk)*1e9-0.02}
-+ {tfirst+23*tclk-0.4n} {(tfirst+22.55*tclk)*1e9-0.02} {tfirst+23*tclk-0.4n+20p} {(tfirst+24.55*tclk)*1e9+0.02}
-+ {tfirst+25*tclk-0.4n} {(tfirst+24.55*tclk)*1e9+0.02} {tfirst+25*tclk-0.4n+20p} {(tfirst+26.55*tclk)*1e9+0.06}
-+ {tfirst+27*tclk-0.4n} {(tfirst+26.55*tclk)*1e9+0.06} {tfirst+27*tclk-0.4n+20p} {(tfirst+28.5*tclk)*1e9-lagi+0.09}
++ {tfirst+3*tclk-0.4n} {tabone} {tfirst+3*tclk-0.4n+20p} {(tfirst+4*tclk)*1e9-lagb-0.17}
++ {tfirst+5*tclk-0.4n} {(tfirst+4*tclk)*1e9-lagb-0.17} {tfirst+5*tclk-0.4n+20p} {(tfirst+6*tclk)*1e9-lagb+0.15}
++ {tfirst+7*tclk-0.4n} {(tfirst+6*tclk)*1e9-lagb+0.15} {tfirst+7*tclk-0.4n+20p} {(tfirst+8*tclk)*1e9-0.01}
++ {tfirst+9*tclk-0.4n} {(tfirst+8*tclk)*1e9-0.01} {tfirst+9*tclk-0.4n+20p} {(tfirst+10*tclk)*1e9+0.07}
++ {tfirst+11*tclk-0.4n} {(tfirst+10*tclk)*1e9+0.07} {tfirst+11*tclk-0.4n+20p} {(tfirst+12.5*tclk)*1e9-0.05}
++ {tfirst+13*tclk-0.4n} {(tfirst+12.5*tclk)*1e9-0.05} {tfirst+13*tclk-0.4n+20p} {(tfirst+14.5*tclk)*1e9+0.03}
++ {tfirst+15*tclk-0.4n} {(tfirst+14.5*tclk)*1e9+0.03} {tfirst+15*tclk-0.4n+20p} {(tfirst+16.5*tclk)*1e9+0.11}
++ {tfirst+17*tclk-0.4n} {(tfirst+16.5*tclk)*1e9+0.11} {tfirst+17*tclk-0.4n+20p} {(tfirst+18.45*tclk)*1e9-0.01}
++ {tfirst+19*tclk-0.4n} {(tfirst+18.45*tclk)*1e9-0.01} {tfirst+19*tclk-0.4n+20p} {(tfirst+20.45*tclk)*1e9+0.07}
++ {tfirst+21*tclk-0.4n} {(tfirst+20.45*tclk)*1e9+0.07} {tfirst+21*tclk-0.4n+20p} {(tfirst+22.55*tclk)*1e9-0.05}
++ {tfirst+23*tclk-0.4n} {(tfirst+22.55*tclk)*1e9-0.05} {tfirst+23*tclk-0.4n+20p} {(tfirst+24.55*tclk)*1e9+0.03}
++ {tfirst+25*tclk-0.4n} {(tfirst+24.55*tclk)*1e9+0.03} {tfirst+25*tclk-0.4n+20p} {(tfirst+26.55*tclk)*1e9+0.11}
++ {tfirst+27*tclk-0.4n} {(tfirst+26.55*tclk)*1e9+0.11} {tfirst+27*tclk-0.4n+20p} {(tfirst+28.5*tclk)*1e9-lagi+0.09}
 + {tfirst+29*tclk-0.4n} {(tfirst+28.5*tclk)*1e9-lagi+0.09} {tfirst+29*tclk-0.4n+20p} {(tfirst+30.5*tclk)*1e9-lagi-0.03}
 + {tfirst+31*tclk-0.4n} {(tfirst+30.5*tclk)*1e9-lagi-0.03} {tfirst+31*tclk-0.4n+20p} 0)
 Vtabb TABB 0 PWL(0 {tabzero}
-+ {tfirst+2*tclk-0.4n} {tabzero} {tfirst+2*tclk-0.4n+20p} {(tfirst+3*tclk)*1e9-lagb+0.02}
-+ {tfirst+4*tclk-0.4n} {(tfirst+3*tclk)*1e9-lagb+0.02} {tfirst+4*tclk-0.4n+20p} {(tfirst+5*tclk)*1e9-lagb+0.22}
-+ {tfirst+6*tclk-0.4n} {(tfirst+5*tclk)*1e9-lagb+0.22} {tfirst+6*tclk-0.4n+20p} {(tfirst+7*tclk)*1e9-0.04}
-+ {tfirst+8*tclk-0.4n} {(tfirst+7*tclk)*1e9-0.04} {tfirst+8*tclk-0.4n+20p} {(tfirst+9*tclk)*1e9+0.02}
-+ {tfirst+10*tclk-0.4n} {(tfirst+9*tclk)*1e9+0.02} {tfirst+10*tclk-0.4n+20p} {(tfirst+11*tclk)*1e9+0.08}
-+ {tfirst+12*tclk-0.4n} {(tfirst+11*tclk)*1e9+0.08} {tfirst+12*tclk-0.4n+20p} {(tfirst+13.5*tclk)*1e9}
-+ {tfirst+14*tclk-0.4n} {(tfirst+13.5*tclk)*1e9} {tfirst+14*tclk-0.4n+20p} {(tfirst+15.5*tclk)*1e9+0.04}
-+ {tfirst+16*tclk-0.4n} {(tfirst+15.5*tclk)*1e9+0.04} {tfirst+16*tclk-0.4n+20p} {(tfirst+17.45*tclk)*1e9-0.02}
-+ {tfirst+18*tclk-0.4n} {(tfirst+17.45*tclk)*1e9-0.02} {tfirst+18*tclk-0.4n+20p} {(tfirst+19.45*tclk)*1e9+0.02}
-+ {tfirst+20*tclk-0.4n} {(tfirst+19.45*tclk)*1e9+0.02} {tfirst+20*tclk-0.4n+20p} {(tfirst+21.45*tclk)*1e9+0.06}
-+ {tfirst+22*tclk-0.4n} {(tfirst+21.45*tclk)*1e9+0.06} {tfirst+22*tclk-0.4n+20p} {(tfirst+23.55*tclk)*1e9}
-+ {tfirst+24*tclk-0.4n} {(tfirst+23.55*tclk)*1e9} {tfirst+24*tclk-0.4n+20p} {(tfirst+25.55*tclk)*1e9+0.04}
-+ {tfirst+26*tclk-0.4n} {(tfirst+25.55*tclk)*1e9+0.04} {tfirst+26*tclk-0.4n+20p} 0
++ {tfirst+2*tclk-0.4n} {tabzero} {tfirst+2*tclk-0.4n+20p} {(tfirst+3*tclk)*1e9-lagb-0.18}
++ {tfirst+4*tclk-0.4n} {(tfirst+3*tclk)*1e9-lagb-0.18} {tfirst+4*tclk-0.4n+20p} {(tfirst+5*tclk)*1e9-lagb+0.02}
++ {tfirst+6*tclk-0.4n} {(tfirst+5*tclk)*1e9-lagb+0.02} {tfirst+6*tclk-0.4n+20p} {(tfirst+7*tclk)*1e9-0.05}
++ {tfirst+8*tclk-0.4n} {(tfirst+7*tclk)*1e9-0.05} {tfirst+8*tclk-0.4n+20p} {(tfirst+9*tclk)*1e9+0.03}
++ {tfirst+10*tclk-0.4n} {(tfirst+9*tclk)*1e9+0.03} {tfirst+10*tclk-0.4n+20p} {(tfirst+11*tclk)*1e9+0.11}
++ {tfirst+12*tclk-0.4n} {(tfirst+11*tclk)*1e9+0.11} {tfirst+12*tclk-0.4n+20p} {(tfirst+13.5*tclk)*1e9-0.01}
++ {tfirst+14*tclk-0.4n} {(tfirst+13.5*tclk)*1e9-0.01} {tfirst+14*tclk-0.4n+20p} {(tfirst+15.5*tclk)*1e9+0.07}
++ {tfirst+16*tclk-0.4n} {(tfirst+15.5*tclk)*1e9+0.07} {tfirst+16*tclk-0.4n+20p} {(tfirst+17.45*tclk)*1e9-0.05}
++ {tfirst+18*tclk-0.4n} {(tfirst+17.45*tclk)*1e9-0.05} {tfirst+18*tclk-0.4n+20p} {(tfirst+19.45*tclk)*1e9+0.03}
++ {tfirst+20*tclk-0.4n} {(tfirst+19.45*tclk)*1e9+0.03} {tfirst+20*tclk-0.4n+20p} {(tfirst+21.45*tclk)*1e9+0.11}
++ {tfirst+22*tclk-0.4n} {(tfirst+21.45*tclk)*1e9+0.11} {tfirst+22*tclk-0.4n+20p} {(tfirst+23.55*tclk)*1e9-0.01}
++ {tfirst+24*tclk-0.4n} {(tfirst+23.55*tclk)*1e9-0.01} {tfirst+24*tclk-0.4n+20p} {(tfirst+25.55*tclk)*1e9+0.07}
++ {tfirst+26*tclk-0.4n} {(tfirst+25.55*tclk)*1e9+0.07} {tfirst+26*tclk-0.4n+20p} 0
 + {tfirst+28*tclk-0.4n} 0 {tfirst+28*tclk-0.4n+20p} {(tfirst+29.5*tclk)*1e9-lagi+0.03}
 + {tfirst+30*tclk-0.4n} {(tfirst+29.5*tclk)*1e9-lagi+0.03} {tfirst+30*tclk-0.4n+20p} {(tfirst+31.5*tclk)*1e9-lagi-0.09}
 + {tfirst+32*tclk-0.4n} {(tfirst+31.5*tclk)*1e9-lagi-0.09} {tfirst+32*tclk-0.4n+20p} 0)
@@ -143,7 +143,7 @@ xc15 CKA15 CKB15 DP15 DN15 VHA VHB TABA TABB BFL standin thr=0.35 leaf=1
 
 
 .save v(CK) v(ARM) v(EN) v(GA) v(GB) v(CLRA) v(CLRB) v(BFL)
-+ v(xrdy.go) v(xrdy.goa) v(xrdy.gob) v(xrdy.firea_n) v(xrdy.fireb_n) v(xrdy.search_n) v(xrdy.flash_n) v(xrdy.idle) v(xrdy.busy) v(xrdy.bf)
++ v(xrdy.go) v(xrdy.goa) v(xrdy.gob) v(xrdy.firea_n) v(xrdy.fireb_n) v(xrdy.search_n) v(xrdy.flash_n) v(xrdy.idle) v(xrdy.busy)
 + v(MA) v(MB) v(RANA) v(RANB) v(VHA) v(VHB)
 + v(xrdy.v1_n) v(xrdy.v2_n) v(xrdy.v3_n) v(xrdy.v4_n) v(xrdy.v5_n) v(xrdy.v6_n) v(xrdy.v7_n) v(xrdy.v8_n)
 + v(xrdy.v9_n) v(xrdy.v10_n) v(xrdy.v11_n) v(xrdy.v12_n) v(xrdy.v13_n) v(xrdy.v14_n) v(xrdy.v15_n)
@@ -165,13 +165,13 @@ let tcal = tfirst+16n
 tran 10p $&tcal 0 20p
 meas tran doneone when v(xrdy.search_n)=$&half fall=1 td=$&tfirst
 meas tran donetwo when v(xrdy.flash_n)=$&half fall=1 td=$&tfirst
-meas tran busytwo when v(xrdy.bf)=$&half fall=1 td=$&donetwo
+meas tran busytwo when v(xrdy.busy)=$&half fall=1 td=$&donetwo
 meas tran idletwo when v(xrdy.idle)=$&half rise=1 td=$&donetwo
 let lagsearch = doneone*1e9-tabcal
 let lagflash = donetwo*1e9-tabflash
 let lagbusy = (busytwo-donetwo)*1e9
 let lagidle = (idletwo-donetwo)*1e9
-echo "calibration: DONE $&lagsearch ns after the leaf in a search, $&lagflash ns in a flash, BF falls $&lagbusy ns after DONE, IDLE rises $&lagidle ns after DONE"
+echo "calibration: DONE $&lagsearch ns after the leaf in a search, $&lagflash ns in a flash, BUSY falls $&lagbusy ns after DONE, IDLE rises $&lagidle ns after DONE"
 alterparam tclk = 4e-9
 alterparam tabzero = 0
 alterparam tabone = 0

@@ -4,16 +4,16 @@ Forswap mode sample taken as the array goes idle at the edge
 * 15). It ends when DP15 rises at tend, and DP15 falls tstay later, after
 * the rest of the search has reset, so the array goes idle a fixed time
 * after tend. Conversion 1 starts on channel A at edge 1 for -375 mV and
-* takes its mode from BF as the array goes idle. tend is tbase plus shift
-* ps. A bisection finds the shift at which BF turns from idle (a search) to
-* busy (a flash), and the cases below it on the search side leave BF
-* deciding later and later after edge 1. Every case writes its waves to
-* caseN.txt for forswap.mode.
+* takes its mode from BFLI, which closes at the edge on an idle array. tend
+* is tbase plus shift ps. A bisection finds the shift at which conversion 1
+* turns from a search to a flash, where BUSY falls as BFLI closes, and the
+* cases below it on the search side bring the fall of BUSY nearer and nearer to
+* the closing. Every case writes its waves to caseN.txt for forswap.mode.
 .param tclk=5n ten=0.5n tfirst=1.5n tdfast=0.1 treset=0.1 lags=0 lagf=0
-.param tbase=4.5n shift=0 tstay=1.2n
+.param tbase=4.15n shift=0 tstay=1.2n
 .param tend={tbase+shift*1p}
 .csparam vdd={vdd}
-.csparam tread={tfirst+tclk+2.2n}
+.csparam tmode={tfirst+tclk+1n}
 .func st(x, w) = 0.5*(1+tanh(x/w))
 
 * SUPPLY, CLOCK AND ENABLE
@@ -63,12 +63,13 @@ set n = 0
 * CASES
 * Shifts in ps from tbase. Cases 0 and 1 are the ends of the bisection and
 * must give a search and a flash, which forswap.mode checks from their
-* waves. Cases 2 to 12 bisect on BF, read before CK falls and the latch
-* reopens. Cases 13 to 22 lie below the bisection's search side, a factor
-* of sqrt(2) apart from 0.5 to 11 ps, so BF decides about 60 ps later from
-* one case to the next at the slow corners.
+* waves. Cases 2 to 12 bisect on the mode, read from BFL while GOA is high.
+* Cases 13 to 22 lie below the bisection's search side, a factor of sqrt(2)
+* apart from 0.5 to 11 ps. A start waits for BFLI to settle, so each case
+* runs until just before edge 2, long enough for a search that starts
+* 1.9 ns after edge 1.
 set lo = 0
-set hi = 500
+set hi = 800
 let step = 0
 while step < 23
   if step = 0
@@ -87,13 +88,13 @@ while step < 23
   end
   alterparam shift = $shiftv
   reset
-  tran 10p 9.8n 0 20p
-  meas tran bfread find v(xrdy.bf) at=$&tread
-  echo "case $n shift $shiftv ps BF $&bfread"
-  wrdata case{$n}.txt v(CK) v(xrdy.bf) v(BFL) v(xrdy.idle) v(xrdy.goa) v(MA) v(xrdy.search_n) v(xrdy.flash_n) v(DP8) v(DN8) v(CKA1) v(CKA2) v(CKA3) v(CKA4) v(CKA5) v(CKA6) v(CKA7) v(CKA8) v(CKA9) v(CKA10) v(CKA11) v(CKA12) v(CKA13) v(CKA14) v(CKA15)
+  tran 10p 11.45n 0 20p
+  meas tran moderead find v(BFL) at=$&tmode
+  echo "case $n shift $shiftv ps BFL $&moderead"
+  wrdata case{$n}.txt v(CK) v(xrdy.busy) v(xrdy.modeopen) v(xrdy.settled) v(BFL) v(xrdy.idle) v(xrdy.goa) v(MA) v(xrdy.search_n) v(xrdy.flash_n) v(DP8) v(DN8) v(CKA1) v(CKA2) v(CKA3) v(CKA4) v(CKA5) v(CKA6) v(CKA7) v(CKA8) v(CKA9) v(CKA10) v(CKA11) v(CKA12) v(CKA13) v(CKA14) v(CKA15)
   if step > 1
     if step < 13
-      if bfread > half
+      if moderead > half
         set hi = "$shiftv"
       else
         set lo = "$shiftv"

@@ -455,11 +455,11 @@ limit is at risk or a figure is wrong) or minor.
        late-sample cases still fails (7 before).
      - ready_mode at ss_cold; ready_bench at every corner.
    * - E6
-     - A mode sample resolving late still drops BFL after the fire gates
-       open; a slow ramp read 15 for code 1 at ss_cold.
+     - A mode sample resolving late dropped BFL after the fire gates
+       opened; a slow ramp read 15 for code 1 at ss_cold.
      - blocker
-     - Not made: two mends failed on adc_race or ready_bench coverage.
-     - adc_race at ss_cold.
+     - BFLI closes at the edge; a start waits until the mode has settled.
+     - ready_mode, adc_race at ss_cold.
    * - E7
      - cmp_offset fired through a slower stand-in gate and held one
        comparator at ff, 1.08 V, 85 C over 30 samples.

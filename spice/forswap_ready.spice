@@ -6,7 +6,6 @@
 + GA GB CLRA CLRB BFL VDD VSS
 
 * CLOCK AND ENABLE
-xckn CKN CK VDD VSS sg13g2_inv_1
 xenn ENN EN VDD VSS sg13g2_inv_1
 
 * ARMED CHANNEL
@@ -40,27 +39,38 @@ xpendb PENDB PENDB_N VDD VSS sg13g2_inv_1
 xpend PEND PENDA_N PENDB_N VDD VSS sg13g2_nand2_1
 
 * MODE
-* BF samples BUSY at the rising edge and stays closed until that edge's start
-* has its GO, even when the GO follows the falling edge: BUSY can glitch low
-* there as the array goes idle, and BFLI would carry the glitch into a flash
-* already fired. BF reopens five levels after GO, well after BFLI has closed.
-* A start still pending counts as busy, but only while CK is low, so the
-* start of this edge cannot reach BF.
-xpold PENDOLD_N PEND CKN VDD VSS sg13g2_nand2_1
-xbusy BUSY IDLE PENDOLD_N VDD VSS sg13g2_nand2_1
-xbfopen BFOPEN CK PEND VDD VSS sg13g2_nor2_1
-xbf BF BUSY BFOPEN EN VDD VSS sg13g2_dlhrq_1
-* BFLI closes once a start is pending on an idle array, just before GOA
-* rises, and stays closed until GO has fallen. An array going idle at the
-* edge can leave BF resolving late, and with BFLI held open until GO a late
-* BF reached the enables after the flash had fired. The hold is made from
-* IDLE and PEND rather than from the set terms, which are on the start
-* path. A BF that resolves just before the hold still reaches BFL after GO.
-xmodehold MODEHOLD IDLE PEND GO VDD VSS sg13g2_a21o_1
-xbfl BFLI BF MODEHOLD EN VDD VSS sg13g2_dllrq_1
+* BUSY is the array busy or a start pending. BFLI is a pair of nand2_2 set
+* and cleared from BUSY while MODEOPEN is high. MODEOPEN falls while GO is
+* high, and while CK is high on an idle array, so the mode is BUSY as it
+* stood as the edge came. A start pending from this edge rises on BUSY four
+* levels after the edge and three after MODEOPEN has fallen. On an array
+* still busy at the edge the pending start holds BUSY high until GO, so the
+* array going idle later cannot reach the pair. A BUSY that falls as the pair
+* closes can leave it undecided for more than 1 ns at ss_cold, so a start
+* waits for SETTLED.
+xbusy BUSY IDLE PEND_N VDD VSS sg13g2_nand2_1
+xpendn PEND_N PEND VDD VSS sg13g2_inv_1
+xmodeopen MODEOPEN IDLE CK GO VDD VSS sg13g2_a21oi_1
+xbusyn BUSY_N BUSY VDD VSS sg13g2_inv_1
+xmodeset MODESET_N BUSY MODEOPEN EN VDD VSS sg13g2_nand3_1
+xmodeclr MODECLR_N BUSY_N MODEOPEN ENN VDD VSS sg13g2_a21oi_1
+xbfli BFLI MODESET_N BFLI_N VDD VSS sg13g2_nand2_2
+xbflin BFLI_N MODECLR_N BFLI VDD VSS sg13g2_nand2_2
 * buf_4: fourteen enables, the search end and both banks
 xbflb BFL BFLI VDD VSS sg13g2_buf_4
 xbfln BFL_N BFLI VDD VSS sg13g2_inv_1
+
+* MODE SETTLED
+* Each side of the pair is read by an inverter that trips 0.12 to 0.17 V
+* below the pair's metastable level at every corner, so SETTLED stays low
+* until one side has fallen clear of it.
+* nmos 1u/0.5u: a lower threshold than 0.13u, with 5 fF on the pair
+* pmos 0.3u/0.13u: weak, to pull the trip point down
+XMFLASH FLASHOK BFLI_N VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPFLASH FLASHOK BFLI_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMSEARCH SEARCHOK BFLI VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPSEARCH SEARCHOK BFLI VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xsettled SETTLED FLASHOK SEARCHOK VDD VSS sg13g2_or2_1
 
 * RESOLVED LINES
 * Stand-in for the comparator's VALID output, inverted: each nor2 falls once
@@ -131,11 +141,15 @@ xkillb KILLB_N KILLP ARMQ_N ENN VDD VSS sg13g2_a21oi_1
 * GO LATCHES
 * One latch a channel, so the latch that holds is the run channel. The set
 * is a level held until GO rises, and every clear wins: DONE, the kill or EN
-* low. The kill is in the set term too, so a start that meets it waits.
-xseta SETA_N IDLE PENDA KILLA_N VDD VSS sg13g2_nand3_1
+* low. The kill and SETTLED are in the set term too, through ALLOWA and
+* ALLOWB off the start path, so a start that meets the kill or an undecided
+* mode waits.
+xallowa ALLOWA KILLA_N SETTLED VDD VSS sg13g2_and2_1
+xallowb ALLOWB KILLB_N SETTLED VDD VSS sg13g2_and2_1
+xseta SETA_N IDLE PENDA ALLOWA VDD VSS sg13g2_nand3_1
 xholda HOLDA_N GOA SEARCH_N FLASH_N KILLA_N VDD VSS sg13g2_nand4_1
 xgoa GOA SETA_N HOLDA_N VDD VSS sg13g2_nand2_2
-xsetb SETB_N IDLE PENDB KILLB_N VDD VSS sg13g2_nand3_1
+xsetb SETB_N IDLE PENDB ALLOWB VDD VSS sg13g2_nand3_1
 xholdb HOLDB_N GOB SEARCH_N FLASH_N KILLB_N VDD VSS sg13g2_nand4_1
 xgob GOB SETB_N HOLDB_N VDD VSS sg13g2_nand2_2
 

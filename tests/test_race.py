@@ -53,8 +53,8 @@ def test_wrong_number_of_edges_fails():
         race.codes(w, VDD)
 
 
-def test_trials_that_never_leave_the_mode_open_at_go_fail():
-    early = [{"resolve_ns": 0.2, "go_ns": 0.55}, {"resolve_ns": None, "go_ns": 0.55}]
-    with pytest.raises(MeasureError):
-        race.reached(early)
-    assert race.reached(early + [{"resolve_ns": 0.6, "go_ns": 0.55}]) == pytest.approx(0.6)
+def test_trials_that_miss_the_latch_closing_fail():
+    apart = [{"margin_ps": -40.0, "flash": False}, {"margin_ps": 5.0, "flash": True}, {"margin_ps": None, "flash": True}]
+    with pytest.raises(MeasureError, match="miss the race"):
+        race.reached(apart)
+    assert race.reached(apart + [{"margin_ps": -2.0, "flash": False}]) == pytest.approx(7.0)

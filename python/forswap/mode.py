@@ -9,13 +9,14 @@ from forswap.measure import MeasureError, crossings, read_table
 
 ROWS = range(1, 16)
 CASES = 23            # two ends, eleven bisection steps and ten cases below the bisection
-SAMPLE = 2.2e-9       # BF read this long after edge 1, before CK falls and the latch reopens
+SAMPLE = 2.2e-9       # BUSY and MODEOPEN are read up to this long after edge 1
+RACE = 10e-12         # a search and a flash whose BUSY fell this close, counted from BFLI closing, bracket the pair
 BANK_READ = 0.3e-9    # bank mode read this long after GOA falls
 RUNT = 0.2            # a fire line past this fraction of VDD has begun to fire its comparator
 
 
 def columns(prefix=""):
-    names = ["ck", "xrdy.bf", "bfl", "xrdy.goa", "ma", "xrdy.search_n", "xrdy.flash_n", "dp8", "dn8"] + \
+    names = ["ck", "xrdy.busy", "xrdy.modeopen", "bfl", "xrdy.goa", "ma", "xrdy.search_n", "xrdy.flash_n", "dp8", "dn8"] + \
         [f"cka{k}" for k in ROWS]
     return ["time"] + [prefix + name for name in names]
 
@@ -27,7 +28,7 @@ def first(times, after, before=np.inf):
 
 def judge(table, vdd, edge=None, prefix=""):
     """The channel A conversion of one case, that of the second CK edge unless an edge is given: when
-    BF decided, the mode the array fired with and ended in, and what went wrong. Columns are named
+    BUSY fell, the mode the array fired with and ended in, and what went wrong. Columns are named
     as in ready_mode, after the prefix of the converter instance."""
     half = vdd / 2
     t = table["time"]
@@ -37,9 +38,11 @@ def judge(table, vdd, edge=None, prefix=""):
         if len(rises) < 2:
             raise MeasureError("fewer than two clock edges")
         edge = float(rises[1])
-    case = {"busy": bool(np.interp(edge + SAMPLE, t, table["xrdy.bf"]) > half), "faults": []}
-    decided = first(crossings(t, table["xrdy.bf"], half, False), edge - 0.3e-9, edge + SAMPLE)
+    case = {"faults": []}
+    decided = first(crossings(t, table["xrdy.busy"], half, False), edge - 0.3e-9, edge + SAMPLE)
     case["resolve_ns"] = None if decided is None else (decided - edge) * 1e9
+    hold = first(crossings(t, table["xrdy.modeopen"], half, False), edge - 0.3e-9, edge + SAMPLE)
+    case["margin_ps"] = None if decided is None or hold is None else (decided - hold) * 1e12
     go = first(crossings(t, table["xrdy.goa"], half, True), edge)
     if go is None:
         case["faults"].append("GOA does not rise after edge 1")
@@ -81,23 +84,38 @@ def judge(table, vdd, edge=None, prefix=""):
 
 
 def describe(n, case):
-    resolve = "held" if case["resolve_ns"] is None else f"{case['resolve_ns']:.3f} ns"
+    if case["resolve_ns"] is None:
+        fell = "BUSY did not fall near edge 1"
+    else:
+        fell = f"BUSY fell {case['resolve_ns']:.3f} ns after edge 1"
+    if case.get("margin_ps") is not None:
+        fell += f" ({case['margin_ps']:+.1f} ps from BFLI closing)"
     mode = {True: "flash", False: "search"}.get(case.get("flash"), "none")
     faults = "; ".join(case["faults"]) or "ok"
-    return f"case {n}: BF decided {resolve} after edge 1, ended as a {mode}: {faults}"
+    return f"case {n}: {fell}, ended as a {mode}: {faults}"
+
+
+def bracket(cases):
+    """The closest pair of a search and a flash by the time from BFLI closing to BUSY falling, in ps."""
+    searches = [c["margin_ps"] for c in cases if c.get("margin_ps") is not None and c.get("flash") is False]
+    flashes = [c["margin_ps"] for c in cases if c.get("margin_ps") is not None and c.get("flash") is True]
+    if not searches or not flashes:
+        return None
+    return min(abs(f - s) for f in flashes for s in searches)
 
 
 def check(cases):
-    """Failed cases, and whether the cases reach a BF that decides after the array has fired."""
+    """Failed cases, the closest bracket of the mode latch's decision, and the latest fall of BUSY."""
     if len(cases) != CASES:
         raise MeasureError(f"{len(cases)} cases, {CASES} expected")
-    if cases[0]["busy"] or not cases[1]["busy"]:
+    if cases[0].get("flash") is not False or cases[1].get("flash") is not True:
         raise MeasureError("the ends of the bisection do not give one search and one flash")
-    fired = [c["fired_ns"] for c in cases if c.get("fired_ns") is not None]
+    closest = bracket(cases)
+    if closest is None or closest > RACE * 1e12:
+        raise MeasureError("no search and flash have BUSY falling within 10 ps of each other as BFLI closes, "
+                           "so the cases miss the race")
     late = [c["resolve_ns"] for c in cases if c["resolve_ns"] is not None]
-    if not fired or not late or max(late) <= min(fired):
-        raise MeasureError("no case has BF deciding after the first enabled firing, so the cases miss the race")
-    return sum(1 for c in cases if c["faults"]), max(late)
+    return sum(1 for c in cases if c["faults"]), closest, max(late)
 
 
 def main(argv=None):
@@ -112,8 +130,9 @@ def main(argv=None):
             cases.append(judge(table, args.vdd))
         for n, case in enumerate(cases):
             print(describe(n, case))
-        changes, latest = check(cases)
+        changes, closest, latest = check(cases)
         print(f"cases = {len(cases)}")
+        print(f"bracket_ps = {closest:.2f}")
         print(f"latest_decision_ns = {latest:.4f}")
         print(f"mode_changes = {changes}")
     except MeasureError as err:

@@ -40,13 +40,13 @@ def trials(table, vdd):
 
 
 def reached(cases):
-    """The latest BF decision. Some trial must have BF deciding after its own GO, so that its mode
-    was still open when the conversion started, or the trials missed the race."""
-    late = [c["resolve_ns"] for c in cases if c["resolve_ns"] is not None]
-    if not any(c["resolve_ns"] is not None and c.get("go_ns") is not None and c["resolve_ns"] > c["go_ns"]
-               for c in cases):
-        raise MeasureError("no trial has BF deciding after its GO, so the trials miss the race")
-    return max(late)
+    """The closest bracket of the mode latch's decision, in ps. Some search and some flash must have BUSY
+    falling within mode.RACE of each other, counted from BFLI closing, or the trials missed the race."""
+    closest = mode.bracket(cases)
+    if closest is None or closest > mode.RACE * 1e12:
+        raise MeasureError("no search and flash have BUSY falling within 10 ps of each other as BFLI closes, "
+                           "so the trials miss the race")
+    return closest
 
 
 def codes(table, vdd):
@@ -74,9 +74,11 @@ def main(argv=None):
         found, lost = codes(table, args.vdd)
         for c in found:
             print(f"edge {c.edge * 1e9:.3f} ns: code {c.code}, ideal {c.ideal}, {'flash' if c.flash else 'search'}")
-        latest = reached(cases)
+        closest = reached(cases)
+        late = [c["resolve_ns"] for c in cases if c["resolve_ns"] is not None]
         print(f"trials = {len(cases)}")
-        print(f"latest_decision_ns = {latest:.4f}")
+        print(f"bracket_ps = {closest:.2f}")
+        print(f"latest_decision_ns = {max(late):.4f}")
         print(f"mode_faults = {sum(1 for c in cases if c['faults'])}")
         print(f"lost_samples = {lost}")
         print(f"max_error_lsb = {measure.max_error_lsb(found)}")

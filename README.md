@@ -67,8 +67,8 @@ measured comparator over 150 samples.
 | comparator reset (ns), energy of a firing (pJ) | 0.35 at ss_hot, 0.3 at tt | 0.996 pJ | 0.398 ns | | | bdf1 | missed |
 | flash against search threshold, comparator 15 (mV) | 5 | +31.9 | +34.1 | | | kick7_tt, kick7_ss_hot | missed |
 | forswap_ready alone, failed checks | 0 | 0 | 0 | 0 | 0 | bdf1 | met |
-| forswap_ready alone, the array going idle as the mode is sampled, failed cases of 23 | 0 | | | 1 | | 3f22 | missed |
-| whole converter, the array going idle as the mode is sampled, failed trials of 17 | 0 | | | 1 | | race2_ss_cold | missed: at ss_cold a conversion can read 15 for code 1 with VALID high |
+| forswap_ready alone, the array going idle as the mode is sampled, failed cases of 23 | 0 | | | 0 | | m34h_mode_ss_cold | met |
+| whole converter, the array going idle as the mode is sampled, failed trials of 17 | 0 | | | 1 | | m34h_race_ss_cold | missed: GO can pulse before the mode has settled; codes within 1 LSB |
 | supply power at 250 MS/s (mW) | 2.2 | 4.065 | | | | 93d4 | missed |
 | largest code error, 250 MS/s sine (LSB) | 1 | 4 | | | | bdf1 | missed (1 with the previous unit) |
 | largest code error, full-scale 250 MS/s sine from the 20th cycle after EN (LSB) | 1 | 1 | 1 | 1 | 1 | sine7_tt, sineb1_ss_hot, sineb1_ss_cold, sine7_ff_cold | met |
@@ -93,7 +93,14 @@ mismatch samples is known to about +-13% (one standard error) and one over
 150 to about +-6%, so a sigma above about 5.3 mV over 30 samples does not
 establish a margin against the 6 mV limit.
 
-At ss_cold a conversion whose array goes idle as the mode latch closes can read 15 for code 1 with VALID high: BFL can fall after the fire gates have opened, and a slow ramp at ss_cold read one such code (adc_race, signoff/pending). The ramp converts at every corner. At ss_hot and ss_cold the first search
+At ss_cold a conversion whose array goes idle about 0.2 ns before its edge, as
+the mode latch closes, can give GO a pulse of about 0.1 ns before its real
+start while the latch settles (adc_race, 1 of 17 trials, signoff/pending).
+That trial read its code within 1 LSB. The mode latch before this change
+let BFL fall after the fire gates had opened, and a slow ramp at ss_cold
+then read 15 for code 1 with VALID high. Whether the remaining window can
+misread a code was not measured beyond adc_race's trials. The ramp converts
+at every corner. At ss_hot and ss_cold the first search
 of a run still overruns, the conversions after it run as flashes one cycle
 late, and the flash cycle (3.95 ns at ss_hot) is now just short enough for
 the loop to catch up instead of being held by the kill (doc/loop_timing.md).

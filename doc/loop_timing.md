@@ -164,14 +164,14 @@ while a conversion on channel B is armed: the first conversion after EN runs
 on channel B, and the controller's first ODD, low until that edge, selects
 bank B for it.
 
-The mode is sampled by BF, a latch that is transparent while CK is low and
-no start is pending, so it holds the sample of a rising edge until the start
-of that edge has its GO, even when that GO comes after the falling edge.
-BUSY is the array busy, or a start still pending while CK is low. BFLI takes
-BF until a start is pending on an idle array and holds it until the
-conversion's GO falls, and its buffered copy
-BFL enables the fourteen comparators after 8 in a flash and sets the bank's
-mode flag.
+The mode is held by BFLI, a pair of nand2_2 set and cleared from BUSY (the
+array busy or a start pending) while MODEOPEN is high. MODEOPEN falls at
+the edge on an idle array and at GO once a busy array goes idle, so the
+mode is BUSY as it stood as the edge came, and the pending start holds BUSY
+high on an array still busy at its edge. A start waits for SETTLED, which
+is high once one side of the pair has fallen clear of its metastable level.
+The buffered copy BFL enables the fourteen comparators after 8 in a flash
+and sets the bank's mode flag.
 
 A search ends on any of the eight leaves and a flash on all fifteen
 comparators. The two ends reach the latches as separate active-low lines
@@ -476,8 +476,9 @@ ramp_u_ss_cold).
 
 ## The mode held until a late GO
 
-Holding BF closed while a start is pending (Ready logic, mode latch) adds a
-nor2 on BF's gate and nothing on the loop's paths. We read the loop at
+Holding BF closed while a start was pending (Ready logic, mode latch) added
+a nor2 on BF's gate and nothing on the loop's paths (BF is gone since, see the
+last section). We read the loop at
 ss_hot before and after it in 9-cycle runs of adc_power's sine on the
 extracted array (runs loop_old_ss_hot and loop_new_ss_hot). One search ran,
 then eight flashes.
@@ -524,12 +525,12 @@ The hold capacitors leave the loop where it was, and t_BS + t_FL stays near
 
 ## Mode latch held from the pending start
 
-BFLI, the latch that holds a conversion's mode, now closes on an a21o of
-IDLE and PEND with GO instead of on GO alone (Ready logic failures, "Mode
-latch resolved after GO"). The change adds one cell and a load on IDLE and
-PEND, neither of which is on the path from CK to GO. ready_bench before and
-after it (runs rdy0_* on commit 9f39de1 and rdy_* on this change,
-schematic, stand-in comparators):
+BFLI, the latch that holds a conversion's mode, was made to close on an a21o
+of IDLE and PEND with GO instead of on GO alone (Ready logic failures, "Mode
+latch resolved after GO"; replaced since, see the last section). That change
+added one cell and a load on IDLE and PEND, neither of which is on the path
+from CK to GO. ready_bench before and after it (runs rdy0_* on commit
+9f39de1 and rdy_* on that change, schematic, stand-in comparators):
 
 | figure (ns) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -563,3 +564,33 @@ the two runs: the shortest flash DONE to idle was 1.33 ns before and is
 after. Which conversions differ between the runs was not traced. The DAFS
 condition is missed as before: a search at tt is idle 1.27 to 1.36 T after
 its edge, and t_BS + t_FL at ss_hot is about 12 ns against 8 ns.
+
+## Mode latch closed at the edge, and a start that waits for the mode
+
+BFLI is now a pair of nand2_2 that takes BUSY directly and closes at the
+edge on an idle array, and a start waits for SETTLED (Ready logic failures,
+"Mode latch resolved after GO, in the whole converter"). SETTLED enters each
+GO set through an and2 with the kill, so the set is still a nand3 and the
+start path from CK or IDLE to GO has the same cells as before. We read the
+loop from 11-cycle runs of adc_power's sine on the extracted array, as in the
+sections above: runs loopb_tt and loopb_ss_hot on commit 6766a98, and
+loopa_tt and loopa_ss_hot on this change. A range is over the conversions of
+the run of that kind. Both tt runs had five searches and five flashes, and
+both ss_hot runs one search and eight flashes.
+
+| segment | budget tt / ss_hot | before, tt / ss_hot | after, tt / ss_hot |
+|---|---|---|---|
+| CLK pin to the first firing, search | 0.65 / 1.0 ns | 0.751 to 0.755 / 1.175 ns | 0.744 to 0.776 / 1.166 ns |
+| search step, fire line 8 to fire line 4 or 12 | 0.45 / 0.7 ns | 0.907 to 1.151 / 1.845 ns | 0.905 to 1.159 / 1.844 ns |
+| search, DONE to the array idle | 0.7 / 1.1 ns | 1.015 to 1.027 / 1.311 ns | 1.014 to 1.024 / 1.316 ns |
+| flash, GO to DONE | 0.8 / 1.3 ns | 1.126 to 1.291 / 1.783 to 2.299 ns | 1.128 to 1.284 / 1.780 to 2.246 ns |
+| flash, DONE to the array idle | | 1.042 to 1.053 / 1.574 to 1.703 ns | 1.043 to 1.058 / 1.595 to 1.698 ns |
+| t_BS, CLK pin to idle | 3.6 / 5.1 ns | 5.095 to 5.477 / 8.078 ns | 5.127 to 5.474 / 8.078 ns |
+| t_FL, flash GO to the next GO | 1.7 / 2.6 ns | 2.995 to 3.204 / 3.720 to 4.224 ns | 3.012 to 3.168 / 3.713 to 4.129 ns |
+
+At tt the one search whose array went idle closest to its edge (0.342 ns
+before the local CK) started 40 ps later than before (GO 0.519 against 0.479
+ns after the pin), because the pair was still settling from that idle. The
+other searches started within 4 ps of before. The DAFS condition is missed
+as before: a search at tt is idle 1.28 to 1.37 T after its edge, and t_BS +
+t_FL at ss_hot is about 12 ns against 8 ns.

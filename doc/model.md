@@ -43,6 +43,11 @@ The loop follows forswap_ready:
 - The mode is sampled at the local rising edge. The array counts as busy,
   and the conversion runs as a flash, while the previous conversion has not
   reached IDLE or is still waiting for its GO.
+  The transistors take it a little earlier: their mode latch closes at the
+  edge, so an array that goes idle less than about 0.3 ns before the local
+  edge at ss_cold already converts as a flash (ready_mode, run
+  m34h_mode_ss_cold), and a start near that boundary waits up to about
+  1.8 ns longer for the latch to settle. The model has neither.
 - GO rises `start_delay` after the local edge, or `restart_delay` after the
   previous GO fell if that is later. A start still waiting at the next edge
   gives way to it and never runs, so its bank keeps RAN clear.

@@ -307,7 +307,7 @@ own falling edge. Every segment agrees within 0.03 ns:
 No array in these runs went idle within 1 ns of a falling edge, so neither
 shows the glitch.
 
-## Mode latch resolved after GO (partly mended)
+## Mode latch resolved after GO
 
 With the comparator's NAND PMOS widened to 1.5u (a variant that did not
 land, Comparator failures) and the 6 pF hold capacitors, adc_sine at
@@ -373,14 +373,11 @@ is shut out and the conversion stays a flash, but one that decides at
 0.254 ns still passes BFLI just as it closes, and BFL falls after GO, so the
 fourteen lines start to rise in what ends as a search.
 
-**Still open.** The mode reaches the enables through BFLI (0.39 ns from
+**Still open then.** The mode reached the enables through BFLI (0.39 ns from
 its gate to its output at ss_cold) and the buf_4 of BFL (0.2 ns), while GO
-follows the edge by only about 0.5 ns when the array is idle. A BF that
-decides within about 0.15 ns of its own closing therefore reaches BFL after
-the fire gates open, wherever BFLI closes. The plan has the fourteen wait
-for a resolved mode, so that a metastable sample has comparator 8's decision
-to resolve (Forswap architecture, Timing); the ready logic does not build
-that. The row ready_mode_changes stays in signoff/pending.
+follows the edge by only about 0.5 ns when the array is idle, and the plan's
+wait for a resolved mode (Forswap architecture, Timing) was not built. The
+next section ends this.
 
 ## Mode latch resolved after GO, in the whole converter
 
@@ -405,23 +402,92 @@ deciding 0.301 ns after the edge and BFL falling 0.889 ns after it, so a
 search drove the fourteen fire lines before comparator 8 decided. That
 trial read code 1, and every code of the run was within 1 LSB.
 
-**Attempts, not landed.** Both were run at ss_cold on the extracted array.
+**Attempts.** Each was run at ss_cold on the extracted array.
 - A hold of a fired flash: a latch BFH took BFLI while no GO was up, and
   BFL was the or2 of BFLI and BFH. Every fall of BFLI then waited for the
   latch, so BFL fell up to 0.45 ns later than before. 4 of 17 trials failed,
-  and two trials read 12 and 14 for code 1 (run race2m_ss_cold). A first
-  form as an a21o holding its own output left ready_mode with no operating
-  point.
-- BFLI closed by CK: an a21o of IDLE and CK with GO in place of IDLE and
-  PEND, so BFLI takes BF as it was about 0.3 ns before the edge and a late
-  BF never reaches the enables. adc_race gave 0 of 17 failed trials (run
-  race3m_ss_cold) and ready_mode 0 of 23 (run m29d_mode_ss_cold), with a
-  1 Tohm shunt on every node of ready_fixture, without which ready_mode
-  found no operating point. The loop at tt moved by at most 24 ps
-  (runs loopb_tt and loopa_tt). But every case of both benches then ended as
-  a flash, and ready_bench failed 5 coverage checks at ss_cold and 1 at
-  ss_hot (the two outcomes of the mode sample, DONE across the edges; runs
-  m29d_ready_ss_cold and m29_ready_ss_hot), because its sweep is placed
-  for a mode taken at the edge. The bench's sweep was not reworked in this
-  session. The change is kept on branch w29 (commit 81c9909).
+  and two trials read 12 and 14 for code 1 (run race2m_ss_cold). Not landed.
+- BFLI, still an sg13g2_dllrq_1, closed by CK: an a21o of IDLE and CK with GO
+  in place of IDLE and PEND. With the old sweeps it passed (0 of 17 trials,
+  run race3m_ss_cold, and 0 of 23 cases, run m29d_mode_ss_cold), but those
+  sweeps probed BF's own closing, where BFLI had already shut, and
+  ready_bench lost its coverage of the mode sample. With ready_mode and
+  adc_race bisecting on the mode itself, so that BF falls as BFLI closes, it
+  failed 8 of 23 cases (run m34b_mode_ss_cold) and 1 of 17 trials (run
+  m34c_race_ss_cold): BFLI, undecided, still held BFL high as GO opened the
+  fire gates. Not landed.
 
+**Cause.** Whichever latch takes the mode, a sample that changes as it
+closes leaves it undecided for a time that grows as the change nears the
+closing, and at ss_cold every latch we tried regenerates slowly, because
+its devices sit near threshold at the metastable level. In a scratch deck at
+ss_cold (BF falling a set time before the hold closes, the latch loaded by
+BFL's buf_4 and inv_1) BFL fell this long after the hold closed:
+
+| BF falls before the latch's own boundary by | 10 ps | 1 ps | 0.1 ps |
+|---|---|---|---|
+| sg13g2_dllrq_1 | 0.61 ns | 1.19 ns | 1.87 ns |
+| pair of sg13g2_nand2_2 | 0.46 ns | 0.66 ns | 1.06 ns |
+
+No latch of the library settles in the 0.35 ns from its closing to GO at
+every distance from its boundary, so no choice of latch or of closing time
+mends the fault.
+
+**Fix.** The start now waits for the mode (the plan's wait for a resolved
+mode, taken at GO rather than at the fourteen fire gates):
+- BFLI is a pair of nand2_2, set and cleared from BUSY while MODEOPEN is
+  high. MODEOPEN, an a21oi of IDLE and CK with GO, falls at the edge on an
+  idle array and at GO once a busy array goes idle.
+- BUSY is the array busy or a start pending, the nand2 of IDLE and the
+  inverted PEND. The pending start of the edge reaches BUSY four levels
+  after CK and three after MODEOPEN has fallen. On an array busy at its edge
+  the pending start holds BUSY high until GO, so BF, the latch that held the
+  edge's sample before, is gone.
+- Each side of the pair is read by an inverter of a 1u/0.5u NMOS against a
+  0.3u/0.13u PMOS, whose trip point sits 0.12 to 0.17 V below the pair's
+  metastable level at every corner (scratch DC runs det_tt to det_ff_hot,
+  schematic): 0.456 against
+  0.611 V at tt, 0.405 against 0.549 V at ss_hot, 0.422 against 0.544 V at
+  ss_cold, 0.501 against 0.674 V at ff_cold and 0.410 against 0.556 V at
+  ff, 1.08 V, 85 C. SETTLED, the or2 of the two, is high only once one side
+  has fallen clear of the metastable level.
+- SETTLED goes into each GO set through an and2 with that channel's kill,
+  off the start path, so the set stays a nand3 and a start that meets an
+  undecided mode waits. A first version put SETTLED into a nand4 set and
+  made CK to GO about 70 ps slower at ss_cold in every conversion (run
+  m34f_ready_ss_cold against old_ready_ss_cold).
+
+**Benches.** ready_mode and adc_race now bisect on the mode itself, read
+from BFL while GOA is high, and fail unless some search and some flash had
+BUSY falling within 10 ps of each other, counted from BFLI closing. ready_mode
+runs each case until just before edge 2, because a start can now wait. The
+sweep of ready_bench aims BUSY at 180 and 170 ps before and 20 and 150 ps
+after the edge, and DONE 40 ps apart from 50 ps before to 110 ps after each
+rising and falling edge; the aims before landed on one side of the new
+closing at some corners.
+
+**Result** (extracted array for adc_race, schematic ready logic and banks
+with stand-in comparators for the others):
+- ready_mode, 23 cases at ss_cold: 0 failed, the closest search and flash
+  0.58 ps apart (run m34h_mode_ss_cold). Near the boundary GO rises up to
+  2.30 ns after the edge, against 0.50 to 0.54 ns for a start away from it.
+- ready_bench: 0 failed checks at tt, ss_hot, ss_cold and ff_cold (runs
+  m34h_ready_*). Local CK to the first firing is 0.585, 0.911, 0.916 and
+  0.401 ns against 0.588, 0.917, 0.917 and 0.403 ns before (runs
+  old_ready_* on commit 6766a98).
+- adc_race at ss_cold: 1 of 17 trials failed, the closest search and flash
+  8.42 ps apart, every code within 1 LSB and none lost (run
+  m34h_race_ss_cold). In trial 8 the array went idle 215 ps before CK and
+  BUSY fell 242 ps before the pair closed. GOA gave a 107 ps pulse 0.541 ns
+  after the edge and rose for good at 1.006 ns, so the start was set and
+  withdrawn while the pair settled.
+
+**Still open.** SETTLED reads each side of the pair through an inverter
+that trips below the metastable level, so a side released short of that
+trip reports a settled pair until it has drifted past it. Near the boundary
+that drift can end after the start's set has begun, and the set is then
+withdrawn. adc_race does not save SETTLED, so this order was inferred from
+trial 8 and not read. A detector that starts from "undecided" and rises only
+once the element has decided, such as the filtered grants of a
+mutual-exclusion element between the idle array and the pending start, is
+the next step. race_mode_faults stays in signoff/pending.
