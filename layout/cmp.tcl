@@ -103,7 +103,7 @@ proc core_nmos {group x} {
         [list MT${X}2 [dict get $g tailw] VSS CK$X T${X}2 0.13] \
         [list MT${X}1 [dict get $g tail] VSS CK$X T${X}1 0.13] \
         [list MK${X}2 1 VSS XN$X CN$X 0.13]] $nands \
-        [list [list ML${X}1 4 XN$X LP$X LN$X 0.2]]]]]
+        [pieces ML${X}1_ 2 4 XN$X LP$X LN$X 0.2]]]]
 }
 
 # Reset, latch PMOS, equalizers and the dummies' inverter PMOS. The latch equalizer is split

@@ -29,7 +29,8 @@ C {code_shown.sym} -400 -500 0 0 {name=PARAMS only_toplevel=false value=".param 
 .param wdweak=24u
 .param wkp=2u
 .param wkn=1u
-.param wlatn=4u
+.param wlatn=8u
+.param nglatn=2
 .param wlatp=4u
 .param llat=0.2u
 .param wrx=3u
@@ -76,13 +77,13 @@ C {lab_pin.sym} 1980 -1200 0 0 {name=l5_1 sig_type=std_logic lab=CKA}
 C {lab_pin.sym} 2020 -1170 0 1 {name=l5_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 -1200 0 1 {name=l5_3 sig_type=std_logic lab=VSS}
 T {weak tail: a switch, the weak pair's source stays within 0.1 V of ground} 2050 -1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -1200 0 0 {name=MLA1 l=\{llat\} w=\{wlatn\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=\{wlatn*0.34u\} ad=\{wlatn*0.34u\} ps=\{2*(wlatn+0.34u)\} pd=\{2*(wlatn+0.34u)\} format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -1200 0 0 {name=MLA1 l=\{llat\} w=\{wlatn\} ng=\{nglatn\} m=1 model=sg13_lv_nmos spiceprefix=X as=\{(nglatn/2-1)*(wlatn/nglatn)*0.38u+2*(wlatn/nglatn)*0.34u\} ad=\{nglatn/2*(wlatn/nglatn)*0.38u\} ps=\{(nglatn/2-1)*2*((wlatn/nglatn)+0.38u)+2*((wlatn/nglatn)+2*0.34u)\} pd=\{nglatn*((wlatn/nglatn)+0.38u)\} format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2420 -1230 0 1 {name=l6_0 sig_type=std_logic lab=LNA}
 C {lab_pin.sym} 2380 -1200 0 0 {name=l6_1 sig_type=std_logic lab=LPA}
 C {lab_pin.sym} 2420 -1170 0 1 {name=l6_2 sig_type=std_logic lab=XNA}
 C {lab_pin.sym} 2420 -1200 0 1 {name=l6_3 sig_type=std_logic lab=VSS}
-T {latch 4u/0.2u: regeneration at ss_hot against 8 fF a node, 0.2u for its share of the offset} 2450 -1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -1200 0 0 {name=MLA2 l=\{llat\} w=\{wlatn\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=\{wlatn*0.34u\} ad=\{wlatn*0.34u\} ps=\{2*(wlatn+0.34u)\} pd=\{2*(wlatn+0.34u)\} format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {latch NMOS 8u/0.2u in two fingers, PMOS 4u/0.2u: the NMOS pair sets most of the offset left at ff, 1.08 V, 85 C} 2450 -1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -1200 0 0 {name=MLA2 l=\{llat\} w=\{wlatn\} ng=\{nglatn\} m=1 model=sg13_lv_nmos spiceprefix=X as=\{(nglatn/2-1)*(wlatn/nglatn)*0.38u+2*(wlatn/nglatn)*0.34u\} ad=\{nglatn/2*(wlatn/nglatn)*0.38u\} ps=\{(nglatn/2-1)*2*((wlatn/nglatn)+0.38u)+2*((wlatn/nglatn)+2*0.34u)\} pd=\{nglatn*((wlatn/nglatn)+0.38u)\} format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 -1230 0 1 {name=l7_0 sig_type=std_logic lab=LPA}
 C {lab_pin.sym} 2780 -1200 0 0 {name=l7_1 sig_type=std_logic lab=LNA}
 C {lab_pin.sym} 2820 -1170 0 1 {name=l7_2 sig_type=std_logic lab=XPA}
@@ -201,12 +202,12 @@ C {lab_pin.sym} 2020 -570 0 1 {name=l29_0 sig_type=std_logic lab=TB2}
 C {lab_pin.sym} 1980 -540 0 0 {name=l29_1 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 2020 -510 0 1 {name=l29_2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 -540 0 1 {name=l29_3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -540 0 0 {name=MLB1 l=\{llat\} w=\{wlatn\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=\{wlatn*0.34u\} ad=\{wlatn*0.34u\} ps=\{2*(wlatn+0.34u)\} pd=\{2*(wlatn+0.34u)\} format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -540 0 0 {name=MLB1 l=\{llat\} w=\{wlatn\} ng=\{nglatn\} m=1 model=sg13_lv_nmos spiceprefix=X as=\{(nglatn/2-1)*(wlatn/nglatn)*0.38u+2*(wlatn/nglatn)*0.34u\} ad=\{nglatn/2*(wlatn/nglatn)*0.38u\} ps=\{(nglatn/2-1)*2*((wlatn/nglatn)+0.38u)+2*((wlatn/nglatn)+2*0.34u)\} pd=\{nglatn*((wlatn/nglatn)+0.38u)\} format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2420 -570 0 1 {name=l30_0 sig_type=std_logic lab=LNB}
 C {lab_pin.sym} 2380 -540 0 0 {name=l30_1 sig_type=std_logic lab=LPB}
 C {lab_pin.sym} 2420 -510 0 1 {name=l30_2 sig_type=std_logic lab=XNB}
 C {lab_pin.sym} 2420 -540 0 1 {name=l30_3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -540 0 0 {name=MLB2 l=\{llat\} w=\{wlatn\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=\{wlatn*0.34u\} ad=\{wlatn*0.34u\} ps=\{2*(wlatn+0.34u)\} pd=\{2*(wlatn+0.34u)\} format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -540 0 0 {name=MLB2 l=\{llat\} w=\{wlatn\} ng=\{nglatn\} m=1 model=sg13_lv_nmos spiceprefix=X as=\{(nglatn/2-1)*(wlatn/nglatn)*0.38u+2*(wlatn/nglatn)*0.34u\} ad=\{nglatn/2*(wlatn/nglatn)*0.38u\} ps=\{(nglatn/2-1)*2*((wlatn/nglatn)+0.38u)+2*((wlatn/nglatn)+2*0.34u)\} pd=\{nglatn*((wlatn/nglatn)+0.38u)\} format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 -570 0 1 {name=l31_0 sig_type=std_logic lab=LPB}
 C {lab_pin.sym} 2780 -540 0 0 {name=l31_1 sig_type=std_logic lab=LNB}
 C {lab_pin.sym} 2820 -510 0 1 {name=l31_2 sig_type=std_logic lab=XPB}
