@@ -82,7 +82,7 @@ C {lab_pin.sym} 2420 -1230 0 1 {name=l6_0 sig_type=std_logic lab=LNA}
 C {lab_pin.sym} 2380 -1200 0 0 {name=l6_1 sig_type=std_logic lab=LPA}
 C {lab_pin.sym} 2420 -1170 0 1 {name=l6_2 sig_type=std_logic lab=XNA}
 C {lab_pin.sym} 2420 -1200 0 1 {name=l6_3 sig_type=std_logic lab=VSS}
-T {latch NMOS 8u/0.2u in two fingers, PMOS 4u/0.2u: the NMOS pair sets most of the offset left at ff, 1.08 V, 85 C} 2450 -1220 0 0 0.2 0.2 {}
+T {latch NMOS 8u/0.2u in two 4u fingers for the latch's share of the offset, PMOS 4u/0.2u for regeneration at ss_hot} 2450 -1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -1200 0 0 {name=MLA2 l=\{llat\} w=\{wlatn\} ng=\{nglatn\} m=1 model=sg13_lv_nmos spiceprefix=X as=\{(nglatn/2-1)*(wlatn/nglatn)*0.38u+2*(wlatn/nglatn)*0.34u\} ad=\{nglatn/2*(wlatn/nglatn)*0.38u\} ps=\{(nglatn/2-1)*2*((wlatn/nglatn)+0.38u)+2*((wlatn/nglatn)+2*0.34u)\} pd=\{nglatn*((wlatn/nglatn)+0.38u)\} format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 -1230 0 1 {name=l7_0 sig_type=std_logic lab=LPA}
 C {lab_pin.sym} 2780 -1200 0 0 {name=l7_1 sig_type=std_logic lab=LNA}

@@ -77,7 +77,8 @@ offset checks.
 
 | device | size | reason |
 |---|---|---|
-| latch NMOS, PMOS | 4u/0.2u | regeneration at ss_hot, 0.2u for the latch's share of the offset |
+| latch NMOS | 8u/0.2u, two 4 um fingers | the latch's share of the offset, which dominated at ff, 1.08 V and 85 C |
+| latch PMOS | 4u/0.2u | regeneration at ss_hot, 0.2u for the latch's share of the offset |
 | drain and latch reset | 3u and 2u | drains and latch back at VDD within the reset at ss_hot |
 | equalizers | 1u | no decision carried into the next firing |
 | dummy drivers | 2u PMOS, 1u NMOS | the dummies follow the drain within the integration |
@@ -233,62 +234,64 @@ comparators 7 and 11 (dev runs o_b12_ss_hot and o_b9_ss_hot), so it was given
 
 The unit as drawn (Layout) carries 14.7 to 30 fF of wire on each latch and
 drain node, against the 8 fF of the schematic figures above. The figures
-below are extracted. The offset rows are from the array with three
-capacitors on taps t1 and t15 and the fire lines driven as in forswap_ready
-(run po_offset, `signoff sim signoff/forswap.toml cmp_offset --out
-build/signoff/po_offset`, every row at its own corners and samples). The
-kick rows are from the same array (runs cap_kick_C), and the timing rows
-from the array before it, whose units and taps t2 to t14 are the same, each
-from `signoff sim signoff/forswap.toml BENCH --corner C --out
-build/signoff/RUN`. The sigma is over the configuration's 30 mismatch
-samples at the locked corners and over 150 at ff, 1.08 V and 85 C, and the
-threshold error is the run without mismatch at a held common mode of 0.6 V.
-The common-mode shift is the larger threshold error of the runs at 0.58 and
-0.62 V.
+below are extracted, from the array with the 8u latch NMOS, three capacitors
+on taps t1 and t15 and the fire lines driven as in forswap_ready. Each comes
+from `signoff sim signoff/forswap.toml BENCH --out build/signoff/RUN`, with
+`--corner tt,ss_hot` for cmp_tdec and cmp_kick and `--corner ss_hot` for
+cmp_tdec_all. cmp_offset ran every row at its own corners and samples (run
+l8_offset). The sigma is over the configuration's 30 mismatch samples at the
+locked corners and over 150 at ff, 1.08 V and 85 C, and the threshold error
+is the run without mismatch at a held common mode of 0.6 V. The common-mode
+shift is the larger threshold error of the runs at 0.58 and 0.62 V.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff, 1.08 V, 85 C | limit | run |
 |---|---|---|---|---|---|---|---|
-| offset sigma, 15 A (mV) | 4.44 | 5.51 | 4.69 | 3.94 | 5.85 | 6 | po_offset |
-| offset sigma, 1 A (mV) | 5.43 | 5.997 | 5.19 | 5.03 | **6.20** | 6 | po_offset |
-| offset sigma, 8 A (mV) | 4.17 | 5.18 | 3.95 | 3.67 | 5.09 | 6 | po_offset |
-| offset sigma, 15 B (mV) | 4.60 | 5.52 | 4.67 | 4.30 | 5.66 | 6 | po_offset |
-| offset sigma, 1 B (mV) | 3.41 | 4.05 | 3.61 | 2.96 | 5.45 | 6 | po_offset |
-| offset sigma, 8 B (mV) | 3.91 | 5.30 | 3.84 | 3.46 | 5.42 | 6 | po_offset |
-| threshold error, 15 A (mV) | 2.4 | -4.0 | -8.8 | 2.4 | 5.6 | -10 to 10 | po_offset |
-| threshold error, 1 A (mV) | 2.4 | 7.2 | 8.8 | 2.4 | 2.4 | -10 to 10 | po_offset |
-| threshold error, 8 A (mV) | 0.8 | 0.8 | 0.8 | -0.8 | 0.8 | -10 to 10 | po_offset |
-| threshold error, 15 B (mV) | 0.8 | -4.0 | -5.6 | 0.8 | -0.8 | -10 to 10 | po_offset |
-| threshold error, 1 B (mV) | -4.0 | 2.4 | 7.2 | -5.6 | -5.6 | -10 to 10 | po_offset |
-| threshold error, 8 B (mV) | -2.4 | -2.4 | -2.4 | -2.4 | -4.0 | -10 to 10 | po_offset |
-| common-mode shift, 15 (mV) | 7.2 | not run | 10.4 | not run | not run | 20 at tt and ss_cold | po_offset |
-| common-mode shift, 1 (mV) | 7.2 | not run | 10.4 | not run | not run | 20 at tt and ss_cold | po_offset |
-| tdec_ns, comparator 15 A, the bench's gate | 0.626 | 0.993 | 0.996 | 0.417 | not run | 1.2 at ss_hot | unit_tdec_C |
-| tdec_ns, slowest unit and channel (8 B), its own gate and buf_16 | not run | 1.2168 | not run | not run | not run | 1.2 at ss_hot | tall0_ss_hot |
-| tstep14_ns | 0.747 | 1.165 | 1.143 | 0.502 | not run | 0.45 at tt, 0.7 at ss_hot | unit_tdec_C |
-| treset_ns | 0.242 | 0.398 | 0.372 | 0.156 | not run | 0.35 at ss_hot | unit_tdec_C |
-| energy_pj | 0.996 | 0.813 | 0.755 | 1.193 | not run | 0.3 at tt | unit_tdec_C |
-| kick_shift_mv | 34.1 | 36.9 | not run | not run | not run | 5 | cap_kick_C |
-| kick_cm_mv | 3.6 | 17.4 | not run | not run | not run |  | cap_kick_C |
+| offset sigma, 15 A (mV) | 3.67 | 3.91 | 3.64 | 3.21 | 4.82 | 6 | l8_offset |
+| offset sigma, 1 A (mV) | 3.52 | 4.00 | 4.01 | 3.41 | 4.91 | 6 | l8_offset |
+| offset sigma, 8 A (mV) | 3.46 | 4.29 | 3.12 | 2.98 | 3.99 | 6 | l8_offset |
+| offset sigma, 15 B (mV) | 4.66 | 5.09 | 5.07 | 4.38 | 5.12 | 6 | l8_offset |
+| offset sigma, 1 B (mV) | 4.02 | 4.28 | 4.11 | 3.85 | 4.76 | 6 | l8_offset |
+| offset sigma, 8 B (mV) | 2.99 | 3.67 | 2.85 | 2.81 | 4.19 | 6 | l8_offset |
+| threshold error, 15 A (mV) | -0.8 | -7.2 | **-10.4** | 0.8 | 0.8 | -10 to 10 | l8_offset |
+| threshold error, 1 A (mV) | 5.6 | **10.4** | **10.4** | 4.0 | 7.2 | -10 to 10 | l8_offset |
+| threshold error, 8 A (mV) | -2.4 | -2.4 | -2.4 | -2.4 | -4.0 | -10 to 10 | l8_offset |
+| threshold error, 15 B (mV) | -2.4 | -7.2 | -7.2 | 0.8 | -2.4 | -10 to 10 | l8_offset |
+| threshold error, 1 B (mV) | -2.4 | 4.0 | 8.8 | -4.0 | -4.0 | -10 to 10 | l8_offset |
+| threshold error, 8 B (mV) | -4.0 | -5.6 | -4.0 | -4.0 | -5.6 | -10 to 10 | l8_offset |
+| common-mode shift, 15 (mV) | 4.0 | not run | 12.0 | not run | not run | 20 at tt and ss_cold | l8_offset |
+| common-mode shift, 1 (mV) | 10.4 | not run | 12.0 | not run | not run | 20 at tt and ss_cold | l8_offset |
+| tdec_ns, comparator 15 A, the bench's gate | 0.620 | 0.988 | not run | not run | not run | 1.2 at ss_hot | l8_tdec |
+| tdec_ns, slowest unit and channel (8 B), its own gate and buf_16 | not run | 1.1607 | not run | not run | not run | 1.2 at ss_hot | l8_tall_ss_hot |
+| tstep14_ns | 0.741 | 1.156 | not run | not run | not run | 0.45 at tt, 0.7 at ss_hot | l8_tdec |
+| treset_ns | 0.259 | 0.426 | not run | not run | not run | 0.35 at ss_hot | l8_tdec |
+| energy_pj | 0.994 | 0.811 | not run | not run | not run | 0.3 at tt | l8_tdec |
+| kick_shift_mv | 34.9 | 40.3 | not run | not run | not run | 5 | l8_kick |
+| kick_cm_mv | 3.9 | 16.7 | not run | not run | not run |  | l8_kick |
 
-At the locked corners every offset sigma is within its 6 mV limit, the
-largest being comparator 1 on channel A at ss_hot (5.997 mV). At ff, 1.08 V
-and 85 C the same comparator misses with 6.20 mV over 150 samples, and the
-other five read 5.09 to 5.85 mV. The mismatch draws follow the order of the
-devices in the deck, and the fire lines come before the array, so a change
-to them gives every sample a fresh draw. Comparator 15 on channel A decides at 5 mV in 0.993 ns at ss_hot through the bench's firing
-gate, but the slowest unit and channel, comparator 8 on channel B fired
-through its own gate and buf_16, takes 1.2168 ns (run tall0_ss_hot, every
-unit on both channels cut out of the extracted array), past the 1.2 ns
-limit (Comparator failures, "Channel B of the middle units decides too
-slowly at ss_hot"). Without mismatch every threshold is within 8.8 mV at
-every corner. Before the outer taps had three capacitors, channel B of
-comparator 1 sat at -10.4 mV at tt and -12.0 mV at ff_cold (Outer taps).The
-search step misses at tt and ss_hot, the reset at ss_hot and the energy at tt,
-and the flash moves threshold 15 by 34 to 37 mV against 5 mV, with cmp_kick's
-hold capacitors at the track-and-hold's 6 pF. The drawn wire
-adds 0.22 ns to the decision at 5 mV at ss_hot (0.773 ns on the schematic, run
-cwg_tdec_ss_hot). The common-mode step of a flash at ss_hot is 17.4 mV with
-6 pF (25.8 mV with 3 pF) against 7.9 mV on the schematic with 3 pF (run
+Every offset sigma is within its 6 mV limit at every corner, the largest
+being comparator 15 on channel B (5.12 mV over 150 samples at ff, 1.08 V and
+85 C). With the 4u latch comparator 1 on channel A read 6.20 mV there and
+5.997 mV at ss_hot (run po_offset, Comparator failures, "Offset sigma over
+6 mV at ff, 1.08 V and 85 C with the product's drive"). The mismatch draws
+follow the order of the devices in the deck, so the wider latch gives every
+sample a fresh draw. The slowest unit and channel, comparator 8 on channel B
+fired through its own gate and buf_16, decides at 5 mV in 1.1607 ns at
+ss_hot (run l8_tall_ss_hot, every unit on both channels cut out of the
+extracted array), within the 1.2 ns limit, against 1.2168 ns with the 4u
+latch (run tall0_ss_hot).
+
+Without mismatch comparator 1 on channel A reads +10.4 mV at ss_hot and
+ss_cold and comparator 15 on channel A -10.4 mV at ss_cold, one 1.6 mV step
+past +-10 mV. The 8u latch moved every measured threshold the same way by up
+to 3.2 mV at the locked corners, through the wire of the latch nodes in the
+redrawn core row and not through the width (Comparator failures, same
+entry). The search step misses at tt and ss_hot, the reset at ss_hot and the
+energy at tt, and the flash moves threshold 15 by 35 to 40 mV against 5 mV,
+with cmp_kick's hold capacitors at the track-and-hold's 6 pF. The reset is
+28 ps slower than with the 4u latch (0.398 ns, run unit_tdec_ss_hot). The
+drawn wire adds about 0.2 ns to the decision at 5 mV at ss_hot (0.773 ns on
+the schematic, run cwg_tdec_ss_hot). The common-mode step of a flash at
+ss_hot is 16.7 mV with 6 pF against 7.9 mV on the schematic with 3 pF (run
 c1e_kick_ss_hot), which is not traced yet.
 
 ## Outer taps
@@ -331,42 +334,44 @@ ss_cold (runs cap_wake_C), as before.
 
 ## Open items
 
-- Step time. The 14 mV step with its firing gate takes 0.747 ns at tt and
-  1.165 ns at ss_hot on the extracted array (runs unit_tdec_tt,
-  unit_tdec_ss_hot) against 0.45 and 0.7 ns, and 0.55 and 0.84 ns on the
+- Step time. The 14 mV step with its firing gate takes 0.741 ns at tt and
+  1.156 ns at ss_hot on the extracted array (run l8_tdec) against 0.45 and 0.7 ns, and 0.55 and 0.84 ns on the
   schematic (runs cwg_tdec_tt, cwg_tdec_ss_hot). The drawn wire on the latch
   and drain nodes makes most of the difference (Layout, Open items). The
   bench's firing gate (an and2_2 output stage) drives two tails, four reset
   devices and two equalizers. A stronger line driver in forswap_ready would
   shorten the step, and the metastable-safe output stage costs 0.13 ns of it.
-- Reset. The outputs clear in 0.398 ns at ss_hot on the extracted array (run
-  unit_tdec_ss_hot) against 0.35 ns, and in 0.296 ns on the schematic (run
-  cwg_tdec_ss_hot). The reset devices must charge the same wire.
-- Energy. A firing with its fire line costs 0.996 pJ at tt on the extracted
-  array (run unit_tdec_tt) and 0.73 pJ on the schematic (run cwg_tdec_tt),
+- Reset. The outputs clear in 0.426 ns at ss_hot on the extracted array (run
+  l8_tdec) against 0.35 ns, and in 0.296 ns on the schematic with the 4u
+  latch (run cwg_tdec_ss_hot). The reset devices must charge the same wire
+  and the 8u latch's drains.
+- Energy. A firing with its fire line costs 0.994 pJ at tt on the extracted
+  array (run l8_tdec) and 0.73 pJ on the schematic (run cwg_tdec_tt),
   against 0.3 pJ and a 0.5 pJ limit. The dummies and their drivers cost 0.22
   pJ of the schematic's figure (0.51 pJ with them cut to 0.15u, dev runs
   ct_final_tt and ct_nodummy_tt on comparator 15 alone), and the drain nodes
   of the 32u weak pair and the recharge of its tail most of the rest. A 24u
   weak pair saved 0.06 pJ and cost 25 ps at tt.
-- Flash against search. A flash moves threshold 15 by 34.1 mV at tt and
-  36.9 mV at ss_hot on the extracted array with 6 pF hold capacitors (runs
-  cap_kick_tt, cap_kick_ss_hot) against 5 mV, and by 33 to 34 mV on the
+- Flash against search. A flash moves threshold 15 by 34.9 mV at tt and
+  40.3 mV at ss_hot on the extracted array with 6 pF hold capacitors (run
+  l8_kick) against 5 mV, and by 33 to 34 mV on the
   schematic with 3 pF (runs c1e_kick_tt, c1e_kick_ss_hot). The held common mode moves by
-  17.4 mV in a flash at ss_hot on the extracted array. The charge is drawn as
+  16.7 mV in a flash at ss_hot on the extracted array. The charge is drawn as
   the tails turn on and returned late by the drain-driven dummies. A
   schematic variant with fire-line-driven dummies reaches 8 to 10 mV and is
   not drawn yet (Comparator failures, "Flash kick from the tails' turn-on"). The held differential after a full
   flash at +-350 mV is not measured by cmp_kick, and comparator 1 was not
   run in it.
-- Systematic threshold. Without mismatch every threshold of comparators 1,
-  8 and 15 is within 8.8 mV at every corner (run po_offset), with
-  comparators 15 and 1 on channel A at ss_cold the largest. The drawn unit
-  still couples its latch nodes unequally (Layout, Open items).
-- Offset. With the product's drive comparator 1 on channel A reads 6.20 mV
-  over 150 samples at ff, 1.08 V and 85 C against 6 mV, and 5.997 mV over 30
-  at ss_hot (run po_offset). Every other measured sigma is within 6 mV, up to
-  5.85 mV at ff, 1.08 V and 85 C.
+- Systematic threshold. Without mismatch comparator 1 on channel A reads
+  +10.4 mV at ss_hot and ss_cold and comparator 15 on channel A -10.4 mV at
+  ss_cold against +-10 mV, and the other thresholds are within 8.8 mV (run
+  l8_offset). The redrawn core row leaves LP with 0.5 to 0.6 fF more wire
+  than LN, which moved every threshold by up to 3.2 mV at the locked corners
+  (Comparator failures, "Offset sigma over 6 mV at ff, 1.08 V and 85 C with
+  the product's drive"). The latch nodes' wire must be balanced in the drawn
+  unit.
+- Offset. With the 8u latch NMOS every measured sigma is within 6 mV, up to
+  5.12 mV at ff, 1.08 V and 85 C over 150 samples (run l8_offset).
   On the schematic comparators 4, 7 and 11 had 4.7 to 5.7 mV at ss_hot. Only
   comparators 1, 8 and 15 were searched on the extracted array, and the
   boundary checks ran on the schematic at ss_hot only. Two comparators that

@@ -148,10 +148,25 @@ over samples 1 to 150 (run build/signoff/po_offset, extracted array):
 | mean of the samples (mV) | +5.9 | +2.7 | +0.1 | -1.1 | -6.0 | -3.2 |
 | threshold without mismatch (mV) | 5.6 | 2.4 | 0.8 | -0.8 | -5.6 | -4.0 |
 
-Comparator 1 on channel A misses the specification's 6 mV with 6.20 mV
-(cmp_offset_sigma_c1_ff_hot), and every other row of the crossing is met.
-On the same 60 mismatch draws the stand-in gate read every sigma 6 to 11%
-lower (run build/signoff/po_pair_ff_hot). The other crossings were not
+Comparator 1 on channel A missed the specification's 6 mV with 6.20 mV
+(cmp_offset_sigma_c1_ff_hot). On the same 60 mismatch draws the stand-in
+gate read every sigma 6 to 11% lower (run build/signoff/po_pair_ff_hot).
+
+Most of that sigma came from the latch devices, so the latch NMOS was
+widened from 4u to 8u (Comparator failures, "Offset sigma over 6 mV at ff,
+1.08 V and 85 C with the product's drive"). Over samples 1 to 150 at
+ff_hot_lv the array with the 8u latch reads (run build/signoff/l8_offset,
+extracted array):
+
+| ff_hot_lv, 8u latch NMOS | 15 A | 1 A | 8 A | 15 B | 1 B | 8 B |
+|---|---|---|---|---|---|---|
+| offset sigma, 150 samples (mV) | 4.82 | 4.91 | 3.99 | 5.12 | 4.76 | 4.19 |
+| mean of the samples (mV) | +0.6 | +7.1 | -4.2 | -2.5 | -4.2 | -6.8 |
+| threshold without mismatch (mV) | 0.8 | 7.2 | -4.0 | -2.4 | -4.0 | -5.6 |
+
+Every row of the crossing is met. The thresholds moved by up to 4.8 mV
+from the 4u latch's, the same way as at the locked corners, where 1A and
+15A now pass +-10 mV at ss_hot and ss_cold. The other crossings were not
 rerun with the product's drive.
 
 ## Whole converter

@@ -306,6 +306,12 @@ for comparator 1 at ss_hot even without the sine. A sigma of 30 samples is
 known to about 13%, so the two draws do not differ in the design, but the row
 is judged on the draw.
 
+The 8u latch NMOS that mends the offset at ff, 1.08 V and 85 C (below) also
+brings the slowest unit within the limit. Comparator 8 on channel B is still
+the slowest and decides in 1.1607 ns at ss_hot (run l8_tall_ss_hot,
+extracted array), so the row cmp_decision_time_all is met. The cause above
+is not removed, and channel B is still 0.05 to 0.07 ns slower than channel A.
+
 ## Flash kick from the tails' turn-on (open)
 
 A flash moves threshold 15 by about 33 mV against a search (kick_flash_search).
@@ -354,10 +360,10 @@ array (CI run of d415a9a with 3 pF, runs kick7_C with 6 pF), while the
 common-mode step of a flash fell from 25.8 to 17.4 mV at ss_hot. Why the
 shift hardly follows the hold capacitance is not traced.
 
-## Offset sigma over 6 mV at ff, 1.08 V and 85 C with the product's drive (open)
+## Offset sigma over 6 mV at ff, 1.08 V and 85 C with the product's drive
 
 With each fire line driven through an inv_8, its firing gate and a buf_16,
-as forswap_ready drives it, comparator 1 on channel A reads 6.196 mV over
+as forswap_ready drives it, comparator 1 on channel A read 6.196 mV over
 150 samples at ff, 1.08 V and 85 C (run po_offset, extracted array). The
 inverter pair that stood in for the firing gate before read every sigma 6
 to 11% lower on the same draws (run po_pair_ff_hot).
@@ -369,14 +375,53 @@ alone gave 4.6 to 5.5 mV, the input pairs 2.0 to 3.2 mV, the tails under
 0.8 mV and everything else about 1 mV. The latch's share dominates, and
 the faster fire edge leaves it less divided by the input pairs' gain.
 
-**Attempt, not landed.** The latch NMOS widened from 4u/0.2u to 8u/0.2u,
-drawn as two 4 um fingers in the same row, with the PMOS kept at 4u. The
-array gave SIGNOFF PASS with its area unchanged (run lat8_array). Every
-sigma at ss_hot and at ff, 1.08 V, 85 C fell to 4.65 mV or less over 30
-samples (runs lat8_sigma_ss_hot and lat8_sigma_ff_hot, stand-in gate), and
-the slowest decision at 5 mV at ss_hot fell from 1.2168 to 1.1748 ns on 8B
-(run lat8_tdec_ss_hot). But the thresholds without mismatch moved by about
-3 mV, and 1A read +10.4 mV at ss_hot and ss_cold and 15A -10.4 mV at
-ss_cold, past +-10 mV (run lat8_offset_corners), so rows that hold now would
-fail. The cause of the shift was not traced. The change is kept on branch
-h30c (commit 50391bf).
+**Fix.** The latch NMOS is 8u/0.2u instead of 4u/0.2u, drawn as two 4 um
+fingers in the same row, with the PMOS kept at 4u. The array's own sign-off
+passed with its area unchanged at 83875 um2 (run forswap_array). The first
+drawing of the same change (runs lat8_*, on a branch since lost) was held
+back for its thresholds, which this one shares (below).
+
+| figure, extracted array | 4u latch | 8u latch | run, 8u |
+|---|---|---|---|
+| offset sigma 1A at ff, 1.08 V, 85 C, 150 samples (mV) | 6.20 | 4.91 | l8_offset |
+| largest offset sigma at that crossing (mV) | 6.20 (1A) | 5.12 (15B) | l8_offset |
+| largest offset sigma at the locked corners, 30 samples (mV) | 5.997 (1A, ss_hot) | 5.09 (15B, ss_hot) | l8_offset |
+| slowest decision at 5 mV, ss_hot (ns) | 1.2168 (8B) | 1.1607 (8B) | l8_tall_ss_hot |
+| search step, tt and ss_hot (ns) | 0.747, 1.165 | 0.741, 1.156 | l8_tdec |
+| reset, ss_hot (ns) | 0.398 | 0.426 | l8_tdec |
+| energy, tt (pJ) | 0.996 | 0.994 | l8_tdec |
+| flash kick, tt and ss_hot (mV) | 34.1, 36.9 | 34.9, 40.3 | l8_kick |
+| enob_model, ss_hot, 10 samples (bit) | 3.612 | 3.694 | l8_model |
+
+The 4u figures are from runs po_offset, tall0_ss_hot, unit_tdec_C and
+cap_kick_C and, for the model, the CI run of 3f22105. The reset grew
+by 28 ps with the wider latch's drains. The flash kick grew by 3.4 mV at
+ss_hot because threshold 15 moved inward in a search (below) while the
+flash's did not.
+
+**Thresholds without mismatch (open).** With the 8u latch every measured
+threshold moved the same way (comparators 15 and 8 down, comparator 1 up),
+by up to 3.2 mV at the locked corners and up to 4.8 mV at ff, 1.08 V and
+85 C. 1A reads +10.4 mV at ss_hot and ss_cold and 15A -10.4 mV at ss_cold,
+past +-10 mV (run l8_offset), so cmp_systematic_1a and cmp_systematic_15a
+miss. We traced the shift without mismatch at ss_hot and ss_cold:
+
+- On the schematic the 4u and 8u latches give the same thresholds (runs
+  l4s_nom and l8s_nom).
+- On the extracted array the 4u unit, drawn again on this branch, gives the
+  thresholds of po_offset (run l4_nom). A 6u latch in two 3 um fingers
+  (run l6_nom) and the 8u fingers turned with their drains toward the
+  centre line (run lC_nom) give the 8u thresholds within one 1.6 mV step,
+  with 1A at +10.4 mV at both corners.
+- The wider core row changes the routing. LP now carries 0.5 to 0.6 fF more
+  wire than LN on both channels of units 1, 8 and 15, where the 4u unit had
+  LN 0.4 to 1.7 fF above LP. Ideal capacitors of 1.0 to 2.2 fF on the LN
+  nodes of those units, which restore the 4u difference, brought 15A and 1A
+  back to -8.8 and +8.8 mV at ss_cold and moved the other four back by 1.6
+  to 4.8 mV (ngspice on a copy of run l8_nom's deck in
+  build/scratch/bal_ss_cold).
+
+So the shift comes from the latch nodes' wire imbalance, about 1.6 to 2.4 mV
+a femtofarad, and not from the width. A drawn unit whose LN and LP carry
+the same wire (a stub on LN, or mirrored tracks) should bring the thresholds
+back. It was not tried in this round.
