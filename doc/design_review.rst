@@ -464,9 +464,9 @@ limit is at risk or a figure is wrong) or minor.
      - cmp_offset fired through a slower stand-in gate and held one
        comparator at ff, 1.08 V, 85 C over 30 samples.
      - major
-     - Product gates and loads in the bench; six 150-sample rows there; 1A
-       reads 6.20 mV.
-     - cmp_offset, run po_offset.
+     - Product gates in the bench, six 150-sample rows; latch NMOS 8u in
+       two fingers, 1A at 4.91 mV.
+     - cmp_offset, run l8_offset.
 
 Results of the covering runs
 ----------------------------

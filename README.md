@@ -54,19 +54,19 @@ measured comparator over 150 samples.
 | bad cycles within 1 mV of the thresholds | 0 | no figure | no figure | no figure | no figure | bdf1 | missed: bad_cycles is withheld while levels are held off their trip |
 | largest threshold error of the assembled converter (mV) | 10 | 11.00 | 12.52 | 13.53 | 13.05 | 93d4 | missed |
 | cycles from EN to the first good code | 20 | 8 | 7 | 7 | 7 | bdf1 | met |
-| comparator 15 offset sigma, channel A, 30 samples (mV) | 6 | 4.44 | 5.51 | 4.69 | 3.94 | po_offset | met (5.85 over 150 samples at ff, 1.08 V, 85 C) |
-| comparator 1 offset sigma, channel A (mV) | 6 | 5.43 | 5.997 | 5.19 | 5.03 | po_offset | missed at ff, 1.08 V, 85 C: 6.20 over 150 samples |
-| comparator 8 offset sigma, channel A (mV) | 6 | 4.17 | 5.18 | 3.95 | 3.67 | po_offset | met (5.09 at ff, 1.08 V, 85 C) |
-| comparator 15 offset sigma, channel B (mV) | 6 | 4.60 | 5.52 | 4.67 | 4.30 | po_offset | met (5.66 at ff, 1.08 V, 85 C) |
-| comparator 1 offset sigma, channel B (mV) | 6 | 3.41 | 4.05 | 3.61 | 2.96 | po_offset | met (5.45 at ff, 1.08 V, 85 C) |
-| comparator 8 offset sigma, channel B (mV) | 6 | 3.91 | 5.30 | 3.84 | 3.46 | po_offset | met (5.42 at ff, 1.08 V, 85 C) |
-| threshold error without mismatch, 1B (mV) | +-10 | -4.0 | 2.4 | 7.2 | -5.6 | po_offset | met (-5.6 at ff, 1.08 V, 85 C; 15A, 15B, 1A, 8A, 8B met) |
-| decision time at 5 mV, comparator 15, channel A (ns) | 1.2 | | 0.993 | | | bdf1 | met |
-| decision time at 5 mV, slowest comparator and channel, each through its own firing gate (ns) | 1.2 | | 1.2168 (8B) | | | tall0_ss_hot | missed |
-| search step at 14 mV (ns) | 0.45 at tt, 0.7 at ss_hot | 0.747 | 1.165 | | | bdf1 | missed |
-| comparator reset (ns), energy of a firing (pJ) | 0.35 at ss_hot, 0.3 at tt | 0.996 pJ | 0.398 ns | | | bdf1 | missed |
-| flash against search threshold, comparator 15 (mV) | 5 | +31.9 | +34.1 | | | kick7_tt, kick7_ss_hot | missed |
-| forswap_ready alone, failed checks | 0 | 0 | 0 | 0 | 0 | bdf1 | met |
+| comparator 15 offset sigma, channel A, 30 samples (mV) | 6 | 3.67 | 3.91 | 3.64 | 3.21 | l8_offset | met (4.82 over 150 samples at ff, 1.08 V, 85 C) |
+| comparator 1 offset sigma, channel A (mV) | 6 | 3.52 | 4.00 | 4.01 | 3.41 | l8_offset | met (4.91 at ff, 1.08 V, 85 C) |
+| comparator 8 offset sigma, channel A (mV) | 6 | 3.46 | 4.29 | 3.12 | 2.98 | l8_offset | met (3.99 at ff, 1.08 V, 85 C) |
+| comparator 15 offset sigma, channel B (mV) | 6 | 4.66 | 5.09 | 5.07 | 4.38 | l8_offset | met (5.12 at ff, 1.08 V, 85 C) |
+| comparator 1 offset sigma, channel B (mV) | 6 | 4.02 | 4.28 | 4.11 | 3.85 | l8_offset | met (4.76 at ff, 1.08 V, 85 C) |
+| comparator 8 offset sigma, channel B (mV) | 6 | 2.99 | 3.68 | 2.85 | 2.81 | l8_offset | met (4.19 at ff, 1.08 V, 85 C) |
+| threshold error without mismatch, 1A and 15A (mV) | +-10 | 5.6, -0.8 | 10.4, -7.2 | 10.4, -10.4 | 4.0, 0.8 | l8_offset | missed by one 1.6 mV step of the trip search (15B, 1B, 8A, 8B met; 0.8 and -4.0 for 15A and 1B at ff, 1.08 V, 85 C) |
+| decision time at 5 mV, comparator 15, channel A (ns) | 1.2 | | 0.988 | | | l8_tdec | met |
+| decision time at 5 mV, slowest comparator and channel, each through its own firing gate (ns) | 1.2 | | 1.1607 (8B) | | | l8_tall_ss_hot | met |
+| search step at 14 mV (ns) | 0.45 at tt, 0.7 at ss_hot | 0.741 | 1.156 | | | l8_tdec | missed |
+| comparator reset (ns), energy of a firing (pJ) | 0.35 at ss_hot, 0.3 at tt | 0.994 pJ | 0.426 ns | | | l8_tdec | missed |
+| flash against search threshold, comparator 15 (mV) | 5 | +34.9 | +40.3 | | | l8_kick | missed |
+| forswap_ready alone, failed checks | 0 | 0 | 0 | 0 | 0 | m34h_ready_* | met |
 | forswap_ready alone, the array going idle as the mode is sampled, failed cases of 23 | 0 | | | 0 | | m34h_mode_ss_cold | met |
 | whole converter, the array going idle as the mode is sampled, failed trials of 17 | 0 | | | 1 | | m34h_race_ss_cold | missed: GO can pulse before the mode has settled; codes within 1 LSB |
 | supply power at 250 MS/s (mW) | 2.2 | 4.065 | | | | 93d4 | missed |
@@ -74,24 +74,26 @@ measured comparator over 150 samples.
 | largest code error, full-scale 250 MS/s sine from the 20th cycle after EN (LSB) | 1 | 1 | 1 | 1 | 1 | sine7_tt, sineb1_ss_hot, sineb1_ss_cold, sine7_ff_cold | met |
 | lost samples on the same sine | 0 | 0 | 0 | 0 | 0 | same runs | met |
 | power-down current (uA) | 2 | 0.221 | | | | bdf1 | met |
-| ENOB, model, 10 samples (bit) | 3.6 | | 3.612 to 3.666 | | | 3f22 | met by 0.012 bit (3.599 to 3.662 in bdf1; the cause of the shift was not traced) |
+| ENOB, model, 10 samples (bit) | 3.6 | | 3.694 to 3.783 | | | l8_model | met |
 | model against transistors, mean search (%) | 15 | 4.33 | no figure | no figure | 5.54 | bdf1 | missed at the slow corners: no search paired |
 | controller bench failures, outputs unknown after reset | 0 | 0, 0 | | | | bdf1 | met |
 | controller route violations | 0 | 0 | | | | bdf1 | met |
 | controller setup slack, slow and fast (ns) | 0 | 0.0076 and 0.0702 | | | | bdf1 | met |
 | controller hold slack, slow and fast (ns) | 0 | 0.2528 and 0.1033 | | | | bdf1 | met |
 
-The offset rows come from cmp_offset with each fire line driven as
-forswap_ready drives it, through an inv_8, the line's own firing gate and a
-buf_16, and with the product's gates on every decision output (run
-po_offset). The inverter pair that stood in for the firing gate before read
-every sigma 6 to 11% lower on the same mismatch draws at ff, 1.08 V and
-85 C (run po_pair_ff_hot). With the product's drive comparator 1 on channel
-A misses at that corner with 6.20 mV over 150 samples, and it sits at
-5.997 mV at ss_hot over 30. Every other offset row is met. A sigma over 30
-mismatch samples is known to about +-13% (one standard error) and one over
-150 to about +-6%, so a sigma above about 5.3 mV over 30 samples does not
-establish a margin against the 6 mV limit.
+The comparator rows are from the unit with its latch NMOS at 8u/0.2u in two
+fingers (runs l8_offset, l8_tdec, l8_tall_ss_hot, l8_kick and l8_model,
+extracted array). The offset rows come from cmp_offset with each fire line
+driven as forswap_ready drives it, through an inv_8, the line's own firing
+gate and a buf_16, and with the product's gates on every decision output.
+Every offset row is met, at the four corners over 30 samples and at ff,
+1.08 V and 85 C over 150, where the largest sigma is 5.12 mV (15B). A sigma
+over 30 mismatch samples is known to about +-13% (one standard error) and
+one over 150 to about +-6%. The redrawn latch row moved two thresholds
+without mismatch to +10.4 mV (1A at ss_hot and ss_cold) and -10.4 mV (15A
+at ss_cold), one step of the trip search past the project's +-10 mV rows,
+because its wiring loads LP slightly more than LN (Comparator failures,
+signoff/pending).
 
 At ss_cold a conversion whose array goes idle about 0.2 ns before its edge, as
 the mode latch closes, can give GO a pulse of about 0.1 ns before its real

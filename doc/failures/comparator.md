@@ -378,8 +378,8 @@ the faster fire edge leaves it less divided by the input pairs' gain.
 **Fix.** The latch NMOS is 8u/0.2u instead of 4u/0.2u, drawn as two 4 um
 fingers in the same row, with the PMOS kept at 4u. The array's own sign-off
 passed with its area unchanged at 83875 um2 (run forswap_array). The first
-drawing of the same change (runs lat8_*, on a branch since lost) was held
-back for its thresholds, which this one shares (below).
+drawing of the same change (runs lat8_*) was held back for its thresholds,
+which this one shares (below).
 
 | figure, extracted array | 4u latch | 8u latch | run, 8u |
 |---|---|---|---|
@@ -395,9 +395,7 @@ back for its thresholds, which this one shares (below).
 
 The 4u figures are from runs po_offset, tall0_ss_hot, unit_tdec_C and
 cap_kick_C and, for the model, the CI run of 3f22105. The reset grew
-by 28 ps with the wider latch's drains. The flash kick grew by 3.4 mV at
-ss_hot because threshold 15 moved inward in a search (below) while the
-flash's did not.
+by 28 ps and the flash kick by 3.4 mV at ss_hot. Neither was traced.
 
 **Thresholds without mismatch (open).** With the 8u latch every measured
 threshold moved the same way (comparators 15 and 8 down, comparator 1 up),
@@ -408,7 +406,7 @@ miss. We traced the shift without mismatch at ss_hot and ss_cold:
 
 - On the schematic the 4u and 8u latches give the same thresholds (runs
   l4s_nom and l8s_nom).
-- On the extracted array the 4u unit, drawn again on this branch, gives the
+- On the extracted array the 4u unit, drawn again from its source, gives the
   thresholds of po_offset (run l4_nom). A 6u latch in two 3 um fingers
   (run l6_nom) and the 8u fingers turned with their drains toward the
   centre line (run lC_nom) give the 8u thresholds within one 1.6 mV step,
