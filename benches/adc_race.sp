@@ -93,9 +93,10 @@ end
 * its end to IDLE does not. Trial 0 places edge 1 well after the idle;
 * trials 1 and 2 aim 0.6 ns after and 0.2 ns before it. Trials 3 to 11
 * bisect on the s measured, between the flash side (lo) and the search side
-* (hi), reading the mode from BFL while GOA is high. Trials 12 to 16 aim 2,
-* 4, 7, 11 and 16 ps above the search side, where BUSY falls just before BFLI
-* closes. The s reached scatters by a few ps about its aim.
+* (hi), reading the mode from BFL while GOA is high. Trials 12 to 16 aim 8
+* and 4 ps to either side of the bisection's last midpoint and at it, where
+* BUSY falls as BFLI closes. The s reached scatters by up to about 10 ps
+* about its aim, so these trials land on both sides.
 let lo = -1
 let hi = 1
 let quiet = 1.2
@@ -113,13 +114,13 @@ while trial < 17
     let aim = (lo + hi)/2
   end
   if trial > 11
-    let above = vector(5)
-    let above[0] = 0.002
-    let above[1] = 0.004
-    let above[2] = 0.007
-    let above[3] = 0.011
-    let above[4] = 0.016
-    let aim = hi + above[trial - 12]
+    let about = vector(5)
+    let about[0] = -0.008
+    let about[1] = 0.008
+    let about[2] = -0.004
+    let about[3] = 0.004
+    let about[4] = 0
+    let aim = (lo + hi)/2 + about[trial - 12]
   end
   let edge0 = rise
   let until = (edge0 + high + 0.5)*1e-9

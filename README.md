@@ -31,8 +31,13 @@ the comparator unit sized by position, the ready logic's two-input idle
 tree and the 6 pF hold capacitors, and rows marked 3f22 from the same run
 on commit 3f22105, whose ready logic holds the mode from a pending start on
 an idle array, and rows marked 93d4 from the same run on commit 93d48c4,
-whose taps t1 and t15 carry three capacitors each; other rows name their
-own run. The offset rows
+whose taps t1 and t15 carry three capacitors each, and rows marked b109
+from the same run on commit b109060, with the mode latch closed at the edge
+and the comparator latch NMOS at 8u. In that run forswap ended SIGNOFF FAIL,
+because adc_race's last trials missed the race and its rows race_code_error
+and race_lost_samples gave no value; the trials were placed again after it
+(run m34i_race_ss_cold) and that placement has not run in CI. Other rows
+name their own run. The offset rows
 and the model's searches simulate only the comparator units that fire, cut
 out of the extracted array with the ladder and every shared net
 (doc/comparator.md, Offset testbench). Every row not met is in
@@ -52,7 +57,7 @@ measured comparator over 150 samples.
 | largest code error on the ramp (LSB) | 1 | 1 | 0 | 1 | 0 | bdf1 | met |
 | lost samples on the ramp | 0 | 0 | 0 | 0 | 0 | bdf1 | met |
 | bad cycles within 1 mV of the thresholds | 0 | no figure | no figure | no figure | no figure | bdf1 | missed: bad_cycles is withheld while levels are held off their trip |
-| largest threshold error of the assembled converter (mV) | 10 | 11.00 | 12.52 | 13.53 | 13.05 | 93d4 | missed |
+| largest threshold error of the assembled converter (mV) | 10 | 9.85 | 10.29 | 20.05 | 12.72 | b109 | missed |
 | cycles from EN to the first good code | 20 | 8 | 7 | 7 | 7 | bdf1 | met |
 | comparator 15 offset sigma, channel A, 30 samples (mV) | 6 | 3.67 | 3.91 | 3.64 | 3.21 | l8_offset | met (4.82 over 150 samples at ff, 1.08 V, 85 C) |
 | comparator 1 offset sigma, channel A (mV) | 6 | 3.52 | 4.00 | 4.01 | 3.41 | l8_offset | met (4.91 at ff, 1.08 V, 85 C) |
@@ -68,13 +73,13 @@ measured comparator over 150 samples.
 | flash against search threshold, comparator 15 (mV) | 5 | +34.9 | +40.3 | | | l8_kick | missed |
 | forswap_ready alone, failed checks | 0 | 0 | 0 | 0 | 0 | m34h_ready_* | met |
 | forswap_ready alone, the array going idle as the mode is sampled, failed cases of 23 | 0 | | | 0 | | m34h_mode_ss_cold | met |
-| whole converter, the array going idle as the mode is sampled, failed trials of 17 | 0 | | | 1 | | m34h_race_ss_cold | missed: GO can pulse before the mode has settled; codes within 1 LSB |
-| supply power at 250 MS/s (mW) | 2.2 | 4.065 | | | | 93d4 | missed |
-| largest code error, 250 MS/s sine (LSB) | 1 | 4 | | | | bdf1 | missed (1 with the previous unit) |
-| largest code error, full-scale 250 MS/s sine from the 20th cycle after EN (LSB) | 1 | 1 | 1 | 1 | 1 | sine7_tt, sineb1_ss_hot, sineb1_ss_cold, sine7_ff_cold | met |
+| whole converter, the array going idle as the mode is sampled, failed trials of 17 | 0 | | | 2 | | m34i_race_ss_cold | missed: GO can pulse before the mode has settled; codes within 1 LSB |
+| supply power at 250 MS/s (mW) | 2.2 | 4.117 | | | | b109 | missed |
+| largest code error, 250 MS/s sine (LSB) | 1 | 4 | | | | b109 | missed (1 with the previous unit) |
+| largest code error, full-scale 250 MS/s sine from the 20th cycle after EN (LSB) | 1 | 1 | 1 | 1 | 1 | b109 | met |
 | lost samples on the same sine | 0 | 0 | 0 | 0 | 0 | same runs | met |
 | power-down current (uA) | 2 | 0.221 | | | | bdf1 | met |
-| ENOB, model, 10 samples (bit) | 3.6 | | 3.694 to 3.783 | | | l8_model | met |
+| ENOB, model, 10 samples (bit) | 3.6 | | 3.694 to 3.817 | | | b109 | met |
 | model against transistors, mean search (%) | 15 | 4.33 | no figure | no figure | 5.54 | bdf1 | missed at the slow corners: no search paired |
 | controller bench failures, outputs unknown after reset | 0 | 0, 0 | | | | bdf1 | met |
 | controller route violations | 0 | 0 | | | | bdf1 | met |
@@ -97,8 +102,8 @@ signoff/pending).
 
 At ss_cold a conversion whose array goes idle about 0.2 ns before its edge, as
 the mode latch closes, can give GO a pulse of about 0.1 ns before its real
-start while the latch settles (adc_race, 1 of 17 trials, signoff/pending).
-That trial read its code within 1 LSB. The mode latch before this change
+start while the latch settles (adc_race, 2 of 17 trials, signoff/pending).
+Those trials read their codes within 1 LSB. The mode latch before this change
 let BFL fall after the fire gates had opened, and a slow ramp at ss_cold
 then read 15 for code 1 with VALID high. Whether the remaining window can
 misread a code was not measured beyond adc_race's trials. The ramp converts
@@ -106,9 +111,12 @@ at every corner. At ss_hot and ss_cold the first search
 of a run still overruns, the conversions after it run as flashes one cycle
 late, and the flash cycle (3.95 ns at ss_hot) is now just short enough for
 the loop to catch up instead of being held by the kill (doc/loop_timing.md).
-At tt a search is idle 1.27 to 1.34 T after its edge, so one flash follows
-each search (flash fraction 0.53 on the sine), which is why the power is
-3.9 mW. A full-scale near-Nyquist input reads within 1 LSB at every corner
+At tt a search is idle 1.25 to 1.35 T after its edge, so one flash follows
+each search, which is why the power is 4.1 mW. With the mode latch closed
+at the edge the flash fraction in the CI run of b109060 is 0.52, 1.00,
+1.00 and 0.00 on adc_sine at tt, ss_hot, ss_cold and ff_cold, 0.514, 0.971,
+0.971 and 0.000 on the ramp, and 0.529 on adc_power's sine at tt, where the
+power is 4.117 mW (4.065 mW in the CI run of 93d48c4). A full-scale near-Nyquist input reads within 1 LSB at every corner
 once the converter has woken (adc_sine, runs sine7_tt, sineb1_ss_hot,
 sineb1_ss_cold and sine7_ff_cold, extracted array), with the 6 pF hold
 capacitors. With 3 pF it read up to 2 LSB off at ss_cold (run
@@ -206,14 +214,15 @@ run misses a row:
 
 The whole sign-off run, every configuration at every corner, is
 `bash .ci/run`, which also installs what the project uses. On a clean clone
-of commit 54859c1 with an empty HOME, alone on this machine's 8 cores, it
-took 69 minutes: 3900 s for the converter's spec phase and 284 s for its
-fault phase, with 447 minutes of CPU. That commit added adc_race (about
-12 minutes of CPU at ss_cold) and the 120 offset runs at ff, 1.08 V and
-85 C (about 46 minutes of CPU). The run of commit 93d48c4 took 58 minutes
+of commit b109060 with an empty HOME on this machine's 8 cores, with one
+other ngspice run beside it for its first 7 and its last 20 minutes, it
+took 108 minutes: 6036 s for the converter's spec phase and 457 s for its
+fault phase. ready_mode runs its 23 cases in one ngspice process, now 17%
+longer a case because a start may wait for the mode latch, and in that run
+it and adc_race started late and set its end. The run of commit 54859c1
+took 69 minutes (3900 s and 284 s, 447 minutes of CPU). The run of commit 93d48c4 took 58 minutes
 (3222 s and 271 s, 362 minutes of CPU), and that of commit 3f22105
-68.5 minutes. ready_mode runs its 23 cases in one ngspice process for about
-20 minutes. The run of commit bdf12f6 took 53 minutes and the
+68.5 minutes. The run of commit bdf12f6 took 53 minutes and the
 landing run of commit 9b5bbf4 64 minutes. Earlier runs took 105 minutes (commit c14dccb) and 119 minutes
 (commit d415a9a), before every whole-converter deck ran at trtol 7 and the
 bank-gate fault reran ready_bench at ss_hot only. The specification aims CI

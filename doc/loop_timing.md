@@ -594,3 +594,27 @@ ns after the pin), because the pair was still settling from that idle. The
 other searches started within 4 ps of before. The DAFS condition is missed
 as before: a search at tt is idle 1.28 to 1.37 T after its edge, and t_BS +
 t_FL at ss_hot is about 12 ns against 8 ns.
+
+## Comparator latch NMOS at 8u
+
+The latch NMOS of the comparator unit is now 8u/0.2u (Comparator failures,
+"Offset sigma over 6 mV at ff, 1.08 V and 85 C with the product's drive").
+We read the loop at tt as in the section above, before (run loopa_tt) and
+after (run loopc_tt, commit b109060), on the extracted array. The loop at
+ss_hot was not read for this change.
+
+| segment | budget tt | before | after |
+|---|---|---|---|
+| CLK pin to the first firing, search | 0.65 ns | 0.744 to 0.776 ns | 0.744 to 0.755 ns |
+| search step, fire line 8 to fire line 4 or 12 | 0.45 ns | 0.905 to 1.159 ns | 0.893 to 1.032 ns |
+| search, DONE to the array idle | 0.7 ns | 1.014 to 1.024 ns | 1.023 to 1.041 ns |
+| flash, GO to DONE | 0.8 ns | 1.128 to 1.284 ns | 1.139 to 1.273 ns |
+| flash, DONE to the array idle | | 1.043 to 1.058 ns | 1.058 to 1.088 ns |
+| t_BS, CLK pin to idle | 3.6 ns | 5.127 to 5.474 ns | 5.016 to 5.390 ns |
+| t_FL, flash GO to the next GO | 1.7 ns | 3.012 to 3.168 ns | 3.010 to 3.282 ns |
+
+The wider latch regenerates faster, so the slowest search step is 0.13 ns
+shorter, and it resets more slowly, so the array goes idle 10 to 30 ps later
+after DONE. Both runs had five searches and five flashes. A search at tt is
+still idle 1.25 to 1.35 T after its edge, so the DAFS condition is missed as
+before.

@@ -481,6 +481,15 @@ with stand-in comparators for the others):
   BUSY fell 242 ps before the pair closed. GOA gave a 107 ps pulse 0.541 ns
   after the edge and rose for good at 1.006 ns, so the start was set and
   withdrawn while the pair settled.
+- The CI run of b109060, with the 8u comparator latch, moved the trials'
+  timing, and its five last trials, then aimed 2 to 16 ps above the
+  bisection's search side, all landed as searches: the closest search and
+  flash were 18.6 ps apart, so adc_race stopped as missing the race and
+  race_code_error and race_lost_samples gave no value. Those five trials now
+  aim 8 and 4 ps to either side of the bisection's last midpoint and at it.
+  On b109060 that gave a bracket of 5.24 ps and 2 of 17 failed trials, both
+  a GOA pulse of about 0.1 ns, with every code within 1 LSB and none lost
+  (run m34i_race_ss_cold). This placement has not run in CI.
 
 **Still open.** SETTLED reads each side of the pair through an inverter
 that trips below the metastable level, so a side released short of that
