@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from forswap import race
+from forswap import mode, race
 from forswap.measure import MeasureError
 from test_ready import level
 
@@ -55,6 +55,6 @@ def test_wrong_number_of_edges_fails():
 
 def test_trials_that_miss_the_latch_closing_fail():
     apart = [{"margin_ps": -40.0, "flash": False}, {"margin_ps": 5.0, "flash": True}, {"margin_ps": None, "flash": True}]
-    with pytest.raises(MeasureError, match="miss the race"):
-        race.reached(apart)
-    assert race.reached(apart + [{"margin_ps": -2.0, "flash": False}]) == pytest.approx(7.0)
+    with pytest.raises(MeasureError, match="trials miss the race"):
+        mode.reached(apart, "trials")
+    assert mode.reached(apart + [{"margin_ps": -2.0, "flash": False}]) == pytest.approx(7.0)

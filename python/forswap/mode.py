@@ -104,16 +104,23 @@ def bracket(cases):
     return min(abs(f - s) for f in flashes for s in searches)
 
 
+def reached(cases, what="cases"):
+    """The closest bracket in ps. Some search and some flash must have BUSY falling within RACE of each
+    other, counted from BFLI closing, or the cases missed the race."""
+    closest = bracket(cases)
+    if closest is None or closest > RACE * 1e12:
+        raise MeasureError(f"no search and flash have BUSY falling within {RACE * 1e12:.0f} ps of each other "
+                           f"as BFLI closes, so the {what} miss the race")
+    return closest
+
+
 def check(cases):
     """Failed cases, the closest bracket of the mode latch's decision, and the latest fall of BUSY."""
     if len(cases) != CASES:
         raise MeasureError(f"{len(cases)} cases, {CASES} expected")
     if cases[0].get("flash") is not False or cases[1].get("flash") is not True:
         raise MeasureError("the ends of the bisection do not give one search and one flash")
-    closest = bracket(cases)
-    if closest is None or closest > RACE * 1e12:
-        raise MeasureError("no search and flash have BUSY falling within 10 ps of each other as BFLI closes, "
-                           "so the cases miss the race")
+    closest = reached(cases)
     late = [c["resolve_ns"] for c in cases if c["resolve_ns"] is not None]
     return sum(1 for c in cases if c["faults"]), closest, max(late)
 

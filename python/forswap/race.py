@@ -39,16 +39,6 @@ def trials(table, vdd):
     return cases
 
 
-def reached(cases):
-    """The closest bracket of the mode latch's decision, in ps. Some search and some flash must have BUSY
-    falling within mode.RACE of each other, counted from BFLI closing, or the trials missed the race."""
-    closest = mode.bracket(cases)
-    if closest is None or closest > mode.RACE * 1e12:
-        raise MeasureError("no search and flash have BUSY falling within 10 ps of each other as BFLI closes, "
-                           "so the trials miss the race")
-    return closest
-
-
 def codes(table, vdd):
     """Conversions of every trial edge, and the trial edges that gave no code."""
     edges, _, found = measure.conversions(table, vdd, measure.LATENCY)
@@ -74,7 +64,7 @@ def main(argv=None):
         found, lost = codes(table, args.vdd)
         for c in found:
             print(f"edge {c.edge * 1e9:.3f} ns: code {c.code}, ideal {c.ideal}, {'flash' if c.flash else 'search'}")
-        closest = reached(cases)
+        closest = mode.reached(cases, "trials")
         late = [c["resolve_ns"] for c in cases if c["resolve_ns"] is not None]
         print(f"trials = {len(cases)}")
         print(f"bracket_ps = {closest:.2f}")
